@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# lane.py  PRBS7 through channel and transistor lane
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rx14 import compare, deser, energy, eye, prbs, tx, wave  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Line and clock
+# ---------------------------------------------------------------------------
+
+BIT_RATE     = 14e9
+UI           = 1.0 / BIT_RATE
+CLOCK_PERIOD = 2.0 * UI
+TX_SWING     = 1.6            # Thevenin open-circuit Vppd, 800 mVppd into 100 ohm
+TX_EDGE      = 20e-12         # 20 to 80 %
+TX_CM        = 0.35
+TX_START     = 0.3e-9         # zero differential through the operating point
+CLOCK_EDGE   = 15e-12
+RESET_END    = 0.6e-9
+SETTLE_BITS  = 32
+COMPARE_BITS = 127
+TAIL_BITS    = 48             # deserializer latency and the last word
+
+# ---------------------------------------------------------------------------
+# Bench settings
+# ---------------------------------------------------------------------------
+# Static codes until the logic trains them on the model. Each was chosen on
+# the behavioural front end in benches/behav and the transistor block benches,
+# as noted beside it.
+
+SETTINGS = {
+    "boost":   5,      # CTLE code
+    "tap":     24,     # DFE tap, TAP[5:0]
+    "thr":     32,     # error slicer threshold, THR[5:0]
+    "trime":   0,      # slicer trims, two's complement
+    "trimo":   0,
+    "trimx":   0,
+    "cal":     0,
+    "dcocen":  1,
+    # CKP rise after the first transmitted bit edge, modulo one clock period
+    "clock_phase_ps": 70.0,
+}
+
+PAD_LOAD = "0.6f"             # input of the word-capture flop in the logic
+
+
+def bits_of(value, width):
+    """Unsigned or two's-complement code as a list of bits, LSB first."""
+    value &= (1 << width) - 1
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def code_sources(settings):
+    lines = []
+    groups = [("BOOST", settings["boost"], 3), ("TAP", settings["tap"], 6),
+              ("THR", settings["thr"], 6), ("TRIME", settings["trime"], 6),
+              ("TRIMO", settings["trimo"], 6), ("TRIMX", settings["trimx"], 6)]
+    for name, value, width in groups:
+        for index, bit in enumerate(bits_of(value, width)):
+            lines.append(f"V{name}{index} {name.lower()}{index} 0 {{{bit}*vdd}}")
+    lines.append(f"VCAL cal 0 {{{settings['cal']}*vdd}}")
+    lines.append(f"VDCOCEN dcocen 0 {{{settings['dcocen']}*vdd}}")
+    return lines
+
+
+def pwl_text(name, node, points):
+    body = " ".join(f"{t:.4e} {v:.5f}" for t, v in points)
+    return f"{name} {node} 0 PWL({body})"
+
+
+def clock_sources(duty, skew_ps, phase_ps, vdd):
+    """CKP and CKN as 0 to VDD square waves behind 50 ohm, 15 ps edges."""
+    high = duty * CLOCK_PERIOD - CLOCK_EDGE
+    first = TX_START + (phase_ps * 1e-12) % CLOCK_PERIOD - CLOCK_EDGE / 2
+    while first < 0.1e-9:
+        first += CLOCK_PERIOD
+    second = first + CLOCK_PERIOD / 2 + skew_ps * 1e-12
+    return [
+        f"VCKP ckp_src 0 PULSE(0 {vdd} {first:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {high:.4e} {CLOCK_PERIOD:.6e})",
+        f"VCKN ckn_src 0 PULSE(0 {vdd} {second:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {high:.4e} {CLOCK_PERIOD:.6e})",
+        "RCKP ckp_src ckp 50",
+        "RCKN ckn_src ckn 50",
+    ]
+
+
+def write_deck(folder, settings, bits, env, behavioural=False):
+    header = env["SIGNOFF_HEADER"]
+    vdd = float(env.get("SIGNOFF_VDD", "0.7"))
+    duty = float(env.get("SIGNOFF_CLOCK_DUTY", "0.5"))
+    skew = float(env.get("SIGNOFF_CLOCK_SKEW_PS", "0.0"))
+
+    points = tx.pwl_points(bits, UI, TX_START, TX_SWING, TX_EDGE, TX_CM)
+    stop = TX_START + len(bits) * UI
+
+    deck = ["* rx14 lane bench, PRBS7 through channel and lane",
+            f".include {header}"]
+    if behavioural:
+        for level in ("clk_buf", "rx_afe", "rx_dfe", "rx_deser"):
+            deck.append(f".include {ROOT / 'benches' / 'behav' / (level + '.sp')}")
+    else:
+        deck.append(f".include {env['SIGNOFF_NETLIST']}")
+        for level in ("rx_afe", "rx_dfe", "rx_deser"):
+            deck.append(f".include {ROOT / 'spice' / (level + '.sp')}")
+    deck.append(f".include {ROOT / 'spice' / 'rx_lane.sp'}")
+    deck.append(f".include {ROOT / 'benches' / 'channel' / 'trace.sp'}")
+
+    deck += ["", "* supply and reference",
+             "VDD vdd 0 {vdd}",
+             "IREF vdd iref 50u",
+             "", "* transmitter",
+             pwl_text("VTXP", "txp_src", [(t, p) for t, p, _ in points]),
+             pwl_text("VTXN", "txn_src", [(t, n) for t, _, n in points]),
+             "RTXP txp_src txp 50",
+             "RTXN txn_src txn 50",
+             "Xch txp txn rxp rxn channel",
+             "", "* clock and reset"]
+    deck += clock_sources(duty, skew, settings["clock_phase_ps"], vdd)
+    deck.append(f"VRST rst 0 PWL(0 {{vdd}} {RESET_END:.3e} {{vdd}} {RESET_END + 20e-12:.3e} 0)")
+    deck += ["", "* codes"] + code_sources(settings)
+
+    ports = ["rxp", "rxn", "ckp", "ckn", "iref", "boost0", "boost1", "boost2"]
+    ports += [f"tap{i}" for i in range(6)] + [f"thr{i}" for i in range(6)]
+    for group in ("trime", "trimo", "trimx"):
+        ports += [f"{group}{i}" for i in range(6)]
+    ports += ["cal", "dcocen", "rst"] + [f"d{i}" for i in range(8)]
+    ports += ["err", "ck1g75", "ck875", "vdd", "0"]
+    deck += ["", "* lane", "Xlane " + " ".join(ports) + " rx_lane"]
+
+    deck += ["", "* logic input loads"]
+    for index, net in enumerate([f"d{i}" for i in range(8)] + ["err", "ck1g75", "ck875"]):
+        deck.append(f"Cload{index} {net} 0 {{{PAD_LOAD}+1f*wire_scale}}")
+
+    names = ["vin", "sume", "sumo", "ck0", "ck180", "ck1g75", "idd"] + [f"d{i}" for i in range(8)]
+    probes = ["v(rxp)-v(rxn)",
+              "v(xlane.xdfe.sep)-v(xlane.xdfe.sen)",
+              "v(xlane.xdfe.sop)-v(xlane.xdfe.son)",
+              "v(xlane.ck0)", "v(xlane.ck180)", "v(ck1g75)", "i(vdd)"]
+    probes += [f"v(d{i})" for i in range(8)]
+    lets = [f"let {name} = {probe}" for name, probe in zip(names, probes)]
+
+    deck += ["", ".options method=gear maxord=2",
+             f".tran 0.5p {stop:.4e} 0 1p",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "run"] + lets + [
+             "wrdata lane.dat " + " ".join(names),
+             ".endc",
+             ".end"]
+    (folder / "lane.sp").write_text("\n".join(deck) + "\n")
+    return names
+
+
+def run_ngspice(folder):
+    init = folder / ".spiceinit"
+    init.write_text("set num_threads=1\n"
+                    "set ng_nomodcheck\n"
+                    f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    log = folder / "lane.log"
+    with open(log, "w") as handle:
+        code = subprocess.call(["ngspice", "-b", "lane.sp"], cwd=folder,
+                               stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if any(word in line.lower() for word in ("error", "aborted", "timestep too small",
+                                                     "singular", "no convergence"))
+           and "warning" not in line.lower()]
+    if code != 0 or bad or not (folder / "lane.dat").exists():
+        sys.stderr.write(text[-4000:])
+        raise SystemExit(f"ngspice failed (exit {code}): {bad[:3]}")
+
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+
+def measure(folder, bits, names, vdd):
+    data = wave.read_wrdata(folder / "lane.dat", names)
+    time = data["time"]
+
+    # data arrival at the pads
+    vin = data["vin"]
+    after = time > TX_START
+    moved = np.nonzero(after & (np.abs(vin) > 0.05))[0]
+    if moved.size == 0:
+        raise SystemExit("no data reached the lane input")
+    arrival = time[moved[0]]
+    window = (arrival + SETTLE_BITS * UI, arrival + (SETTLE_BITS + COMPARE_BITS) * UI)
+    if window[1] > time[-1]:
+        raise SystemExit("run ends before the compared bits")
+
+    # input mean over the compared bits
+    inside = (time >= window[0]) & (time <= window[1])
+    input_mean_mv = 1e3 * np.trapezoid(vin[inside], time[inside]) / (window[1] - window[0])
+
+    # deserialized bits against the pattern
+    stream = deser.words_at_edges(time, [data[f"d{i}"] for i in range(8)], data["ck1g75"], vdd)
+    pattern = prbs.prbs7(127)
+    compared_first = SETTLE_BITS
+    compared_last = SETTLE_BITS + COMPARE_BITS
+    best = None
+    for latency in range(0, len(stream) - compared_last + 1):
+        observed = np.asarray(stream[compared_first + latency:compared_last + latency])
+        expected = np.asarray(bits[compared_first:compared_last])
+        errors = compare.count_errors(observed, expected)
+        if best is None or errors < best[1]:
+            best = (latency, errors)
+    if best is None:
+        raise SystemExit(f"deserializer gave {len(stream)} bits, too few to compare {compared_last}")
+    latency, errors = best
+
+    # eyes at the summer outputs
+    results = []
+    offsets = []
+    for summer, clock in (("sume", "ck0"), ("sumo", "ck180")):
+        edges = eye.rising_edges(time, data[clock], vdd / 2)
+        edges = edges[(edges >= window[0]) & (edges <= window[1])]
+        signs = (eye.sample(time, data[summer], edges) > 0).astype(np.uint8)
+        offset, _ = compare.best_alignment(signs, pattern, stride=2)
+        slice_bits = np.array([pattern[(offset + 2 * k) % 127] for k in range(len(edges))])
+        result = eye.eye(time, data[summer], edges, slice_bits, UI)
+        results.append(result)
+        offsets.append(result.centre_ps)
+    worst = eye.worst_eye(results)
+
+    energy_pj = energy.energy_pj_per_bit(time, data["idd"], vdd, window[0], window[1], BIT_RATE)
+
+    return {
+        "errors": errors,
+        "bits": COMPARE_BITS,
+        "latency_bits": latency,
+        "eye_mv": worst.height_mv,
+        "eye_ui": worst.width_ui,
+        "eye_even_mv": results[0].height_mv,
+        "eye_odd_mv": results[1].height_mv,
+        "eye_centre_even_ps": offsets[0],
+        "eye_centre_odd_ps": offsets[1],
+        "energy_pj": energy_pj,
+        "input_mean_mv": input_mean_mv,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="RX14 lane bench")
+    parser.add_argument("--phase-ps", type=float, help="override the clock phase setting")
+    parser.add_argument("--set", action="append", default=[], help="override a code, NAME=VALUE")
+    parser.add_argument("--behavioural", metavar="DIR",
+                        help="run the bench-only behavioural lane in DIR at tt, outside signoff")
+    args = parser.parse_args()
+
+    env = dict(os.environ)
+    if args.behavioural:
+        folder = pathlib.Path(args.behavioural).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(".temp 25\n.param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1\n"
+                          ".param clock_duty=0.5 clock_skew_ps=0\n")
+        env.update(SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder), SIGNOFF_VDD="0.7")
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_DIR") + (() if args.behavioural else ("SIGNOFF_NETLIST",)):
+        if not env.get(key):
+            raise SystemExit(f"{key} is not set: run under signoff")
+
+    settings = dict(SETTINGS)
+    if args.phase_ps is not None:
+        settings["clock_phase_ps"] = args.phase_ps
+    for item in args.set:
+        name, _, value = item.partition("=")
+        if name not in settings:
+            raise SystemExit(f"unknown setting {name}")
+        settings[name] = type(settings[name])(value)
+
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(env.get("SIGNOFF_VDD", "0.7"))
+
+    # the run covers the channel flight, the settling and compared bits, and the deserializer
+    flight_bits = 40
+    count = flight_bits + SETTLE_BITS + COMPARE_BITS + TAIL_BITS
+    bits = prbs.prbs7(count)
+
+    names = write_deck(folder, settings, bits, env, behavioural=bool(args.behavioural))
+    run_ngspice(folder)
+    figures = measure(folder, bits, names, vdd)
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    if abs(figures["input_mean_mv"]) > 10.0:
+        raise SystemExit(f"input mean {figures['input_mean_mv']:.2f} mV exceeds 10 mV: "
+                         "the coupling capacitors carry an offset")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+* ---------------------------------------------------------------------------
+* rx_lane.sp  RX14 receive lane top level
+* ---------------------------------------------------------------------------
+
+.subckt rx_lane RXP RXN CKP CKN IREF BOOST0 BOOST1 BOOST2
++ TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 THR0 THR1 THR2 THR3 THR4 THR5
++ TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5
++ TRIMO0 TRIMO1 TRIMO2 TRIMO3 TRIMO4 TRIMO5
++ TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMX5
++ CAL DCOCEN RST D0 D1 D2 D3 D4 D5 D6 D7 ERR CK1G75 CK875 VDD VSS
+
+* front end
+Xafe  RXP RXN IREF BOOST0 BOOST1 BOOST2 CAL DCOCEN AFP AFN VBN VDD VSS  rx_afe
+
+* clock buffer
+Xclk  CKP CKN CK0 CK180 VDD VSS  clk_buf
+
+* decision feedback equalizer
+Xdfe  AFP AFN CK0 CK180 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5
++     THR0 THR1 THR2 THR3 THR4 THR5
++     TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5
++     TRIMO0 TRIMO1 TRIMO2 TRIMO3 TRIMO4 TRIMO5
++     TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMX5
++     DE DO ER VBN VDD VSS  rx_dfe
+
+* deserializer
+Xdes  DE DO ER CK0 CK180 RST D0 D1 D2 D3 D4 D5 D6 D7 ERR CK1G75 CK875 VDD VSS  rx_deser
+
+* wire loads between blocks
+Cw1  AFP    VSS  {1f*wire_scale}
+Cw2  AFN    VSS  {1f*wire_scale}
+Cw3  DE     VSS  {1f*wire_scale}
+Cw4  DO     VSS  {1f*wire_scale}
+Cw5  ER     VSS  {1f*wire_scale}
+Cw6  VBN    VSS  {1f*wire_scale}
+Cw7  RXP    VSS  {1f*wire_scale}
+Cw8  RXN    VSS  {1f*wire_scale}
+
+* clock wire loads
+Cc1  CK0    VSS  {3f*wire_scale}
+Cc2  CK180  VSS  {3f*wire_scale}
+Cc3  CKP    VSS  {3f*wire_scale}
+Cc4  CKN    VSS  {3f*wire_scale}
+
+.ends rx_lane

@@ -1,0 +1,7 @@
+# xschemrc  project symbol and cell search path
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [info script]]/symbols
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/cells
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+set netlist_type spice
+set top_is_subckt 1
