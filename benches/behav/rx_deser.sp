@@ -5,24 +5,24 @@
 * loaded into the word register on each CK1G75 rise.
 
 .subckt rx_deser DE DO ER CK0 CK180 RST D0 D1 D2 D3 D4 D5 D6 D7 ERR CK1G75 CK875 VDD VSS
-Adigital [DE DO CK0 RST] [de do ck rst] to_digital
+Adigital [DE DO CK0 RST] [even_bit odd_bit clock reset] to_digital
 .model to_digital adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-13 fall_delay=1e-13)
 .model flop d_dff(clk_delay=5e-12 set_delay=1e-13 reset_delay=1e-13 rise_delay=1e-13 fall_delay=1e-13)
 
 * pairs into the CK0 domain, even bit first
-Aeven0 de ck null null e0 e0b flop
-Aodd0 do ck null null o0 o0b flop
-Aeven1 e0 ck null null e1 e1b flop
-Aodd1 o0 ck null null o1 o1b flop
-Aeven2 e1 ck null null e2 e2b flop
-Aodd2 o1 ck null null o2 o2b flop
-Aeven3 e2 ck null null e3 e3b flop
-Aodd3 o2 ck null null o3 o3b flop
+Aeven0 even_bit clock null null e0 e0b flop
+Aodd0 odd_bit clock null null o0 o0b flop
+Aeven1 e0 clock null null e1 e1b flop
+Aodd1 o0 clock null null o1 o1b flop
+Aeven2 e1 clock null null e2 e2b flop
+Aodd2 o1 clock null null o2 o2b flop
+Aeven3 e2 clock null null e3 e3b flop
+Aodd3 o2 clock null null o3 o3b flop
 
 * divide by four and eight from reset
-Adiv1 h1b ck null rst h1 h1b flop
-Adiv2 h2b h1 null rst h2 h2b flop
-Adiv3 h3b h2 null rst h3 h3b flop
+Adiv1 h1b clock null reset h1 h1b flop
+Adiv2 h2b h1 null reset h2 h2b flop
+Adiv3 h3b h2 null reset h3 h3b flop
 
 * word register, oldest pair in D0 and D1
 Aw0 e3 h2 null null w0 w0b flop
