@@ -50,7 +50,7 @@ SETTINGS = {
     "cal":     0,
     "dcocen":  1,
     # CKP rise after the first transmitted bit edge, modulo one clock period
-    "clock_phase_ps": 70.0,
+    "clock_phase_ps": 58.0,
 }
 
 PAD_LOAD = "0.6f"             # input of the word-capture flop in the logic
@@ -81,15 +81,17 @@ def pwl_text(name, node, points):
 
 
 def clock_sources(duty, skew_ps, phase_ps, vdd):
-    """CKP and CKN as 0 to VDD square waves behind 50 ohm, 15 ps edges."""
-    high = duty * CLOCK_PERIOD - CLOCK_EDGE
+    """CKP and its complement CKN, 0 to VDD behind 50 ohm, 15 ps edges."""
+    pulse_width = duty * CLOCK_PERIOD - CLOCK_EDGE
     first = TX_START + (phase_ps * 1e-12) % CLOCK_PERIOD - CLOCK_EDGE / 2
     while first < 0.1e-9:
         first += CLOCK_PERIOD
-    second = first + CLOCK_PERIOD / 2 + skew_ps * 1e-12
+    skewed = first + skew_ps * 1e-12
+
+    # CKN starts high, so the clock buffer has a defined state at the operating point
     return [
-        f"VCKP ckp_src 0 PULSE(0 {vdd} {first:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {high:.4e} {CLOCK_PERIOD:.6e})",
-        f"VCKN ckn_src 0 PULSE(0 {vdd} {second:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {high:.4e} {CLOCK_PERIOD:.6e})",
+        f"VCKP ckp_src 0 PULSE(0 {vdd} {first:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {pulse_width:.4e} {CLOCK_PERIOD:.6e})",
+        f"VCKN ckn_src 0 PULSE({vdd} 0 {skewed:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {pulse_width:.4e} {CLOCK_PERIOD:.6e})",
         "RCKP ckp_src ckp 50",
         "RCKN ckn_src ckn 50",
     ]
@@ -150,7 +152,7 @@ def write_deck(folder, settings, bits, env, behavioural=False):
     probes += [f"v(d{i})" for i in range(8)]
     lets = [f"let {name} = {probe}" for name, probe in zip(names, probes)]
 
-    deck += ["", ".options method=gear maxord=2",
+    deck += ["", ".options klu",
              f".tran 0.5p {stop:.4e} 0 1p",
              ".control",
              "set wr_singlescale",

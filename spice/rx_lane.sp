@@ -27,19 +27,17 @@ Xdfe  AFP AFN CK0 CK180 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5
 Xdes  DE DO ER CK0 CK180 RST D0 D1 D2 D3 D4 D5 D6 D7 ERR CK1G75 CK875 VDD VSS  rx_deser
 
 * wire loads between blocks
+* DE and DO carry theirs inside rx_dfe.
 Cw1  AFP    VSS  {1f*wire_scale}
 Cw2  AFN    VSS  {1f*wire_scale}
-Cw3  DE     VSS  {1f*wire_scale}
-Cw4  DO     VSS  {1f*wire_scale}
-Cw5  ER     VSS  {1f*wire_scale}
-Cw6  VBN    VSS  {1f*wire_scale}
-Cw7  RXP    VSS  {1f*wire_scale}
-Cw8  RXN    VSS  {1f*wire_scale}
+Cw3  ER     VSS  {1f*wire_scale}
+Cw4  VBN    VSS  {1f*wire_scale}
+Cw5  RXP    VSS  {1f*wire_scale}
+Cw6  RXN    VSS  {1f*wire_scale}
 
 * clock wire loads
-Cc1  CK0    VSS  {3f*wire_scale}
-Cc2  CK180  VSS  {3f*wire_scale}
-Cc3  CKP    VSS  {3f*wire_scale}
-Cc4  CKN    VSS  {3f*wire_scale}
+* CK0 and CK180 carry theirs inside rx_dfe and rx_deser.
+Cc1  CKP    VSS  {3f*wire_scale}
+Cc2  CKN    VSS  {3f*wire_scale}
 
 .ends rx_lane
