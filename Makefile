@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLIST := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER  ?= tt
 
-.PHONY: all netlists lane behav channel test pytest signoff clean
+.PHONY: all netlists lane behav channel plots test pytest signoff clean
 
 all: netlists
 
@@ -34,8 +34,21 @@ build/xschem/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/symbo
 lane: netlists
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
-channel: netlists
+channel:
 	signoff sim signoff/lane.toml channel --corner $(CORNER)
+
+behav:
+	$(PYTHON) benches/lane.py --behavioural build/behav
+
+# ---------------------------------------------------------------------------
+# Plots for the datasheet
+# ---------------------------------------------------------------------------
+
+plots: netlists
+	$(PYTHON) tools/plot_channel.py
+	signoff sim signoff/lane.toml lane --corner tt --out build/signoff/eye
+	$(PYTHON) tools/plot_eye.py build/signoff/eye/spec/lane/tt doc/lane_eye_tt.png \
+	    "lane bench at tt, schematic, 127 compared bits after 32 settling bits"
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -31,31 +31,31 @@ Xbuf  ckp ckn ck0 ck180 vbuf 0  clk_buf
 * Loads
 * ---------------------------------------------------------------------------
 
-* slicer clock input
-* Stands in for the StrongARM clock pins until the slicer cell is in place.
-* The 12-fin tail and two 6-fin precharge devices are clocked, and the input
-* pair is held on so that the tail and the outputs move as in the slicer.
-.subckt slicer_clock CK VDD VSS
-N1  tail  CK   VSS   VSS  nmos_lvt l=20n nfin=12
-N2  outp  VDD  tail  VSS  nmos_lvt l=20n nfin=6
-N3  outn  VDD  tail  VSS  nmos_lvt l=20n nfin=6
-N4  outp  CK   VDD   VDD  pmos_lvt l=20n nfin=6
-N5  outn  CK   VDD   VDD  pmos_lvt l=20n nfin=6
-.ends slicer_clock
+* slicers and their latches
+* The slicers see a small positive input, so every cycle fires one side
+* into the set-reset latch as in the lane. The data slicers tie their
+* threshold pair at the 0.50 V common mode.
+Vcm   vcm  0  0.5
+Vinp  inp  0  0.51
+Vinn  inn  0  0.49
 
-* even and error slicers, deserializer flops, divider and reset sync on CK0
-Xse   ck0 vload 0  slicer_clock
-Xsx   ck0 vload 0  slicer_clock
-Xfe   0 ck0 qfe vload 0  dff
-Xfx   0 ck0 qfx vload 0  dff
+Xse   inp inn vcm vcm ck0   sep sen 0 0 0 0 0 0 vload 0  sa_slicer
+Xsx   inp inn vcm vcm ck0   sxp sxn 0 0 0 0 0 0 vload 0  sa_slicer
+Xso   inp inn vcm vcm ck180 sop son 0 0 0 0 0 0 vload 0  sa_slicer
+Xle   sep sen de deb vload 0  sr_latch
+Xlx   sxp sxn er erb vload 0  sr_latch
+Xlo   sop son do dob vload 0  sr_latch
+
+* deserializer flops, divider and reset sync on CK0
+Xfe   de ck0 qfe vload 0  dff
+Xfx   er ck0 qfx vload 0  dff
 Xdiv  ck0 0 c2 c2b vload 0  div2
 Xrs   0 ck0 rsts vload 0  rst_sync
 
-* odd slicer and the three flops on CK180
-Xso   ck180 vload 0  slicer_clock
-Xfo   0 ck180 qfo vload 0  dff
-Xfe1  0 ck180 qfe1 vload 0  dff
-Xfx1  0 ck180 qfx1 vload 0  dff
+* the three flops on CK180
+Xfo   do  ck180 qfo vload 0  dff
+Xfe1  qfe ck180 qfe1 vload 0  dff
+Xfx1  qfx ck180 qfx1 vload 0  dff
 
 Cck0    ck0    0  {3f*wire_scale}
 Cck180  ck180  0  {3f*wire_scale}

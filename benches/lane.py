@@ -6,6 +6,7 @@
 import argparse
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
@@ -36,9 +37,17 @@ TAIL_BITS    = 48             # deserializer latency and the last word
 # ---------------------------------------------------------------------------
 # Bench settings
 # ---------------------------------------------------------------------------
-# Static codes until the logic trains them on the model. Each was chosen on
-# the behavioural front end in benches/behav and the transistor block benches,
-# as noted beside it.
+# Static codes until the logic trains them on the model. The boost and tap
+# were chosen on the behavioural lane (benches/behav). A sweep of boost 3, 5
+# and 7 against tap codes 0 to 48 at 2 mV a step gave its tallest eyes, 95 to
+# 131 mV, with taps of 16 to 32, and boost 5 with tap 24 gave 125 mV and
+# 0.70 UI in the middle of that region. On the transistor summer the same
+# code is about 55 mV at 2.31 mV a step (tt). The threshold sits
+# near the summer's one level and is not judged yet. The clock phase moved
+# from 70 ps, the behavioural eye centre, to 58 ps after the first transistor
+# run at tt put the eye centre 12 ps before the sampling instant, because the
+# behavioural lane has no clock buffer or slicer aperture. It is held at every
+# corner until the model sets it.
 
 SETTINGS = {
     "boost":   5,      # CTLE code
@@ -152,9 +161,12 @@ def write_deck(folder, settings, bits, env, behavioural=False):
     probes += [f"v(d{i})" for i in range(8)]
     lets = [f"let {name} = {probe}" for name, probe in zip(names, probes)]
 
-    deck += ["", ".options klu",
-             f".tran 0.5p {stop:.4e} 0 1p",
+    # rshunt gives the nodes that only gates hold a path to ground, so the
+    # operating point converges at -40 C, where off currents are femtoamperes.
+    deck += ["", ".options klu rshunt=1e10",
+             f".tran 0.5p {stop:.4e} 0 2p",
              ".control",
+             "set numdgt=15",
              "set wr_singlescale",
              "set wr_vecnames",
              "run"] + lets + [
@@ -171,9 +183,11 @@ def run_ngspice(folder):
                     "set ng_nomodcheck\n"
                     f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
     log = folder / "lane.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as handle:
         code = subprocess.call(["ngspice", "-b", "lane.sp"], cwd=folder,
                                stdout=handle, stderr=subprocess.STDOUT)
+    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if any(word in line.lower() for word in ("error", "aborted", "timestep too small",
@@ -182,26 +196,48 @@ def run_ngspice(folder):
     if code != 0 or bad or not (folder / "lane.dat").exists():
         sys.stderr.write(text[-4000:])
         raise SystemExit(f"ngspice failed (exit {code}): {bad[:3]}")
+    return cpu_seconds
 
 
 # ---------------------------------------------------------------------------
 # Measurement
 # ---------------------------------------------------------------------------
 
-def measure(folder, bits, names, vdd):
-    data = wave.read_wrdata(folder / "lane.dat", names)
-    time = data["time"]
+def slice_eyes(time, data, window, vdd):
+    """Eye of each half-rate summer at its own slicer's sampling instants."""
+    pattern = prbs.prbs7(127)
+    slices = []
+    for summer, clock in (("sume", "ck0"), ("sumo", "ck180")):
+        edges = eye.rising_edges(time, data[clock], vdd / 2)
+        edges = edges[(edges >= window[0]) & (edges <= window[1])]
 
-    # data arrival at the pads
-    vin = data["vin"]
-    after = time > TX_START
-    moved = np.nonzero(after & (np.abs(vin) > 0.05))[0]
+        # The bit under each instant comes from aligning the summer's signs with
+        # the pattern. A closed eye misaligns and so reads as closed.
+        signs = (eye.sample(time, data[summer], edges) > 0).astype(np.uint8)
+        offset, _ = compare.best_alignment(signs, pattern, stride=2)
+        slice_bits = np.array([pattern[(offset + 2 * k) % 127] for k in range(len(edges))])
+        slices.append((summer, edges, slice_bits, eye.eye(time, data[summer], edges, slice_bits, UI)))
+    return slices
+
+
+def compared_window(time, vin):
+    """Times at the pads of the compared bits, after the settling bits."""
+    moved = np.nonzero((time > TX_START) & (np.abs(vin) > 0.05))[0]
     if moved.size == 0:
         raise SystemExit("no data reached the lane input")
     arrival = time[moved[0]]
     window = (arrival + SETTLE_BITS * UI, arrival + (SETTLE_BITS + COMPARE_BITS) * UI)
     if window[1] > time[-1]:
         raise SystemExit("run ends before the compared bits")
+    return window
+
+
+def measure(folder, bits, names, vdd):
+    data = wave.read_wrdata(folder / "lane.dat", names)
+    time = data["time"]
+
+    vin = data["vin"]
+    window = compared_window(time, vin)
 
     # input mean over the compared bits
     inside = (time >= window[0]) & (time <= window[1])
@@ -209,39 +245,19 @@ def measure(folder, bits, names, vdd):
 
     # deserialized bits against the pattern
     stream = deser.words_at_edges(time, [data[f"d{i}"] for i in range(8)], data["ck1g75"], vdd)
-    pattern = prbs.prbs7(127)
-    compared_first = SETTLE_BITS
-    compared_last = SETTLE_BITS + COMPARE_BITS
-    best = None
-    for latency in range(0, len(stream) - compared_last + 1):
-        observed = np.asarray(stream[compared_first + latency:compared_last + latency])
-        expected = np.asarray(bits[compared_first:compared_last])
-        errors = compare.count_errors(observed, expected)
-        if best is None or errors < best[1]:
-            best = (latency, errors)
-    if best is None:
-        raise SystemExit(f"deserializer gave {len(stream)} bits, too few to compare {compared_last}")
-    latency, errors = best
+    latency, errors, compared = compare.best_latency(stream, bits, SETTLE_BITS, COMPARE_BITS)
 
     # eyes at the summer outputs
-    results = []
-    offsets = []
-    for summer, clock in (("sume", "ck0"), ("sumo", "ck180")):
-        edges = eye.rising_edges(time, data[clock], vdd / 2)
-        edges = edges[(edges >= window[0]) & (edges <= window[1])]
-        signs = (eye.sample(time, data[summer], edges) > 0).astype(np.uint8)
-        offset, _ = compare.best_alignment(signs, pattern, stride=2)
-        slice_bits = np.array([pattern[(offset + 2 * k) % 127] for k in range(len(edges))])
-        result = eye.eye(time, data[summer], edges, slice_bits, UI)
-        results.append(result)
-        offsets.append(result.centre_ps)
+    slices = slice_eyes(time, data, window, vdd)
+    results = [result for _, _, _, result in slices]
+    offsets = [result.centre_ps for result in results]
     worst = eye.worst_eye(results)
 
     energy_pj = energy.energy_pj_per_bit(time, data["idd"], vdd, window[0], window[1], BIT_RATE)
 
     return {
         "errors": errors,
-        "bits": COMPARE_BITS,
+        "bits": compared,
         "latency_bits": latency,
         "eye_mv": worst.height_mv,
         "eye_ui": worst.width_ui,
@@ -293,8 +309,10 @@ def main():
     bits = prbs.prbs7(count)
 
     names = write_deck(folder, settings, bits, env, behavioural=bool(args.behavioural))
-    run_ngspice(folder)
+    cpu_seconds = run_ngspice(folder)
     figures = measure(folder, bits, names, vdd)
+    figures["simulated_bits"] = count
+    figures["cpu_s_per_bit"] = cpu_seconds / count
 
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")

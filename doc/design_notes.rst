@@ -118,3 +118,119 @@ The first synthetic eye of the eye test moved edges early and late by
 transition count. Transitions alternate in direction, so every falling edge
 was early, which is duty-cycle distortion (0.79 UI against 0.58 UI). Moving
 edges by boundary index gives true two-sided jitter and the exact answer.
+
+5 Decision Feedback Equalizer
+=============================
+
+5.1 Tap DAC headroom at code 63
+-------------------------------
+
+With a 16-fin tap pair and switches as wide as their tails, the drain of the
+bit-5 cell fell to 0.09 V in the slow corners and the tap compressed to
+103 mV. A 24-fin tap pair and switches of twice the tail fins hold the drain
+at 0.14 V or more, and the tap reaches 117 mV at ss_cold.
+
+5.2 Summer tail at the edge of saturation at ss_hot
+---------------------------------------------------
+
+With a 96-fin main pair and a 0.435 V input common mode, the summer tail sat
+at 0.133 V at ss_hot and lost 11 % of its current. A 128-fin pair brings the
+tail to 0.149 V, at the cost of input capacitance on the gain stage.
+
+5.3 No operating point for the loop bench at the cold corners
+-------------------------------------------------------------
+
+Both bench clock sources started at 0 V, which left the clock buffer with no
+valid differential state, and the default solver then failed on the held
+latches. CKN now starts high, as a complementary clock does, and the deck
+uses the KLU solver.
+
+6 Slicer and SR Latch
+=====================
+
+6.1 Trim gates pulled by the integrating nodes
+----------------------------------------------
+
+The first trim used pmos capacitors behind 1-fin gate inverters. The
+integrating nodes coupled into the weakly held sign-bit gate and gave 31 mV of
+offset at code 0. Each gate inverter is now scaled with the device it drives,
+and a matched dummy makes code 0 symmetric.
+
+6.2 Slow SR latch
+-----------------
+
+The first NOR latch with stacked pmos took 30 ps at tt. Inverted-input drivers
+with a weak keeper and nmos-heavy input inverters bring it to 8.3 ps at
+ss_hot with doubled wire loads.
+
+6.3 Operating point with the trim devices
+-----------------------------------------
+
+Source-drain-tied trim capacitors made the DC operating point fail now and
+then at ss_cold and ff_cold. The slicer bench sets the integrating nodes and
+the latch outputs with nodesets.
+
+7 Lane
+======
+
+7.1 Both clock phases low at the operating point
+------------------------------------------------
+
+The first lane bench started CKP and CKN both at 0 V, with the same duty and
+half a period apart. The transient then stopped with a time step too small at
+the first CKN edge. The bench clock is now a true complementary pair whose
+CKN starts high, and a duty error moves the crossing of the pair as it does
+in a real differential clock.
+
+7.2 No operating point at -40 C
+-------------------------------
+
+At ss_cold and ff_cold the lane's operating point failed in every stepping
+method, on nodes that only gates and off devices hold, where the off currents
+are femtoamperes. The lane deck sets rshunt to 10 Gohm, which draws at most
+74 pA a node and lets every corner converge.
+
+7.3 Repeated time points in the waveform file
+---------------------------------------------
+
+At ss_cold with doubled wire loads the solver cut its step to below 1e-17 s,
+and the 9-digit wrdata output printed equal times, which the waveform reader
+rightly refused. The lane deck now writes 15 digits.
+
+7.4 Limiting signal path
+------------------------
+
+At every corner the CTLE saturates on the 700 mVppd low-frequency swing, so
+the chain from the CTLE to the summer works as a limiting amplifier and the
+summer output sits near its full swing of about 240 mV a side. The eye height
+at the summer is therefore set by the summer's swing less the tap, and the
+eye width carries the equalization quality. The model must carry this
+compression, because a linear template would not show it.
+
+8 Offset Loop Settling
+======================
+
+8.1 Trapezoidal ringing in the CAL-step bench
+---------------------------------------------
+
+At a 1 ns step the trapezoidal rule rang on the fast gain-stage poles and the
+output alternated by 3 to 6 mV between time points after the CAL edge, more
+than the 1 mV settling band. The bench uses Gear integration, and halving the
+step changes no figure by more than 0.05 %.
+
+8.2 CAL does not short the input
+--------------------------------
+
+The nmos switch across the gain-stage input is weak at a 0.5 V common mode,
+so 19.4 mV of a 20 mV input offset stays across the input after CAL rises.
+The offset still leaves the output, because CAL also moves the input pair's
+tail current onto a dump pair. The stage is described accordingly.
+
+7.5 Time step of the lane run
+-----------------------------
+
+A lane run with a 1 ps maximum step took about 16 CPU minutes. The maximum
+step is 2 ps, which gave the same figures at tt within 0.05 ps of eye centre,
+0.03 % of eye width and 0.1 % of energy (errors 0 both ways), and runs 37 %
+shorter. Fast edges are still resolved, because the truncation-error control
+shortens the step there.

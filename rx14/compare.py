@@ -46,3 +46,25 @@ def best_alignment(observed, pattern, stride=1):
     errors = np.count_nonzero(pattern[positions] != observed[None, :], axis=1)
     best = int(np.argmin(errors))
     return best, int(errors[best])
+
+
+def best_latency(stream, sent, first, count):
+    """Return (latency, errors, compared) for sent[first:first+count] found in stream.
+
+    stream[first + latency + k] is compared with sent[first + k] for every
+    latency that keeps the whole window inside the stream. The fewest errors
+    win, and on a tie the smallest latency.
+    """
+    stream = _binary(stream, "stream")
+    sent = _binary(sent, "sent")
+    if first < 0 or count < 1 or first + count > sent.size:
+        raise ValueError(f"window {first}..{first + count} does not fit {sent.size} sent bits")
+    if stream.size < first + count:
+        raise ValueError(f"stream holds {stream.size} bits, too few for the window ending at {first + count}")
+    expected = sent[first:first + count]
+    best = None
+    for latency in range(stream.size - first - count + 1):
+        errors = int(np.count_nonzero(stream[first + latency:first + latency + count] != expected))
+        if best is None or errors < best[1]:
+            best = (latency, errors, count)
+    return best

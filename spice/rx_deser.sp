@@ -4,16 +4,20 @@
 *
 * Word alignment after reset
 * Let CK0 rise r be the first CK0 rise after RST falls. RSTS falls after
-* rise r+1, and CK1G75 and CK875 first rise at CK0 rise r+2. The word
-* sampled at CK1G75 rise r+2+4n holds in D0 the even bit sampled at CK0
-* rise r-6+4n, and ERR the error sample of that same edge. Words are valid
-* from n = 2 on, because the 3.5 GHz and 1.75 GHz registers stand still
-* during reset.
+* rise r+1, and CK1G75 and CK875 first rise on rise r+2, two and three
+* divider delays later. Counting the even bit sampled at rise r as bit 0 of
+* the stream, the word sampled at CK1G75 rise n (n = 0 on rise r+2, then
+* every four CK0 periods) holds bit 8n-12 in D0 and the bits after it in
+* D1 to D7, and ERR holds the error sample taken with D0. Words are valid
+* from n = 2, which starts with bit 4, because the 3.5 GHz and 1.75 GHz
+* registers stand still during reset. An RST fall within a few picoseconds
+* of a CK0 rise can move r by one rise, and the word boundary by two bits.
 *
 * Latency
 * From the even slicer's sampling instant to the CK1G75 rise at which the
 * word is sampled is 16 bits (eight CK0 periods) plus the delay of two
-* dividers, 16.6 to 17.1 UI over the corners.
+* dividers, 17.3 UI at tt, from 17.0 UI at ff_cold to 18.2 UI at ss_hot
+* with doubled wire loads.
 
 .subckt rx_deser DE DO ER CK0 CK180 RST D0 D1 D2 D3 D4 D5 D6 D7 ERR CK1G75 CK875 VDD VSS
 

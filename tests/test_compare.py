@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from rx14 import compare
 from rx14.compare import best_alignment, count_errors
 from rx14.prbs import prbs7
 
@@ -86,3 +87,70 @@ def test_bad_alignment_input_raises(observed, pattern, stride):
 def test_bad_count_input_raises(observed, expected):
     with pytest.raises(ValueError):
         count_errors(observed, expected)
+
+
+# ---------------------------------------------------------------------------
+# Latency search
+# ---------------------------------------------------------------------------
+
+def _sent(count=200):
+    from rx14.prbs import prbs7
+    return prbs7(count)
+
+
+def test_latency_known():
+    sent = _sent()
+    stream = np.concatenate([np.zeros(37, dtype=np.uint8), sent])
+    latency, errors, compared = compare.best_latency(stream, sent, 32, 127)
+    assert (latency, errors, compared) == (37, 0, 127)
+
+
+def test_latency_counts_flipped_bits():
+    sent = _sent()
+    stream = np.concatenate([np.ones(5, dtype=np.uint8), sent]).copy()
+    for index in (5 + 40, 5 + 41, 5 + 100):
+        stream[index] ^= 1
+    assert compare.best_latency(stream, sent, 32, 127) == (5, 3, 127)
+
+
+def test_latency_flip_outside_window_is_not_counted():
+    sent = _sent()
+    stream = sent.copy()
+    stream[10] ^= 1
+    stream[170] ^= 1
+    assert compare.best_latency(stream, sent, 32, 127) == (0, 0, 127)
+
+
+def test_latency_inverted_stream_fails_every_bit():
+    sent = _sent(159)
+    stream = 1 - sent
+    latency, errors, _ = compare.best_latency(stream, sent, 32, 127)
+    assert (latency, errors) == (0, 127)
+
+
+def test_latency_tie_takes_smallest_both_orders():
+    sent = np.array([0, 1] * 20, dtype=np.uint8)
+    stream = np.array([0, 1] * 30, dtype=np.uint8)
+    assert compare.best_latency(stream, sent, 4, 10)[0] == 0
+    stream = np.array([1, 0] * 30, dtype=np.uint8)
+    assert compare.best_latency(stream, sent, 4, 10)[0] == 1
+
+
+def test_latency_stream_too_short():
+    sent = _sent()
+    with pytest.raises(ValueError):
+        compare.best_latency(sent[:100], sent, 32, 127)
+
+
+def test_latency_garbled_stream():
+    sent = _sent()
+    with pytest.raises(ValueError):
+        compare.best_latency(np.full(200, 2), sent, 32, 127)
+    with pytest.raises(ValueError):
+        compare.best_latency([], sent, 32, 127)
+
+
+def test_latency_window_outside_sent():
+    sent = _sent(100)
+    with pytest.raises(ValueError):
+        compare.best_latency(np.zeros(300, dtype=np.uint8), sent, 32, 127)

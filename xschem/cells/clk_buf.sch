@@ -60,7 +60,7 @@ C {lab_pin.sym} 3160 -30 0 0 {name=l29 lab=CK0}
 C {lab_pin.sym} 3120 0 0 0 {name=l30 lab=true3}
 C {lab_pin.sym} 3160 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 3160 0 0 0 {name=l32 lab=VSS}
-T {drives three slicers and the deserializer} 3180 -10 0 0 0.2 0.2 {}
+T {drives the slicer clocks and the deserializer} 3180 -10 0 0 0.2 0.2 {}
 
 T {complement chain} 160 240 0 0 0.3 0.3 {}
 C {pfet.sym} 200 360 0 0 {name=N9 l=20n nfin=4}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 3160 330 0 0 {name=l61 lab=CK180}
 C {lab_pin.sym} 3120 360 0 0 {name=l62 lab=complement3}
 C {lab_pin.sym} 3160 390 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 3160 360 0 0 {name=l64 lab=VSS}
-T {drives three slicers and the deserializer} 3180 350 0 0 0.2 0.2 {}
+T {drives the slicer clocks and the deserializer} 3180 350 0 0 0.2 0.2 {}
 
 T {cross coupling} 160 600 0 0 0.3 0.3 {}
 C {pfet.sym} 200 720 0 0 {name=N17 l=20n nfin=4}
