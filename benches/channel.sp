@@ -19,18 +19,19 @@ RLTP TOP  0    50
 RLTN TON  0    50
 
 * ---------------------------------------------------------------------------
-* Whole channel, 50 ohm per side
+* Whole channel into the lane's termination
 * ---------------------------------------------------------------------------
 * Trapezoid of one UI at the 50 % points (38.1 ps top, 33.3 ps ramps, which
-* are 20 ps from 20 % to 80 %), starting at t = 0.
+* are 20 ps from 20 % to 80 %), starting at t = 0. The far end is rx_term on
+* the lane supply, so the pulse is the one that the lane receives.
 
 VCP  CSP  0    dc 0 ac  0.5 pulse(0  0.5 0 33.33p 33.33p 38.1p 1u)
 VCN  CSN  0    dc 0 ac -0.5 pulse(0 -0.5 0 33.33p 33.33p 38.1p 1u)
 RCP  CSP  TXP  50
 RCN  CSN  TXN  50
 XC   TXP  TXN  RXP  RXN  channel
-RLCP RXP  0    50
-RLCN RXN  0    50
+VDD  VDD  0    {vdd}
+XRT  RXP  RXN  VCM  VDD  0  rx_term
 
 .control
 set wr_singlescale

@@ -164,7 +164,7 @@ def write_deck(folder, settings, bits, env, behavioural=False):
     # rshunt gives the nodes that only gates hold a path to ground, so the
     # operating point converges at -40 C, where off currents are femtoamperes.
     deck += ["", ".options klu rshunt=1e10",
-             f".tran 0.5p {stop:.4e} 0 2p",
+             f".tran 0.5p {stop:.4e} 0 1p",
              ".control",
              "set numdgt=15",
              "set wr_singlescale",

@@ -229,8 +229,72 @@ tail current onto a dump pair. The stage is described accordingly.
 7.5 Time step of the lane run
 -----------------------------
 
+A lane run with a 1 ps maximum step takes about 16 CPU minutes. A 2 ps step
+gave the same figures at tt (eye centre within 0.05 ps, eye width within
+0.03 %, energy within 0.1 %, no errors either way) in 37 % less time, but at
+ff_cold the transient stopped at 2.8 ns with a time step too small on the
+reference node, with and without doubled wire loads. The lane runs at 1 ps,
+which every corner completes.
+
+8 Offset Loop Settling
+======================
+
+8.1 Trapezoidal ringing in the CAL-step bench
+---------------------------------------------
+
+At a 1 ns step the trapezoidal rule rang on the fast gain-stage poles and the
+output alternated by 3 to 6 mV between time points after the CAL edge, more
+than the 1 mV settling band. The bench uses Gear integration, and halving the
+step changes no figure by more than 0.05 %.
+
+8.2 CAL does not short the input
+--------------------------------
+
+The nmos switch across the gain-stage input is weak at a 0.5 V common mode,
+so 19.4 mV of a 20 mV input offset stays across the input after CAL rises.
+The offset still leaves the output, because CAL also moves the input pair's
+tail current onto a dump pair. The stage is described accordingly.
+
+7.5 Time step of the lane run
+-----------------------------
+
 A lane run with a 1 ps maximum step took about 16 CPU minutes. The maximum
 step is 2 ps, which gave the same figures at tt within 0.05 ps of eye centre,
 0.03 % of eye width and 0.1 % of energy (errors 0 both ways), and runs 37 %
 shorter. Fast edges are still resolved, because the truncation-error control
 shortens the step there.
+
+9 Clocking and Deserializer
+===========================
+
+9.1 Divider skipped cycles at ss_hot
+------------------------------------
+
+With doubled wire loads at ss_hot, div2 skipped cycles. Q and QB drove every
+flop clock pin from inside the toggle loop, so the new QB reached the master
+only as it closed. A light inverter now closes the internal loop, and separate
+8-fin drivers serve Q and QB.
+
+9.2 No operating point for the deserializer benches at -40 C
+------------------------------------------------------------
+
+Newton iteration, gmin stepping and source stepping all failed on the stored
+states of the flops at -40 C. The deserializer and clock buffer benches start
+from zero with uic, because the divider reset sets every state within a few
+clock periods. The lane deck converges with rshunt instead (7.2).
+
+9.3 False word errors at ss_hot
+-------------------------------
+
+The word check first assumed that CK1G75 follows its CK0 edge by less than a
+period, but two dividers take 151 ps at ss_hot with doubled wire loads, and
+the check reported 40 false errors. It now takes the last CK0 rise at least
+35 ps before the CK1G75 rise.
+
+9.4 Clock skew of the first buffer
+----------------------------------
+
+The first clock buffer (chains of 2, 4, 10 and 24 fins, cross-coupled by 2
+and 8) had 1.44 ps of skew at ss_hot with doubled wire loads. Chains of 4, 10,
+24 and 60 fins cross-coupled by 4 and 20 hold it to 0.62 ps with the real
+slicer load, at about 0.3 mA.

@@ -93,7 +93,7 @@ will carry it.
        corner, so five time constants are at most 4 us (3500 words). The
        sequencer must wait that long after every change of CAL before it
        votes or runs the LMS.
-     - Gain bench figure ``dcoc_corner_mhz`` and cal_step bench figure
-       ``settle_us`` (the output settling after a CAL step with a 20 mV input
-       offset), each held by a goal of the project's configuration. The wait
-       and its logic-bench case are pending under ``logic``.
+     - Rows ``dcoc_corner_floor`` (gain bench) and ``dcoc_cal_settle``
+       (cal_step bench, the output settling after a CAL step with a 20 mV
+       input offset) of the project's configuration, at every corner. The
+       wait and its logic-bench case are pending under ``logic``.
