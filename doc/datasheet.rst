@@ -130,7 +130,73 @@ the word alignment is fixed from reset.
 5 Results
 =========
 
-RESULTS
+The figures below come from the schematic, in the whole sign-off run of the
+commit that added them (``signoff run signoff/lane.toml`` on a clean clone).
+Each lane run carries 247 bits of PRBS7 through the channel and the lane in
+ngspice, and compares 127 bits after 32 settling bits. A run this short
+proves no low error rate, and ngspice's devices are silent in transient, so
+the error counts say that these 127 bits were right and nothing more.
+
+5.1 Lane
+--------
+
+The lane figures at each corner are listed below. The eye is the worse of the
+two summer outputs, and the centre is the distance from the eye centre to the
+slicer's sampling instant (negative when the eye centre is earlier).
+
+=====================  ======  ========  ========  ===========  ============
+Run                    Errors  Eye (mV)  Eye (UI)  Centre (ps)  Energy (pJ)
+=====================  ======  ========  ========  ===========  ============
+tt                     0       348.9     0.838     -5.6         0.331
+ss_hot                 0       341.0     0.857     -5.5         0.295
+ss_cold                0       303.5     0.707     -10.7        0.303
+ff_cold                0       375.7     0.813     -0.3         0.356
+ss_hot, 48 %, 1 ps     0       341.4     0.856     -6.0         0.295
+tt, wire x2            0       348.9     0.836     -5.9         0.342
+ss_hot, wire x2        0       340.7     0.839     -6.3         0.305
+ss_cold, wire x2       0       303.3     0.691     -11.2        0.312
+ff_cold, wire x2       0       371.6     0.816     0.0          0.367
+=====================  ======  ========  ========  ===========  ============
+
+Doubling every wire load moves the eye height by at most 4.1 mV (ff_cold),
+the eye width by at most 0.018 UI (ss_hot) and the energy by up
+to 3.3 %. The mean differential at the lane input over the compared bits is
+2.5 to 3.0 mV, under the 10 mV at which the bench stops. The lane latency is
+42 bits at every corner. A lane run takes 3.3 to 4.1 CPU seconds a simulated
+bit.
+
+5.2 Blocks
+----------
+
+The block rows are listed below with the worst corner, and with every wire
+load doubled.
+
+=====================  ==============  ===============  ==================
+Row                    Limit           Worst            Wire loads x2
+=====================  ==============  ===============  ==================
+channel_loss           14.0 - 14.5 dB  14.25 dB         (bench material)
+channel_pulse          5 %             0.19 %           (bench material)
+ctle_peaking           6 dB min        8.21 dB ss_hot   8.18 dB ss_hot
+gain_bandwidth         11.2 GHz min    13.87 GHz ss_hot 12.79 GHz ss_hot
+gain_peaking           3 dB max        0 dB             0 dB
+dfe_loop               71.4 ps max     23.4 ps ss_hot   28.9 ps ss_hot
+=====================  ==============  ===============  ==================
+
+The project's own rows are listed below, met at every corner.
+
+=====================  ==============  ===============
+Row                    Limit           Worst
+=====================  ==============  ===============
+dcoc_corner_floor      0.2 MHz min     0.241 MHz ss_hot
+dcoc_cal_settle        4 us max        2.50 us ss_hot
+deser_words            0               0
+clock_skew             1 ps max        0.54 ps ss_hot
+clock_duty             48 - 52 %       50.1 % ff_cold
+=====================  ==============  ===============
+
+.. image:: channel_loss.png
+
+.. image:: lane_eye_tt.png
 
 6 Bench Settings
 ================
@@ -138,7 +204,26 @@ RESULTS
 Until the logic trains the lane on the model, the lane bench drives fixed
 codes, listed below with the reason for each.
 
-SETTINGS
+==============  =======  ===================================================
+Setting         Value    Reason
+==============  =======  ===================================================
+BOOST           5        tallest behavioural eyes lay at boost 3 to 7 with
+                         taps of 32 to 64 mV, and boost 5 sits in the middle
+TAP             24       about 55 mV at the summer (2.31 mV a step at tt),
+                         the behavioural lane's best first post-cursor
+THR             32       near the summer's one level, not judged yet
+TRIME, TRIMO,   0        no trim, because no mismatch is simulated in the
+TRIMX                    lane run
+CAL, DCOCEN     0, 1     data mode with the offset loop running
+Clock phase     58 ps    CKP rise after the first transmitted bit edge,
+                         modulo 142.9 ps. The first transistor run at tt
+                         put the eye centre 12 ps before the sampling
+                         instant at 70 ps, the behavioural eye centre.
+==============  =======  ===================================================
+
+The phase is held at every corner, so the distance from the eye centre to
+the sampling instant, printed by the lane bench at each corner, shows how far
+a fixed phase drifts over process, supply and temperature.
 
 7 Open Items
 ============

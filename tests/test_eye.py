@@ -12,14 +12,14 @@ UI = 1 / 14e9
 STEP = 0.1e-12
 
 
-def jittered_nrz(bits, amplitude, ramp, jitter, lead):
+def jittered_nrz(bits, amplitude, ramp, jitter, preamble):
     """NRZ with linear edges, early by jitter on even boundaries, late on odd."""
-    time = np.arange(0, lead + (len(bits) + 1) * UI, STEP)
+    time = np.arange(0, preamble + (len(bits) + 1) * UI, STEP)
     corners_t = [0.0]
     corners_v = [amplitude if bits[0] else -amplitude]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
-            boundary = lead + k * UI + (jitter if k % 2 else -jitter)
+            boundary = preamble + k * UI + (jitter if k % 2 else -jitter)
             corners_t += [boundary - ramp / 2, boundary + ramp / 2]
             corners_v += [corners_v[-1], -corners_v[-1]]
     corners_t.append(time[-1])
@@ -72,11 +72,11 @@ def test_garbled_waveform_raises(time, v):
 @pytest.mark.parametrize("offset", [10e-12, -10e-12])
 def test_open_eye_with_known_centre(offset):
     bits = prbs7(127)
-    lead = 2 * UI
-    time, v = jittered_nrz(bits, 0.1, 20e-12, 15e-12, lead)
+    preamble = 2 * UI
+    time, v = jittered_nrz(bits, 0.1, 20e-12, 15e-12, preamble)
 
     # Sampling instants early by offset, so the centre sits at +offset
-    centres = lead + (np.arange(1, 126) + 0.5) * UI
+    centres = preamble + (np.arange(1, 126) + 0.5) * UI
     result = eye(time, v, centres - offset, bits[1:126], UI)
     assert result.height_mv == pytest.approx(200.0, abs=0.5)
     assert result.width_ui == pytest.approx((UI - 30e-12) / UI, abs=0.005)
