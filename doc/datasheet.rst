@@ -130,8 +130,8 @@ the word alignment is fixed from reset.
 5 Results
 =========
 
-The figures below come from the schematic, in the whole sign-off run of the
-commit that added them (``signoff run signoff/lane.toml`` on a clean clone).
+The figures below come from the schematic, in the whole sign-off run of
+commit c57cb69 (``signoff run signoff/lane.toml`` on a clean clone).
 Each lane run carries 247 bits of PRBS7 through the channel and the lane in
 ngspice, and compares 127 bits after 32 settling bits. A run this short
 proves no low error rate, and ngspice's devices are silent in transient, so

@@ -22,9 +22,10 @@ models.
 
 The table below gives every row of the specification with the worst figure
 over the corners. All figures come from the schematic, in the whole sign-off
-run (`signoff run signoff/lane.toml`, the test command) of the commit that
-added this table, on a clean clone. The lane figures are transient runs of
-247 bits through the channel with 127 bits compared after 32 settling bits.
+run (`signoff run signoff/lane.toml`, within the test command) of commit
+c57cb69 on a clean clone, and again of e34693b with the same figures. The
+lane figures are transient runs of 247 bits through the channel, with 127
+bits compared after 32 settling bits.
 Rows of the model, the logic, the flow and the mismatch benches are not built
 yet and stand in `signoff/pending`.
 
