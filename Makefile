@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLIST := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER  ?= tt
 
-.PHONY: all netlists lane behav channel plots test pytest signoff clean
+.PHONY: all netlists model lane model-bench tap_trade behav channel plots crossed test pytest signoff clean
 
 all: netlists
 
@@ -28,11 +28,40 @@ build/xschem/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/symbo
 .NOTPARALLEL: netlists
 
 # ---------------------------------------------------------------------------
+# Receiver model library
+# ---------------------------------------------------------------------------
+# The .ibs and .ami files are copied beside the library, because an IBIS
+# file may name its executable only in its own folder or below.
+
+MODEL_LIB := build/model/librx14_ami.so
+
+model: $(MODEL_LIB) build/model/rx14.ibs build/model/rx14.ami
+
+$(MODEL_LIB): model/rx14_ami.cpp model/rx14_ami.h
+	@mkdir -p build/model
+	g++ -O2 -fPIC -shared -std=c++17 -Wall -Wextra -o $@ model/rx14_ami.cpp
+
+build/model/rx14.%: model/rx14.%
+	@mkdir -p build/model
+	cp $< $@
+
+# ---------------------------------------------------------------------------
 # Benches while designing
 # ---------------------------------------------------------------------------
 
-lane: netlists
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
+# One lane run at the corner named, with the plain clock and wire loads
+ONE_RUN := --at wire_scale=1.0 --at clock_duty=0.5 --at clock_skew_ps=0.0
+
+lane: netlists model
+	signoff sim signoff/lane.toml lane --corner $(CORNER) $(ONE_RUN)
+
+model-bench: netlists model
+	signoff sim signoff/lane.toml model --corner $(CORNER)
+
+# Lane and model at tap codes 0 and 24 at tt, out of CI
+tap_trade: netlists model
+	signoff sim sweeps/tap_trade.toml lane_tap0 --corner tt --out build/tap_trade/tap0
+	signoff sim sweeps/tap_trade.toml lane_tap24 --corner tt --out build/tap_trade/tap24
 
 channel:
 	signoff sim signoff/lane.toml channel --corner $(CORNER)
@@ -44,20 +73,55 @@ behav:
 # Plots for the datasheet
 # ---------------------------------------------------------------------------
 
-plots: netlists
+plots: netlists model
 	$(PYTHON) tools/plot_channel.py
-	signoff sim signoff/lane.toml lane --corner tt --out build/signoff/eye
+	signoff sim signoff/lane.toml lane --corner tt $(ONE_RUN) --out build/signoff/eye
 	$(PYTHON) tools/plot_eye.py build/signoff/eye/spec/lane/tt doc/lane_eye_tt.png \
 	    "lane bench at tt, schematic, 127 compared bits after 32 settling bits"
+
+# ---------------------------------------------------------------------------
+# Crossed corners, out of CI
+# ---------------------------------------------------------------------------
+# Each block bench runs once at each crossing of crossed/crossed.toml, one
+# simulation at a time. A run is LABEL:BENCH or LABEL:BENCH:PARAM=VALUE. A
+# failed run is left for the table, which fails the target after writing it.
+
+CROSSINGS    := x1 x2 x3 x4
+CROSSED_RUNS := ctle:ctle gain:gain clk_buf:clk_buf cal_step:cal_step \
+                dfe_loop:dfe_loop dfe_loop_tap63:dfe_loop_tap:tap_code=63 sum_tap:sum_tap
+
+# The tap loop deck ties its code to fixed sources, so a copy with the six
+# bits driven from tap_code is made here and checked for the substitution.
+build/crossed/dfe_loop_tap.sp: benches/dfe_loop.sp crossed/tap_code.sp
+	@mkdir -p build/crossed
+	sed -e 's/^\(Xdfe   INP INN CK0 CK180  \)LO LO LO HI LO HI /\1T0 T1 T2 T3 T4 T5 /' \
+	    -e '/^Vlo /r crossed/tap_code.sp' $< > $@
+	@grep -q '^Xdfe .* T0 T1 T2 T3 T4 T5 ' $@ && grep -q '^VT5 ' $@ \
+	    || { echo "the tap code did not go into $@"; rm -f $@; exit 1; }
+
+crossed: netlists build/crossed/dfe_loop_tap.sp
+	@for run in $(CROSSED_RUNS); do \
+	  label=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; at=$${rest#$$bench}; at=$${at#:}; \
+	  mkdir -p build/crossed/$$label; \
+	  for crossing in $(CROSSINGS); do \
+	    echo "crossed: $$label at $$crossing"; \
+	    /usr/bin/time -f "%U %S" -o build/crossed/$$label/$$crossing.cpu \
+	      signoff sim crossed/crossed.toml $$bench --corner $$crossing -j 1 $${at:+--at $$at} \
+	        --out build/crossed/$$label/$$crossing > build/crossed/$$label/$$crossing.out 2>&1 \
+	      || echo "crossed: signoff sim failed for $$label at $$crossing"; \
+	  done; \
+	done
+	$(PYTHON) tools/crossed_table.py build/crossed doc/crossed_corners.rst \
+	    --runs "$(CROSSED_RUNS)" --crossings "$(CROSSINGS)"
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists model
 	signoff run signoff/lane.toml
 
 test: netlists pytest signoff

@@ -90,12 +90,15 @@ meas ac max_db    max gain_db from=1e8 to=5e10
 let dcoc_corner_mhz = corner_hz/1e6
 let bw_ghz          = bw_hz/1e9
 let peaking_db      = max_db - midband_gain_db
+meas ac gain_2g_db find gain_db at=2e9
+let shelf_db        = midband_gain_db - gain_2g_db
 if peaking_db < 0
   let peaking_db = 0
 end
 print bw_ghz
 print peaking_db
 print dcoc_corner_mhz
+print shelf_db
 .endc
 
 .end

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rx14 import compare, deser, energy, eye, prbs, tx, wave  # noqa: E402
+from rx14 import compare, deser, energy, error_slicer, eye, prbs, tx, wave  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Line and clock
@@ -37,17 +37,12 @@ TAIL_BITS    = 48             # deserializer latency and the last word
 # ---------------------------------------------------------------------------
 # Bench settings
 # ---------------------------------------------------------------------------
-# Static codes until the logic trains them on the model. The boost and tap
-# were chosen on the behavioural lane (benches/behav). A sweep of boost 3, 5
-# and 7 against tap codes 0 to 48 at 2 mV a step gave its tallest eyes, 95 to
-# 131 mV, with taps of 16 to 32, and boost 5 with tap 24 gave 125 mV and
-# 0.70 UI in the middle of that region. On the transistor summer the same
-# code is about 55 mV at 2.31 mV a step (tt). The threshold sits
-# near the summer's one level and is not judged yet. The clock phase moved
-# from 70 ps, the behavioural eye centre, to 58 ps after the first transistor
-# run at tt put the eye centre 12 ps before the sampling instant, because the
-# behavioural lane has no clock buffer or slicer aperture. It is held at every
-# corner until the model sets it.
+# The model chooses BOOST, TAP and THR and the clock phase at the corner of
+# the run, from block benches of the same run, and they replace the values
+# below. The behavioural lane has no model and runs these values. Its boost
+# and tap came from a sweep of boost 3, 5 and 7 against tap codes 0 to 48,
+# and the phase from the first transistor run at tt. The trims stay at 0,
+# because no mismatch is simulated in a lane run.
 
 SETTINGS = {
     "boost":   5,      # CTLE code
@@ -153,11 +148,11 @@ def write_deck(folder, settings, bits, env, behavioural=False):
     for index, net in enumerate([f"d{i}" for i in range(8)] + ["err", "ck1g75", "ck875"]):
         deck.append(f"Cload{index} {net} 0 {{{PAD_LOAD}+1f*wire_scale}}")
 
-    names = ["vin", "sume", "sumo", "ck0", "ck180", "ck1g75", "idd"] + [f"d{i}" for i in range(8)]
+    names = ["vin", "sume", "sumo", "ck0", "ck180", "ck1g75", "idd", "er"] + [f"d{i}" for i in range(8)]
     probes = ["v(rxp)-v(rxn)",
               "v(xlane.xdfe.sep)-v(xlane.xdfe.sen)",
               "v(xlane.xdfe.sop)-v(xlane.xdfe.son)",
-              "v(xlane.ck0)", "v(xlane.ck180)", "v(ck1g75)", "i(vdd)"]
+              "v(xlane.ck0)", "v(xlane.ck180)", "v(ck1g75)", "i(vdd)", "v(xlane.er)"]
     probes += [f"v(d{i})" for i in range(8)]
     lets = [f"let {name} = {probe}" for name, probe in zip(names, probes)]
 
@@ -232,7 +227,7 @@ def compared_window(time, vin):
     return window
 
 
-def measure(folder, bits, names, vdd):
+def measure(folder, bits, names, vdd, aperture_s, trip_mv):
     data = wave.read_wrdata(folder / "lane.dat", names)
     time = data["time"]
 
@@ -255,23 +250,113 @@ def measure(folder, bits, names, vdd):
 
     energy_pj = energy.energy_pj_per_bit(time, data["idd"], vdd, window[0], window[1], BIT_RATE)
 
+    # heights where the slicers sample, one aperture after their clock crossing
+    sample_heights = [eye.height_at(time, data[summer], edges, slice_bits, aperture_s)
+                      for summer, edges, slice_bits, _ in slices]
+    centre_ui = max(abs(result.centre_ps * 1e-12 - aperture_s) for result in results) / UI
+
+    # error latch read half a period after every CK0 crossing, where its
+    # decision has settled and the next one has not started
+    _, even_edges, even_bits, _ = slices[0]
+    errors_sampled = error_slicer.latch_samples(time, data["er"], even_edges + UI, vdd)
+    err_ratio = error_slicer.ratio_on_ones(errors_sampled, even_bits)
+    one_level = error_slicer.one_level_mv(
+        eye.sample(time, data["sume"], even_edges + aperture_s), even_bits)
+
     return {
         "errors": errors,
         "bits": compared,
         "latency_bits": latency,
         "eye_mv": worst.height_mv,
         "eye_ui": worst.width_ui,
+        "eye_sample_mv": min(sample_heights),
         "eye_even_mv": results[0].height_mv,
         "eye_odd_mv": results[1].height_mv,
         "eye_centre_even_ps": offsets[0],
         "eye_centre_odd_ps": offsets[1],
+        "eye_centre_ui": centre_ui,
+        "err_ratio": err_ratio,
+        "err_samples": int(np.count_nonzero(even_bits == 1)),
+        "one_level_mv": one_level,
+        "one_level_margin_mv": one_level - trip_mv,
         "energy_pj": energy_pj,
         "input_mean_mv": input_mean_mv,
-    }
+    }, time, data, slices
+
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+
+def model_stage(folder, env):
+    """Characterize the blocks, fit the model and choose the codes and phase."""
+    from model import characterize, rx14model
+
+    try:
+        made = characterize.characterize(folder / "model", env)
+    except (characterize.CharacterizationError, ValueError) as error:
+        raise SystemExit(f"characterization failed: {error}")
+    model = rx14model.Model(made["params"])
+    pulse = rx14model.read_pulse(made["pulse"])
+
+    choice = rx14model.choose_boost(model, pulse, made["pulse"])
+    linear = rx14model.peak_distortion(model, pulse, choice.codes, compression=False, steps=65)
+    margin = rx14model.margin_ui(model, pulse, choice.codes)
+    phase_ps = rx14model.clock_phase_ps(model, choice.pda.centre_s)
+
+    # bathtub data for the datasheet plot
+    needed_mv = 2 * rx14model.Q_1E12 * margin.noise_mv
+    rows = np.column_stack([margin.pda.phases_s * 1e12, margin.pda.heights_mv,
+                            linear.phases_s * 1e12, linear.heights_mv])
+    np.savetxt(folder / "bathtub.txt", rows,
+               header=f"phase_ps height_mv linear_phase_ps linear_height_mv; "
+                      f"needed_mv {needed_mv:.4f}; rj_ps {rx14model.RJ_RMS * 1e12:.3f}")
+
+    figures = dict(made["figures"])
+    figures.update({
+        "eye_mv": choice.pda.height_mv,
+        "eye_ui": choice.pda.width_ui,
+        "eye_linear_mv": linear.height_mv,
+        "margin_ui": margin.margin_ui,
+        "noise_out_mv": margin.noise_mv,
+        "boost": choice.codes.boost,
+        "tap": choice.codes.tap,
+        "thr": choice.codes.thr,
+        "clock_phase_ps": phase_ps,
+    })
+    for boost, tap, thr, height, width, _, pinned in choice.rows:
+        figures[f"boost{boost}_eye_mv"] = height
+        figures[f"boost{boost}_tap"] = tap
+        figures[f"boost{boost}_thr"] = thr
+        figures[f"boost{boost}_pinned"] = len(pinned)
+    return model, choice.codes, phase_ps, figures
+
+
+def model_eyes(model, codes, time, data, slices, aperture_s, compression):
+    """Model eye on the lane's pad waveform, at the lane's instants and bits."""
+    from model import rx14model
+
+    grid = np.arange(0.0, time[-1], model.dt)
+    wave = np.interp(grid, time, data["vin"])
+    first_even = slices[0][1][0]
+    phase_s = (first_even + aperture_s) % (2 * UI)
+    run = model.run(wave, rx14model.Codes(boost=codes.boost, tap=codes.tap, thr=codes.thr),
+                    phase_s, compression=compression)
+    results = []
+    for (summer, edges, slice_bits, _), output in zip(slices, (run.sum_even, run.sum_odd)):
+        results.append(eye.eye(run.time, output, edges, slice_bits, UI))
+    return eye.worst_eye(results), run
+
+
+def print_figures(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="RX14 lane bench")
+    parser.add_argument("--model-only", action="store_true",
+                        help="characterize the blocks and run the model, without the transistor lane")
     parser.add_argument("--phase-ps", type=float, help="override the clock phase setting")
     parser.add_argument("--set", action="append", default=[], help="override a code, NAME=VALUE")
     parser.add_argument("--behavioural", metavar="DIR",
@@ -290,7 +375,21 @@ def main():
         if not env.get(key):
             raise SystemExit(f"{key} is not set: run under signoff")
 
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(env.get("SIGNOFF_VDD", "0.7"))
     settings = dict(SETTINGS)
+
+    # model codes and phase
+    model = None
+    if not args.behavioural:
+        model, codes, phase_ps, model_figures = model_stage(folder, env)
+        if args.model_only:
+            print_figures(model_figures)
+            return
+        settings.update(boost=codes.boost, tap=codes.tap, thr=codes.thr, clock_phase_ps=phase_ps)
+        print_figures({f"model_{key}": value for key, value in model_figures.items()})
+
     if args.phase_ps is not None:
         settings["clock_phase_ps"] = args.phase_ps
     for item in args.set:
@@ -299,10 +398,6 @@ def main():
             raise SystemExit(f"unknown setting {name}")
         settings[name] = type(settings[name])(value)
 
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(env.get("SIGNOFF_VDD", "0.7"))
-
     # the run covers the channel flight, the settling and compared bits, and the deserializer
     flight_bits = 40
     count = flight_bits + SETTLE_BITS + COMPARE_BITS + TAIL_BITS
@@ -310,12 +405,32 @@ def main():
 
     names = write_deck(folder, settings, bits, env, behavioural=bool(args.behavioural))
     cpu_seconds = run_ngspice(folder)
-    figures = measure(folder, bits, names, vdd)
-    figures["simulated_bits"] = count
-    figures["cpu_s_per_bit"] = cpu_seconds / count
 
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    aperture_s = model.aperture if model else 0.0
+    trip_mv = model.thr_trip_v[settings["thr"]] * 1e3 if model else float("nan")
+    figures, time, data, slices = measure(folder, bits, names, vdd, aperture_s, trip_mv)
+    figures.update({"boost": settings["boost"], "tap": settings["tap"], "thr": settings["thr"],
+                    "clock_phase_ps": settings["clock_phase_ps"],
+                    "simulated_bits": count, "cpu_s_per_bit": cpu_seconds / count})
+
+    # model against transistors on the same bits, node and instants
+    if model:
+        from model import rx14model
+        lane_codes = rx14model.Codes(boost=settings["boost"], tap=settings["tap"], thr=settings["thr"])
+        waves = {"time": time, "sume": data["sume"], "sumo": data["sumo"]}
+        for name, compression in (("model", True), ("linear", False)):
+            result, run = model_eyes(model, lane_codes, time, data, slices, aperture_s, compression)
+            waves.update({f"{name}_time": run.time, f"{name}_sume": run.sum_even,
+                          f"{name}_sumo": run.sum_odd})
+            figures[f"{name}_lane_eye_mv"] = result.height_mv
+            figures[f"{name}_lane_eye_ui"] = result.width_ui
+            figures[f"{name}_error_pct"] = 100.0 * abs(result.height_mv - figures["eye_mv"]) / figures["eye_mv"]
+        for index, (_, edges, slice_bits, _) in enumerate(slices):
+            waves[f"edges{index}"] = edges
+            waves[f"bits{index}"] = slice_bits
+        np.savez_compressed(folder / "eyes.npz", **waves)
+
+    print_figures(figures)
     if abs(figures["input_mean_mv"]) > 10.0:
         raise SystemExit(f"input mean {figures['input_mean_mv']:.2f} mV exceeds 10 mV: "
                          "the coupling capacitors carry an offset")

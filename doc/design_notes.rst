@@ -100,6 +100,31 @@ cut the spread to 3.4 times (0.24 to 0.82 MHz).
 The first gain bench drove the line DC-coupled into rx_term, which put the
 CTLE input at 30 mV. The board's 100 nF coupling was added to the bench.
 
+3.7 Gain-stage shelf from the injection pair
+--------------------------------------------
+
+With the offset loop enabled, the gain stage's response fell by 1.2 to
+1.6 dB from 0.1 to 2 GHz, and its group delay from 47 to 19 ps. The lane saw
+this as a post-cursor tail of about 20 % over two UI, and the model's
+gain-stage form could not fit it (0.8 to 1.05 dB). The injection pair's
+gates sat on the 13.4 kohm preamplifier loads with about 8 fF on the node,
+so n0 coupled through the pair's 1.6 fF Cgd and was fed back as a current
+above about 100 MHz. Holding the gate nodes with a large capacitor in a
+test run removed the shelf. A 0.3 pF capacitor from each gate node to VSS
+now divides the coupling to 0.5 % and places the preamplifier pole near
+39 MHz, 48 times the highest loop corner. The response is flat within
+0.2 dB from 0.1 to 4 GHz at every corner, and the loop corner and CAL
+settling did not move. Removing the shelf showed the stage's own peaking,
+2.2 dB at ff_cold, which the raised reference had hidden.
+
+3.8 Dump pair loads the stage with the loop off
+-----------------------------------------------
+
+With DCOCEN low the dump pair shares one tail node and sits in triode, so it
+acts as a resistor across n0 and the stage loses 1.6 dB at tt. DCOCEN is
+high in every mode of operation, so the lane is not affected. A test run with
+one tail for each side removed the loss. It is not applied.
+
 4 Measurement code
 ==================
 
@@ -207,25 +232,6 @@ at the summer is therefore set by the summer's swing less the tap, and the
 eye width carries the equalization quality. The model must carry this
 compression, because a linear template would not show it.
 
-8 Offset Loop Settling
-======================
-
-8.1 Trapezoidal ringing in the CAL-step bench
----------------------------------------------
-
-At a 1 ns step the trapezoidal rule rang on the fast gain-stage poles and the
-output alternated by 3 to 6 mV between time points after the CAL edge, more
-than the 1 mV settling band. The bench uses Gear integration, and halving the
-step changes no figure by more than 0.05 %.
-
-8.2 CAL does not short the input
---------------------------------
-
-The nmos switch across the gain-stage input is weak at a 0.5 V common mode,
-so 19.4 mV of a 20 mV input offset stays across the input after CAL rises.
-The offset still leaves the output, because CAL also moves the input pair's
-tail current onto a dump pair. The stage is described accordingly.
-
 7.5 Time step of the lane run
 -----------------------------
 
@@ -254,15 +260,6 @@ The nmos switch across the gain-stage input is weak at a 0.5 V common mode,
 so 19.4 mV of a 20 mV input offset stays across the input after CAL rises.
 The offset still leaves the output, because CAL also moves the input pair's
 tail current onto a dump pair. The stage is described accordingly.
-
-7.5 Time step of the lane run
------------------------------
-
-A lane run with a 1 ps maximum step took about 16 CPU minutes. The maximum
-step is 2 ps, which gave the same figures at tt within 0.05 ps of eye centre,
-0.03 % of eye width and 0.1 % of energy (errors 0 both ways), and runs 37 %
-shorter. Fast edges are still resolved, because the truncation-error control
-shortens the step there.
 
 9 Clocking and Deserializer
 ===========================
@@ -298,3 +295,57 @@ The first clock buffer (chains of 2, 4, 10 and 24 fins, cross-coupled by 2
 and 8) had 1.44 ps of skew at ss_hot with doubled wire loads. Chains of 4, 10,
 24 and 60 fins cross-coupled by 4 and 20 hold it to 0.62 ps with the real
 slicer load, at about 0.3 mA.
+
+10 Model
+========
+
+10.1 Eye width clipped on flat eyes
+-----------------------------------
+
+The peak-distortion phase scan was first centred on the peak of the linear
+pulse, which for a flat-topped pulse lies at the start of the plateau, and
+the width read 0.54 UI instead of 0.98 UI. The scan is now centred on the
+middle of the widest linear peak-distortion eye.
+
+10.2 Eye grew with the tap under a limiting summer
+--------------------------------------------------
+
+The worst-case patterns come from the linear chain, which still shows a
+post-cursor larger than the tap, while the limiting summer removes it. At tt
+the first model gave 450, 559 and 662 mV at tap codes 0, 24 and 48 against
+448, 349 and 249 mV on the transistor lane. The bit that the tap answers is
+now run both ways through the nonlinear model and the worse case is kept,
+which gives 450, 343 and 240 mV.
+
+10.3 Negative fitted delay
+-------------------------
+
+The summer fit returned a delay of -0.5 ps, which the first parameter reader
+refused. The blocks ahead of the summer are time-invariant, so their delays
+are applied together as one data-path delay, and each path must be causal.
+The fitter now bounds every delay at zero or more.
+
+10.4 Sign-sign dead band of the tap
+-----------------------------------
+
+With discrete cursors on both sides of the main one, the tap can rest
+anywhere in a band where sign(e) does not depend on the previous decision.
+On a test pulse with -20, +50 and +10 mV neighbours the tap stopped at 21 to
+22 codes instead of 25. The model's LMS runs with 1 mV rms input noise,
+which narrows the band.
+
+10.5 Trip-point search cost
+---------------------------
+
+The first trip-point search used 26 slicers with their latches, nine clock
+buffers and two clock edges a step, at 46 CPU seconds a bisection step. The
+search now reads the first clock edge of 15 slicers without latches and two
+buffers, with the common modes taken from the levels run, and takes 65 to
+76 CPU seconds in nine steps.
+
+10.6 Static slope read low
+--------------------------
+
+A straight line through the five sweep points nearest zero read the summer
+gain 0.4 dB low at ff_cold, where it already compresses within a few steps.
+A cubic through seven points is used.

@@ -97,3 +97,135 @@ will carry it.
        (cal_step bench, the output settling after a CAL step with a 20 mV
        input offset) of the project's configuration, at every corner. The
        wait and its logic-bench case are pending under ``logic``.
+
+2 Review of the First Lane
+==========================
+
+The first lane, with every block in transistors and no errors in 127 bits at
+the four corners, was read as netlists and benches, and its waveforms were
+sampled at the slicers' clock edges. The findings are listed below. L1 was
+seen in the waveforms, and L2 and L3 began as hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The threshold DAC reached 142 mV at 0.665 V, below the smallest one
+       sample (152 to 186 mV), so every data one gave ERR = 1 at any code
+       and the threshold LMS ran to its limit.
+     - high
+     - The threshold path was redesigned so that the error slicer's trip
+       point at the summer output spans from near 0 to at least 1.3 times
+       the largest one level, monotonic in code, at every corner.
+     - ``thr`` block bench, which prints the trip point against code with
+       the slicer, the DAC and the summer common mode together. The lane
+       bench samples the error latch at every CK0 edge and prints
+       ``err_ratio`` (row ``err_ratio``, 0.2 to 0.8 at every corner) and
+       ``one_level_margin_mv``.
+   * - L2
+     - The summer's dump pair carries (63 - code) tap units into the loads,
+       so its mismatch moves the offset with the tap code after the trim
+       at tap 0, by up to about 13 mV at 3 sigma.
+     - medium
+     - The offset bench judges the residual at tap codes 0, 24, 48 and 63,
+       and the dump pair is sized or moved off the loads if that misses
+       8 mV.
+     - Pending under ``offset_bench``.
+   * - L3
+     - The headroom-worst crossing (ss, -40 C, 0.665 V, passives at 1.15)
+       and fast-hot at low supply were never run, nor tap code 63.
+     - medium
+     - Each block's shortest bench is run at the crossings that the ranges
+       allow, with tap code 63 where a block has a tap.
+     - ``make crossed``, recorded in the datasheet.
+   * - L4
+     - The eye height was read at the widest opening, not where the slicer
+       samples.
+     - low
+     - The lane prints the height at the sampling instant (the CK0 or CK180
+       crossing plus the StrongARM aperture) beside the eye height.
+     - Lane bench, ``eye_sample_mv``.
+   * - L5
+     - The slicer trim switched 31 and 32 fins at code -1 and none at code
+       0, so the step across zero differed from the others.
+     - low
+     - The trim loads both integrating nodes equally at every code.
+     - ``slicer`` block bench, which sweeps each slicer over all 64 trim
+       codes and prints the range, the largest step and monotonicity.
+   * - L6
+     - The summer limits, so the tap only trades eye height for width and
+       a sign-sign LMS drives it to 0. The bench tap of 24 came from a
+       linear behavioural lane.
+     - medium
+     - The model carries the limiting. The gain plan is decided on the
+       model and recorded in the datasheet.
+     - ``make tap_trade`` runs the lane and the model at tap codes 0 and
+       24 at tt.
+   * - C1
+     - A lane run cost 3.6 to 4.0 CPU seconds a bit, and the whole CI run
+       would pass 250 CPU minutes once the model, logic, mismatch benches
+       and faults were added.
+     - high
+     - The doubled-wire lane rows run at ss_cold only, and the lane's
+       simulation cost was cut.
+     - The CI script prints its own CPU time. Attempts are recorded in the
+       lane-cost attempts document.
+
+3 Review of the Changed Plan
+============================
+
+The plan with the model, the logic and the mismatch benches was read again
+against the findings above, and cases were worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - TRIM leaves the tap at 0 and the threshold near 0, so EQUALIZE sees
+       e = +1 on every one and hits a code limit within a few words.
+     - high
+     - EQUALIZE starts from the model's tap and threshold codes and adapts
+       the threshold alone until its sign dithers. A limit counts only
+       after convergence.
+     - The model's LMS sets the starting codes in the model and lane
+       benches. The logic-bench case is pending under ``logic``.
+   * - P2
+     - With data on the line, a CAL that only shorts the gain-stage input
+       leaks 15 to 25 % of the CTLE output, and the vote reads 50 % over
+       the leak.
+     - high
+     - CAL turns the input pair off as well as shorting it. The leak must
+       stay below one trim step.
+     - Pending under ``cal_leak``.
+   * - P3
+     - ERR leaves the lane once a word, so 127 bits give about 8 error
+       samples on ones.
+     - medium
+     - The lane bench samples the error latch at every CK0 edge.
+     - Lane bench, ``err_ratio`` and ``one_level_margin_mv``.
+   * - P4
+     - The gain-stage form p0 (p^3 + 2 A^2 Af) holds only when w00 = w0.
+     - medium
+     - The model fits D = p0 p^3 + A^2 (Af1 p0 + Af0 p) to the block's
+       complex response.
+     - Model bench, ``gain_fit_db`` and ``gain_fit_gd_ps``, and a fit test
+       that recovers known w0, w00, Af0 and Af1 with w00 different from w0.
+   * - P5
+     - The dump pair's shift between tap 0 and tap 63 leaves the worst of
+       20 seeds under 8 mV in only about 15 % of seed sets.
+     - high
+     - The dump pair is sized or moved off the loads, and the offset bench
+       judges taps 0 to 63.
+     - Pending under ``offset_bench``.

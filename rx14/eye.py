@@ -136,6 +136,22 @@ def eye(time, v, instants, bits, ui, steps=141):
                      heights * 1e3)
 
 
+def height_at(time, v, instants, bits, offset):
+    """Eye height in mV of v sampled at instants + offset, worst one less worst zero."""
+    bits = np.asarray(bits)
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or bits.ndim != 1 or instants.size != bits.size:
+        raise ValueError("instants and bits must be one-dimensional and of equal length")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must hold only 0 and 1")
+    if not (bits == 1).any() or not (bits == 0).any():
+        raise ValueError("an eye needs both ones and zeros")
+    if not np.isfinite(offset):
+        raise ValueError(f"offset must be finite, got {offset}")
+    values = sample(time, v, instants + offset)
+    return float((values[bits == 1].min() - values[bits == 0].max()) * 1e3)
+
+
 def worst_eye(results):
     """Return the eye with the smallest height, then the smallest width."""
     results = list(results)

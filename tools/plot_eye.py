@@ -23,7 +23,7 @@ spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.p
 lane = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lane)
 
-NAMES = ["vin", "sume", "sumo", "ck0", "ck180", "ck1g75", "idd"] + [f"d{i}" for i in range(8)]
+NAMES = ["vin", "sume", "sumo", "ck0", "ck180", "ck1g75", "idd", "er"] + [f"d{i}" for i in range(8)]
 
 
 def main():

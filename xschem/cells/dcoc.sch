@@ -67,6 +67,14 @@ C {res.sym} 720 720 0 0 {name=R6 value="\{13.4k*res_scale\}" m=1}
 C {lab_pin.sym} 720 690 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 720 750 0 0 {name=l28 lab=AN}
 T {matches the other side} 735 710 0 0 0.2 0.2 {}
+C {capa.sym} 720 840 0 0 {name=C18 value="\{0.3p*cap_scale\}" m=1}
+C {lab_pin.sym} 720 810 0 0 {name=l99 lab=AP}
+C {lab_pin.sym} 720 870 0 0 {name=l100 lab=VSS}
+T {outweighs the 1.6 fF Cgd of N4 from n0, pole near 39 MHz, 48x the top loop corner} 735 830 0 0 0.2 0.2 {}
+C {capa.sym} 720 960 0 0 {name=C19 value="\{0.3p*cap_scale\}" m=1}
+C {lab_pin.sym} 720 930 0 0 {name=l101 lab=AN}
+C {lab_pin.sym} 720 990 0 0 {name=l102 lab=VSS}
+T {matches the other side} 735 950 0 0 0.2 0.2 {}
 
 T {injection pair} 120 1380 0 0 0.3 0.3 {}
 C {nfet.sym} 160 1500 0 0 {name=N4 l=20n nfin=144}

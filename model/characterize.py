@@ -1,0 +1,928 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# characterize.py  Block benches and parameter file for the lane model
+# ---------------------------------------------------------------------------
+
+import concurrent.futures
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import fit  # noqa: E402
+from rx14 import tx, wave  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Line, clock and sweeps
+# ---------------------------------------------------------------------------
+
+UI            = 1.0 / 14e9
+PERIOD        = 2.0 * UI
+TX_SWING      = 1.6           # Thevenin open-circuit Vppd
+TX_EDGE       = 20e-12        # 20 to 80 %
+TX_CM         = 0.35
+CLOCK_EDGE    = 15e-12
+PULSE_POINTS  = 64            # pulse samples a UI
+PULSE_SPAN    = 5.6e-9        # pulse file length after the edge
+PULSE_CODE    = 4             # CTLE code behind the pads in the pulse bench
+SOURCE_SWEEP  = 1.4           # floating source, so the pads see half
+GAIN_SWEEP    = 0.4           # gain-stage input, V differential
+THR_CODES     = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+TRIM_CODES    = (-32, -16, -1, 0, 15, 31)
+SEARCH_STEPS  = 9
+THR_RANGE     = (-0.05, 0.70)
+TRIM_RANGE    = (-0.12, 0.12)
+VERNIER_STEP  = 2.0e-12       # aperture offset added every clock period
+VERNIER_COUNT = 10            # clock periods a vernier run
+APERTURE_IN   = 0.01          # small input for the aperture, V differential
+DECISION_IN   = 0.15          # decision-delay input, V differential
+FORMAT        = "rx14-model-1"
+
+FAILURE_WORDS = ("error", "aborted", "timestep too small", "singular", "no convergence",
+                "fatal", "cannot", "unknown")
+
+
+class CharacterizationError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------
+
+def bits_of(value, width):
+    """Unsigned or two's-complement code as a list of bits, LSB first."""
+    value &= (1 << width) - 1
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def code_nets(value, width):
+    return " ".join("hi" if bit else "lo" for bit in bits_of(value, width))
+
+
+_PORTS = {}
+
+
+def cell_ports(env, cell):
+    """Port names of a cell, read from the netlist that signoff hands over."""
+    netlist = env["SIGNOFF_NETLIST"]
+    if netlist not in _PORTS:
+        found = {}
+        with open(netlist) as handle:
+            for line in handle:
+                words = line.split()
+                if len(words) >= 2 and words[0].lower() == ".subckt":
+                    found[words[1].lower()] = [word.upper() for word in words[2:]]
+        _PORTS[netlist] = found
+    if cell not in _PORTS[netlist]:
+        raise CharacterizationError(f"cell {cell} is not in {netlist}")
+    return _PORTS[netlist][cell]
+
+
+def instance(env, name, cell, connections):
+    """Instance line with the nets given by port name, in the cell's own port order."""
+    ports = cell_ports(env, cell)
+    missing = [port for port in ports if port not in connections]
+    if missing:
+        raise CharacterizationError(f"{cell} has ports {missing} that the bench does not drive")
+    return f"{name} {' '.join(connections[port] for port in ports)}  {cell}"
+
+
+def dac_line(env, name, code, thp, thn, vbn="vbn", vdd="vdd", vss="0", low="lo", high="hi"):
+    connections = {f"T{bit}": (high if value else low) for bit, value in enumerate(bits_of(code, 6))}
+    connections.update(THP=thp, THN=thn, VBN=vbn, VDD=vdd, VSS=vss)
+    return instance(env, name, "thr_dac", connections)
+
+
+def slicer_line(env, name, inp, inn, thp, thn, clock, qp, qn, trim, vdd="vdd", vss="0", low="lo", high="hi"):
+    connections = {f"P{bit}": (high if value else low) for bit, value in enumerate(bits_of(trim, 6))}
+    connections.update(INP=inp, INN=inn, THP=thp, THN=thn, CK=clock, QP=qp, QN=qn, VDD=vdd, VSS=vss)
+    return instance(env, name, "sa_slicer", connections)
+
+
+def deck_head(title, env):
+    return [f"* {title}",
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}",
+            "",
+            "Vdd    vdd  0  {vdd}",
+            "Vhi    hi   0  {vdd}",
+            "Vlo    lo   0  0",
+            "Iref   vdd  iref 50u",
+            "Xbias  iref vbn vdd 0  bias_gen",
+            "Cvbn   vbn  0  {1f*wire_scale}",
+            ""]
+
+
+# Front end from the pads to the gain-stage outputs. The pads are board
+# material and follow no corner scale.
+FRONT = """
+.subckt front SP SN OUTP OUTN B0 B1 B2 DCOCEN VBN VDD VSS
+Rsp    SP   rxp  50
+Rsn    SN   rxn  50
+Cpadp  rxp  VSS  150f
+Cpadn  rxn  VSS  150f
+Cwrxp  rxp  VSS  {1f*wire_scale}
+Cwrxn  rxn  VSS  {1f*wire_scale}
+Xterm  rxp rxn vcm VDD VSS  rx_term
+Cwvcm  vcm  VSS  {1f*wire_scale}
+Xctle  rxp rxn ctp ctn B0 B1 B2 VBN VDD VSS  ctle
+Cwctp  ctp  VSS  {1f*wire_scale}
+Cwctn  ctn  VSS  {1f*wire_scale}
+Xgain  ctp ctn OUTP OUTN injp injn VSS VBN VDD VSS  gain_afb
+Xdcoc  OUTP OUTN injp injn DCOCEN VBN VDD VSS  dcoc
+Cwinp  injp VSS  {1f*wire_scale}
+Cwinn  injn VSS  {1f*wire_scale}
+Cwgp   OUTP VSS  {1f*wire_scale}
+Cwgn   OUTN VSS  {1f*wire_scale}
+.ends front
+"""
+
+
+def summers_subckt(env):
+    """Both summers at tap code 0 with static decisions, loaded by their slicers in precharge."""
+    low = {"low": "VSS", "high": "VDD", "vdd": "VDD", "vss": "VSS"}
+    return [".subckt summers INP INN DEP DEN DOP DON SEP SEN SOP SON VBN VDD VSS",
+            "Xsume  INP INN DOP DON SEP SEN VSS VSS VSS VSS VSS VSS VBN VDD VSS  dfe_sum",
+            "Xsumo  INP INN DEP DEN SOP SON VSS VSS VSS VSS VSS VSS VBN VDD VSS  dfe_sum",
+            dac_line(env, "Xthz", 0, "thz", "thz", vbn="VBN", **low),
+            dac_line(env, "Xthr", 0, "thp", "thn", vbn="VBN", **low),
+            slicer_line(env, "Xslie", "SEP", "SEN", "thz", "thz", "VSS", "eqp", "eqn", 0, **low),
+            slicer_line(env, "Xslix", "SEP", "SEN", "thp", "thn", "VSS", "xqp", "xqn", 0, **low),
+            slicer_line(env, "Xslio", "SOP", "SON", "thz", "thz", "VSS", "oqp", "oqn", 0, **low),
+            slicer_line(env, "Xslid", "SOP", "SON", "thz", "thz", "VSS", "dqp", "dqn", 0, **low),
+            "Cw1    SEP  VSS  {1f*wire_scale}",
+            "Cw2    SEN  VSS  {1f*wire_scale}",
+            "Cw3    SOP  VSS  {1f*wire_scale}",
+            "Cw4    SON  VSS  {1f*wire_scale}",
+            "Cw5    thz  VSS  {1f*wire_scale}",
+            "Cw6    thp  VSS  {1f*wire_scale}",
+            "Cw7    thn  VSS  {1f*wire_scale}",
+            ".ends summers", ""]
+
+
+# Common-mode reference: the lane's front end with no input. Its gain-stage
+# and summer outputs give the levels around which the bench drives a block.
+REFERENCE = """
+.subckt cmref GCM SCM VBN VDD VSS
+Xterm  rxp rxn vcm VDD VSS  rx_term
+Xctle  rxp rxn ctp ctn VSS VSS VSS VBN VDD VSS  ctle
+Xgain  ctp ctn gp gn injp injn VSS VBN VDD VSS  gain_afb
+Xdcoc  gp gn injp injn VDD VBN VDD VSS  dcoc
+Xsum   gp gn VSS VDD sp sn VSS VSS VSS VSS VSS VSS VBN VDD VSS  dfe_sum
+Bg     GCM  VSS  V = (v(gp)+v(gn))/2
+Bs     SCM  VSS  V = (v(sp)+v(sn))/2
+.ends cmref
+"""
+
+
+def drive(name, node_p, node_n, centre, differential, resistance):
+    """Differential drive around a reference level, through a source resistance."""
+    return [f"B{name}p {name}_sp 0 V = v({centre}) + v({differential})/2",
+            f"B{name}n {name}_sn 0 V = v({centre}) - v({differential})/2",
+            f"R{name}p {name}_sp {node_p} {resistance}",
+            f"R{name}n {name}_sn {node_n} {resistance}"]
+
+
+def control(lines):
+    return [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames"] + lines + [".endc", ".end"]
+
+
+# ---------------------------------------------------------------------------
+# Front: CTLE and gain-stage AC, CTLE DC transfer
+# ---------------------------------------------------------------------------
+
+def front_deck(env):
+    deck = deck_head("rx14 model front end, AC and CTLE DC transfer", env)
+    deck += FRONT.strip().splitlines() + [""] + summers_subckt(env)
+    deck += ["* floating line source, so the termination sets the common mode",
+             "Vsrc   sp   sn   dc 0 ac 1"]
+    for code in range(8):
+        deck.append(f"Xf{code}   sp sn gp{code} gn{code} {code_nets(code, 3)} hi vbn vdd 0  front")
+    deck += ["* the code-0 path carries both summers and their slicers, as in the lane",
+             "Xsums  gp0 gn0 0 vdd 0 vdd sep sen sop son vbn vdd 0  summers"]
+    for code in range(1, 8):
+        deck += [f"Xsum{code}e gp{code} gn{code} 0 vdd s{code}ep s{code}en 0 0 0 0 0 0 vbn vdd 0  dfe_sum",
+                 f"Xsum{code}o gp{code} gn{code} 0 vdd s{code}op s{code}on 0 0 0 0 0 0 vbn vdd 0  dfe_sum"]
+    names = []
+    lets = []
+    for code in range(8):
+        lets.append(f"let hc{code} = (v(xf{code}.ctp)-v(xf{code}.ctn))/(v(xf{code}.rxp)-v(xf{code}.rxn))")
+        names.append(f"hc{code}")
+    lets.append("let hg = (v(gp0)-v(gn0))/(v(xf0.ctp)-v(xf0.ctn))")
+    lets.append("let h12 = (v(xf0.xgain.n2p)-v(xf0.xgain.n2n))/(v(xf0.xgain.n1p)-v(xf0.xgain.n1n))")
+    lets.append("let h23 = (v(gp0)-v(gn0))/(v(xf0.xgain.n2p)-v(xf0.xgain.n2n))")
+    lets.append("let hs = (v(sep)-v(sen))/(v(gp0)-v(gn0))")
+    names += ["hg", "h12", "h23", "hs"]
+    parts = []
+    for name in names:
+        parts += [f"let {name}_re = real({name})", f"let {name}_im = imag({name})"]
+    columns = " ".join(f"{name}_re {name}_im" for name in names)
+
+    dc_names = ["x"] + [f"y{code}" for code in range(8)]
+    dc_lets = ["let x = v(xf0.rxp)-v(xf0.rxn)"]
+    dc_lets += [f"let y{code} = v(xf{code}.ctp)-v(xf{code}.ctn)" for code in range(8)]
+
+    deck += ["", ".options klu rshunt=1e10"]
+    deck += control(["ac dec 30 1e3 4e10"] + lets + parts + [f"wrdata front_ac.txt {columns}",
+                     f"dc vsrc {-SOURCE_SWEEP} {SOURCE_SWEEP} 0.02"] + dc_lets +
+                    [f"wrdata front_dc.txt {' '.join(dc_names)}"])
+    return deck
+
+
+# ---------------------------------------------------------------------------
+# Large signal: gain stage with the loop open, summer at tap 0
+# ---------------------------------------------------------------------------
+# DCOCEN low leaves the offset loop's dump pair in triode across n0, which
+# lowers the stage gain (2.37 to 1.97 V/V at tt). The loop is therefore
+# opened at its sense pins with DCOCEN high, as the running lane has it, and
+# the DCOCEN-low stage is swept beside it for the record.
+
+def large_deck(env):
+    deck = deck_head("rx14 model gain stage and summer DC transfer", env)
+    deck += FRONT.strip().splitlines() + REFERENCE.strip().splitlines() + [""] + summers_subckt(env)
+    deck += ["Xref   gcm scm vbn vdd 0  cmref",
+             "Vdiff  vd   0  dc 0",
+             "* the CTLE's output resistance"]
+    deck += drive("g", "gip", "gin", "gcm_in", "vd", "{155*res_scale}")
+    deck += ["Bcm    gcm_in 0  V = v(xref.ctp)/2 + v(xref.ctn)/2",
+             "* offset loop running with its sense pins held at the zero-input level",
+             "Xgain  gip gin gp gn injp injn lo vbn vdd 0  gain_afb",
+             "Xdcoc  gcm gcm injp injn hi vbn vdd 0  dcoc",
+             "Cwgp   gp  0  {1f*wire_scale}",
+             "Cwgn   gn  0  {1f*wire_scale}",
+             "Xsums  gp gn lo hi lo hi sep sen sop son vbn vdd 0  summers",
+             "* the same stage with DCOCEN low, for comparison",
+             "Xgoff  gip gin fp fn fjp fjn lo vbn vdd 0  gain_afb",
+             "Xdoff  fp fn fjp fjn lo vbn vdd 0  dcoc",
+             "Xsoff  fp fn lo vdd fsp fsn lo lo lo lo lo lo vbn vdd 0  dfe_sum",
+             "Xsof2  fp fn lo vdd fop fon lo lo lo lo lo lo vbn vdd 0  dfe_sum"]
+    dc_lets = ["let x = v(gip)-v(gin)", "let y = v(gp)-v(gn)", "let s = v(sep)-v(sen)", "let z = v(fp)-v(fn)"]
+    deck += ["", ".options klu rshunt=1e10"]
+    deck += control([f"dc vdiff {-GAIN_SWEEP} {GAIN_SWEEP} 0.005"] + dc_lets + ["wrdata large_dc.txt x y s z"])
+    return deck
+
+
+# ---------------------------------------------------------------------------
+# Levels: tap at every code, threshold DAC at every code, common modes
+# ---------------------------------------------------------------------------
+
+def levels_deck(env):
+    deck = deck_head("rx14 model tap and threshold DAC levels", env)
+    deck += REFERENCE.strip().splitlines() + [""]
+    deck += ["Xref   gcm scm vbn vdd 0  cmref", "", "* tap levels at zero input and a +1 decision"]
+    for code in range(64):
+        taps = code_nets(code, 6)
+        deck.append(f"Xtp{code}  gcm gcm hi lo tp{code}p tp{code}n {taps} vbn vdd 0  dfe_sum")
+    deck += ["", "* threshold DAC at every code"]
+    for code in range(64):
+        deck.append(dac_line(env, f"Xdac{code}", code, f"th{code}p", f"th{code}n"))
+
+    op_names = []
+    op_lets = []
+    for code in range(64):
+        op_lets.append(f"let tap{code} = v(tp{code}n)-v(tp{code}p)")
+        op_lets.append(f"let dac{code} = v(th{code}p)-v(th{code}n)")
+        op_names += [f"tap{code}", f"dac{code}"]
+    op_lets += ["let scm_v = v(scm)", "let gcm_v = v(gcm)"]
+    op_names += ["scm_v", "gcm_v"]
+    prints = [f"echo {name} = $&{name}" for name in op_names]
+
+    deck += ["", ".options klu rshunt=1e10"]
+    deck += control(["op"] + op_lets + prints)
+    return deck
+
+
+# ---------------------------------------------------------------------------
+# Trip points: error slicer against THR, data slicer trim
+# ---------------------------------------------------------------------------
+# Each slicer sees a DC differential around the summer output common mode,
+# through the summer's load resistance. The control loop halves every
+# slicer's interval once a run and reads the decision of the first CK edge,
+# so each step costs one operating point and about 110 ps of transient.
+
+def trip_instances():
+    return [("thr", code) for code in THR_CODES] + [("trim", code) for code in TRIM_CODES]
+
+
+def clock_lines(first):
+    high = PERIOD / 2 - CLOCK_EDGE
+    return [f"Vckp   ckp_src 0 PULSE(0 {{vdd}} {first:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.4e} {PERIOD:.6e})",
+            f"Vckn   ckn_src 0 PULSE({{vdd}} 0 {first:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.4e} {PERIOD:.6e})"]
+
+
+def trip_deck(env, summer_cm):
+    deck = deck_head("rx14 model slicer trip points against THR and trim", env)
+    start = 5e-12
+    deck += [f"Vscm   scm  0  dc {summer_cm:.6f}"] + clock_lines(start)
+    items = trip_instances()
+    group = 8
+    for buffer in range((len(items) + group - 1) // group):
+        deck += [f"Rckp{buffer} ckp_src ckp{buffer} 50",
+                 f"Rckn{buffer} ckn_src ckn{buffer} 50",
+                 f"Xclk{buffer} ckp{buffer} ckn{buffer} ck{buffer} ckb{buffer} vdd 0  clk_buf",
+                 f"Cck{buffer}  ck{buffer}  0  {{3f*wire_scale}}",
+                 f"Cckb{buffer} ckb{buffer} 0  {{3f*wire_scale}}"]
+    deck.append(dac_line(env, "Xthz", 0, "thz", "thz"))
+    for index, (kind, code) in enumerate(items):
+        buffer = index // group
+        if kind == "thr":
+            deck.append(dac_line(env, f"Xdac{index}", code, f"thp{index}", f"thn{index}"))
+            thresholds = (f"thp{index}", f"thn{index}")
+            trim = 0
+        else:
+            thresholds = ("thz", "thz")
+            trim = code
+        deck.append(f"Vd{index} d{index} 0 dc 0")
+        deck += drive(f"i{index}", f"inp{index}", f"inn{index}", "scm", f"d{index}", "{414*res_scale}")
+        deck += [f"Cinp{index} inp{index} 0 {{1f*wire_scale}}",
+                 f"Cinn{index} inn{index} 0 {{1f*wire_scale}}",
+                 slicer_line(env, f"Xsa{index}", f"inp{index}", f"inn{index}", *thresholds, f"ck{buffer}",
+                             f"qp{index}", f"qn{index}", trim),
+                 f"Cqp{index} qp{index} 0 {{2f*wire_scale}}",
+                 f"Cqn{index} qn{index} 0 {{2f*wire_scale}}"]
+
+    # first CKP rise, decision read 70 ps after its crossing
+    evaluate = start + CLOCK_EDGE / 2 + 70e-12
+    body = []
+    for index in range(len(items)):
+        body += [f"let m{index} = ($lo{index} + $hi{index})/2",
+                 f"set mid{index} = \"$&m{index}\"",
+                 f"alter vd{index} dc = $&m{index}"]
+    body.append(f"tran 0.5p {evaluate + 3e-12:.4e} 0 1p")
+    for index in range(len(items)):
+        body += [f"let dq{index} = v(qp{index})-v(qn{index})",
+                 f"meas tran q{index} find dq{index} at={evaluate:.4e}",
+                 f"if q{index} > 0", f"  set hi{index} = \"$mid{index}\"",
+                 "else", f"  set lo{index} = \"$mid{index}\"", "end"]
+    lines = []
+    for index, (kind, _) in enumerate(items):
+        low, high = THR_RANGE if kind == "thr" else TRIM_RANGE
+        lines += [f"set lo{index} = {low}", f"set hi{index} = {high}"]
+    lines += [f"repeat {SEARCH_STEPS}"] + ["  " + line for line in body] + ["end"]
+    for index in range(len(items)):
+        lines += [f"let trip{index} = ($lo{index} + $hi{index})/2", f"echo trip{index} = $&trip{index}"]
+    deck += ["", ".options klu rshunt=1e10"]
+    deck += control(lines)
+    return deck, items
+
+
+# ---------------------------------------------------------------------------
+# Clock path: buffer delay, aperture, decision delay
+# ---------------------------------------------------------------------------
+# The clock buffer carries the lane's loads on CK0 and CK180. Both CK0
+# slicers see a small input that toggles once a period at a time that
+# slides by VERNIER_STEP a period against the clock, one over each half of
+# the range. The CK180 slicer takes a large input and drives its latch and a
+# summer's tap pair for the decision delay.
+
+VERNIER_FROM = 6e-12          # vernier range after the CKP crossing
+
+
+def vernier_edges(first_ckp):
+    """First toggle of each CK0 vernier input, one period after the first edge."""
+    span = VERNIER_COUNT * VERNIER_STEP
+    return [first_ckp + PERIOD + VERNIER_FROM + slot * span for slot in (0, 1)]
+
+
+def clock_deck(env, summer_cm, gain_cm):
+    deck = deck_head("rx14 model clock path, aperture and decision delay", env)
+    start = 40e-12
+    first_ckp = start + CLOCK_EDGE / 2
+    deck += [f"Vscm   scm  0  dc {summer_cm:.6f}", f"Vgcm   gcm  0  dc {gain_cm:.6f}"]
+    deck += clock_lines(start)
+    deck += ["Rckp   ckp_src ckp 50",
+             "Rckn   ckn_src ckn 50",
+             "Cckp   ckp 0 {3f*wire_scale}",
+             "Cckn   ckn 0 {3f*wire_scale}",
+             "Xclk   ckp ckn ck0 ck180 vdd 0  clk_buf",
+             "Cck0   ck0 0 {6f*wire_scale}",
+             "Cck180 ck180 0 {6f*wire_scale}",
+             dac_line(env, "Xthz", 0, "thz", "thz")]
+    toggle = PERIOD + VERNIER_STEP
+    for slicer, edge in zip(("e", "x"), vernier_edges(first_ckp)):
+        deck.append(f"Vv{slicer} v{slicer} 0 PULSE({-APERTURE_IN} {APERTURE_IN} {edge - 1e-12:.5e} "
+                    f"2p 2p {toggle - 2e-12:.5e} {2 * toggle:.5e})")
+    decision_edge = first_ckp + UI + PERIOD - 45e-12
+    deck.append(f"Vvo vo 0 PULSE({-DECISION_IN} {DECISION_IN} {decision_edge:.5e} "
+                f"5p 5p {PERIOD - 5e-12:.5e} {2 * PERIOD:.5e})")
+    for slicer, clock in (("e", "ck0"), ("x", "ck0"), ("o", "ck180")):
+        deck += drive(slicer, f"{slicer}p", f"{slicer}n", "scm", f"v{slicer}", "{414*res_scale}")
+        deck += [f"Ci{slicer}p {slicer}p 0 {{1f*wire_scale}}",
+                 f"Ci{slicer}n {slicer}n 0 {{1f*wire_scale}}",
+                 slicer_line(env, f"Xsa{slicer}", f"{slicer}p", f"{slicer}n", "thz", "thz", clock,
+                             f"q{slicer}p", f"q{slicer}n", 0),
+                 f"Cqp{slicer} q{slicer}p 0 {{1f*wire_scale}}",
+                 f"Cqn{slicer} q{slicer}n 0 {{1f*wire_scale}}"]
+    deck += ["Xsr    qop qon do dob vdd 0  sr_latch",
+             "Cdo    do  0 {2f*wire_scale}",
+             "Cdob   dob 0 {1f*wire_scale}",
+             "* the odd decision drives the even summer's tap pair, tap code 32",
+             "Xts    gcm gcm do dob tsp tsn lo lo lo lo lo hi vbn vdd 0  dfe_sum",
+             "* deserializer and divider loads on the clocks",
+             "Xsync  lo ck0 rsts vdd 0  rst_sync",
+             "Xdiv   ck0 lo c2 c2b vdd 0  div2",
+             "Xfe1   qep ck0 fe1 vdd 0  dff",
+             "Xfx1   qxp ck0 fx1 vdd 0  dff",
+             "Xfe2   fe1 ck180 fe2 vdd 0  dff",
+             "Xfx2   fx1 ck180 fx2 vdd 0  dff",
+             "Xfo2   do ck180 fo2 vdd 0  dff"]
+    names = ["ine", "inx", "ino", "dqe", "dqx", "tap", "ckp", "ck0", "ck180"]
+    lets = ["let ine = v(ep)-v(en)", "let inx = v(xp)-v(xn)", "let ino = v(op)-v(on)",
+            "let dqe = v(qep)-v(qen)", "let dqx = v(qxp)-v(qxn)", "let tap = v(do)-v(dob)",
+            "let ckp = v(ckp)", "let ck0 = v(ck0)", "let ck180 = v(ck180)"]
+    stop = first_ckp + (VERNIER_COUNT + 1.6) * PERIOD
+    deck += ["", ".options klu rshunt=1e10"]
+    deck += control([f"tran 0.5p {stop:.4e} 0 1p"] + lets + [f"wrdata clock.txt {' '.join(names)}"])
+    return deck
+
+
+# ---------------------------------------------------------------------------
+# Channel step at the pads
+# ---------------------------------------------------------------------------
+
+PULSE_EDGE_AT = 100e-12
+
+
+def pulse_deck(env):
+    deck = deck_head("rx14 model channel step into the termination and CTLE", env)
+    deck.insert(3, f".include {ROOT / 'benches' / 'channel' / 'trace.sp'}")
+    ramp = TX_EDGE * tx.RAMP_PER_2080
+    start = PULSE_EDGE_AT - ramp / 2
+    end = PULSE_EDGE_AT + ramp / 2
+    low = TX_CM - TX_SWING / 4
+    high = TX_CM + TX_SWING / 4
+    stop = PULSE_EDGE_AT + PULSE_SPAN + UI + 20e-12
+    deck += [f"Vtxp txp_src 0 PWL(0 {low} {start:.5e} {low} {end:.5e} {high})",
+             f"Vtxn txn_src 0 PWL(0 {high} {start:.5e} {high} {end:.5e} {low})",
+             "Rtxp txp_src txp 50",
+             "Rtxn txn_src txn 50",
+             "Xch  txp txn rxp rxn channel",
+             "Cwrxp rxp 0 {1f*wire_scale}",
+             "Cwrxn rxn 0 {1f*wire_scale}",
+             "Xterm rxp rxn vcm vdd 0  rx_term",
+             "Cwvcm vcm 0 {1f*wire_scale}",
+             f"Xctle rxp rxn ctp ctn {code_nets(PULSE_CODE, 3)} vbn vdd 0  ctle",
+             "Cwctp ctp 0 {1f*wire_scale}",
+             "Cwctn ctn 0 {1f*wire_scale}",
+             "Xgain ctp ctn gp gn injp injn lo vbn vdd 0  gain_afb",
+             "Xdcoc gp gn injp injn hi vbn vdd 0  dcoc",
+             "Cwgp  gp 0 {1f*wire_scale}",
+             "Cwgn  gn 0 {1f*wire_scale}",
+             "Cwinp injp 0 {1f*wire_scale}",
+             "Cwinn injn 0 {1f*wire_scale}",
+             "", ".options klu rshunt=1e10"]
+    deck += control([f"tran 0.5p {stop:.4e} 0 1p", "let pads = v(rxp)-v(rxn)", "wrdata pulse_step.txt pads"])
+    return deck
+
+
+# ---------------------------------------------------------------------------
+# Running ngspice
+# ---------------------------------------------------------------------------
+
+def check_log(text, name):
+    bad = [line for line in text.splitlines()
+           if any(word in line.lower() for word in FAILURE_WORDS) and "warning" not in line.lower()]
+    if bad:
+        raise CharacterizationError(f"{name}: ngspice reports {bad[:3]}")
+
+
+def run_deck(folder, name, deck):
+    """Run one deck in its own folder; returns (log text, CPU seconds)."""
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    (work / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    for old in work.glob("*.txt"):
+        old.unlink()
+    log = work / f"{name}.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    process.returncode = code
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise CharacterizationError(f"{name}: ngspice exit {code}\n{text[-2000:]}")
+    check_log(text, name)
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def run_all(folder, decks, workers=2):
+    """Run decks two at a time; returns the logs and the CPU seconds of each."""
+    logs, cpu = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {pool.submit(run_deck, folder, name, deck): name for name, deck in decks}
+        for job in concurrent.futures.as_completed(jobs):
+            text, seconds = job.result()
+            logs[jobs[job]] = text
+            cpu[jobs[job]] = seconds
+    return logs, cpu
+
+
+# ---------------------------------------------------------------------------
+# Readers
+# ---------------------------------------------------------------------------
+
+def echoed(text, names):
+    """Values printed as 'name = number' by the deck."""
+    values = {}
+    for line in text.splitlines():
+        key, sign, value = line.partition("=")
+        key = key.strip()
+        if sign and key in names:
+            try:
+                values[key] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise CharacterizationError(f"garbled value for {key}: {line.strip()!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharacterizationError(f"deck printed no value for {missing[:4]}")
+    return values
+
+
+def read_table(path, names):
+    try:
+        return wave.read_wrdata(path, names)
+    except (ValueError, KeyError) as error:
+        raise CharacterizationError(f"{path}: {error}") from None
+
+
+def read_complex(path, names):
+    columns = [f"{name}_{part}" for name in names for part in ("re", "im")]
+    data = read_table(path, columns)
+    result = {"freq": data["time"]}
+    for name in names:
+        result[name] = data[f"{name}_re"] + 1j * data[f"{name}_im"]
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------
+
+def loop_corner_hz(freq, response):
+    """First rising crossing of the level 3 dB under the 100 MHz gain."""
+    level_db = 20 * np.log10(np.abs(response))
+    mid = np.interp(np.log10(1e8), np.log10(freq), level_db)
+    below = level_db - (mid - 3.0)
+    for index in range(1, len(freq)):
+        if below[index - 1] < 0 <= below[index] and freq[index] < 1e8:
+            share = -below[index - 1] / (below[index] - below[index - 1])
+            return float(10 ** (np.log10(freq[index - 1]) + share * np.log10(freq[index] / freq[index - 1])))
+    raise CharacterizationError("offset loop corner not found under 100 MHz")
+
+
+def compression_table(linear, actual):
+    """A static curve as a table strictly increasing in its input."""
+    linear = np.asarray(linear, dtype=float)
+    actual = np.asarray(actual, dtype=float)
+    if linear.size < 5 or linear.shape != actual.shape:
+        raise CharacterizationError("compression sweep too short")
+    if not (np.all(np.isfinite(linear)) and np.all(np.isfinite(actual))):
+        raise CharacterizationError("compression sweep holds a NaN or infinite value")
+    order = np.argsort(linear, kind="stable")
+    linear = linear[order]
+    actual = actual[order]
+    # saturated ends can repeat an input to the printed precision
+    keep = np.concatenate([[True], np.diff(linear) > 1e-9 * max(1.0, np.ptp(linear))])
+    linear = linear[keep]
+    actual = actual[keep]
+    if linear.size < 5:
+        raise CharacterizationError("compression sweep input does not move")
+    return linear, actual
+
+
+def slope_at_zero(x, y, points=7):
+    """Slope at zero input of a cubic through the sweep points nearest to zero.
+
+    The cubic term takes up the curvature of a stage that already compresses
+    within a few sweep steps, which a straight line would read as lower gain.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    nearest = np.argsort(np.abs(x), kind="stable")[:points]
+    if nearest.size < points or np.unique(x[nearest]).size < points:
+        raise CharacterizationError("too few sweep points near zero for a slope")
+    return float(np.polyfit(x[nearest], y[nearest], 3)[2])
+
+
+def crossings(time, signal, level, rising=True):
+    """Interpolated times where the signal crosses a level in one direction."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(signal, dtype=float) - level
+    if rising:
+        index = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
+    else:
+        index = np.nonzero((above[:-1] > 0) & (above[1:] <= 0))[0]
+    share = above[index] / (above[index] - above[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def flip_offset(offsets, early):
+    """Offset at which the decision stops following the new input value.
+
+    offsets are step times relative to the clock crossing, early is True
+    where the decision took the new value. The boundary is placed halfway
+    between the last early and first late step, after the fewest wrong
+    labels on either side.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    if offsets.shape != early.shape or offsets.size < 4:
+        raise CharacterizationError("too few aperture samples")
+    order = np.argsort(offsets, kind="stable")
+    offsets = offsets[order]
+    early = early[order]
+    if early.all() or not early.any():
+        raise CharacterizationError("the aperture lies outside the vernier range")
+    # wrong labels if the boundary sits after sample k
+    wrong = [np.count_nonzero(~early[:k]) + np.count_nonzero(early[k:]) for k in range(1, offsets.size)]
+    best = int(np.argmin(wrong)) + 1
+    return float((offsets[best - 1] + offsets[best]) / 2), int(wrong[best - 1])
+
+
+def pulse_from_step(time, step, edge_at, dt, span, ui=UI):
+    """Half of s(t) - s(t - UI) on a uniform grid from the step's edge centre."""
+    time = np.asarray(time, dtype=float)
+    step = np.asarray(step, dtype=float)
+    grid = np.arange(0.0, span + dt / 2, dt)
+    if time[0] > edge_at - ui or time[-1] < edge_at + span:
+        raise CharacterizationError("step run does not cover the pulse span")
+    now = np.interp(grid + edge_at, time, step)
+    before = np.interp(grid + edge_at - ui, time, step)
+    return grid, (now - before) / 2
+
+
+def interpolate_codes(codes, values, count, first=0):
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    order = np.argsort(codes)
+    return np.interp(np.arange(first, first + count), codes[order], values[order])
+
+
+# ---------------------------------------------------------------------------
+# Characterization
+# ---------------------------------------------------------------------------
+
+def measure_front(folder):
+    names = [f"hc{code}" for code in range(8)] + ["hg", "h12", "h23", "hs"]
+    ac = read_complex(folder / "front" / "front_ac.txt", names)
+    dc = read_table(folder / "front" / "front_dc.txt", ["x"] + [f"y{code}" for code in range(8)])
+    return ac, dc
+
+
+def measure_trip(text, items):
+    values = echoed(text, [f"trip{index}" for index in range(len(items))])
+    trip = np.array([values[f"trip{index}"] for index in range(len(items))])
+    ranges = [THR_RANGE if kind == "thr" else TRIM_RANGE for kind, _ in items]
+    for (kind, code), value, (low, high) in zip(items, trip, ranges):
+        margin = (high - low) / 2**SEARCH_STEPS * 2
+        if value < low + margin or value > high - margin:
+            raise CharacterizationError(f"{kind} code {code}: trip point {value:.4f} V at the search limit")
+    thr = [(code, value) for (kind, code), value in zip(items, trip) if kind == "thr"]
+    trim = [(code, value) for (kind, code), value in zip(items, trip) if kind == "trim"]
+    return thr, trim
+
+
+def measure_clock(folder, vdd):
+    names = ["ine", "inx", "ino", "dqe", "dqx", "tap", "ckp", "ck0", "ck180"]
+    data = read_table(folder / "clock" / "clock.txt", names)
+    time = data["time"]
+    half = vdd / 2
+    ckp = crossings(time, data["ckp"], half)
+    ck0 = crossings(time, data["ck0"], half)
+    ck180 = crossings(time, data["ck180"], half)
+    if ckp.size < 3 or ck0.size < 3 or ck180.size < 3:
+        raise CharacterizationError("clock edges missing in the clock bench")
+
+    # buffer delay from the second edge on
+    delays = []
+    for edge in ckp[1:]:
+        later = ck0[ck0 > edge]
+        if later.size:
+            delays.append(later[0] - edge)
+
+    # vernier samples
+    offsets, early = [], []
+    for slicer in ("e", "x"):
+        signal = data[f"in{slicer}"]
+        steps = np.sort(np.concatenate([crossings(time, signal, 0.0, True),
+                                        crossings(time, signal, 0.0, False)]))
+        for edge in ck0[1:]:
+            near = steps[np.abs(steps - edge) < UI]
+            read = edge + 0.42 * PERIOD
+            if near.size != 1 or read > time[-1]:
+                continue
+            new_value = np.sign(np.interp(near[0] + 5e-12, time, signal))
+            decided = np.sign(np.interp(read, time, data[f"dq{slicer}"]))
+            offsets.append(near[0] - edge)
+            early.append(decided == new_value)
+
+    # decision delay at the large input, from CK180 to the tap pair switching
+    switches = np.sort(np.concatenate([crossings(time, data["tap"], 0.0, True),
+                                       crossings(time, data["tap"], 0.0, False)]))
+    decision = []
+    for edge in ck180[1:]:
+        later = switches[(switches > edge) & (switches < edge + PERIOD / 2)]
+        if later.size:
+            decision.append(later[0] - edge)
+
+    if not delays or len(decision) < 3:
+        raise CharacterizationError("clock bench gave no buffer or decision delay")
+    aperture, wrong = flip_offset(offsets, early)
+    return {"buffer_delay": float(np.mean(delays)), "aperture": aperture,
+            "aperture_wrong": wrong, "aperture_samples": len(offsets),
+            "clock_to_switch": float(np.mean(decision))}
+
+
+def characterize(folder, env=None):
+    """Run every block bench at this corner and write params.txt, pulse.txt and fits.txt."""
+    env = dict(os.environ if env is None else env)
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not env.get(key):
+            raise CharacterizationError(f"{key} is not set: run under signoff")
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(env.get("SIGNOFF_VDD", "0.7"))
+    corner = env.get("SIGNOFF_CORNER", "unknown").split()[0] if env.get("SIGNOFF_CORNER") else "unknown"
+    wall = time.time()
+
+    # the levels run gives the common modes that the slicer benches drive around
+    logs, cpu = run_all(folder, [("levels", levels_deck(env)), ("front", front_deck(env))])
+    modes = echoed(logs["levels"], ["scm_v", "gcm_v"])
+    trip, items = trip_deck(env, modes["scm_v"])
+    decks = [("trip", trip), ("clock", clock_deck(env, modes["scm_v"], modes["gcm_v"])),
+             ("large", large_deck(env)), ("pulse", pulse_deck(env))]
+    more, seconds = run_all(folder, decks)
+    logs.update(more)
+    cpu.update(seconds)
+    started = resource.getrusage(resource.RUSAGE_SELF)
+
+    # CTLE
+    ac, dc = measure_front(folder)
+    freq = ac["freq"]
+    params = {"format": FORMAT, "corner": corner, "ui_s": f"{UI:.10e}"}
+    figures = {}
+    ctle_db, ctle_gd, slopes = [], [], []
+    fits = {}
+    for code in range(8):
+        result = fit.fit_ctle(freq, ac[f"hc{code}"])
+        fits[f"ctle_k{code}"] = result
+        ctle_db.append(result["error_db"])
+        ctle_gd.append(result["error_gd_ps"])
+        params[f"ctle_k{code}"] = " ".join(f"{result[key]:.6e}" for key in ("G", "wz", "wp1", "wp2", "tau"))
+        linear, actual = compression_table(result["G"] * dc["x"], dc[f"y{code}"])
+        params[f"ctle_comp_in_k{code}"] = " ".join(f"{value:.6e}" for value in linear)
+        params[f"ctle_comp_out_k{code}"] = " ".join(f"{value:.6e}" for value in actual)
+        slopes.append(slope_at_zero(linear, actual))
+    figures["ctle_fit_db"] = max(ctle_db)
+    figures["ctle_fit_gd_ps"] = max(ctle_gd)
+
+    # gain stage
+    corner_hz = loop_corner_hz(freq, ac["hg"])
+    low = np.argmin(np.abs(freq - 1e8))
+    stage = float(np.sqrt(np.abs(ac["h12"][low]) * np.abs(ac["h23"][low])))
+    gain = fit.fit_gain(freq, ac["hg"], stage, corner_hz)
+    fits["gain"] = gain
+    params["gain"] = " ".join(f"{gain[key]:.6e}" for key in ("G", "A", "Af0", "Af1", "w0", "w00", "tau"))
+    large = read_table(folder / "large" / "large_dc.txt", ["x", "y", "s", "z"])
+    gain_dc = float(fit.gain_response([0.0], gain["G"], gain["A"], gain["Af0"], gain["Af1"],
+                                      gain["w0"], gain["w00"], 0.0)[0].real)
+    linear, actual = compression_table(gain_dc * large["x"], large["y"])
+    params["gain_comp_in"] = " ".join(f"{value:.6e}" for value in linear)
+    params["gain_comp_out"] = " ".join(f"{value:.6e}" for value in actual)
+    params["dcoc_corner_hz"] = f"{corner_hz:.6e}"
+    figures["ctle_comp_slope_min"] = min(slopes)
+    figures["ctle_comp_slope_max"] = max(slopes)
+    figures["gain_comp_slope"] = slope_at_zero(linear, actual)
+    figures["gain_dc_v_per_v"] = slope_at_zero(large["x"], large["y"])
+    figures["gain_dc_dcocen_low_v_per_v"] = slope_at_zero(large["x"], large["z"])
+    figures["gain_fit_db"] = gain["error_db"]
+    figures["gain_fit_gd_ps"] = gain["error_gd_ps"]
+
+    # summer
+    sum_slope = slope_at_zero(large["y"], large["s"])
+    summer = fit.fit_summer(freq, ac["hs"], sum_slope)
+    fits["sum"] = summer
+    params["sum"] = f"{summer['w_sum']:.6e} {summer['tau']:.6e}"
+    linear, actual = compression_table(large["y"], large["s"])
+    params["sum_comp_in"] = " ".join(f"{value:.6e}" for value in linear)
+    params["sum_comp_out"] = " ".join(f"{value:.6e}" for value in actual)
+    figures["sum_gain"] = sum_slope
+    figures["sum_fit_db"] = summer["error_db"]
+    figures["sum_fit_gd_ps"] = summer["error_gd_ps"]
+
+    # taps and threshold DAC
+    op_names = [f"tap{code}" for code in range(64)] + [f"dac{code}" for code in range(64)]
+    levels = echoed(logs["levels"], op_names)
+    taps = np.array([levels[f"tap{code}"] for code in range(64)])
+    dac = np.array([levels[f"dac{code}"] for code in range(64)])
+    params["sum_tap_v"] = " ".join(f"{value:.6e}" for value in taps)
+    figures["tap_step_mv"] = 1e3 * (taps[1] - taps[0])
+
+    # trip points: the slicer's trip against the DAC output, read at every code
+    thr, trim = measure_trip(logs["trip"], items)
+    thr_codes = np.array([code for code, _ in thr])
+    thr_trip = np.array([value for _, value in thr])
+    order = np.argsort(dac[thr_codes])
+    if np.any(np.diff(dac[thr_codes][order]) <= 0):
+        raise CharacterizationError("threshold DAC output repeats across the measured codes")
+    trip_all = np.interp(dac, dac[thr_codes][order], thr_trip[order])
+    outside = (dac < dac[thr_codes].min()) | (dac > dac[thr_codes].max())
+    if np.any(outside):
+        trip_all[outside] = interpolate_codes(thr_codes, thr_trip, 64)[outside]
+    params["thr_trip_v"] = " ".join(f"{value:.6e}" for value in trip_all)
+    figures["thr_trip_min_mv"] = 1e3 * float(trip_all.min())
+    figures["thr_trip_max_mv"] = 1e3 * float(trip_all.max())
+    figures["thr_monotonic"] = int(np.all(np.diff(trip_all) > 0))
+
+    trim_codes = np.array([code for code, _ in trim])
+    trim_trip = np.array([value for _, value in trim])
+    zero = trim_trip[list(trim_codes).index(0)]
+    # the trim adds to the input, so its shift is the trip's move with the sign reversed
+    shift = -(trim_trip - zero)
+    trim_all = interpolate_codes(trim_codes, shift, 64, first=-32)
+    params["trim_v"] = " ".join(f"{value:.6e}" for value in trim_all)
+    figures["trim_span_mv"] = 1e3 * float(trim_all[-1] - trim_all[0])
+    figures["slicer_offset_mv"] = 1e3 * float(-zero)
+
+    # clock path
+    clock = measure_clock(folder, vdd)
+    clock_delay = clock["buffer_delay"] + clock["aperture"]
+    decision_delay = clock["clock_to_switch"] - clock["aperture"]
+    params["clock_delay_s"] = f"{clock_delay:.6e}"
+    params["aperture_s"] = f"{clock['aperture']:.6e}"
+    params["decision_delay_s"] = f"{decision_delay:.6e}"
+    figures["clock_delay_ps"] = clock_delay * 1e12
+    figures["aperture_ps"] = clock["aperture"] * 1e12
+    figures["decision_delay_ps"] = decision_delay * 1e12
+    figures["clock_buffer_ps"] = clock["buffer_delay"] * 1e12
+
+    # channel pulse
+    step = read_table(folder / "pulse" / "pulse_step.txt", ["pads"])
+    dt = UI / PULSE_POINTS
+    grid, pulse = pulse_from_step(step["time"], step["pads"], PULSE_EDGE_AT, dt, PULSE_SPAN)
+    figures["pulse_peak_mv"] = 1e3 * float(pulse.max())
+
+    # files
+    out = folder / "model"
+    out.mkdir(parents=True, exist_ok=True)
+    params_path = out / "params.txt"
+    pulse_path = out / "pulse.txt"
+    width = max(len(key) for key in params)
+    lines = [f"# RX14 lane model parameters, {corner}, from the block benches of this run"]
+    lines += [f"{key:<{width}} = {value}" for key, value in params.items()]
+    params_path.write_text("\n".join(lines) + "\n")
+    pulse_path.write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(grid, pulse)))
+
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    figures["characterize_cpu_s"] = sum(cpu.values()) + (used.ru_utime - started.ru_utime) + (used.ru_stime - started.ru_stime)
+    figures["characterize_wall_s"] = time.time() - wall
+    write_fits(out / "fits.txt", corner, fits, figures, clock, stage, cpu)
+    return {"figures": figures, "params": params_path, "pulse": pulse_path}
+
+
+def write_fits(path, corner, fits, figures, clock, stage, cpu):
+    lines = [f"# RX14 block fits at {corner}, transistor block benches, 0.1 to 20 GHz", ""]
+    lines.append(f"{'block':<8} {'worst_db':>9} {'worst_gd_ps':>11}  parameters")
+    for name, result in fits.items():
+        values = " ".join(f"{key}={value:.4g}" for key, value in result.items()
+                          if key not in ("error_db", "error_gd_ps"))
+        lines.append(f"{name:<8} {result['error_db']:9.3f} {result['error_gd_ps']:11.2f}  {values}")
+    lines += ["", f"# gain-stage A = {stage:.4g}, measured at the operating point as the geometric mean of "
+              "the n1-n2 and n2-n3 stage gains at 100 MHz",
+              f"# aperture from {clock['aperture_samples']} vernier samples, {clock['aperture_wrong']} "
+              "on the wrong side of the boundary",
+              "# ngspice CPU seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in sorted(cpu.items())),
+              ""]
+    for key, value in figures.items():
+        lines.append(f"{key} = {value:.6g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    env = dict(os.environ)
+    if not env.get("SIGNOFF_DIR"):
+        raise SystemExit("SIGNOFF_DIR is not set: run under signoff")
+    try:
+        result = characterize(env["SIGNOFF_DIR"], env)
+    except (CharacterizationError, ValueError) as error:
+        raise SystemExit(f"characterization failed: {error}")
+    for key, value in result["figures"].items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

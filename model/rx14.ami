@@ -1,0 +1,39 @@
+| ---------------------------------------------------------------------------
+| rx14.ami  AMI parameters of the RX14 receiver model
+| ---------------------------------------------------------------------------
+
+(rx14
+
+    (Description "RX14 14 GBd NRZ receiver: CTLE and gain stage with compression, half-rate one-tap DFE")
+
+    (Reserved_Parameters
+        (AMI_Version          (Usage Info) (Type String)  (Value "7.0"))
+        (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True))
+        (GetWave_Exists       (Usage Info) (Type Boolean) (Value True))
+        (Use_Init_Output      (Usage Info) (Type Boolean) (Value False))
+        (Max_Init_Aggressors  (Usage Info) (Type Integer) (Value 0))
+        (Ignore_Bits          (Usage Info) (Type Integer) (Value 64))
+        (Resolve_Exists       (Usage Info) (Type Boolean) (Value False))
+    )
+
+    (Model_Specific
+        (param_file  (Usage In) (Type String)  (Value "rx14_tt.par")
+            (Description "Parameter file of one corner, rx14-model-1 format"))
+        (boost       (Usage In) (Type Integer) (Range 4 0 7)
+            (Description "CTLE boost code"))
+        (tap         (Usage In) (Type Integer) (Range 0 0 63)
+            (Description "DFE tap code"))
+        (thr         (Usage In) (Type Integer) (Range 32 0 63)
+            (Description "Error slicer threshold code"))
+        (trim_even   (Usage In) (Type Integer) (Range 0 -32 31)
+            (Description "Even slicer trim, two's complement"))
+        (trim_odd    (Usage In) (Type Integer) (Range 0 -32 31)
+            (Description "Odd slicer trim, two's complement"))
+        (trim_error  (Usage In) (Type Integer) (Range 0 -32 31)
+            (Description "Error slicer trim, two's complement"))
+        (phase_ps    (Usage In) (Type Float)   (Range 0.0 0.0 142.857)
+            (Description "Even sampling instant after time zero of the waveform, ps"))
+        (compression (Usage In) (Type Boolean) (List True False)
+            (Description "False replaces every static curve by its slope at zero"))
+    )
+)
