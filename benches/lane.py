@@ -304,13 +304,12 @@ def model_stage(folder, env):
     margin = rx14model.margin_ui(model, pulse, choice.codes)
     phase_ps = rx14model.clock_phase_ps(model, choice.pda.centre_s)
 
-    # bathtub data for the datasheet plot
-    needed_mv = 2 * rx14model.Q_1E12 * margin.noise_mv
-    rows = np.column_stack([margin.pda.phases_s * 1e12, margin.pda.heights_mv,
-                            linear.phases_s * 1e12, linear.heights_mv])
+    # margin scan data for the datasheet plot
+    clean = rx14model.peak_distortion(model, pulse, choice.codes, steps=65)
+    rows = np.column_stack([clean.phases_s * 1e12, clean.heights_mv, margin.pda.heights_mv,
+                            linear.heights_mv])
     np.savetxt(folder / "bathtub.txt", rows,
-               header=f"phase_ps height_mv linear_phase_ps linear_height_mv; "
-                      f"needed_mv {needed_mv:.4f}; rj_ps {rx14model.RJ_RMS * 1e12:.3f}")
+               header="phase_ps height_mv noise_against_mv linear_height_mv")
 
     figures = dict(made["figures"])
     figures.update({
@@ -318,7 +317,6 @@ def model_stage(folder, env):
         "eye_ui": choice.pda.width_ui,
         "eye_linear_mv": linear.height_mv,
         "margin_ui": margin.margin_ui,
-        "noise_out_mv": margin.noise_mv,
         "boost": choice.codes.boost,
         "tap": choice.codes.tap,
         "thr": choice.codes.thr,

@@ -320,8 +320,12 @@ def _linear_centre(model, linear_out, tap):
     return (left + right) / 2
 
 
-def _pda_height(model, pulse, codes, linear_out, phase, compression):
-    """Worst one less worst zero at the summer output, sampled at phase."""
+def _pda_height(model, pulse, codes, linear_out, phase, compression, noise_v=0.0):
+    """Worst one less worst zero at the summer output, sampled at phase.
+
+    noise_v is an input offset at the pads set against each level, down for
+    the one patterns and up for the zero patterns.
+    """
     ui, dt = model.ui, model.dt
     span = linear_out.size * dt
 
@@ -339,28 +343,28 @@ def _pda_height(model, pulse, codes, linear_out, phase, compression):
     m = j_last + (j_last % 2)
     instant = phase + m * ui
 
-    def sampled(pattern):
+    def sampled(pattern, against):
         bits = np.zeros(m - j_first + 1, dtype=np.uint8)
         bits[m - js[order]] = pattern
         _, wave = pad_wave(bits, pulse, ui, tail_ui=2)
-        result = model.run(wave, codes, instant % (2 * ui), compression=compression)
+        result = model.run(wave + against, codes, instant % (2 * ui), compression=compression)
         return eyes.sample(result.time, result.slicer_in, [instant])[0]
 
     # The bit the tap answers runs both ways and the worse counts, because a
     # limiting summer removes the post-cursor that the linear chain shows,
     # and the linear sign then picks the better case.
     levels = []
-    for pattern in (one, zero):
+    for pattern, against in ((one, -noise_v), (zero, noise_v)):
         choices = [pattern]
         if post:
             flipped = pattern.copy()
             flipped[post] ^= 1
             choices.append(flipped)
-        levels.append([sampled(choice) for choice in choices])
+        levels.append([sampled(choice, against) for choice in choices])
     return min(levels[0]) - max(levels[1])
 
 
-def peak_distortion(model, pulse, codes, compression=True, steps=33, tail_ui=8):
+def peak_distortion(model, pulse, codes, compression=True, steps=33, tail_ui=8, noise_v=0.0):
     """Peak-distortion eye at the summer output, scanned over the sampling phase.
 
     The worst one and zero patterns come from the pulse response through the
@@ -384,7 +388,7 @@ def peak_distortion(model, pulse, codes, compression=True, steps=33, tail_ui=8):
 
     phases = centre + np.linspace(-ui / 2, ui / 2, steps)
     phases = phases[phases >= 0]
-    heights = np.array([_pda_height(model, pulse, codes, linear_out, phase, compression)
+    heights = np.array([_pda_height(model, pulse, codes, linear_out, phase, compression, noise_v)
                         for phase in phases])
 
     # Widest open run, edges interpolated to zero height
@@ -395,7 +399,7 @@ def peak_distortion(model, pulse, codes, compression=True, steps=33, tail_ui=8):
                          codes, compression)
     width, left, right = max(runs)
     centre = (left + right) / 2
-    height = _pda_height(model, pulse, codes, linear_out, centre, compression)
+    height = _pda_height(model, pulse, codes, linear_out, centre, compression, noise_v)
     return PdaResult(height * 1e3, width / ui, centre, phases, heights * 1e3, codes, compression)
 
 
@@ -406,8 +410,8 @@ def peak_distortion(model, pulse, codes, compression=True, steps=33, tail_ui=8):
 @dataclass(frozen=True, eq=False)
 class MarginResult:
     margin_ui: float
-    noise_mv: float              # at the summer output
-    pda: PdaResult
+    noise_mv: float              # input-referred rms
+    pda: PdaResult               # heights with the noise set against each level
     note: str
 
 
@@ -417,42 +421,27 @@ def margin_ui(model, pulse, codes, rj_rms=RJ_RMS, noise_rms=NOISE_RMS, q=Q_1E12,
 
     Assumptions: the worst-case patterns of the peak-distortion eye bound the
     deterministic part, so the estimate is conservative against a statistical
-    eye. The input-referred noise (1 mV rms by default) is Gaussian and is
-    referred to the summer output through the chain's small-signal gain at
-    the Nyquist frequency, every curve at its slope. The random jitter (300 fs
-    rms by default) is Gaussian and independent of the noise. The decision
-    threshold sits midway between the worst one and the worst zero. At a phase
-    the eye is open at 1e-12 where the height exceeds 2 Q sigma_v, and the
-    margin is the width of that span less 2 Q sigma_t, with Q = 7.03.
+    eye. The input-referred noise (1 mV rms by default) is Gaussian, and at
+    1e-12 it is taken as Q sigma at the pads, set against each level: the one
+    patterns are lowered and the zero patterns raised by Q sigma before they
+    go through the nonlinear chain. The chain limits, so noise at the pads is
+    compressed with the signal wherever the signal is large, and only near
+    the eye's edges does it pass at the small-signal gain. The random jitter
+    (300 fs rms by default) is Gaussian and independent of the noise. The
+    margin is the width of the phase span where the eye stays open with the
+    noise against it, less 2 Q sigma_t, with Q = 7.03.
     """
-    pda = peak_distortion(model, pulse, codes, compression=compression, steps=steps)
-    sigma_v = noise_rms * model.chain_gain(codes.boost)
-    needed_mv = 2 * q * sigma_v * 1e3
-    phases, heights = pda.phases_s, pda.heights_mv
-    clear = heights > needed_mv
-
-    span = 0.0
-    if clear.any():
-        k = int(np.argmax(np.where(clear, heights, -np.inf)))
-        first = last = k
-        while first > 0 and clear[first - 1]:
-            first -= 1
-        while last < phases.size - 1 and clear[last + 1]:
-            last += 1
-        left = phases[first] if first == 0 else np.interp(
-            needed_mv, [heights[first - 1], heights[first]], [phases[first - 1], phases[first]])
-        right = phases[last] if last == phases.size - 1 else np.interp(
-            needed_mv, [heights[last + 1], heights[last]], [phases[last + 1], phases[last]])
-        span = right - left
-    margin = (span - 2 * q * rj_rms) / model.ui
+    pda = peak_distortion(model, pulse, codes, compression=compression, steps=steps,
+                          noise_v=q * noise_rms)
+    margin = pda.width_ui - 2 * q * rj_rms / model.ui
 
     note = (f"timing margin {margin:.3f} UI at 1e-12 is a model estimate: peak-distortion eye "
             f"at boost {codes.boost}, tap {codes.tap}, {rj_rms * 1e15:.0f} fs rms random jitter, "
-            f"{noise_rms * 1e3:.2f} mV rms input-referred noise ({sigma_v * 1e3:.2f} mV at the "
-            f"summer output), both Gaussian, Q = {q}")
+            f"{noise_rms * 1e3:.2f} mV rms input-referred noise set at Q sigma against each "
+            f"level at the pads, both Gaussian, Q = {q}")
     if show:
         print(note)
-    return MarginResult(margin, sigma_v * 1e3, pda, note)
+    return MarginResult(margin, noise_rms * 1e3, pda, note)
 
 
 # ---------------------------------------------------------------------------

@@ -15,11 +15,12 @@ Xsume  INP INN DO DOB SEP SEN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 VBN VDD VSS  dfe_sum
 Xsumo  INP INN DE DEB SOP SON TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 VBN VDD VSS  dfe_sum
 
 * threshold levels
-* Xthz is a second DAC held at code 0 with its outputs joined. It biases the
-* data slicers' threshold pairs at the error slicer's level and source
-* impedance, so the three slicers match and the tied pair adds no offset.
-Xthr   THR0 THR1 THR2 THR3 THR4 THR5 THP THN VDD VSS                    thr_dac
-Xthz   VSS VSS VSS VSS VSS VSS THZ THZ VDD VSS                          thr_dac
+* Both DACs copy the summer load and bias, so their pair common mode follows
+* the summer output. Xthz has its outputs joined, which holds THZ at that
+* common mode with every unit flowing, so the data slicers' threshold pairs
+* work at the error slicer's level and the tied pair adds no offset.
+Xthr   THR0 THR1 THR2 THR3 THR4 THR5 THP THN VBN VDD VSS                thr_dac
+Xthz   VSS VSS VSS VSS VSS VSS THZ THZ VBN VDD VSS                      thr_dac
 
 * slicers
 Xslie  SEP SEN THZ THZ CK0   EQP EQN TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5 VDD VSS  sa_slicer

@@ -6,7 +6,6 @@
 #   python3 tools/plot_bathtub.py RUN_FOLDER OUTPUT.png "caption"
 
 import pathlib
-import re
 import sys
 
 import matplotlib
@@ -19,24 +18,20 @@ def main():
     if len(sys.argv) != 4:
         raise SystemExit("usage: plot_bathtub.py RUN_FOLDER OUTPUT.png CAPTION")
     folder, output, caption = pathlib.Path(sys.argv[1]), sys.argv[2], sys.argv[3]
-    path = folder / "bathtub.txt"
-    header = path.read_text().splitlines()[0]
-    found = re.search(r"needed_mv ([0-9.eE+-]+)", header)
-    if not found:
-        raise SystemExit(f"{path}: no needed_mv in the header")
-    needed = float(found.group(1))
-    rows = np.loadtxt(path)
+    rows = np.loadtxt(folder / "bathtub.txt")
     if rows.ndim != 2 or rows.shape[1] != 4:
-        raise SystemExit(f"{path}: expected four columns")
+        raise SystemExit(f"{folder / 'bathtub.txt'}: expected four columns")
+    phase = rows[:, 0] - rows[:, 0].mean()
 
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=80)
-    axis.plot(rows[:, 0], rows[:, 1], label="model with compression")
-    axis.plot(rows[:, 2], rows[:, 3], linestyle="--", label="compression removed")
-    axis.axhline(needed, color="grey", linewidth=0.8, label=f"2 Q sigma at 1e-12 ({needed:.0f} mV)")
+    axis.plot(phase, rows[:, 1], label="model")
+    axis.plot(phase, rows[:, 2], label="model, 7.03 x 1 mV rms against each level")
+    axis.plot(phase, rows[:, 3], linestyle="--", label="compression removed")
     axis.axhline(60, color="black", linestyle=":", linewidth=0.8, label="60 mV row")
-    axis.set_xlabel("sampling phase (ps)")
+    axis.axhline(0, color="grey", linewidth=0.8)
+    axis.set_xlabel("sampling phase from the scan centre (ps)")
     axis.set_ylabel("peak-distortion height (mV)")
-    axis.set_ylim(bottom=min(0.0, rows[:, 1].min()), top=max(rows[:, 1].max(), needed) * 1.4)
+    axis.set_ylim(-100, max(rows[:, 1].max(), 100) * 1.5)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     axis.set_title(caption, fontsize=9)
