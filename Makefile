@@ -88,7 +88,9 @@ plots: netlists model
 
 CROSSINGS    := x1 x2 x3 x4
 CROSSED_RUNS := ctle:ctle gain:gain clk_buf:clk_buf cal_step:cal_step \
-                dfe_loop:dfe_loop dfe_loop_tap63:dfe_loop_tap:tap_code=63 sum_tap:sum_tap
+                dfe_loop:dfe_loop dfe_loop_tap40:dfe_loop_tap:tap_code=40 \
+                dfe_loop_tap63:dfe_loop_tap:tap_code=63 sum_tap:sum_tap \
+                slicer:slicer thr:thr deser:deser
 
 # The tap loop deck ties its code to fixed sources, so a copy with the six
 # bits driven from tap_code is made here and checked for the substitution.

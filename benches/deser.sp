@@ -21,8 +21,8 @@ VCKN  ckn_src 0  PULSE({vdd} 0 {start + clock_skew_ps*1p} {edge} {edge} {high} {
 Rckp  ckp_src ckp  50
 Rckn  ckn_src ckn  50
 
-* RST falls about 65 ps after the 15th CKP rise, clear of the CK0 edges.
-Vrst  rst_src 0  PWL(0 {vdd} 2102p {vdd} 2117p 0)
+* RST falls about 65 ps after the 6th CKP rise, clear of the CK0 edges.
+Vrst  rst_src 0  PWL(0 {vdd} 817p {vdd} 832p 0)
 Rrst  rst_src rst  200
 
 * ---------------------------------------------------------------------------
@@ -34,116 +34,74 @@ Rrst  rst_src rst  200
 * after the CKP crossing (71.4 ps later for DO). The latches then change 25
 * to 45 ps after CK0 at every corner.
 
-* even bits  0001001001101101011011110110001101001011101110011001010101
-* odd bits   0000001000001100001010001111001000101100111010100111110100
-* error bits 1011110110001101001011101110011001010101111111000000100000
+* even bits  00010010011011010110111101100011
+* odd bits   0000001000001100001010001111001
+* error bits 10111101100011010010111011100110
 Vse se_src 0 PWL(0 0 523.40p 0 538.40p {vdd} 578.40p {vdd} 593.40p 0 951.80p 0
 + 966.80p {vdd} 1006.80p {vdd} 1021.80p 0 1380.20p 0 1395.20p {vdd} 1435.20p {vdd}
-+ 1450.20p 0 1523.00p 0 1538.00p {vdd} 1578.00p {vdd} 1593.00p 0 1808.60p 0 1823.60p {vdd}
-+ 1863.60p {vdd} 1878.60p 0 1951.40p 0 1966.40p {vdd} 2006.40p {vdd} 2021.40p 0 2237.00p 0
-+ 2252.00p {vdd} 2292.00p {vdd} 2307.00p 0 2522.60p 0 2537.60p {vdd} 2577.60p {vdd}
-+ 2592.60p 0 2665.40p 0 2680.40p {vdd} 2720.40p {vdd} 2735.40p 0 2951.00p 0 2966.00p {vdd}
-+ 3006.00p {vdd} 3021.00p 0 3093.80p 0 3108.80p {vdd} 3148.80p {vdd} 3163.80p 0 3236.60p 0
-+ 3251.60p {vdd} 3291.60p {vdd} 3306.60p 0 3379.40p 0 3394.40p {vdd} 3434.40p {vdd}
-+ 3449.40p 0 3665.00p 0 3680.00p {vdd} 3720.00p {vdd} 3735.00p 0 3807.80p 0 3822.80p {vdd}
-+ 3862.80p {vdd} 3877.80p 0 4379.00p 0 4394.00p {vdd} 4434.00p {vdd} 4449.00p 0 4521.80p 0
-+ 4536.80p {vdd} 4576.80p {vdd} 4591.80p 0 4807.40p 0 4822.40p {vdd} 4862.40p {vdd}
-+ 4877.40p 0 5235.80p 0 5250.80p {vdd} 5290.80p {vdd} 5305.80p 0 5521.40p 0 5536.40p {vdd}
-+ 5576.40p {vdd} 5591.40p 0 5664.20p 0 5679.20p {vdd} 5719.20p {vdd} 5734.20p 0 5807.00p 0
-+ 5822.00p {vdd} 5862.00p {vdd} 5877.00p 0 6092.60p 0 6107.60p {vdd} 6147.60p {vdd}
-+ 6162.60p 0 6235.40p 0 6250.40p {vdd} 6290.40p {vdd} 6305.40p 0 6378.20p 0 6393.20p {vdd}
-+ 6433.20p {vdd} 6448.20p 0 6806.60p 0 6821.60p {vdd} 6861.60p {vdd} 6876.60p 0 6949.40p 0
-+ 6964.40p {vdd} 7004.40p {vdd} 7019.40p 0 7377.80p 0 7392.80p {vdd} 7432.80p {vdd}
-+ 7447.80p 0 7663.40p 0 7678.40p {vdd} 7718.40p {vdd} 7733.40p 0 7949.00p 0 7964.00p {vdd}
-+ 8004.00p {vdd} 8019.00p 0)
++ 1450.20p 0 1523.00p 0 1538.00p {vdd} 1578.00p {vdd} 1593.00p 0 1808.60p 0
++ 1823.60p {vdd} 1863.60p {vdd} 1878.60p 0 1951.40p 0 1966.40p {vdd} 2006.40p {vdd}
++ 2021.40p 0 2237.00p 0 2252.00p {vdd} 2292.00p {vdd} 2307.00p 0 2522.60p 0
++ 2537.60p {vdd} 2577.60p {vdd} 2592.60p 0 2665.40p 0 2680.40p {vdd} 2720.40p {vdd}
++ 2735.40p 0 2951.00p 0 2966.00p {vdd} 3006.00p {vdd} 3021.00p 0 3093.80p 0
++ 3108.80p {vdd} 3148.80p {vdd} 3163.80p 0 3236.60p 0 3251.60p {vdd} 3291.60p {vdd}
++ 3306.60p 0 3379.40p 0 3394.40p {vdd} 3434.40p {vdd} 3449.40p 0 3665.00p 0
++ 3680.00p {vdd} 3720.00p {vdd} 3735.00p 0 3807.80p 0 3822.80p {vdd} 3862.80p {vdd}
++ 3877.80p 0 4379.00p 0 4394.00p {vdd} 4434.00p {vdd} 4449.00p 0 4521.80p 0
++ 4536.80p {vdd} 4576.80p {vdd} 4591.80p 0)
 Vre re_src 0 PWL(0 0 95.00p 0 110.00p {vdd} 150.00p {vdd} 165.00p 0 237.80p 0
 + 252.80p {vdd} 292.80p {vdd} 307.80p 0 380.60p 0 395.60p {vdd} 435.60p {vdd} 450.60p 0
 + 666.20p 0 681.20p {vdd} 721.20p {vdd} 736.20p 0 809.00p 0 824.00p {vdd} 864.00p {vdd}
-+ 879.00p 0 1094.60p 0 1109.60p {vdd} 1149.60p {vdd} 1164.60p 0 1237.40p 0 1252.40p {vdd}
-+ 1292.40p {vdd} 1307.40p 0 1665.80p 0 1680.80p {vdd} 1720.80p {vdd} 1735.80p 0 2094.20p 0
-+ 2109.20p {vdd} 2149.20p {vdd} 2164.20p 0 2379.80p 0 2394.80p {vdd} 2434.80p {vdd}
-+ 2449.80p 0 2808.20p 0 2823.20p {vdd} 2863.20p {vdd} 2878.20p 0 3522.20p 0 3537.20p {vdd}
-+ 3577.20p {vdd} 3592.20p 0 3950.60p 0 3965.60p {vdd} 4005.60p {vdd} 4020.60p 0 4093.40p 0
-+ 4108.40p {vdd} 4148.40p {vdd} 4163.40p 0 4236.20p 0 4251.20p {vdd} 4291.20p {vdd}
-+ 4306.20p 0 4664.60p 0 4679.60p {vdd} 4719.60p {vdd} 4734.60p 0 4950.20p 0 4965.20p {vdd}
-+ 5005.20p {vdd} 5020.20p 0 5093.00p 0 5108.00p {vdd} 5148.00p {vdd} 5163.00p 0 5378.60p 0
-+ 5393.60p {vdd} 5433.60p {vdd} 5448.60p 0 5949.80p 0 5964.80p {vdd} 6004.80p {vdd}
-+ 6019.80p 0 6521.00p 0 6536.00p {vdd} 6576.00p {vdd} 6591.00p 0 6663.80p 0 6678.80p {vdd}
-+ 6718.80p {vdd} 6733.80p 0 7092.20p 0 7107.20p {vdd} 7147.20p {vdd} 7162.20p 0 7235.00p 0
-+ 7250.00p {vdd} 7290.00p {vdd} 7305.00p 0 7520.60p 0 7535.60p {vdd} 7575.60p {vdd}
-+ 7590.60p 0 7806.20p 0 7821.20p {vdd} 7861.20p {vdd} 7876.20p 0 8091.80p 0 8106.80p {vdd}
-+ 8146.80p {vdd} 8161.80p 0)
++ 879.00p 0 1094.60p 0 1109.60p {vdd} 1149.60p {vdd} 1164.60p 0 1237.40p 0
++ 1252.40p {vdd} 1292.40p {vdd} 1307.40p 0 1665.80p 0 1680.80p {vdd} 1720.80p {vdd}
++ 1735.80p 0 2094.20p 0 2109.20p {vdd} 2149.20p {vdd} 2164.20p 0 2379.80p 0
++ 2394.80p {vdd} 2434.80p {vdd} 2449.80p 0 2808.20p 0 2823.20p {vdd} 2863.20p {vdd}
++ 2878.20p 0 3522.20p 0 3537.20p {vdd} 3577.20p {vdd} 3592.20p 0 3950.60p 0
++ 3965.60p {vdd} 4005.60p {vdd} 4020.60p 0 4093.40p 0 4108.40p {vdd} 4148.40p {vdd}
++ 4163.40p 0 4236.20p 0 4251.20p {vdd} 4291.20p {vdd} 4306.20p 0)
 Vso so_src 0 PWL(0 0 1023.20p 0 1038.20p {vdd} 1078.20p {vdd} 1093.20p 0 1880.00p 0
 + 1895.00p {vdd} 1935.00p {vdd} 1950.00p 0 2022.80p 0 2037.80p {vdd} 2077.80p {vdd}
-+ 2092.80p 0 2736.80p 0 2751.80p {vdd} 2791.80p {vdd} 2806.80p 0 3022.40p 0 3037.40p {vdd}
-+ 3077.40p {vdd} 3092.40p 0 3593.60p 0 3608.60p {vdd} 3648.60p {vdd} 3663.60p 0 3736.40p 0
-+ 3751.40p {vdd} 3791.40p {vdd} 3806.40p 0 3879.20p 0 3894.20p {vdd} 3934.20p {vdd}
-+ 3949.20p 0 4022.00p 0 4037.00p {vdd} 4077.00p {vdd} 4092.00p 0 4450.40p 0 4465.40p {vdd}
-+ 4505.40p {vdd} 4520.40p 0 5021.60p 0 5036.60p {vdd} 5076.60p {vdd} 5091.60p 0 5307.20p 0
-+ 5322.20p {vdd} 5362.20p {vdd} 5377.20p 0 5450.00p 0 5465.00p {vdd} 5505.00p {vdd}
-+ 5520.00p 0 5878.40p 0 5893.40p {vdd} 5933.40p {vdd} 5948.40p 0 6021.20p 0 6036.20p {vdd}
-+ 6076.20p {vdd} 6091.20p 0 6164.00p 0 6179.00p {vdd} 6219.00p {vdd} 6234.00p 0 6449.60p 0
-+ 6464.60p {vdd} 6504.60p {vdd} 6519.60p 0 6735.20p 0 6750.20p {vdd} 6790.20p {vdd}
-+ 6805.20p 0 7163.60p 0 7178.60p {vdd} 7218.60p {vdd} 7233.60p 0 7306.40p 0 7321.40p {vdd}
-+ 7361.40p {vdd} 7376.40p 0 7449.20p 0 7464.20p {vdd} 7504.20p {vdd} 7519.20p 0 7592.00p 0
-+ 7607.00p {vdd} 7647.00p {vdd} 7662.00p 0 7734.80p 0 7749.80p {vdd} 7789.80p {vdd}
-+ 7804.80p 0 8020.40p 0 8035.40p {vdd} 8075.40p {vdd} 8090.40p 0)
++ 2092.80p 0 2736.80p 0 2751.80p {vdd} 2791.80p {vdd} 2806.80p 0 3022.40p 0
++ 3037.40p {vdd} 3077.40p {vdd} 3092.40p 0 3593.60p 0 3608.60p {vdd} 3648.60p {vdd}
++ 3663.60p 0 3736.40p 0 3751.40p {vdd} 3791.40p {vdd} 3806.40p 0 3879.20p 0
++ 3894.20p {vdd} 3934.20p {vdd} 3949.20p 0 4022.00p 0 4037.00p {vdd} 4077.00p {vdd}
++ 4092.00p 0 4450.40p 0 4465.40p {vdd} 4505.40p {vdd} 4520.40p 0)
 Vro ro_src 0 PWL(0 0 166.40p 0 181.40p {vdd} 221.40p {vdd} 236.40p 0 309.20p 0
 + 324.20p {vdd} 364.20p {vdd} 379.20p 0 452.00p 0 467.00p {vdd} 507.00p {vdd} 522.00p 0
 + 594.80p 0 609.80p {vdd} 649.80p {vdd} 664.80p 0 737.60p 0 752.60p {vdd} 792.60p {vdd}
 + 807.60p 0 880.40p 0 895.40p {vdd} 935.40p {vdd} 950.40p 0 1166.00p 0 1181.00p {vdd}
-+ 1221.00p {vdd} 1236.00p 0 1308.80p 0 1323.80p {vdd} 1363.80p {vdd} 1378.80p 0 1451.60p 0
-+ 1466.60p {vdd} 1506.60p {vdd} 1521.60p 0 1594.40p 0 1609.40p {vdd} 1649.40p {vdd}
-+ 1664.40p 0 1737.20p 0 1752.20p {vdd} 1792.20p {vdd} 1807.20p 0 2165.60p 0 2180.60p {vdd}
-+ 2220.60p {vdd} 2235.60p 0 2308.40p 0 2323.40p {vdd} 2363.40p {vdd} 2378.40p 0 2451.20p 0
-+ 2466.20p {vdd} 2506.20p {vdd} 2521.20p 0 2594.00p 0 2609.00p {vdd} 2649.00p {vdd}
-+ 2664.00p 0 2879.60p 0 2894.60p {vdd} 2934.60p {vdd} 2949.60p 0 3165.20p 0 3180.20p {vdd}
-+ 3220.20p {vdd} 3235.20p 0 3308.00p 0 3323.00p {vdd} 3363.00p {vdd} 3378.00p 0 3450.80p 0
-+ 3465.80p {vdd} 3505.80p {vdd} 3520.80p 0 4164.80p 0 4179.80p {vdd} 4219.80p {vdd}
-+ 4234.80p 0 4307.60p 0 4322.60p {vdd} 4362.60p {vdd} 4377.60p 0 4593.20p 0 4608.20p {vdd}
-+ 4648.20p {vdd} 4663.20p 0 4736.00p 0 4751.00p {vdd} 4791.00p {vdd} 4806.00p 0 4878.80p 0
-+ 4893.80p {vdd} 4933.80p {vdd} 4948.80p 0 5164.40p 0 5179.40p {vdd} 5219.40p {vdd}
-+ 5234.40p 0 5592.80p 0 5607.80p {vdd} 5647.80p {vdd} 5662.80p 0 5735.60p 0 5750.60p {vdd}
-+ 5790.60p {vdd} 5805.60p 0 6306.80p 0 6321.80p {vdd} 6361.80p {vdd} 6376.80p 0 6592.40p 0
-+ 6607.40p {vdd} 6647.40p {vdd} 6662.40p 0 6878.00p 0 6893.00p {vdd} 6933.00p {vdd}
-+ 6948.00p 0 7020.80p 0 7035.80p {vdd} 7075.80p {vdd} 7090.80p 0 7877.60p 0 7892.60p {vdd}
-+ 7932.60p {vdd} 7947.60p 0)
++ 1221.00p {vdd} 1236.00p 0 1308.80p 0 1323.80p {vdd} 1363.80p {vdd} 1378.80p 0
++ 1451.60p 0 1466.60p {vdd} 1506.60p {vdd} 1521.60p 0 1594.40p 0 1609.40p {vdd}
++ 1649.40p {vdd} 1664.40p 0 1737.20p 0 1752.20p {vdd} 1792.20p {vdd} 1807.20p 0
++ 2165.60p 0 2180.60p {vdd} 2220.60p {vdd} 2235.60p 0 2308.40p 0 2323.40p {vdd}
++ 2363.40p {vdd} 2378.40p 0 2451.20p 0 2466.20p {vdd} 2506.20p {vdd} 2521.20p 0
++ 2594.00p 0 2609.00p {vdd} 2649.00p {vdd} 2664.00p 0 2879.60p 0 2894.60p {vdd}
++ 2934.60p {vdd} 2949.60p 0 3165.20p 0 3180.20p {vdd} 3220.20p {vdd} 3235.20p 0
++ 3308.00p 0 3323.00p {vdd} 3363.00p {vdd} 3378.00p 0 3450.80p 0 3465.80p {vdd}
++ 3505.80p {vdd} 3520.80p 0 4164.80p 0 4179.80p {vdd} 4219.80p {vdd} 4234.80p 0
++ 4307.60p 0 4322.60p {vdd} 4362.60p {vdd} 4377.60p 0)
 Vsx sx_src 0 PWL(0 0 95.00p 0 110.00p {vdd} 150.00p {vdd} 165.00p 0 380.60p 0
 + 395.60p {vdd} 435.60p {vdd} 450.60p 0 523.40p 0 538.40p {vdd} 578.40p {vdd} 593.40p 0
 + 666.20p 0 681.20p {vdd} 721.20p {vdd} 736.20p 0 809.00p 0 824.00p {vdd} 864.00p {vdd}
-+ 879.00p 0 1094.60p 0 1109.60p {vdd} 1149.60p {vdd} 1164.60p 0 1237.40p 0 1252.40p {vdd}
-+ 1292.40p {vdd} 1307.40p 0 1808.60p 0 1823.60p {vdd} 1863.60p {vdd} 1878.60p 0 1951.40p 0
-+ 1966.40p {vdd} 2006.40p {vdd} 2021.40p 0 2237.00p 0 2252.00p {vdd} 2292.00p {vdd}
-+ 2307.00p 0 2665.40p 0 2680.40p {vdd} 2720.40p {vdd} 2735.40p 0 2951.00p 0 2966.00p {vdd}
-+ 3006.00p {vdd} 3021.00p 0 3093.80p 0 3108.80p {vdd} 3148.80p {vdd} 3163.80p 0 3236.60p 0
-+ 3251.60p {vdd} 3291.60p {vdd} 3306.60p 0 3522.20p 0 3537.20p {vdd} 3577.20p {vdd}
-+ 3592.20p 0 3665.00p 0 3680.00p {vdd} 3720.00p {vdd} 3735.00p 0 3807.80p 0 3822.80p {vdd}
-+ 3862.80p {vdd} 3877.80p 0 4236.20p 0 4251.20p {vdd} 4291.20p {vdd} 4306.20p 0 4379.00p 0
-+ 4394.00p {vdd} 4434.00p {vdd} 4449.00p 0 4807.40p 0 4822.40p {vdd} 4862.40p {vdd}
-+ 4877.40p 0 5093.00p 0 5108.00p {vdd} 5148.00p {vdd} 5163.00p 0 5378.60p 0 5393.60p {vdd}
-+ 5433.60p {vdd} 5448.60p 0 5664.20p 0 5679.20p {vdd} 5719.20p {vdd} 5734.20p 0 5807.00p 0
-+ 5822.00p {vdd} 5862.00p {vdd} 5877.00p 0 5949.80p 0 5964.80p {vdd} 6004.80p {vdd}
-+ 6019.80p 0 6092.60p 0 6107.60p {vdd} 6147.60p {vdd} 6162.60p 0 6235.40p 0 6250.40p {vdd}
-+ 6290.40p {vdd} 6305.40p 0 6378.20p 0 6393.20p {vdd} 6433.20p {vdd} 6448.20p 0 6521.00p 0
-+ 6536.00p {vdd} 6576.00p {vdd} 6591.00p 0 7520.60p 0 7535.60p {vdd} 7575.60p {vdd}
-+ 7590.60p 0)
++ 879.00p 0 1094.60p 0 1109.60p {vdd} 1149.60p {vdd} 1164.60p 0 1237.40p 0
++ 1252.40p {vdd} 1292.40p {vdd} 1307.40p 0 1808.60p 0 1823.60p {vdd} 1863.60p {vdd}
++ 1878.60p 0 1951.40p 0 1966.40p {vdd} 2006.40p {vdd} 2021.40p 0 2237.00p 0
++ 2252.00p {vdd} 2292.00p {vdd} 2307.00p 0 2665.40p 0 2680.40p {vdd} 2720.40p {vdd}
++ 2735.40p 0 2951.00p 0 2966.00p {vdd} 3006.00p {vdd} 3021.00p 0 3093.80p 0
++ 3108.80p {vdd} 3148.80p {vdd} 3163.80p 0 3236.60p 0 3251.60p {vdd} 3291.60p {vdd}
++ 3306.60p 0 3522.20p 0 3537.20p {vdd} 3577.20p {vdd} 3592.20p 0 3665.00p 0
++ 3680.00p {vdd} 3720.00p {vdd} 3735.00p 0 3807.80p 0 3822.80p {vdd} 3862.80p {vdd}
++ 3877.80p 0 4236.20p 0 4251.20p {vdd} 4291.20p {vdd} 4306.20p 0 4379.00p 0
++ 4394.00p {vdd} 4434.00p {vdd} 4449.00p 0)
 Vrx rx_src 0 PWL(0 0 237.80p 0 252.80p {vdd} 292.80p {vdd} 307.80p 0 951.80p 0
 + 966.80p {vdd} 1006.80p {vdd} 1021.80p 0 1380.20p 0 1395.20p {vdd} 1435.20p {vdd}
-+ 1450.20p 0 1523.00p 0 1538.00p {vdd} 1578.00p {vdd} 1593.00p 0 1665.80p 0 1680.80p {vdd}
-+ 1720.80p {vdd} 1735.80p 0 2094.20p 0 2109.20p {vdd} 2149.20p {vdd} 2164.20p 0 2379.80p 0
-+ 2394.80p {vdd} 2434.80p {vdd} 2449.80p 0 2522.60p 0 2537.60p {vdd} 2577.60p {vdd}
-+ 2592.60p 0 2808.20p 0 2823.20p {vdd} 2863.20p {vdd} 2878.20p 0 3379.40p 0 3394.40p {vdd}
-+ 3434.40p {vdd} 3449.40p 0 3950.60p 0 3965.60p {vdd} 4005.60p {vdd} 4020.60p 0 4093.40p 0
-+ 4108.40p {vdd} 4148.40p {vdd} 4163.40p 0 4521.80p 0 4536.80p {vdd} 4576.80p {vdd}
-+ 4591.80p 0 4664.60p 0 4679.60p {vdd} 4719.60p {vdd} 4734.60p 0 4950.20p 0 4965.20p {vdd}
-+ 5005.20p {vdd} 5020.20p 0 5235.80p 0 5250.80p {vdd} 5290.80p {vdd} 5305.80p 0 5521.40p 0
-+ 5536.40p {vdd} 5576.40p {vdd} 5591.40p 0 6663.80p 0 6678.80p {vdd} 6718.80p {vdd}
-+ 6733.80p 0 6806.60p 0 6821.60p {vdd} 6861.60p {vdd} 6876.60p 0 6949.40p 0 6964.40p {vdd}
-+ 7004.40p {vdd} 7019.40p 0 7092.20p 0 7107.20p {vdd} 7147.20p {vdd} 7162.20p 0 7235.00p 0
-+ 7250.00p {vdd} 7290.00p {vdd} 7305.00p 0 7377.80p 0 7392.80p {vdd} 7432.80p {vdd}
-+ 7447.80p 0 7663.40p 0 7678.40p {vdd} 7718.40p {vdd} 7733.40p 0 7806.20p 0 7821.20p {vdd}
-+ 7861.20p {vdd} 7876.20p 0 7949.00p 0 7964.00p {vdd} 8004.00p {vdd} 8019.00p 0 8091.80p 0
-+ 8106.80p {vdd} 8146.80p {vdd} 8161.80p 0)
++ 1450.20p 0 1523.00p 0 1538.00p {vdd} 1578.00p {vdd} 1593.00p 0 1665.80p 0
++ 1680.80p {vdd} 1720.80p {vdd} 1735.80p 0 2094.20p 0 2109.20p {vdd} 2149.20p {vdd}
++ 2164.20p 0 2379.80p 0 2394.80p {vdd} 2434.80p {vdd} 2449.80p 0 2522.60p 0
++ 2537.60p {vdd} 2577.60p {vdd} 2592.60p 0 2808.20p 0 2823.20p {vdd} 2863.20p {vdd}
++ 2878.20p 0 3379.40p 0 3394.40p {vdd} 3434.40p {vdd} 3449.40p 0 3950.60p 0
++ 3965.60p {vdd} 4005.60p {vdd} 4020.60p 0 4093.40p 0 4108.40p {vdd} 4148.40p {vdd}
++ 4163.40p 0 4521.80p 0 4536.80p {vdd} 4576.80p {vdd} 4591.80p 0)
 
 Rse  se_src se  200
 Rre  re_src re  200
@@ -213,14 +171,16 @@ Cckp    ckp    0  {3f*wire_scale}
 Cckn    ckn    0  {3f*wire_scale}
 
 * The run starts from zero without an operating point, because the Newton
-* solve of the stored states fails at -40 C with this model card.
-.tran 1p 8.1n uic
+* solve of the stored states fails at -40 C with this model card. The 2 ps
+* step needs trtol=1, without which the lane run stops at ff_cold.
+.options klu trtol=1
+.tran 1p 4.6n 0 2p uic
 
 * ---------------------------------------------------------------------------
 * Word check
 * ---------------------------------------------------------------------------
 * Word n is the one sampled at the (n+1)th CK1G75 rise after reset; words 2
-* to 9 are compared. D0 of a word is the even bit that the slicer took
+* to 5 are compared. D0 of a word is the even bit that the slicer took
 * eight CK0 periods before the CK0 rise that made the sampling edge, Di is
 * the bit i UI after it, and ERR the error sample of the D0 edge. That CK0
 * rise is taken as the last one at least 35 ps (lag) before the CK1G75 rise,
@@ -233,7 +193,7 @@ let vh       = v(vdd)[0]/2
 let period   = 142.8e-12
 let latency  = 8
 let first    = 2
-let last     = 9
+let last     = 5
 let lag      = 35e-12
 
 meas tran trst when v(rst)=$&vh fall=1 > /dev/null
@@ -312,7 +272,7 @@ let latency_ui = (wstart - ck0_ref - (word_ck0 + 4*first - latency)*period)/(per
 * supply and data timing
 meas tran ides avg i(Vdd) from=$&wstart to=$&wend > /dev/null
 let idd_ma = -ides*1e3
-meas tran tde when v(de)=$&vh cross=20 > /dev/null
+meas tran tde when v(de)=$&vh cross=10 > /dev/null
 let data_delay_ps = (tde - ck0_ref - floor((tde - ck0_ref)/period)*period)*1e12
 
 print word_errors

@@ -32,7 +32,7 @@ CLOCK_EDGE   = 15e-12
 RESET_END    = 0.6e-9
 SETTLE_BITS  = 32
 COMPARE_BITS = 127
-TAIL_BITS    = 48             # deserializer latency and the last word
+TAIL_BITS    = 28             # deserializer latency, the last word and a spare word
 
 # ---------------------------------------------------------------------------
 # Bench settings
@@ -158,8 +158,10 @@ def write_deck(folder, settings, bits, env, behavioural=False):
 
     # rshunt gives the nodes that only gates hold a path to ground, so the
     # operating point converges at -40 C, where off currents are femtoamperes.
-    deck += ["", ".options klu rshunt=1e10",
-             f".tran 0.5p {stop:.4e} 0 1p",
+    # The 2 ps step needs trtol=1, without which ff_cold stops at 2.8 ns with a
+    # singular matrix. It adds about 3 % time points.
+    deck += ["", ".options klu rshunt=1e10 trtol=1",
+             f".tran 0.5p {stop:.4e} 0 2p",
              ".control",
              "set numdgt=15",
              "set wr_singlescale",
@@ -268,7 +270,7 @@ def measure(folder, bits, names, vdd, aperture_s, trip_mv):
         "bits": compared,
         "latency_bits": latency,
         "eye_mv": worst.height_mv,
-        "eye_ui": worst.width_ui,
+        "eye_ui": min(result.width_ui for result in results),
         "eye_sample_mv": min(sample_heights),
         "eye_even_mv": results[0].height_mv,
         "eye_odd_mv": results[1].height_mv,
@@ -397,7 +399,7 @@ def main():
         settings[name] = type(settings[name])(value)
 
     # the run covers the channel flight, the settling and compared bits, and the deserializer
-    flight_bits = 40
+    flight_bits = 36             # the channel delay is 34 bits
     count = flight_bits + SETTLE_BITS + COMPARE_BITS + TAIL_BITS
     bits = prbs.prbs7(count)
 

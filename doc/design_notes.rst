@@ -195,6 +195,37 @@ Source-drain-tied trim capacitors made the DC operating point fail now and
 then at ss_cold and ff_cold. The slicer bench sets the integrating nodes and
 the latch outputs with nodesets.
 
+6.4 Threshold DAC below the one level
+-------------------------------------
+
+The first threshold DAC reached 142 mV at 0.665 V, below every data one at
+the summer outputs, so ERR was 1 on every one at any code. The DAC is now a
+copy of the summer's output stage at small current, two 7.46 kohm loads and
+binary units of about 0.4 uA mirrored from VBN, so its common mode follows
+the summer's and its span tracks the summer's bias. A first sketch with no
+fixed units on THP sat 35 to 63 mV below the summer common mode and lost its
+operating point at ff_cold at code 63. Eight fixed units on THP and 71 on
+THN fixed both. Lowering the loads alone raised the threshold common mode
+and the slicer's trip gain with it, so the span is set by the fixed units.
+
+6.5 Offset-binary trim read offset at code 0
+--------------------------------------------
+
+The trim now loads both integrating nodes with 64 fins at every code. With
+minimum-size drivers it read -33 mV (nmos capacitors) or -14 mV (pmos) at
+code 0, because one inverter drove 32 fins while five drove 31 on the other
+node and the two control nodes bounced unequally. Each driver now scales
+with its capacitors. Equal loading doubles the fins moved for each code, so
+pmos capacitors give the 2 mV step but only about +/-42 mV of range at
+ss_cold. The range is judged by the offset bench.
+
+6.6 Trip-point probes without an operating point
+------------------------------------------------
+
+About one single-edge probe in 300 failed to find an operating point at
+ss_cold, at MOS-capacitor internal nodes and the weak DAC nodes. KLU alone
+left one failure, and rshunt of 1 Tohm cleared them.
+
 7 Lane
 ======
 
@@ -235,12 +266,24 @@ compression, because a linear template would not show it.
 7.5 Time step of the lane run
 -----------------------------
 
-A lane run with a 1 ps maximum step takes about 16 CPU minutes. A 2 ps step
-gave the same figures at tt (eye centre within 0.05 ps, eye width within
-0.03 %, energy within 0.1 %, no errors either way) in 37 % less time, but at
-ff_cold the transient stopped at 2.8 ns with a time step too small on the
-reference node, with and without doubled wire loads. The lane runs at 1 ps,
-which every corner completes.
+With a 2 ps maximum step at the default trtol of 7, the truncation-error
+control never shortened the step on the clock edges. At ff_cold the supply
+current then alternated by about 10 % between time points, the Newton
+iteration took 7.5 iterations a point instead of 3.8, and the run stopped
+at 2.8 ns on a CK0 edge with a singular matrix and a time step too small at
+IREF. Sparse solving, trtol 3 and Gear did not help, and 2.5 ps with
+trtol 1 stopped at 7.09 ns. The lane runs at 2 ps with trtol 1, which
+shortens the step to 0.3 to 1.8 ps on every edge and completes every corner
+at 2.4 to 2.6 CPU seconds a simulated bit, against 3.7 to 4.0 at 1 ps. The
+attempts are listed in the lane-cost attempts document.
+
+7.6 Summer eye width taken from the lower eye
+---------------------------------------------
+
+The lane first reported the width of the summer whose eye was lower, so a
+0.6 mV difference in height between the summers moved the reported width
+by 0.03 UI at ff_cold. The lane now reports the smaller height and the
+smaller width of the two summers.
 
 8 Offset Loop Settling
 ======================
@@ -349,3 +392,26 @@ buffers, with the common modes taken from the levels run, and takes 65 to
 A straight line through the five sweep points nearest zero read the summer
 gain 0.4 dB low at ff_cold, where it already compresses within a few steps.
 A cubic through seven points is used.
+
+10.7 Model faster than the transistors on data
+----------------------------------------------
+
+With the small-signal fits within 0.5 ps of group delay and a single step
+from zero within 0.4 ps, the model's summer output still led the
+transistors' by 5.6 ps at ss_cold and 8.9 ps at ff_cold on PRBS7 in the
+lane, and the clock phase that the model set sampled 6 to 8 ps early. A
+limiting stage must slew out of its limit, later after a long run than
+after a lone bit (22 and 3 ps at ff_cold), while the model's static curves
+follow the linear filters and leave the limit at once. The model bench now
+drives the chain with a swing between the limits (eight bits at -1, then 40
+bits of PRBS7) and fits the data-path latency and the summer's output pole
+to the transistor summer on the same pads. At ff_cold the fit gives 3.8 ps
+and a 15.9 GHz pole, against 71 GHz small-signal, and the mean crossing
+difference falls from 10.1 to 1.1 ps.
+
+10.8 Swing run stopped at ff_cold
+---------------------------------
+
+The swing run with both summers and their slicers stopped at ff_cold at
+2.2 ns with a time step too small at the supply of the code inputs. trtol 1
+completes it, as it does the lane.

@@ -12,13 +12,14 @@ import sys
 import time
 
 import numpy as np
+from scipy.optimize import least_squares
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
-from rx14 import tx, wave  # noqa: E402
+from rx14 import prbs, tx, wave  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Line, clock and sweeps
@@ -349,6 +350,14 @@ def trip_deck(env, summer_cm):
                              f"qp{index}", f"qn{index}", trim),
                  f"Cqp{index} qp{index} 0 {{2f*wire_scale}}",
                  f"Cqn{index} qn{index} 0 {{2f*wire_scale}}"]
+        if kind == "thr":
+            # The even data slicer shares the summer output with the error
+            # slicer and fires on the same edge, so its kickback is part of
+            # the error slicer's trip point in the lane.
+            deck += [slicer_line(env, f"Xsd{index}", f"inp{index}", f"inn{index}", "thz", "thz",
+                                 f"ck{buffer}", f"dp{index}", f"dn{index}", 0),
+                     f"Cdp{index} dp{index} 0 {{2f*wire_scale}}",
+                     f"Cdn{index} dn{index} 0 {{2f*wire_scale}}"]
 
     # first CKP rise, decision read 70 ps after its crossing
     evaluate = start + CLOCK_EDGE / 2 + 70e-12
@@ -481,6 +490,53 @@ def pulse_deck(env):
              "Cwinn injn 0 {1f*wire_scale}",
              "", ".options klu rshunt=1e10"]
     deck += control([f"tran 0.5p {stop:.4e} 0 1p", "let pads = v(rxp)-v(rxn)", "wrdata pulse_step.txt pads"])
+    return deck
+
+
+# ---------------------------------------------------------------------------
+# Swing between the limits
+# ---------------------------------------------------------------------------
+# The transmitter holds -1 long enough to drive the chain into its limit,
+# then sends the first 40 bits of PRBS7, whose runs of 1 to 7 bits weigh
+# the edges as the lane's data does. The summer's zero crossings on these
+# edges are compared with the model's on the same pads.
+
+SWING_HOLD = 8                  # bits of -1 before the pattern
+SWING_BITS = tuple([0] * SWING_HOLD + [int(bit) for bit in prbs.prbs7(40)])
+
+
+def swing_deck(env):
+    deck = deck_head("rx14 model chain swing between its limits", env)
+    deck.insert(3, f".include {ROOT / 'benches' / 'channel' / 'trace.sp'}")
+    deck[4:4] = summers_subckt(env)
+    bits = list(SWING_BITS)
+    points = tx.pwl_points(bits, UI, PULSE_EDGE_AT, TX_SWING, TX_EDGE, TX_CM)
+    stop = PULSE_EDGE_AT + len(bits) * UI + 2.6e-9
+    deck += ["Vtxp txp_src 0 PWL(" + " ".join(f"{p[0]:.5e} {p[1]:.5f}" for p in points) + ")",
+             "Vtxn txn_src 0 PWL(" + " ".join(f"{p[0]:.5e} {p[2]:.5f}" for p in points) + ")",
+             "Rtxp txp_src txp 50",
+             "Rtxn txn_src txn 50",
+             "Xch  txp txn rxp rxn channel",
+             "Cwrxp rxp 0 {1f*wire_scale}",
+             "Cwrxn rxn 0 {1f*wire_scale}",
+             "Xterm rxp rxn vcm vdd 0  rx_term",
+             "Cwvcm vcm 0 {1f*wire_scale}",
+             f"Xctle rxp rxn ctp ctn {code_nets(PULSE_CODE, 3)} vbn vdd 0  ctle",
+             "Cwctp ctp 0 {1f*wire_scale}",
+             "Cwctn ctn 0 {1f*wire_scale}",
+             "Xgain ctp ctn gp gn injp injn lo vbn vdd 0  gain_afb",
+             "Xdcoc gp gn injp injn hi vbn vdd 0  dcoc",
+             "Cwgp  gp 0 {1f*wire_scale}",
+             "Cwgn  gn 0 {1f*wire_scale}",
+             "Cwinp injp 0 {1f*wire_scale}",
+             "Cwinn injn 0 {1f*wire_scale}",
+             "* both summers at tap 0 with their slicers, as in the lane",
+             "Xsums gp gn 0 vdd 0 vdd sep sen sop son vbn vdd 0  summers",
+             "",
+             "* trtol=1 shortens the step on the edges, as in the lane; at ff_cold the default stops",
+             ".options klu rshunt=1e10 trtol=1"]
+    deck += control([f"tran 0.5p {stop:.4e} 0 2p", "let pads = v(rxp)-v(rxn)",
+                     "let sume = v(sep)-v(sen)", "wrdata swing.txt pads sume"])
     return deck
 
 
@@ -665,6 +721,78 @@ def pulse_from_step(time, step, edge_at, dt, span, ui=UI):
     return grid, (now - before) / 2
 
 
+def zero_crossings(time, values, after):
+    """Times where values cross zero after a time, either way, interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    sign = values >= 0
+    index = np.nonzero((time[:-1] >= after) & (sign[:-1] != sign[1:]))[0]
+    return time[index] + (time[index + 1] - time[index]) * (-values[index]) / (
+        values[index + 1] - values[index])
+
+
+def swing_crossings(time, values, after, edges):
+    """The summer's zero crossings on the swing edges, refused if any is missing."""
+    found = zero_crossings(time, values, after)
+    if found.size != edges:
+        raise CharacterizationError(f"swing run: {found.size} summer crossings, {edges} expected")
+    return found
+
+
+def swing_fit(params, params_path, swing, boost):
+    """Data-path latency and summer output pole fitted to the swing run.
+
+    The gain stage's delay and the summer's pole are fitted so that the
+    model's summer output follows the transistor summer on the same pads,
+    in least squares over the pattern. Returns the latency added to the
+    gain stage's delay, the pole (rad/s), the rms error (V) and the mean
+    crossing difference (s) before and after.
+    """
+    sys.path.insert(0, str(ROOT / "model"))
+    import rx14model
+
+    low = float(swing["pads"].min())
+    arrival = swing["time"][np.nonzero(swing["pads"] < 0.5 * low)[0][0]]
+    after = arrival + (SWING_HOLD // 2) * UI
+    edges = sum(1 for a, b in zip(SWING_BITS, SWING_BITS[1:]) if a != b)
+    transistor = swing_crossings(swing["time"], swing["sume"], after, edges)
+    window = (swing["time"] >= after) & (swing["time"] <= transistor[-1] + 4 * UI)
+    target = swing["sume"][window]
+
+    gain = params["gain"].split()
+    w_sum, tau_s = (float(value) for value in params["sum"].split())
+    trial = params_path.with_name("swing_trial.txt")
+    fixed = {key: value for key, value in params.items()}
+
+    def run(latency, pole):
+        values = list(gain)
+        values[6] = f"{float(gain[6]) + latency:.6e}"
+        fixed["gain"] = " ".join(values)
+        fixed["sum"] = f"{pole:.6e} {tau_s:.6e}"
+        trial.write_text("".join(f"{key} = {value}\n" for key, value in fixed.items()))
+        model = rx14model.Model(trial)
+        grid = np.arange(0.0, swing["time"][-1], model.dt)
+        pads = np.interp(grid, swing["time"], swing["pads"])
+        result = model.run(pads, rx14model.Codes(boost=boost), 0.0)
+        return result
+
+    def residual(x):
+        result = run(x[0] * 1e-12, np.exp(x[1]))
+        return np.interp(swing["time"][window], result.time, result.sum_even) - target
+
+    start = run(0.0, w_sum)
+    before = float(np.mean(transistor - swing_crossings(start.time, start.sum_even, after, edges)))
+    fitted = least_squares(residual, [before * 1e12, np.log(w_sum)],
+                           bounds=([-20.0, np.log(2 * np.pi * 5e9)], [60.0, np.log(2 * np.pi * 500e9)]),
+                           x_scale=[1.0, 0.1], diff_step=[1e-3, 1e-3])
+    latency, pole = fitted.x[0] * 1e-12, float(np.exp(fitted.x[1]))
+    final = run(latency, pole)
+    after_fit = float(np.mean(transistor - swing_crossings(final.time, final.sum_even, after, edges)))
+    rms = float(np.sqrt(np.mean(residual(fitted.x) ** 2)))
+    trial.unlink()
+    return latency, pole, rms, before, after_fit
+
+
 def interpolate_codes(codes, values, count, first=0):
     codes = np.asarray(codes, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -764,7 +892,7 @@ def characterize(folder, env=None):
     modes = echoed(logs["levels"], ["scm_v", "gcm_v"])
     trip, items = trip_deck(env, modes["scm_v"])
     decks = [("trip", trip), ("clock", clock_deck(env, modes["scm_v"], modes["gcm_v"])),
-             ("large", large_deck(env)), ("pulse", pulse_deck(env))]
+             ("large", large_deck(env)), ("pulse", pulse_deck(env)), ("swing", swing_deck(env))]
     more, seconds = run_all(folder, decks)
     logs.update(more)
     cpu.update(seconds)
@@ -886,6 +1014,28 @@ def characterize(folder, env=None):
     lines += [f"{key:<{width}} = {value}" for key, value in params.items()]
     params_path.write_text("\n".join(lines) + "\n")
     pulse_path.write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(grid, pulse)))
+
+    # Large signal. The fits are small-signal, and the static curves follow
+    # the linear filters, so the model leaves a saturated stage at once while
+    # the transistors must first slew out of their limit, later after a long
+    # run than after a lone bit. The swing run through the whole chain is
+    # replayed through the model, and the data-path latency (added to the gain
+    # stage's delay, which only the data path carries) and the summer's pole
+    # are fitted to the transistor summer's output.
+    swing = read_table(folder / "swing" / "swing.txt", ["pads", "sume"])
+    latency, pole, rms, before, after = swing_fit(params, params_path, swing, PULSE_CODE)
+    gain_values = params["gain"].split()
+    gain_values[6] = f"{float(gain_values[6]) + latency:.6e}"
+    params["gain"] = " ".join(gain_values)
+    params["sum"] = f"{pole:.6e} {params['sum'].split()[1]}"
+    lines = [f"# RX14 lane model parameters, {corner}, from the block benches of this run"]
+    lines += [f"{key:<{width}} = {value}" for key, value in params.items()]
+    params_path.write_text("\n".join(lines) + "\n")
+    figures["swing_latency_ps"] = latency * 1e12
+    figures["swing_sum_pole_ghz"] = pole / (2 * np.pi * 1e9)
+    figures["swing_rms_mv"] = rms * 1e3
+    figures["swing_crossing_before_ps"] = before * 1e12
+    figures["swing_crossing_after_ps"] = after * 1e12
 
     used = resource.getrusage(resource.RUSAGE_SELF)
     figures["characterize_cpu_s"] = sum(cpu.values()) + (used.ru_utime - started.ru_utime) + (used.ru_stime - started.ru_stime)

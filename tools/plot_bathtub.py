@@ -32,7 +32,7 @@ def main():
     axis.set_xlabel("sampling phase from the scan centre (ps)")
     axis.set_ylabel("peak-distortion height (mV)")
     axis.set_ylim(-100, max(rows[:, 1].max(), 100) * 1.5)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, loc="lower center")
     axis.grid(alpha=0.3)
     axis.set_title(caption, fontsize=9)
     figure.tight_layout()

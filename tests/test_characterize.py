@@ -1,0 +1,29 @@
+# ---------------------------------------------------------------------------
+# test_characterize.py  Crossing search of the large-signal latency
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from model.characterize import zero_crossings
+
+
+def test_zero_crossings_on_a_ramp_and_its_mirror():
+    time = np.linspace(0, 100e-12, 101)
+    ramp = (time - 40e-12) * 1e10
+    assert zero_crossings(time, ramp, 0.0) == pytest.approx([40e-12], abs=1e-16)
+    assert zero_crossings(time, -ramp, 0.0) == pytest.approx([40e-12], abs=1e-16)
+
+
+def test_zero_crossings_both_ways_after_the_time_given():
+    time = np.linspace(0, 200e-12, 2001)
+    wave = np.sin(2 * np.pi * 10e9 * time + 0.3)
+    first = (np.pi - 0.3) / (2 * np.pi * 10e9)
+    found = zero_crossings(time, wave, 10e-12)
+    assert found == pytest.approx(first + np.arange(4) * 50e-12, abs=1e-15)
+    assert zero_crossings(time, wave, first + 1e-12) == pytest.approx(first + np.arange(1, 4) * 50e-12, abs=1e-15)
+
+
+def test_zero_crossings_of_a_wave_that_never_crosses():
+    time = np.linspace(0, 1e-9, 11)
+    assert zero_crossings(time, -np.ones(11), 0.0).size == 0
