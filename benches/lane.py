@@ -101,7 +101,7 @@ def clock_sources(duty, skew_ps, phase_ps, vdd):
     ]
 
 
-def write_deck(folder, settings, bits, env, behavioural=False):
+def write_deck(folder, settings, bits, env, behavioural=False, method="trap"):
     header = env["SIGNOFF_HEADER"]
     vdd = float(env.get("SIGNOFF_VDD", "0.7"))
     duty = float(env.get("SIGNOFF_CLOCK_DUTY", "0.5"))
@@ -160,7 +160,8 @@ def write_deck(folder, settings, bits, env, behavioural=False):
     # operating point converges at -40 C, where off currents are femtoamperes.
     # The 2 ps step needs trtol=1, without which ff_cold stops at 2.8 ns with a
     # singular matrix. It adds about 3 % time points.
-    deck += ["", ".options klu rshunt=1e10 trtol=1",
+    gear = " method=gear" if method == "gear" else ""
+    deck += ["", f".options klu rshunt=1e10 trtol=1{gear}",
              f".tran 0.5p {stop:.4e} 0 2p",
              ".control",
              "set numdgt=15",
@@ -174,12 +175,17 @@ def write_deck(folder, settings, bits, env, behavioural=False):
     return names
 
 
+class TransientStopped(RuntimeError):
+    """ngspice stopped the lane transient or wrote no waveform."""
+
+
 def run_ngspice(folder):
     init = folder / ".spiceinit"
     init.write_text("set num_threads=1\n"
                     "set ng_nomodcheck\n"
                     f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
     log = folder / "lane.log"
+    (folder / "lane.dat").unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as handle:
         code = subprocess.call(["ngspice", "-b", "lane.sp"], cwd=folder,
@@ -192,7 +198,7 @@ def run_ngspice(folder):
            and "warning" not in line.lower()]
     if code != 0 or bad or not (folder / "lane.dat").exists():
         sys.stderr.write(text[-4000:])
-        raise SystemExit(f"ngspice failed (exit {code}): {bad[:3]}")
+        raise TransientStopped(f"ngspice failed (exit {code}): {bad[:3]}", cpu_seconds)
     return cpu_seconds
 
 
@@ -358,6 +364,8 @@ def main():
     parser.add_argument("--model-only", action="store_true",
                         help="characterize the blocks and run the model, without the transistor lane")
     parser.add_argument("--phase-ps", type=float, help="override the clock phase setting")
+    parser.add_argument("--method", choices=("trap", "gear"), default="trap",
+                        help="integration method of the lane transient")
     parser.add_argument("--set", action="append", default=[], help="override a code, NAME=VALUE")
     parser.add_argument("--behavioural", metavar="DIR",
                         help="run the bench-only behavioural lane in DIR at tt, outside signoff")
@@ -403,14 +411,32 @@ def main():
     count = flight_bits + SETTLE_BITS + COMPARE_BITS + TAIL_BITS
     bits = prbs.prbs7(count)
 
-    names = write_deck(folder, settings, bits, env, behavioural=bool(args.behavioural))
-    cpu_seconds = run_ngspice(folder)
+    # Where the trapezoidal rule stops the transient (seen at ss, 105 C,
+    # 0.665 V with low resistance, and with doubled wire loads at ss_cold),
+    # the run is repeated once with Gear, and the bench says so.
+    names = write_deck(folder, settings, bits, env, behavioural=bool(args.behavioural),
+                       method=args.method)
+    method = args.method
+    try:
+        cpu_seconds = run_ngspice(folder)
+    except TransientStopped as stopped:
+        if args.method == "gear":
+            raise SystemExit(str(stopped.args[0]))
+        sys.stderr.write(f"{stopped.args[0]}; repeating the transient with Gear\n")
+        (folder / "lane.log").rename(folder / "lane_trap.log")
+        write_deck(folder, settings, bits, env, behavioural=bool(args.behavioural), method="gear")
+        method = "gear"
+        try:
+            cpu_seconds = stopped.args[1] + run_ngspice(folder)
+        except TransientStopped as again:
+            raise SystemExit(str(again.args[0]))
 
     aperture_s = model.aperture if model else 0.0
     trip_mv = model.thr_trip_v[settings["thr"]] * 1e3 if model else float("nan")
     figures, time, data, slices = measure(folder, bits, names, vdd, aperture_s, trip_mv)
     figures.update({"boost": settings["boost"], "tap": settings["tap"], "thr": settings["thr"],
                     "clock_phase_ps": settings["clock_phase_ps"],
+                    "integration_gear": int(method == "gear"),
                     "simulated_bits": count, "cpu_s_per_bit": cpu_seconds / count})
 
     # model against transistors on the same bits, node and instants

@@ -19,9 +19,16 @@ each summer subtracts the other slice's last decision. An error slicer with a
 transistors delivers D[7:0] and one error sample at 1.75 GHz, with word
 clocks at 1.75 GHz and 875 MHz.
 
+The lane comes with an IBIS-AMI receiver model whose g++ library carries the
+CTLE's compression and the gain stage's active-feedback poles, fitted at each
+corner to block simulations of the same run. The model chooses the CTLE code,
+the tap and threshold codes and the bench clock phase that the transistor
+lane runs with, and it is held against the transistor eye on the same bits.
+
 The design is pre-layout, on the kit's predictive BSIM-CMG models. Every
-figure in this datasheet names the bench and corner that made it. All of
-them come from the schematic, because no block is drawn on ASAP7. Resistors
+figure in this datasheet names the bench and corner that made it, and says
+whether it comes from the model or the schematic. No block is drawn on ASAP7,
+so no figure comes from an extracted layout. Resistors
 and capacitors are ideal and follow res_scale and cap_scale. Every local net
 carries 0.15 fF, every net between blocks 1 fF and every clock net 3 fF, each
 scaled by wire_scale.
@@ -101,11 +108,17 @@ compression point at code 7 is about 137 mVppd at 7 GHz and 500 mVppd at
 
 The gain stage has an input pair into node n0, three forward CML stages
 n0 to n1 to n2 to n3 and two feedback pairs from n2 to n0 and from n3 to n1.
-Its response is H = G A^3 / ((1 + s/w00)((1 + s/w0)^3 + 2 A^2 Af)), where the
-n0 pole w00 is not moved by the feedback. CAL shorts the input pair's gates
-and moves the input tail onto a dump pair, so the input has no effect. The
-offset loop filters the output in 0.84 Mohm and 5 pF and injects a
-correcting current into n0. EN low turns the injection off.
+Its response is H = G A^3 / (p0 p^3 + A^2 (Af1 p0 + Af0 p)), with
+p0 = 1 + s/w00 for node n0 and p = 1 + s/w0 for the others, Af0 the n2-to-n0
+and Af1 the n3-to-n1 feedback. The n0 pole lies inside the n0-n1-n2 loop, so
+it enters the denominator twice, and the form p0 (p^3 + 2 A^2 Af) holds only
+when w00 equals w0. CAL shorts the input pair's gates and moves the input
+tail onto a dump pair, so the input has no effect. The offset loop filters
+the output in 0.84 Mohm and 5 pF, amplifies it in a preamplifier and injects
+a correcting current into n0. A 0.3 pF capacitor on each gate of the
+injection pair keeps n0 from coupling back through the pair's Cgd, which
+otherwise lowered the response by 1.2 to 1.6 dB between 0.1 and 2 GHz. EN
+low turns the injection off.
 
 4.4 Decision feedback equalizer
 -------------------------------
@@ -114,11 +127,34 @@ Each summer has a 128-fin main pair on a 0.6 mA tail and a 24-fin tap pair
 whose tail is a 6-bit binary DAC of 6 uA units at 2.31 mV a step at tt. An
 always-on complement pair takes the unused tap current, so the output common
 mode and the supply current do not depend on the tap code. The StrongARM
-slicers have 20-fin input and threshold pairs and a binary-weighted
-capacitive trim of about 2 mV a step. NOR-type SR latches hold each decision
-for a whole clock period and drive the other slice's tap pair.
+slicers have 20-fin input and threshold pairs and an offset-binary
+capacitive trim of 1.1 to 2.0 mV a step, which loads both integrating nodes
+with 64 fins at every code. NOR-type SR latches hold each decision for a
+whole clock period and drive the other slice's tap pair.
 
-4.5 Clocking and deserializer
+4.5 Threshold path
+------------------
+
+The error slicer's threshold comes from thr_dac, a copy of the summer's
+output stage at small current: two 7.46 kohm loads from VDD and binary unit
+sinks of about 0.4 uA mirrored from VBN, with 71 fixed units on THN, 8 on
+THP and 63 switched units that move from THP to THN as the code rises. Its
+common mode follows the summer output common mode, and its span tracks the
+summer's bias current, so the trip point keeps its place against the one
+level over the corners. A second DAC at code 0 with its outputs joined
+holds THZ for the data slicers' threshold pairs at the same level, so the
+tied pair adds no offset. The cell has the ports T0..T5 THP THN VBN VDD VSS,
+one more than the plan's list. Each DAC draws 63 uA at tt.
+
+The trip point is measured by the thr bench with the slicer, the DAC and
+the summer common mode together, over all 64 codes. The one level is that
+of the summer at tap 0 driven by the gain stage's largest output, which is
+the highest one level any tap code gives. The figures below come from the
+schematic, in the whole sign-off run named in section 6.
+
+TABLE_THR
+
+4.6 Clocking and deserializer
 -----------------------------
 
 clk_buf squares the bench clock into complementary CK0 and CK180. The odd
@@ -127,7 +163,115 @@ at 3.5 GHz and again at 1.75 GHz. Three div2 cells reset by RST, which
 rst_sync releases on CK0, make the 3.5 GHz, 1.75 GHz and 875 MHz clocks, so
 the word alignment is fixed from reset.
 
-5 Results
+5 Receiver Model
+================
+
+5.1 Structure
+-------------
+
+The model is an IBIS-AMI receiver (model/rx14.ibs, model/rx14.ami) whose
+algorithmic part is the g++ library build/model/librx14_ami.so, built by
+``make model`` and loaded by pyibis-ami. Its input is the differential
+voltage at the pads. Each block is one function that follows its equation,
+discretised at UI/64 by the bilinear transform:
+
+- CTLE at code k: G_k (1 + s/wz_k) / ((1 + s/wp1_k)(1 + s/wp2_k)) with a
+  delay, then the compression curve f_k measured at that code.
+- Gain stage: -G A^3 / (p0 p^3 + A^2 (Af1 p0 + Af0 p)) with a delay, times
+  the offset loop's high-pass s / (s + 2 pi fc), then its own compression
+  curve.
+- Summer: its measured static transfer, less the tap level of the code times
+  the other slice's decision, then one output pole.
+- Half-rate one-tap DFE: each slice's tap is driven by the other slice's
+  decision from the decision delay after its sampling instant.
+- Slicers: the trip point of the error slicer for each THR code and the trip
+  shift for each trim code, both measured, the clock-path delay from CKP
+  to the sampling instant, and each slicer's kickback on its summer over a
+  clock period, with the sign of its input.
+
+The library has the IBIS-AMI entries, a whole-waveform entry that returns
+both summer outputs, the decisions and the error samples, and a word-level
+entry that returns the 8 data bits and the error sample of each 1.75 GHz
+word for given codes and slicer offsets, as the deserializer does. The
+logic's bench will link the word-level entry through DPI-C. The C entries,
+the AMI parameters and the Python front are listed in model/README.rst.
+
+5.2 Parameters from the Block Benches
+-------------------------------------
+
+The model and lane benches measure every parameter at the corner of the run,
+through the run's own header and netlist, and fit each block to its complex
+AC response from 0.1 to 20 GHz, magnitude and phase together. The
+measurements are listed below.
+
+=====================  ====================================================
+Block                  Measurement
+=====================  ====================================================
+CTLE                   AC response from the pads at every code, DC
+                       transfer at every code over +/-0.7 V
+Gain stage             AC response with the offset loop closed and both
+                       summers as load, offset-loop corner, DC transfer
+                       with the loop opened at its sense pins
+Summer                 DC transfer at tap 0, AC response, tap level at
+                       every code
+Error slicer           trip point at 9 THR codes (interpolated), with the
+                       even data slicer firing beside it
+Slicer trim            trip shift at 6 trim codes (interpolated)
+Clock path             CKP to CK0, StrongARM aperture by a vernier of input
+                       steps, decision delay to the SR latch output
+Slicer kickback        summer outputs over one clock period with a constant
+                       input, error slicer with and against the data slicer
+Channel                pulse at the pads into the real termination and CTLE
+Whole chain            swing between the limits: 8 bits at -1 and 40 bits
+                       of PRBS7 through the channel to both summers
+=====================  ====================================================
+
+The small-signal fits follow the circuit within 0.05 dB and a few ps of
+group delay, but a limiting stage must slew out of its limit, later after a
+long run than after a lone bit, while the model's static curves follow its
+linear filters. The data-path latency and the summer's output pole are
+therefore fitted to the transistor summer on the swing run. At ff_cold this
+moved the mean zero crossing of the model from 10.1 ps early to within
+1.1 ps, with a summer pole of 15.9 GHz against 71 GHz small-signal. The fit
+errors at each corner are listed in section 6.3.
+
+5.3 Code Choice, Adaptation and Phase
+-------------------------------------
+
+Python runs peak-distortion analysis through the library on the channel's
+pulse response. The worst-case patterns come from the linear chain, and they
+are run through the nonlinear library with the DFE deciding, the bit that
+the tap answers taken both ways. For each boost code the sign-sign LMS of
+the logic's plan runs on PRBS7 through the word-level entry, with 1 mV rms
+input noise: the threshold adapts alone on data ones until its sign
+dithers, then the tap and threshold together. The code with the largest
+open eye area wins, because the chain limits and the eye height hardly moves
+with the boost while the width carries the equalization. The bench clock
+phase is the model's eye centre less the clock-path delay.
+
+The timing margin at 1e-12 is an estimate. The worst-case patterns bound the
+deterministic part, and 1 mV rms input-referred noise is set at 7.03 sigma
+against each level at the pads before the patterns go through the nonlinear
+chain, so the noise is compressed with the signal where the chain limits.
+The margin is the width of the phase span where the eye stays open, less
+2 x 7.03 x 300 fs of random jitter.
+
+5.4 Gain Plan
+-------------
+
+The limiting stays. Through a limiting summer the tap only moves the levels
+to plus or minus (L - tap) and (L + tap), so it trades eye height for width
+and leaves no post-cursor at the sampling instant for the LMS to find. The
+model reproduces this trade on the transistor lane, and its LMS settles the
+tap at 0 to 3 codes at every corner. A linear summer would need the gain
+ahead of it cut by the 6 to 12 dB by which the chain limits today, and the
+eye height at the summer, 300 to 450 mV on transistors against a 60 mV row,
+would fall by the same ratio. The lane runs the tap that the LMS reaches.
+The figures of the trade are below.
+
+TABLE_TAP
+
+6 Results
 =========
 
 The figures below come from the schematic, in the whole sign-off run of
@@ -137,7 +281,7 @@ ngspice, and compares 127 bits after 32 settling bits. A run this short
 proves no low error rate, and ngspice's devices are silent in transient, so
 the error counts say that these 127 bits were right and nothing more.
 
-5.1 Lane
+6.1 Lane
 --------
 
 The lane figures at each corner are listed below. The eye is the worse of the
@@ -165,7 +309,7 @@ to 3.3 %. The mean differential at the lane input over the compared bits is
 42 bits at every corner. A lane run takes 3.3 to 4.1 CPU seconds a simulated
 bit.
 
-5.2 Blocks
+6.2 Blocks
 ----------
 
 The block rows are listed below with the worst corner, and with every wire
@@ -198,34 +342,31 @@ clock_duty             48 - 52 %       50.1 % ff_cold
 
 .. image:: lane_eye_tt.png
 
-6 Bench Settings
+7 Bench Settings
 ================
 
-Until the logic trains the lane on the model, the lane bench drives fixed
-codes, listed below with the reason for each.
+The lane bench takes BOOST, TAP, THR and the clock phase from the model at
+the corner of the run, and holds the rest as listed below.
 
 ==============  =======  ===================================================
 Setting         Value    Reason
 ==============  =======  ===================================================
-BOOST           5        tallest behavioural eyes lay at boost 3 to 7 with
-                         taps of 32 to 64 mV, and boost 5 sits in the middle
-TAP             24       about 55 mV at the summer (2.31 mV a step at tt),
-                         the behavioural lane's best first post-cursor
-THR             32       near the summer's one level, not judged yet
-TRIME, TRIMO,   0        no trim, because no mismatch is simulated in the
-TRIMX                    lane run
+BOOST           model    largest open area of the model's peak-distortion
+                         eye over the eight codes
+TAP, THR        model    equilibrium of the model's sign-sign LMS on PRBS7
+TRIME, TRIMO,   0        no mismatch is simulated in the lane run
+TRIMX
 CAL, DCOCEN     0, 1     data mode with the offset loop running
-Clock phase     58 ps    CKP rise after the first transmitted bit edge,
-                         modulo 142.9 ps. The first transistor run at tt
-                         put the eye centre 12 ps before the sampling
-                         instant at 70 ps, the behavioural eye centre.
+Clock phase     model    the model's eye centre less the clock-path delay,
+                         as the CKP crossing after a transmitter bit
+                         boundary, modulo 142.9 ps
+Time step       2 ps     with trtol 1, the trapezoidal rule, and Gear once
+                         where the trapezoidal rule stops
+Run             223 bits 36 in flight, 32 settling, 127 compared, and the
+                         deserializer latency
 ==============  =======  ===================================================
 
-The phase is held at every corner, so the distance from the eye centre to
-the sampling instant, printed by the lane bench at each corner, shows how far
-a fixed phase drifts over process, supply and temperature.
-
-7 Open Items
+8 Open Items
 ============
 
 Every row not yet met and every part not yet built is listed in

@@ -170,6 +170,23 @@ valid differential state, and the default solver then failed on the held
 latches. CKN now starts high, as a complementary clock does, and the deck
 uses the KLU solver.
 
+5.4 Tap-loop bench without an operating point at the headroom-worst crossing
+----------------------------------------------------------------------------
+
+At ss, -40 C, 0.665 V with res_scale 1.15 the dfe_loop bench found no
+operating point. With CK0 low the three decision latches have no defined
+state, and the Newton solve failed with the bench's input common mode at
+0.435 V. The bench now sets the latch outputs to a known state with a
+nodeset, and the loop settles in 22.8 ps at tap 40 and 23.3 ps at tap 63.
+
+5.5 Summer tail at the headroom-worst crossing
+----------------------------------------------
+
+At the same crossing the summer tail sits at 0.115 V and loses 6.6 % of its
+current, and the tap DAC keeps 0.148 V of drain voltage and gives 4.1 % less
+than linear at code 63. The main tail, not the DAC, is the first at the edge.
+No row is missed, and the tap loop keeps 48 ps of margin.
+
 6 Slicer and SR Latch
 =====================
 
@@ -415,3 +432,39 @@ difference falls from 10.1 to 1.1 ps.
 The swing run with both summers and their slicers stopped at ff_cold at
 2.2 ns with a time step too small at the supply of the code inputs. trtol 1
 completes it, as it does the lane.
+
+10.9 Error slicer trip points without the data slicer
+-----------------------------------------------------
+
+The trip points were first measured with the error slicer alone, while in
+the lane the even data slicer shares the summer output and fires on the same
+edge. Its kickback dips the summer output by up to 40 mV at ff_cold just
+after the sampling instant. With the data slicer beside each error slicer
+in the trip run, the model's threshold code moved by four to five codes.
+
+10.10 Lane transient at ss, 105 C and low resistance
+----------------------------------------------------
+
+At ss, 105 C, 0.665 V with res_scale 0.85 the lane's operating point needed
+gmin stepping, and the trapezoidal transient then stopped within its first
+2 fs with a time step too small at a node of the channel's lossless line.
+Gear integration passes the start. The crossed lane run uses Gear, and the
+four locked corners keep the trapezoidal rule, which completes there.
+
+10.11 Slicer kickback missing from the model
+--------------------------------------------
+
+Once the clock phase put the sampling instant at the eye centre, the
+transistor eye at ff_cold fell from 410 to 385 mV while the model's stayed
+at 468 mV, 21 % apart. The StrongARMs kick back onto the summer outputs
+through the 414 ohm loads: the even summer, which carries the data and
+error slicers, dips by 33 mV at the sampling instant at ff_cold and rises
+by 32 mV at the reset edge, and the odd summer by 19 and 18 mV. The model
+bench now measures the kickback over one clock period on two copies of the
+DFE level with a constant input, one with the error slicer deciding with
+the data slicer and one against it, and the library adds it to the summer
+waveforms from UI/8 before each sampling instant, with the sign of the
+slicer's input. The slicers of the model decide on the level without the
+kickback, because the trip points are measured with it. A first table,
+taken from the sampling instant on, started inside the dip and had the
+wrong sign.

@@ -34,6 +34,8 @@ CLOCK_EDGE    = 15e-12
 PULSE_POINTS  = 64            # pulse samples a UI
 PULSE_SPAN    = 5.6e-9        # pulse file length after the edge
 PULSE_CODE    = 4             # CTLE code behind the pads in the pulse bench
+KICKS_TABLE   = 32            # kickback samples, UI/16 apart
+KICK_LEAD     = 0.125         # the table starts UI/8 before the sampling instant
 SOURCE_SWEEP  = 1.4           # floating source, so the pads see half
 GAIN_SWEEP    = 0.4           # gain-stage input, V differential
 THR_CODES     = (0, 8, 16, 24, 32, 40, 48, 56, 63)
@@ -494,6 +496,64 @@ def pulse_deck(env):
 
 
 # ---------------------------------------------------------------------------
+# Slicer kickback
+# ---------------------------------------------------------------------------
+# Two copies of the DFE level with a constant large input, one with the
+# threshold at code 0 and one at code 63, so the error slicer decides with
+# and against the data slicer on the even summer. The odd summer carries the
+# odd data slicer and the unclocked dummy, as in the lane.
+
+KICK_INPUT = 0.1               # V differential at the summers' inputs
+
+
+def kick_deck(env, gain_cm):
+    deck = deck_head("rx14 model slicer kickback on the summer outputs", env)
+    deck.insert(3, f".include {ROOT / 'spice' / 'rx_dfe.sp'}")
+    start = 40e-12
+    deck += [f"Vgcm   gcm  0  dc {gain_cm:.6f}", f"Vin    din  0  dc {KICK_INPUT}"]
+    deck += drive("k", "inp", "inn", "gcm", "din", "{200*res_scale}")
+    deck += ["Cinp   inp 0 {1f*wire_scale}", "Cinn   inn 0 {1f*wire_scale}"]
+    deck += clock_lines(start)
+    low, high = " ".join(["lo"] * 6), " ".join(["hi"] * 6)
+    for copy, thr in (("a", low), ("b", high)):
+        deck += [f"Rckp{copy} ckp_src ckp{copy} 50",
+                 f"Rckn{copy} ckn_src ckn{copy} 50",
+                 f"Cckp{copy} ckp{copy} 0 {{3f*wire_scale}}",
+                 f"Cckn{copy} ckn{copy} 0 {{3f*wire_scale}}",
+                 f"Xclk{copy} ckp{copy} ckn{copy} ck0{copy} ck180{copy} vdd 0  clk_buf",
+                 f"Xd{copy} inp inn ck0{copy} ck180{copy} {low} {thr} {low} {low} {low} "
+                 f"de{copy} do{copy} er{copy} vbn vdd 0  rx_dfe"]
+    stop = start + 6 * PERIOD
+    names = ["sea", "soa", "seb", "sob", "ck0a", "ck180a", "ck0b", "ck180b"]
+    lets = ["let sea = v(xda.sep)-v(xda.sen)", "let soa = v(xda.sop)-v(xda.son)",
+            "let seb = v(xdb.sep)-v(xdb.sen)", "let sob = v(xdb.sop)-v(xdb.son)",
+            "let ck0a = v(ck0a)", "let ck180a = v(ck180a)", "let ck0b = v(ck0b)", "let ck180b = v(ck180b)"]
+    deck += ["", ".options klu rshunt=1e10 trtol=1"]
+    deck += control([f"tran 0.5p {stop:.4e} 0 1p"] + lets + [f"wrdata kick.txt {' '.join(names)}"])
+    return deck
+
+
+def kick_tables(data, vdd, aperture):
+    """Kickback on each summer over its last full clock period, from UI/8 before the sampling instant."""
+    time = data["time"]
+    steps = np.arange(KICKS_TABLE) * UI / 16 - KICK_LEAD * UI
+
+    def shape(summer, clock):
+        edges = crossings(time, data[clock], vdd / 2)
+        edges = edges[edges + aperture + steps[-1] < time[-1]]
+        if edges.size < 3:
+            raise CharacterizationError(f"kickback run: too few {clock} edges")
+        instant = edges[-1] + aperture
+        base = float(np.interp(instant + steps[0], time, data[summer]))
+        return np.interp(instant + steps, time, data[summer]) - base
+
+    even_with = shape("sea", "ck0a")       # error slicer at code 0 decides 1, with the data slicer
+    even_against = shape("seb", "ck0b")    # at code 63 it decides 0, against it
+    odd = (shape("soa", "ck180a") + shape("sob", "ck180b")) / 2
+    return (even_with + even_against) / 2, (even_with - even_against) / 2, odd
+
+
+# ---------------------------------------------------------------------------
 # Swing between the limits
 # ---------------------------------------------------------------------------
 # The transmitter holds -1 long enough to drive the chain into its limit,
@@ -731,12 +791,15 @@ def zero_crossings(time, values, after):
         values[index + 1] - values[index])
 
 
-def swing_crossings(time, values, after, edges):
-    """The summer's zero crossings on the swing edges, refused if any is missing."""
-    found = zero_crossings(time, values, after)
-    if found.size != edges:
-        raise CharacterizationError(f"swing run: {found.size} summer crossings, {edges} expected")
-    return found
+def crossing_shift(reference, other, limit):
+    """Mean of reference crossings less the nearest other crossing within a limit."""
+    shifts = []
+    for time in reference:
+        if other.size:
+            nearest = other[np.argmin(np.abs(other - time))]
+            if abs(nearest - time) < limit:
+                shifts.append(time - nearest)
+    return float(np.mean(shifts)) if shifts else 0.0
 
 
 def swing_fit(params, params_path, swing, boost):
@@ -754,15 +817,24 @@ def swing_fit(params, params_path, swing, boost):
     low = float(swing["pads"].min())
     arrival = swing["time"][np.nonzero(swing["pads"] < 0.5 * low)[0][0]]
     after = arrival + (SWING_HOLD // 2) * UI
-    edges = sum(1 for a, b in zip(SWING_BITS, SWING_BITS[1:]) if a != b)
-    transistor = swing_crossings(swing["time"], swing["sume"], after, edges)
-    window = (swing["time"] >= after) & (swing["time"] <= transistor[-1] + 4 * UI)
+    # A chain that closes its eye (a faulty block) may skip edges, so the
+    # crossings only seed the fit and report it, and the fit runs over the
+    # whole pattern.
+    transistor = zero_crossings(swing["time"], swing["sume"], after)
+    end = arrival + len(SWING_BITS) * UI + 4 * UI
+    window = (swing["time"] >= after) & (swing["time"] <= end)
+    if np.count_nonzero(window) < 10:
+        raise CharacterizationError("swing run: the pattern lies outside the run")
     target = swing["sume"][window]
 
     gain = params["gain"].split()
     w_sum, tau_s = (float(value) for value in params["sum"].split())
     trial = params_path.with_name("swing_trial.txt")
     fixed = {key: value for key, value in params.items()}
+
+    # the swing run's slicers sit in precharge, so no kickback is replayed
+    for key in ("kick_even_v", "kick_error_v", "kick_odd_v"):
+        fixed[key] = " ".join(["0"] * KICKS_TABLE)
 
     def run(latency, pole):
         values = list(gain)
@@ -781,13 +853,13 @@ def swing_fit(params, params_path, swing, boost):
         return np.interp(swing["time"][window], result.time, result.sum_even) - target
 
     start = run(0.0, w_sum)
-    before = float(np.mean(transistor - swing_crossings(start.time, start.sum_even, after, edges)))
+    before = crossing_shift(transistor, zero_crossings(start.time, start.sum_even, after), UI / 2)
     fitted = least_squares(residual, [before * 1e12, np.log(w_sum)],
                            bounds=([-20.0, np.log(2 * np.pi * 5e9)], [60.0, np.log(2 * np.pi * 500e9)]),
                            x_scale=[1.0, 0.1], diff_step=[1e-3, 1e-3])
     latency, pole = fitted.x[0] * 1e-12, float(np.exp(fitted.x[1]))
     final = run(latency, pole)
-    after_fit = float(np.mean(transistor - swing_crossings(final.time, final.sum_even, after, edges)))
+    after_fit = crossing_shift(transistor, zero_crossings(final.time, final.sum_even, after), UI / 2)
     rms = float(np.sqrt(np.mean(residual(fitted.x) ** 2)))
     trial.unlink()
     return latency, pole, rms, before, after_fit
@@ -892,6 +964,7 @@ def characterize(folder, env=None):
     modes = echoed(logs["levels"], ["scm_v", "gcm_v"])
     trip, items = trip_deck(env, modes["scm_v"])
     decks = [("trip", trip), ("clock", clock_deck(env, modes["scm_v"], modes["gcm_v"])),
+             ("kick", kick_deck(env, modes["gcm_v"])),
              ("large", large_deck(env)), ("pulse", pulse_deck(env)), ("swing", swing_deck(env))]
     more, seconds = run_all(folder, decks)
     logs.update(more)
@@ -997,6 +1070,16 @@ def characterize(folder, env=None):
     figures["aperture_ps"] = clock["aperture"] * 1e12
     figures["decision_delay_ps"] = decision_delay * 1e12
     figures["clock_buffer_ps"] = clock["buffer_delay"] * 1e12
+
+    # slicer kickback on the summers
+    kick = read_table(folder / "kick" / "kick.txt", ["sea", "soa", "seb", "sob", "ck0a", "ck180a", "ck0b", "ck180b"])
+    kick_even, kick_error, kick_odd = kick_tables(kick, vdd, clock["aperture"])
+    params["kick_even_v"] = " ".join(f"{value:.6e}" for value in kick_even)
+    params["kick_error_v"] = " ".join(f"{value:.6e}" for value in kick_error)
+    params["kick_odd_v"] = " ".join(f"{value:.6e}" for value in kick_odd)
+    figures["kick_even_mv"] = 1e3 * float(kick_even[np.argmax(np.abs(kick_even))])
+    figures["kick_error_mv"] = 1e3 * float(kick_error[np.argmax(np.abs(kick_error))])
+    figures["kick_odd_mv"] = 1e3 * float(kick_odd[np.argmax(np.abs(kick_odd))])
 
     # channel pulse
     step = read_table(folder / "pulse" / "pulse_step.txt", ["pads"])

@@ -29,6 +29,8 @@ constexpr int    BOOSTS      = 8;
 constexpr int    TRIM_ZERO   = 32;
 constexpr int    WORD_BITS   = 8;
 constexpr int    UI_SAMPLES  = 64;
+constexpr int    KICKS       = 32;       // kickback table, UI/16 a step over 2 UI
+constexpr double KICK_LEAD   = 0.125;    // the table starts UI/8 before the sampling instant
 constexpr int    PRBS_PERIOD = 127;
 constexpr double PI          = 3.14159265358979323846;
 
@@ -129,6 +131,11 @@ struct Params {
     std::array<double, CODES> thr_trip_v;
     std::array<double, CODES> trim_v;     // index = trim code + 32
     double clock_delay, aperture, decision_delay;
+
+    // Slicer kickback on the summer output over one clock period for a
+    // positive input, from UI/8 before the sampling instant: a data slicer
+    // on each summer, and the error slicer on the even one
+    std::array<double, KICKS> kick_even, kick_error, kick_odd;
 };
 
 struct Entry {
@@ -295,6 +302,9 @@ Params read_params(const std::string &path)
     p.sum.tap_v = r.table<CODES>("sum_tap_v");
     p.thr_trip_v = r.table<CODES>("thr_trip_v");
     p.trim_v = r.table<CODES>("trim_v");
+    p.kick_even = r.table<KICKS>("kick_even_v");
+    p.kick_error = r.table<KICKS>("kick_error_v");
+    p.kick_odd = r.table<KICKS>("kick_odd_v");
 
     // Clock path
     p.clock_delay = r.number("clock_delay_s");
@@ -693,13 +703,18 @@ class Receiver {
         double drive_even = dfe_ ? tap_drive_[0].at(t, dt_) : 0.0;
         double drive_odd = dfe_ ? tap_drive_[1].at(t, dt_) : 0.0;
 
+        // The slicers decide on the summer level without their own kickback,
+        // because the trip points are measured with it, and the kickback
+        // shows only in the summer waveforms.
         Sample out{};
+        start_kicks(t);
         std::array<double, 2> v = {summer(0, u, drive_even), summer(1, u, drive_odd)};
-        out.sum_even = v[0];
-        out.sum_odd = v[1];
+        std::array<double, 2> seen = {v[0] + kickback(0, t), v[1] + kickback(1, t)};
+        out.sum_even = seen[0];
+        out.sum_odd = seen[1];
         double instant = clock_path(next_n_);
         long nearest = instant - t < 0.5 * ui_ ? next_n_ : next_n_ - 1;
-        out.slicer_in = v[parity(nearest)];
+        out.slicer_in = seen[parity(nearest)];
 
         if (instant <= t + 1e-6 * dt_) {
             int slice = parity(next_n_);
@@ -739,6 +754,41 @@ class Receiver {
         return {n, instant, d, err};
     }
 
+    // A slicer's kickback starts with its clock edge, a little before the
+    // sampling instant, and takes the sign of its input then, which is the
+    // sign of the decision it is about to make.
+    void start_kicks(double t)
+    {
+        for (long n = next_n_; n < next_n_ + 2; ++n) {
+            int slice = parity(n);
+            double start = clock_path(n) - KICK_LEAD * ui_;
+            if (t >= start && kicked_[slice].n != n) {
+                double v = previous_[slice];
+                int e = v > p_.thr_trip_v[codes_.thr] ? 1 : -1;
+                kicked_[slice] = {n, start, v > 0 ? 1 : -1, e};
+            }
+        }
+    }
+
+    // The slicers' kickback on their summer over one clock period
+    double kickback(int slice, double t) const
+    {
+        const Kick &k = kicked_[slice];
+        if (k.d == 0)
+            return 0.0;
+        double steps = (t - k.time) / (ui_ / 16.0);
+        if (steps < 0.0 || steps >= KICKS - 1)
+            return 0.0;
+        int i = static_cast<int>(steps);
+        double share = steps - i;
+        auto at = [&](const std::array<double, KICKS> &table) {
+            return table[i] + (table[i + 1] - table[i]) * share;
+        };
+        if (slice == 1)
+            return k.d * at(p_.kick_odd);
+        return k.d * at(p_.kick_even) + k.e * at(p_.kick_error);
+    }
+
     const Params &p_;
     double dt_, ui_, K_;
     bool dfe_;
@@ -752,6 +802,14 @@ class Receiver {
     std::array<Iir, 2> sum_pole_;
     std::array<TapDrive, 2> tap_drive_;
     std::array<double, 2> previous_;
+
+    struct Kick {
+        long n = -1;                      // instant whose clock edge started it
+        double time = 0.0;
+        int d = 0;                        // sign of the input, 0 before the first
+        int e = 0;                        // error slicer's side as +1 or -1
+    };
+    std::array<Kick, 2> kicked_;
 
     long k_ = 0;
     long next_n_ = 0;

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model.characterize import zero_crossings
+from model.characterize import crossing_shift, zero_crossings
 
 
 def test_zero_crossings_on_a_ramp_and_its_mirror():
@@ -27,3 +27,17 @@ def test_zero_crossings_both_ways_after_the_time_given():
 def test_zero_crossings_of_a_wave_that_never_crosses():
     time = np.linspace(0, 1e-9, 11)
     assert zero_crossings(time, -np.ones(11), 0.0).size == 0
+
+
+def test_crossing_shift_pairs_nearest_crossings_in_both_orders():
+    reference = np.array([100e-12, 200e-12, 300e-12])
+    other = np.array([96e-12, 198e-12, 294e-12])
+    assert crossing_shift(reference, other, 20e-12) == pytest.approx(4e-12, abs=1e-18)
+    assert crossing_shift(other, reference, 20e-12) == pytest.approx(-4e-12, abs=1e-18)
+
+
+def test_crossing_shift_skips_edges_without_a_partner():
+    reference = np.array([100e-12, 200e-12, 300e-12])
+    other = np.array([90e-12, 260e-12])
+    assert crossing_shift(reference, other, 20e-12) == pytest.approx(10e-12, abs=1e-18)
+    assert crossing_shift(reference, np.array([]), 20e-12) == 0.0

@@ -304,3 +304,39 @@ def test_negative_path_delay_fails(tmp_path):
     message = refusal(path)
     assert "ctle_k3" in message and "negative delay" in message
     assert f"line {line_of(path.read_text(), 'ctle_k3')}" in message
+
+
+# ---------------------------------------------------------------------------
+# Slicer kickback
+# ---------------------------------------------------------------------------
+
+def kicked_model(tmp_path, even, error, odd):
+    lines = []
+    for line in UNITY.read_text().splitlines():
+        key = line.split("=")[0].strip()
+        table = {"kick_even_v": even, "kick_error_v": error, "kick_odd_v": odd}.get(key)
+        lines.append(f"{key} = {' '.join(str(value) for value in table)}" if table else line)
+    path = tmp_path / "kicked.par"
+    path.write_text("\n".join(lines) + "\n")
+    return rm.Model(path)
+
+
+@pytest.mark.parametrize("volts", [0.1, -0.1])
+def test_kickback_follows_the_decision(unity, tmp_path, volts):
+    # 10 mV against a +1 decision on the odd summer, 3 mV and 1 mV on the even one
+    dip = [0.0] + [-0.010] * 31
+    model = kicked_model(tmp_path, [0.0] + [-0.003] * 31, [0.0] + [-0.001] * 31, dip)
+    time, wave = step_input(model, volts, samples=3000)
+    phase = 5e-12
+    plain = unity.run(wave, rm.Codes(boost=0), phase)
+    kicked = model.run(wave, rm.Codes(boost=0), phase)
+    d = 1 if volts > 0 else -1
+
+    # the error slicer decides 1 on the ones and 0 on the zeros at threshold
+    # code 32, so its kick adds to the data slicer's either way
+    late = time > 2e-9
+    odd = (kicked.sum_odd - plain.sum_odd)[late]
+    even = (kicked.sum_even - plain.sum_even)[late]
+    assert np.median(odd) == pytest.approx(-0.010 * d, abs=2e-4)
+    expected_even = -0.003 * d + (-0.001 if volts > 0 else 0.001)
+    assert np.median(even) == pytest.approx(expected_even, abs=2e-4)
