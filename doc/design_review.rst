@@ -45,17 +45,19 @@ will carry it.
      - The stage is sized with H = -G A^3 / ((1 + s/w00)((1 + s/w0)^3 + 2 A^2
        Af)) at ss_hot, with 3 dB peaking or less at ff_cold.
      - Gain bench rows ``gain_bandwidth`` and ``gain_peaking`` at every
-       corner and with doubled wire loads. The model's fit to the block AC
-       response is pending under ``model``.
+       corner and with doubled wire loads. The model bench fits the block's
+       complex AC response and prints ``gain_fit_db`` and
+       ``gain_fit_gd_ps``.
    * - R4
      - The bench clock was placed at the model's eye centre with no clock
        buffer or slicer aperture, about 20 ps late at ss_hot.
      - high
      - The clock path delay is measured by a block bench and taken out of the
        bench phase.
-     - Lane bench: prints ``eye_centre_even_ps`` and ``eye_centre_odd_ps``,
-       the distance from the transistor eye centre to the sampling instant.
-       The model half is pending under ``model``.
+     - The model bench measures the clock-path delay at the corner of the
+       run and sets the phase. Row ``eye_centre`` of the lane bench holds the
+       transistor eye centre within 0.1 UI of the sampling instant at every
+       corner.
    * - R5
      - CAL at the summer outputs hid the summer mismatch and the offset-loop
        residual, about 39 mV of decision offset with every row passing.
@@ -123,11 +125,12 @@ seen in the waveforms, and L2 and L3 began as hand estimates.
      - The threshold path was redesigned so that the error slicer's trip
        point at the summer output spans from near 0 to at least 1.3 times
        the largest one level, monotonic in code, at every corner.
-     - ``thr`` block bench, which prints the trip point against code with
-       the slicer, the DAC and the summer common mode together. The lane
-       bench samples the error latch at every CK0 edge and prints
-       ``err_ratio`` (row ``err_ratio``, 0.2 to 0.8 at every corner) and
-       ``one_level_margin_mv``.
+     - Rows ``thr_span``, ``thr_zero`` and ``thr_monotonic`` of the ``thr``
+       block bench at every corner. The lane bench samples the error latch at
+       every CK0 edge and prints ``err_ratio`` and ``one_level_margin_mv``.
+       Row ``err_ratio`` is open in the pending list, because the limiting
+       summer holds the ones within one threshold step (error-ratio attempts
+       document).
    * - L2
      - The summer's dump pair carries (63 - code) tap units into the loads,
        so its mismatch moves the offset with the tap code after the trim
@@ -143,7 +146,9 @@ seen in the waveforms, and L2 and L3 began as hand estimates.
      - medium
      - Each block's shortest bench is run at the crossings that the ranges
        allow, with tap code 63 where a block has a tap.
-     - ``make crossed``, recorded in the datasheet.
+     - ``make crossed`` at four crossings, recorded in
+       doc/crossed_corners.rst and the datasheet, with one lane run at the
+       crossing of lowest gain.
    * - L4
      - The eye height was read at the widest opening, not where the slicer
        samples.
@@ -156,8 +161,9 @@ seen in the waveforms, and L2 and L3 began as hand estimates.
        0, so the step across zero differed from the others.
      - low
      - The trim loads both integrating nodes equally at every code.
-     - ``slicer`` block bench, which sweeps each slicer over all 64 trim
-       codes and prints the range, the largest step and monotonicity.
+     - Rows ``trim_monotonic`` and ``trim_step`` of the ``slicer`` block
+       bench, which sweeps the data and error slicers over all 64 trim codes
+       at every corner.
    * - L6
      - The summer limits, so the tap only trades eye height for width and
        a sign-sign LMS drives it to 0. The bench tap of 24 came from a
@@ -166,7 +172,8 @@ seen in the waveforms, and L2 and L3 began as hand estimates.
      - The model carries the limiting. The gain plan is decided on the
        model and recorded in the datasheet.
      - ``make tap_trade`` runs the lane and the model at tap codes 0 and
-       24 at tt.
+       24 at tt. The limiting stays, and the lane runs the LMS tap (gain plan
+       in the datasheet).
    * - C1
      - A lane run cost 3.6 to 4.0 CPU seconds a bit, and the whole CI run
        would pass 250 CPU minutes once the model, logic, mismatch benches
@@ -174,8 +181,9 @@ seen in the waveforms, and L2 and L3 began as hand estimates.
      - high
      - The doubled-wire lane rows run at ss_cold only, and the lane's
        simulation cost was cut.
-     - The CI script prints its own CPU time. Attempts are recorded in the
-       lane-cost attempts document.
+     - The CI script prints its own wall and CPU time. The lane runs at 2.0
+       to 2.4 CPU seconds a bit, short of the 2.0 target at some corners,
+       and the attempts are recorded in the lane-cost attempts document.
 
 3 Review of the Changed Plan
 ============================
@@ -199,8 +207,9 @@ against the findings above, and cases were worked by hand.
      - EQUALIZE starts from the model's tap and threshold codes and adapts
        the threshold alone until its sign dithers. A limit counts only
        after convergence.
-     - The model's LMS sets the starting codes in the model and lane
-       benches. The logic-bench case is pending under ``logic``.
+     - The model's LMS sets the tap and threshold codes of the model and
+       lane benches, starting from the model's one level. The logic-bench
+       case is pending under ``logic``.
    * - P2
      - With data on the line, a CAL that only shorts the gain-stage input
        leaks 15 to 25 % of the CTLE output, and the vote reads 50 % over

@@ -451,7 +451,7 @@ def clock_deck(env, summer_cm, gain_cm):
             "let dqe = v(qep)-v(qen)", "let dqx = v(qxp)-v(qxn)", "let tap = v(do)-v(dob)",
             "let ckp = v(ckp)", "let ck0 = v(ck0)", "let ck180 = v(ck180)"]
     stop = first_ckp + (VERNIER_COUNT + 1.6) * PERIOD
-    deck += ["", ".options klu rshunt=1e10"]
+    deck += ["", ".options klu rshunt=1e10 trtol=1"]
     deck += control([f"tran 0.5p {stop:.4e} 0 1p"] + lets + [f"wrdata clock.txt {' '.join(names)}"])
     return deck
 
@@ -490,7 +490,7 @@ def pulse_deck(env):
              "Cwgn  gn 0 {1f*wire_scale}",
              "Cwinp injp 0 {1f*wire_scale}",
              "Cwinn injn 0 {1f*wire_scale}",
-             "", ".options klu rshunt=1e10"]
+             "", ".options klu rshunt=1e10 trtol=1"]
     deck += control([f"tran 0.5p {stop:.4e} 0 1p", "let pads = v(rxp)-v(rxn)", "wrdata pulse_step.txt pads"])
     return deck
 
