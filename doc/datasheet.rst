@@ -152,7 +152,22 @@ of the summer at tap 0 driven by the gain stage's largest output, which is
 the highest one level any tap code gives. The figures below come from the
 schematic, in the whole sign-off run named in section 6.
 
-TABLE_THR
+=======  ============  ===========  ==========  ==========  ============
+Corner   One level     Trip at 63   Trip / one  Trip at 0   Largest step
+         (mV)          (mV)         level       (mV)        (mV)
+=======  ============  ===========  ==========  ==========  ============
+tt       230.4         410.1        1.78        -0.38       7.13
+ss_hot   237.3         422.4        1.78        -0.19       7.19
+ss_cold  205.6         328.9        1.60        -0.38       5.87
+ff_cold  240.7         513.0        2.13        -0.38       9.06
+=======  ============  ===========  ==========  ==========  ============
+
+The trip point is monotonic over all 64 codes at every corner. The slicer
+bench sweeps the data and error slicers over all 64 trim codes. The trim is
+monotonic at every corner with steps of 1.08 to 2.01 mV, and its range is
+-54.7 to +53.0 mV at tt and -42.2 to +40.9 mV at ss_cold, short of the
+plan's +/-64 mV. The offset bench will judge whether that range holds the
+residual.
 
 4.6 Clocking and deserializer
 -----------------------------
@@ -290,40 +305,61 @@ linear template, with every compression curve at its slope, gives 2861 and
 6 Results
 =========
 
-The figures below come from the schematic, in the whole sign-off run of
-commit c57cb69 (``signoff run signoff/lane.toml`` on a clean clone).
-Each lane run carries 247 bits of PRBS7 through the channel and the lane in
-ngspice, and compares 127 bits after 32 settling bits. A run this short
-proves no low error rate, and ngspice's devices are silent in transient, so
-the error counts say that these 127 bits were right and nothing more.
+The figures below come from the schematic and from the model, in the whole
+sign-off run (``signoff run signoff/lane.toml`` within the test command) of
+commit fe656d0 on a clean clone. Each lane run carries 223 bits of PRBS7
+through the channel and the lane in ngspice and compares 127 bits after 32
+settling bits, with the codes and clock phase that the model chose at the
+same corner. A run this short proves no low error rate, and ngspice's
+devices are silent in transient, so the error counts say that these 127 bits
+were right and nothing more.
 
 6.1 Lane
 --------
 
-The lane figures at each corner are listed below. The eye is the worse of the
-two summer outputs, and the centre is the distance from the eye centre to the
-slicer's sampling instant (negative when the eye centre is earlier).
+The lane figures at each corner are listed below, from the schematic. The
+eye is the smaller height and the smaller width of the two summer outputs,
+the sample height is taken at the slicers' sampling instant, and the centre
+is the distance from the eye centre to that instant.
 
-=====================  ======  ========  ========  ===========  ============
-Run                    Errors  Eye (mV)  Eye (UI)  Centre (ps)  Energy (pJ)
-=====================  ======  ========  ========  ===========  ============
-tt                     0       348.9     0.838     -5.6         0.331
-ss_hot                 0       341.0     0.857     -5.5         0.295
-ss_cold                0       303.5     0.707     -10.7        0.303
-ff_cold                0       375.7     0.813     -0.3         0.356
-ss_hot, 48 %, 1 ps     0       341.4     0.856     -6.0         0.295
-tt, wire x2            0       348.9     0.836     -5.9         0.342
-ss_hot, wire x2        0       340.7     0.839     -6.3         0.305
-ss_cold, wire x2       0       303.3     0.691     -11.2        0.312
-ff_cold, wire x2       0       371.6     0.816     0.0          0.367
-=====================  ======  ========  ========  ===========  ============
+=========  ======  ====  ===  =====  ========  ========  ==========  ==========  ===========
+Corner     Errors  Code  Tap  THR    Eye (mV)  Eye (UI)  Sample      Centre      Energy
+                                                         (mV)        (UI)        (pJ/bit)
+=========  ======  ====  ===  =====  ========  ========  ==========  ==========  ===========
+tt         0       5     2    32     395.1     0.791     390.6       0.016       0.335
+ss_hot     0       5     3    33     416.6     0.803     416.6       0.007       0.298
+ss_cold    0       5     2    34     371.1     0.749     357.5       0.026       0.305
+ff_cold    0       4     3    27     402.2     0.762     380.4       0.023       0.362
+=========  ======  ====  ===  =====  ========  ========  ==========  ==========  ===========
 
-Doubling every wire load moves the eye height by at most 4.1 mV (ff_cold),
-the eye width by at most 0.018 UI (ss_hot) and the energy by up
-to 3.3 %. The mean differential at the lane input over the compared bits is
-2.5 to 3.0 mV, under the 10 mV at which the bench stops. The lane latency is
-42 bits at every corner. A lane run takes 3.3 to 4.1 CPU seconds a simulated
-bit.
+The two variants of the sign-off are listed below. On the distorted clock
+the trapezoidal transient stopped at 2 ps and was repeated with Gear, which
+completed (section 7).
+
+========================  ======  ========  ========  ==========  ==========  =========
+Run                       Errors  Eye (mV)  Eye (UI)  Centre      Energy      Model
+                                                      (UI)        (pJ/bit)    error (%)
+========================  ======  ========  ========  ==========  ==========  =========
+ss_hot, 48 %, 1 ps        0       415.7     0.795     0.028       0.299       1.3
+ss_cold, wire loads x2    0       361.8     0.750     0.024       0.314       0.8
+========================  ======  ========  ========  ==========  ==========  =========
+
+Doubling every wire load at ss_cold lowers the eye by 9.3 mV (2.5 %) and
+leaves its width unchanged. The wire-load sweep of every margin at every
+corner is not run yet.
+
+The mean differential at the lane input over the compared bits is 2.5 to
+2.9 mV, under the 10 mV at which the bench stops, and the lane latency is
+42 bits at every corner. A lane run takes 2.2 to 2.4 CPU seconds a simulated
+bit with the 2 ps step, short of the 2.0 target (lane-cost attempts
+document), and about 3.5 CPU minutes more for the model stage.
+
+The share of error samples at 1 on data ones, at the model's threshold code,
+is 0.17 (tt), 0.0 (ss_hot), 1.0 (ss_cold) and 0.43 (ff_cold), from about 31
+ones a run. Row ``err_ratio`` (0.2 to 0.8) is open. The limiting summer
+holds every one within 5 to 9 mV at the sampling instant, and a threshold
+step is 5 to 9 mV, so at a fixed code the share is 0 or 1 unless a trip
+point falls inside that band (error-ratio attempts document).
 
 6.2 Blocks
 ----------
@@ -331,32 +367,95 @@ bit.
 The block rows are listed below with the worst corner, and with every wire
 load doubled.
 
-=====================  ==============  ===============  ==================
-Row                    Limit           Worst            Wire loads x2
-=====================  ==============  ===============  ==================
-channel_loss           14.0 - 14.5 dB  14.25 dB         (bench material)
-channel_pulse          5 %             0.19 %           (bench material)
-ctle_peaking           6 dB min        8.21 dB ss_hot   8.18 dB ss_hot
-gain_bandwidth         11.2 GHz min    13.87 GHz ss_hot 12.79 GHz ss_hot
-gain_peaking           3 dB max        0 dB             0 dB
-dfe_loop               71.4 ps max     23.4 ps ss_hot   28.9 ps ss_hot
-=====================  ==============  ===============  ==================
+=====================  ==============  =================  ==================
+Row                    Limit           Worst              Wire loads x2
+=====================  ==============  =================  ==================
+channel_loss           14.0 - 14.5 dB  14.25 dB           (bench material)
+channel_pulse          5 %             0.19 %             (bench material)
+ctle_peaking           6 dB min        8.20 dB ss_hot     8.18 dB ss_hot
+gain_bandwidth         11.2 GHz min    16.49 GHz ss_hot   15.34 GHz ss_hot
+gain_peaking           3 dB max        2.21 dB ff_cold    1.57 dB ff_cold
+dfe_loop               71.4 ps max     25.5 ps ss_hot     30.9 ps ss_hot
+=====================  ==============  =================  ==================
 
 The project's own rows are listed below, met at every corner.
 
-=====================  ==============  ===============
+=====================  ==============  =================
 Row                    Limit           Worst
-=====================  ==============  ===============
-dcoc_corner_floor      0.2 MHz min     0.241 MHz ss_hot
+=====================  ==============  =================
+dcoc_corner_floor      0.2 MHz min     0.238 MHz ss_hot
 dcoc_cal_settle        4 us max        2.50 us ss_hot
 deser_words            0               0
 clock_skew             1 ps max        0.54 ps ss_hot
-clock_duty             48 - 52 %       50.1 % ff_cold
-=====================  ==============  ===============
+clock_duty             48 - 52 %       50.12 % ff_cold
+thr_span               1.3 min         1.60 ss_cold
+thr_zero               -5 to 5 mV      -0.38 mV
+thr_monotonic          1               1
+trim_monotonic         1               1
+trim_step              3 mV max        2.01 mV tt
+=====================  ==============  =================
+
+Removing the gain stage's shelf (section 4.3) raised its bandwidth from
+13.9 to 16.5 GHz at ss_hot and showed its own peaking, 2.2 dB at ff_cold.
 
 .. image:: channel_loss.png
 
 .. image:: lane_eye_tt.png
+
+6.3 Model against Transistors
+-----------------------------
+
+The model's eye on the lane's own pad waveform, at the same sampling
+instants and bits and measured by the same code, is listed below against the
+transistor eye, with and without the compression curves. The model bench
+figures (peak-distortion eye and margin) come from the model alone on the
+channel's pulse.
+
+=========  ===========  ===========  =========  ===========  =========  ==========  ==========
+Corner     Transistors  Model        Error (%)  Linear       Linear     PDA eye     Margin at
+           (mV)         (mV)                    model (mV)   error (%)  (mV)        1e-12 (UI)
+=========  ===========  ===========  =========  ===========  =========  ==========  ==========
+tt         395.1        402.3        1.8        2870         626        401.5       0.76
+ss_hot     416.6        422.1        1.3        1626         290        424.1       0.72
+ss_cold    371.1        365.1        1.6        2180         487        361.2       0.76
+ff_cold    402.2        403.0        0.2        9054         2151       405.4       0.76
+=========  ===========  ===========  =========  ===========  =========  ==========  ==========
+
+A linear CTLE template, the same model with every compression curve at its
+slope, overstates the eye by 3 to 22 times, because the chain limits on the
+700 mVppd low-frequency swing. The margin is an estimate with 300 fs rms
+random jitter and 1 mV rms input-referred noise (section 5.3).
+
+The block fits and the large-signal terms at each corner are listed below.
+The fit errors are the worst over 0.1 to 20 GHz, in magnitude and in group
+delay.
+
+=========  ==========  ==========  ==========  ========  ======  ===========  ===========  =========
+Corner     CTLE        Gain stage  Summer      Latency   Summer  Kickback     Clock delay  CPU
+           (dB / ps)   (dB / ps)   (dB / ps)   (ps)      pole    even / odd   (ps)         (s)
+                                                         (GHz)   (mV)
+=========  ==========  ==========  ==========  ========  ======  ===========  ===========  =========
+tt         0.02 / 1.5  0.02 / 6.3  0.08 / 0.2  1.1       14.8    -19 / -12    25.5         213
+ss_hot     0.01 / 1.1  0.03 / 4.3  0.11 / 0.3  -0.5      13.1    -11 / -7     33.5         224
+ss_cold    0.03 / 1.1  0.02 / 5.9  0.01 / 0.2  0.2       14.6    -10 / -6     29.4         235
+ff_cold    0.05 / 2.6  0.03 / 10.5 0.10 / 0.3  4.8       14.7    -33 / -19    21.6         233
+=========  ==========  ==========  ==========  ========  ======  ===========  ===========  =========
+
+The gain stage's group-delay error lies at the low end of the band, where
+the offset loop's corner meets the fitted form. The latency and the summer
+pole are the swing-run fit of section 5.2, which brings the model's mean
+zero crossing from 7 to 12 ps early to within 1.1 ps. The kickback is the
+largest excursion of the data slicer's table on each summer. The CPU time is
+that of the whole characterization at the corner.
+
+.. image:: model_eye_tt.png
+
+.. image:: model_margin_tt.png
+
+The circuit fault of the model row (tests/faults/ctle_cap_unit.patch, the
+CTLE source capacitor entered as 1.2 fF) closes the model eye to -400,
+-432, -373 and -379 mV at tt, ss_hot, ss_cold and ff_cold in the same run,
+so row ``model_eye`` fails at every corner as it must.
 
 6.4 Crossed Corners
 -------------------
@@ -425,8 +524,9 @@ CAL, DCOCEN     0, 1     data mode with the offset loop running
 Clock phase     model    the model's eye centre less the clock-path delay,
                          as the CKP crossing after a transmitter bit
                          boundary, modulo 142.9 ps
-Time step       2 ps     with trtol 1, the trapezoidal rule, and Gear once
-                         where the trapezoidal rule stops
+Time step       2 ps     with trtol 1 and the trapezoidal rule. A stopped
+                         transient is repeated with Gear, then at 1 ps,
+                         and the bench prints which one ran.
 Run             223 bits 36 in flight, 32 settling, 127 compared, and the
                          deserializer latency
 ==============  =======  ===================================================
@@ -435,4 +535,18 @@ Run             223 bits 36 in flight, 32 settling, 127 compared, and the
 ============
 
 Every row not yet met and every part not yet built is listed in
-``signoff/pending``, which CI prints.
+``signoff/pending``, which CI prints. The open points of this datasheet are
+listed below.
+
+- Row ``err_ratio`` is missed at tt, ss_hot and ss_cold (section 6.1). A
+  finer threshold step near the one level, or a dithered threshold in the
+  lane run, would meet it.
+- A lane run costs 2.2 to 2.4 CPU seconds a simulated bit against a target
+  of 2.0.
+- The slicer trim reaches +/-42 mV at ss_cold against the plan's +/-64 mV,
+  which the offset bench will judge.
+- The gain stage's mid-band gain follows res_scale and falls to 1.66 dB at
+  ss, 105 C, 0.665 V with low resistance, where the lane still gave 288 mV.
+- At that crossing the lane needed Gear to start, and the slicer bench lost
+  an operating point at the headroom-worst crossing.
+- With the offset loop disabled the stage loses 1.6 dB (design notes).

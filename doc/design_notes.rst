@@ -302,6 +302,18 @@ The lane first reported the width of the summer whose eye was lower, so a
 by 0.03 UI at ff_cold. The lane now reports the smaller height and the
 smaller width of the two summers.
 
+7.7 Transient stopped on the distorted clock
+--------------------------------------------
+
+With the model's clock phase the trapezoidal transient at 2 ps stopped at
+ss_hot on the 48 % / 1 ps clock at 4.8 ns, and the characterization's pulse
+run stopped at ss_cold with doubled wire loads at 0.12 ns, both with a time
+step too small. The pulse and clock runs of the characterization now use
+trtol 1 as the lane does, and the lane repeats a stopped transient with Gear
+and then at 1 ps, the former setting, and prints which one ran. The first
+repeat printed the stopped run's log, which the sign-off rightly took as a
+simulator error of the bench, so only a plain note is printed now.
+
 8 Offset Loop Settling
 ======================
 

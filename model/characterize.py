@@ -459,6 +459,25 @@ def clock_deck(env, summer_cm, gain_cm):
 # ---------------------------------------------------------------------------
 # Channel step at the pads
 # ---------------------------------------------------------------------------
+# The transmitter's source resistors, the channel and the front end at the
+# pulse bench's CTLE code, shared by the pulse and swing runs
+CHAIN = ["Rtxp txp_src txp 50",
+         "Rtxn txn_src txn 50",
+         "Xch  txp txn rxp rxn channel",
+         "Cwrxp rxp 0 {1f*wire_scale}",
+         "Cwrxn rxn 0 {1f*wire_scale}",
+         "Xterm rxp rxn vcm vdd 0  rx_term",
+         "Cwvcm vcm 0 {1f*wire_scale}",
+         f"Xctle rxp rxn ctp ctn {code_nets(PULSE_CODE, 3)} vbn vdd 0  ctle",
+         "Cwctp ctp 0 {1f*wire_scale}",
+         "Cwctn ctn 0 {1f*wire_scale}",
+         "Xgain ctp ctn gp gn injp injn lo vbn vdd 0  gain_afb",
+         "Xdcoc gp gn injp injn hi vbn vdd 0  dcoc",
+         "Cwgp  gp 0 {1f*wire_scale}",
+         "Cwgn  gn 0 {1f*wire_scale}",
+         "Cwinp injp 0 {1f*wire_scale}",
+         "Cwinn injn 0 {1f*wire_scale}"]
+
 
 PULSE_EDGE_AT = 100e-12
 
@@ -474,22 +493,7 @@ def pulse_deck(env):
     stop = PULSE_EDGE_AT + PULSE_SPAN + UI + 20e-12
     deck += [f"Vtxp txp_src 0 PWL(0 {low} {start:.5e} {low} {end:.5e} {high})",
              f"Vtxn txn_src 0 PWL(0 {high} {start:.5e} {high} {end:.5e} {low})",
-             "Rtxp txp_src txp 50",
-             "Rtxn txn_src txn 50",
-             "Xch  txp txn rxp rxn channel",
-             "Cwrxp rxp 0 {1f*wire_scale}",
-             "Cwrxn rxn 0 {1f*wire_scale}",
-             "Xterm rxp rxn vcm vdd 0  rx_term",
-             "Cwvcm vcm 0 {1f*wire_scale}",
-             f"Xctle rxp rxn ctp ctn {code_nets(PULSE_CODE, 3)} vbn vdd 0  ctle",
-             "Cwctp ctp 0 {1f*wire_scale}",
-             "Cwctn ctn 0 {1f*wire_scale}",
-             "Xgain ctp ctn gp gn injp injn lo vbn vdd 0  gain_afb",
-             "Xdcoc gp gn injp injn hi vbn vdd 0  dcoc",
-             "Cwgp  gp 0 {1f*wire_scale}",
-             "Cwgn  gn 0 {1f*wire_scale}",
-             "Cwinp injp 0 {1f*wire_scale}",
-             "Cwinn injn 0 {1f*wire_scale}",
+            ] + CHAIN + [
              "", ".options klu rshunt=1e10 trtol=1"]
     deck += control([f"tran 0.5p {stop:.4e} 0 1p", "let pads = v(rxp)-v(rxn)", "wrdata pulse_step.txt pads"])
     return deck
@@ -574,22 +578,7 @@ def swing_deck(env):
     stop = PULSE_EDGE_AT + len(bits) * UI + 2.6e-9
     deck += ["Vtxp txp_src 0 PWL(" + " ".join(f"{p[0]:.5e} {p[1]:.5f}" for p in points) + ")",
              "Vtxn txn_src 0 PWL(" + " ".join(f"{p[0]:.5e} {p[2]:.5f}" for p in points) + ")",
-             "Rtxp txp_src txp 50",
-             "Rtxn txn_src txn 50",
-             "Xch  txp txn rxp rxn channel",
-             "Cwrxp rxp 0 {1f*wire_scale}",
-             "Cwrxn rxn 0 {1f*wire_scale}",
-             "Xterm rxp rxn vcm vdd 0  rx_term",
-             "Cwvcm vcm 0 {1f*wire_scale}",
-             f"Xctle rxp rxn ctp ctn {code_nets(PULSE_CODE, 3)} vbn vdd 0  ctle",
-             "Cwctp ctp 0 {1f*wire_scale}",
-             "Cwctn ctn 0 {1f*wire_scale}",
-             "Xgain ctp ctn gp gn injp injn lo vbn vdd 0  gain_afb",
-             "Xdcoc gp gn injp injn hi vbn vdd 0  dcoc",
-             "Cwgp  gp 0 {1f*wire_scale}",
-             "Cwgn  gn 0 {1f*wire_scale}",
-             "Cwinp injp 0 {1f*wire_scale}",
-             "Cwinn injn 0 {1f*wire_scale}",
+            ] + CHAIN + [
              "* both summers at tap 0 with their slicers, as in the lane",
              "Xsums gp gn 0 vdd 0 vdd sep sen sop son vbn vdd 0  summers",
              "",

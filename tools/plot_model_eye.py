@@ -42,10 +42,11 @@ def main():
     data = np.load(folder / "eyes.npz")
     edges, bits = data["edges0"], data["bits0"]
 
-    figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), dpi=80, sharey=True)
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), dpi=80)
     fold(axes[0], data["time"], data["sume"], edges, bits, "transistors")
     fold(axes[1], data["model_time"], data["model_sume"], edges, bits, "model")
     fold(axes[2], data["linear_time"], data["linear_sume"], edges, bits, "model, no compression")
+    axes[1].set_ylim(axes[0].get_ylim())
     axes[0].set_ylabel("even summer output (mV)")
     figure.suptitle(caption, fontsize=9)
     figure.tight_layout()

@@ -18,7 +18,50 @@ models.
  IREF 50uA --[bias_gen]-- VBN --> every tail       RST --> [rst_sync] --> [div2 x3] --> CK1G75, CK875
 ```
 
-RESULTS_SECTION
+## Results
+
+The table below gives every row of the specification and the project's own
+rows with the worst figure over the corners. Lane and block figures come
+from the schematic and model figures from the model, in the whole sign-off
+run (`signoff run signoff/lane.toml`, within the test command) of commit
+fe656d0 on a clean clone, which ended SIGNOFF OPEN (22.2 minutes, 155.6 CPU minutes). Each lane run
+carries 223 bits of PRBS7 through the channel and the lane, and compares 127
+bits after 32 settling bits, with the CTLE code, tap, threshold and clock
+phase that the model chose at the same corner. Rows of the logic, the flow
+and the mismatch benches are not built yet and stand in `signoff/pending`.
+
+| Row | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| channel_loss | 14.0 to 14.5 dB | 14.25 dB | every corner | channel model |
+| channel_pulse | at most 5 % | 0.19 % | ss_hot | channel model |
+| prbs_typical, prbs_every_corner | 0 errors | 0 of 127 | every corner | schematic |
+| prbs_clock_error | 0 errors | 0 of 127 | ss_hot, 48 % duty, 1 ps skew | schematic |
+| prbs_bits | at least 127 | 127 | every corner | schematic |
+| eye_height | at least 60 mV | 371.1 mV | ss_cold | schematic |
+| eye_width | at least 0.35 UI | 0.749 UI | ss_cold | schematic |
+| energy | at most 1.5 pJ/bit | 0.335 pJ/bit | tt | schematic |
+| ctle_peaking | at least 6 dB | 8.20 dB | ss_hot | schematic |
+| gain_bandwidth | at least 11.2 GHz | 16.49 GHz | ss_hot | schematic |
+| gain_peaking | at most 3 dB | 2.21 dB | ff_cold | schematic |
+| dfe_loop | at most 71.4 ps | 25.5 ps | ss_hot | schematic |
+| model_eye | at least 60 mV | 361.2 mV | ss_cold | model |
+| model_agreement | at most 20 % | 1.8 % | tt | model and schematic |
+| timing_margin (stretch) | at least 0.2 UI | 0.72 UI | ss_hot | model estimate |
+| doubled-wire rows (stretch) | as above | 0 errors, 361.8 mV, 0.750 UI, model 0.8 % | ss_cold | schematic |
+| err_ratio (project) | 0.2 to 0.8 | 0.0 and 1.0 | ss_hot, ss_cold | schematic, open |
+| eye_centre (project) | at most 0.1 UI | 0.026 UI | ss_cold | schematic |
+| thr_span, thr_zero, thr_monotonic (project) | 1.3, +/-5 mV, 1 | 1.60, -0.38 mV, 1 | ss_cold | schematic |
+| trim_monotonic, trim_step (project) | 1, at most 3 mV | 1, 2.01 mV | tt | schematic |
+| dcoc, offset, logic and flow rows | | not built | | pending |
+
+The model's eye on the lane's own pad waveform lies within 0.2 to 1.8 % of
+the transistor eye at the four corners. With its compression removed, which
+is what a linear CTLE template predicts, it overstates the eye by 3 to 22
+times. The other project rows (offset-loop corner floor, CAL settling,
+deserializer words, clock skew and duty) are met at every corner. The
+datasheet gives every figure by corner, the block benches at the crossed
+corners and the cost of a run.
+
 
 ## Tools
 
