@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLIST := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER  ?= tt
 
-.PHONY: all netlists model lane model-bench tap_trade behav channel plots crossed test pytest signoff clean
+.PHONY: all netlists model lane model-bench tap_trade behav channel plots crossed logic logic_cases test pytest signoff clean
 
 all: netlists
 
@@ -117,6 +117,33 @@ crossed: netlists build/crossed/dfe_loop_tap.sp
 	    --runs "$(CROSSED_RUNS)" --crossings "$(CROSSINGS)"
 
 # ---------------------------------------------------------------------------
+# Logic bench
+# ---------------------------------------------------------------------------
+# The Verilator testbench links the model's own source, so the logic is
+# trained on the same C++ as the IBIS-AMI library. logic_cases runs the
+# model bench at each corner and writes the bench's case files from it.
+
+LOGIC_EXE     := build/logic/rx14_logic
+LOGIC_SOURCES := $(wildcard rtl/*.sv) benches/logic/rx14_tb.sv
+LOGIC_CORNERS := tt ss_hot ss_cold ff_cold
+
+logic: $(LOGIC_EXE)
+
+$(LOGIC_EXE): $(wildcard rtl/*.sv) $(wildcard benches/logic/*) model/rx14_ami.cpp model/rx14_ami.h
+	@mkdir -p build/logic
+	verilator --cc --exe --build -j 2 -O3 --top-module rx14_tb \
+	    -Mdir build/logic/obj -o ../rx14_logic \
+	    -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/model" \
+	    $(LOGIC_SOURCES) benches/logic/rx14_bench.cpp model/rx14_ami.cpp \
+	    > build/logic/build.log 2>&1 || { cat build/logic/build.log; exit 1; }
+
+logic_cases: netlists model
+	@for corner in $(LOGIC_CORNERS); do \
+	  signoff sim signoff/lane.toml model --corner $$corner --out build/logic_cases/$$corner || exit 1; \
+	  $(PYTHON) tools/logic_cases.py --corner $$corner build/logic_cases/$$corner || exit 1; \
+	done
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
@@ -126,7 +153,7 @@ pytest: model
 signoff: netlists model
 	signoff run signoff/lane.toml
 
-test: netlists pytest signoff
+test: netlists logic pytest signoff
 
 clean:
 	rm -rf build

@@ -90,7 +90,7 @@ Cc4    CKN    0  {3f*wire_scale}
 * res_scale 1.15 the operating point fails with the three latches held
 * between their states while CK0 is low.
 .nodeset v(DE)=0 v(xdfe.DEB)={vdd} v(DO)=0 v(xdfe.DOB)={vdd} v(ER)=0 v(xdfe.ERB)={vdd}
-.tran 0.5p {te2+150p}
+.tran 0.5p {te2+150p} 0 1p
 
 .control
 run

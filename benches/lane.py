@@ -41,8 +41,9 @@ TAIL_BITS    = 28             # deserializer latency, the last word and a spare 
 # the run, from block benches of the same run, and they replace the values
 # below. The behavioural lane has no model and runs these values. Its boost
 # and tap came from a sweep of boost 3, 5 and 7 against tap codes 0 to 48,
-# and the phase from the first transistor run at tt. The trims stay at 0,
-# because no mismatch is simulated in a lane run.
+# and the phase from the first transistor run at tt. In a signoff run the
+# logic is then brought up on the corner's model, and its codes and trims
+# replace the model's.
 
 SETTINGS = {
     "boost":   5,      # CTLE code
@@ -334,7 +335,61 @@ def model_stage(folder, env):
         figures[f"boost{boost}_tap"] = tap
         figures[f"boost{boost}_thr"] = thr
         figures[f"boost{boost}_pinned"] = len(pinned)
-    return model, choice.codes, phase_ps, figures
+    return model, choice, phase_ps, figures, made
+
+
+# ---------------------------------------------------------------------------
+# Logic training on the model
+# ---------------------------------------------------------------------------
+
+LOGIC = ROOT / "build" / "logic" / "rx14_logic"
+LOGIC_CODES = ("boost", "tap", "thr", "trim_even", "trim_odd", "trim_error", "status", "step",
+               "check_bits", "check_errors", "words")
+
+
+def read_logic(text):
+    """The 'name = integer' lines of a training run; every code must be there once."""
+    values = {}
+    for line in text.splitlines():
+        name, equal, value = line.partition("=")
+        name = name.strip()
+        if not equal or name not in LOGIC_CODES:
+            continue
+        if name in values:
+            raise ValueError(f"logic training printed {name} twice")
+        try:
+            values[name] = int(value.strip())
+        except ValueError:
+            raise ValueError(f"logic training printed an unreadable {name}: {line.strip()}") from None
+    missing = [name for name in LOGIC_CODES if name not in values]
+    if missing:
+        raise ValueError(f"logic training printed no {', '.join(missing)}")
+    return values
+
+
+def train_logic(folder, made, codes, phase_ps):
+    """Bring the logic up on this corner's model and return what it found.
+
+    The phase is the bench clock's, as the lane runs it; the training adds
+    the model's clock-path delay to reach the sampling instant.
+    """
+    if not LOGIC.is_file():
+        raise SystemExit(f"{LOGIC} is missing: build it with 'make logic'")
+    command = [str(LOGIC), "--train", "--params", str(made["params"]), "--pulse", str(made["pulse"]),
+               "--boost", str(codes.boost), "--tap", str(codes.tap), "--thr", str(codes.thr),
+               "--phase-ps", f"{phase_ps:.4f}", "--seed", "1"]
+    run = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / "logic_train.log").write_text(" ".join(command) + "\n" + run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SystemExit(f"logic training failed with exit {run.returncode}, log logic_train.log")
+    try:
+        found = read_logic(run.stdout)
+    except ValueError as error:
+        raise SystemExit(f"logic training: {error}")
+    if found["status"] != 0 or found["step"] != 4 or found["check_errors"] != 0:
+        raise SystemExit(f"logic training ended in step {found['step']} with status {found['status']}"
+                         f" and {found['check_errors']} checker errors")
+    return found
 
 
 def model_eyes(model, codes, time, data, slices, aperture_s, compression):
@@ -345,8 +400,7 @@ def model_eyes(model, codes, time, data, slices, aperture_s, compression):
     wave = np.interp(grid, time, data["vin"])
     first_even = slices[0][1][0]
     phase_s = (first_even + aperture_s) % (2 * UI)
-    run = model.run(wave, rx14model.Codes(boost=codes.boost, tap=codes.tap, thr=codes.thr),
-                    phase_s, compression=compression)
+    run = model.run(wave, codes, phase_s, compression=compression)
     results = []
     for (summer, edges, slice_bits, _), output in zip(slices, (run.sum_even, run.sum_odd)):
         results.append(eye.eye(run.time, output, edges, slice_bits, UI))
@@ -390,12 +444,18 @@ def main():
     # model codes and phase
     model = None
     if not args.behavioural:
-        model, codes, phase_ps, model_figures = model_stage(folder, env)
+        model, choice, phase_ps, model_figures, made = model_stage(folder, env)
         if args.model_only:
             print_figures(model_figures)
             return
-        settings.update(boost=codes.boost, tap=codes.tap, thr=codes.thr, clock_phase_ps=phase_ps)
         print_figures({f"model_{key}": value for key, value in model_figures.items()})
+
+        # the transistor lane runs the codes that the logic found on the model
+        logic = train_logic(folder, made, choice.codes, phase_ps)
+        settings.update(boost=logic["boost"], tap=logic["tap"], thr=logic["thr"],
+                        trime=logic["trim_even"], trimo=logic["trim_odd"], trimx=logic["trim_error"],
+                        clock_phase_ps=phase_ps)
+        print_figures({f"logic_{key}": value for key, value in logic.items()})
 
     if args.phase_ps is not None:
         settings["clock_phase_ps"] = args.phase_ps
@@ -417,9 +477,15 @@ def main():
     # logs of stopped runs are kept beside the deck, and only a plain note is
     # printed here, because the sign-off voids a run that prints a simulator
     # error.
+    # On the distorted clock the trapezoidal rule has stopped every time, a
+    # third of the way in, so that run starts with Gear.
     tries = [("trap", 2), ("gear", 2), ("trap", 1)]
+    distorted = (float(env.get("SIGNOFF_CLOCK_DUTY", "0.5")) != 0.5
+                 or float(env.get("SIGNOFF_CLOCK_SKEW_PS", "0.0")) != 0.0)
     if args.method == "gear":
         tries = [("gear", 2)]
+    elif distorted:
+        tries = [("gear", 2), ("trap", 1)]
     cpu_seconds = 0.0
     for attempt, (method, step_ps) in enumerate(tries):
         names = write_deck(folder, settings, bits, env, behavioural=bool(args.behavioural),
@@ -448,7 +514,9 @@ def main():
     # model against transistors on the same bits, node and instants
     if model:
         from model import rx14model
-        lane_codes = rx14model.Codes(boost=settings["boost"], tap=settings["tap"], thr=settings["thr"])
+        lane_codes = rx14model.Codes(boost=settings["boost"], tap=settings["tap"], thr=settings["thr"],
+                                     trim_even=settings["trime"], trim_odd=settings["trimo"],
+                                     trim_error=settings["trimx"])
         waves = {"time": time, "sume": data["sume"], "sumo": data["sumo"]}
         for name, compression in (("model", True), ("linear", False)):
             result, run = model_eyes(model, lane_codes, time, data, slices, aperture_s, compression)

@@ -193,7 +193,7 @@ foreach slicer 0 1
       if $done = 0
         alterparam vos = $d
         reset
-        tran 1p 100p
+        tran 1p 100p 0 2p
         let npts = length(time) - 1
         let lpn = v(xsa.lp)[npts] - v(xsa.ln)[npts]
         if lpn > 0

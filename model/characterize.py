@@ -38,7 +38,7 @@ KICKS_TABLE   = 32            # kickback samples, UI/16 apart
 KICK_LEAD     = 0.125         # the table starts UI/8 before the sampling instant
 SOURCE_SWEEP  = 1.4           # floating source, so the pads see half
 GAIN_SWEEP    = 0.4           # gain-stage input, V differential
-THR_CODES     = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+THR_CODES     = (0, 12, 24, 32, 40, 52, 63)
 TRIM_CODES    = (-32, -16, -1, 0, 15, 31)
 SEARCH_STEPS  = 9
 THR_RANGE     = (-0.05, 0.70)
@@ -310,7 +310,7 @@ def levels_deck(env):
 # Each slicer sees a DC differential around the summer output common mode,
 # through the summer's load resistance. The control loop halves every
 # slicer's interval once a run and reads the decision of the first CK edge,
-# so each step costs one operating point and about 110 ps of transient.
+# so each step costs one operating point and about 90 ps of transient.
 
 def trip_instances():
     return [("thr", code) for code in THR_CODES] + [("trim", code) for code in TRIM_CODES]
@@ -368,7 +368,7 @@ def trip_deck(env, summer_cm):
         body += [f"let m{index} = ($lo{index} + $hi{index})/2",
                  f"set mid{index} = \"$&m{index}\"",
                  f"alter vd{index} dc = $&m{index}"]
-    body.append(f"tran 0.5p {evaluate + 3e-12:.4e} 0 1p")
+    body.append(f"tran 0.5p {evaluate + 3e-12:.4e} 0 2p")
     for index in range(len(items)):
         body += [f"let dq{index} = v(qp{index})-v(qn{index})",
                  f"meas tran q{index} find dq{index} at={evaluate:.4e}",
@@ -381,7 +381,7 @@ def trip_deck(env, summer_cm):
     lines += [f"repeat {SEARCH_STEPS}"] + ["  " + line for line in body] + ["end"]
     for index in range(len(items)):
         lines += [f"let trip{index} = ($lo{index} + $hi{index})/2", f"echo trip{index} = $&trip{index}"]
-    deck += ["", ".options klu rshunt=1e10"]
+    deck += ["", ".options klu rshunt=1e10 trtol=1"]
     deck += control(lines)
     return deck, items
 
@@ -452,7 +452,7 @@ def clock_deck(env, summer_cm, gain_cm):
             "let ckp = v(ckp)", "let ck0 = v(ck0)", "let ck180 = v(ck180)"]
     stop = first_ckp + (VERNIER_COUNT + 1.6) * PERIOD
     deck += ["", ".options klu rshunt=1e10 trtol=1"]
-    deck += control([f"tran 0.5p {stop:.4e} 0 1p"] + lets + [f"wrdata clock.txt {' '.join(names)}"])
+    deck += control([f"tran 0.5p {stop:.4e} 0 2p"] + lets + [f"wrdata clock.txt {' '.join(names)}"])
     return deck
 
 
@@ -495,7 +495,7 @@ def pulse_deck(env):
              f"Vtxn txn_src 0 PWL(0 {high} {start:.5e} {high} {end:.5e} {low})",
             ] + CHAIN + [
              "", ".options klu rshunt=1e10 trtol=1"]
-    deck += control([f"tran 0.5p {stop:.4e} 0 1p", "let pads = v(rxp)-v(rxn)", "wrdata pulse_step.txt pads"])
+    deck += control([f"tran 0.5p {stop:.4e} 0 2p", "let pads = v(rxp)-v(rxn)", "wrdata pulse_step.txt pads"])
     return deck
 
 
@@ -533,7 +533,7 @@ def kick_deck(env, gain_cm):
             "let seb = v(xdb.sep)-v(xdb.sen)", "let sob = v(xdb.sop)-v(xdb.son)",
             "let ck0a = v(ck0a)", "let ck180a = v(ck180a)", "let ck0b = v(ck0b)", "let ck180b = v(ck180b)"]
     deck += ["", ".options klu rshunt=1e10 trtol=1"]
-    deck += control([f"tran 0.5p {stop:.4e} 0 1p"] + lets + [f"wrdata kick.txt {' '.join(names)}"])
+    deck += control([f"tran 0.5p {stop:.4e} 0 2p"] + lets + [f"wrdata kick.txt {' '.join(names)}"])
     return deck
 
 

@@ -99,6 +99,12 @@ struct Static {
     }
 
     double operator()(double v) const { return linear ? slope * v : curve(v); }
+
+    // Small-signal gain at v against the gain at zero, 1 when linear
+    double compression_at(double v) const
+    {
+        return linear || slope == 0.0 ? 1.0 : curve.slope(curve.segment(v)) / slope;
+    }
 };
 
 // ---------------------------------------------------------------------------
@@ -655,6 +661,8 @@ class Receiver {
             longest = std::max(longest, data_delay(p, k));
         delay_ = Delay(longest, dt);
         delay_.set(data_delay(p, codes.boost));
+        squeeze_delay_ = Delay(longest, dt);
+        squeeze_delay_.set(data_delay(p, codes.boost));
         next_n_ = 0;
         previous_.fill(0.0);
     }
@@ -667,6 +675,7 @@ class Receiver {
             ctle_filter_.retune(ctle(c, K_));
             ctle_curve_.set(c.compression, codes.linear);
             delay_.set(data_delay(p_, codes.boost));
+            squeeze_delay_.set(data_delay(p_, codes.boost));
         }
         if (codes.phase != codes_.phase)
             next_n_ = static_cast<long>(std::ceil((time() - codes.phase) / ui_ - 1e-9));
@@ -676,13 +685,22 @@ class Receiver {
     void set_analog(const Analog &analog) { analog_ = analog; }
     void set_noise_seed(uint64_t seed) { noise_ = Noise(seed); }
 
-    // Pads to gain-stage output, then the path delay
+    // Pads to gain-stage output, then the path delay. The small-signal gain
+    // of the CTLE and gain-stage curves at the present level goes through
+    // the same delay, so the noise can be compressed with the signal.
     double front_end(double pad)
     {
-        double v = ctle_curve_(ctle_filter_(pad));
-        if (codes_.cal)
+        double linear_ctle = ctle_filter_(pad);
+        double v = ctle_curve_(linear_ctle);
+        double squeeze = ctle_curve_.compression_at(linear_ctle);
+        if (codes_.cal) {
             v = 0.0;
-        return delay_(gain_curve_(offset_loop_(gain_filter_(v))));
+            squeeze = 1.0;
+        }
+        double into_gain = offset_loop_(gain_filter_(v));
+        squeeze *= gain_curve_.compression_at(into_gain);
+        squeeze_ = squeeze_delay_(squeeze);
+        return delay_(gain_curve_(into_gain));
     }
 
     // One summer: f_sum(in) - t_code d, then w_sum
@@ -691,6 +709,11 @@ class Receiver {
         double level = sum_curve_(in) - p_.sum.tap_v[codes_.tap] * drive;
         return sum_pole_[slice](level);
     }
+
+    // Noise at the slicers, referred from the pads through the chain's
+    // small-signal gain at the present level, so a limited level carries
+    // little of it, as it does on the transistors.
+    double noise_scale(double in) const { return squeeze_ * sum_curve_.compression_at(in); }
 
     // Instant n of the half-rate clock, even n on CK0. The phase is the
     // effective sampling instant, the CKP crossing plus clock_delay_s.
@@ -709,6 +732,7 @@ class Receiver {
         Sample out{};
         start_kicks(t);
         std::array<double, 2> v = {summer(0, u, drive_even), summer(1, u, drive_odd)};
+        scale_ = noise_scale(u);
         std::array<double, 2> seen = {v[0] + kickback(0, t), v[1] + kickback(1, t)};
         out.sum_even = seen[0];
         out.sum_odd = seen[1];
@@ -735,7 +759,7 @@ class Receiver {
   private:
     static int parity(long n) { return static_cast<int>(((n % 2) + 2) % 2); }
 
-    double noise() { return analog_.noise > 0 ? analog_.noise * noise_.gaussian() : 0.0; }
+    double noise() { return analog_.noise > 0 ? analog_.noise * scale_ * noise_.gaussian() : 0.0; }
 
     Decision slicers(long n, double instant, int slice, double v)
     {
@@ -797,7 +821,8 @@ class Receiver {
     Noise noise_;
 
     Iir ctle_filter_, gain_filter_, offset_loop_;
-    Delay delay_;
+    Delay delay_, squeeze_delay_;
+    double squeeze_ = 1.0, scale_ = 1.0;
     Static ctle_curve_, gain_curve_, sum_curve_;
     std::array<Iir, 2> sum_pole_;
     std::array<TapDrive, 2> tap_drive_;

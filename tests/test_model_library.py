@@ -158,6 +158,24 @@ def test_cal_trim_cancels_offset(unity):
     assert (low, high) == (0.0, 1.0)
 
 
+def test_word_noise_compressed_at_limited_levels(unity):
+    # The summer is flat beyond 0.1 V, so its small-signal gain there is 0
+    # and noise from the pads cannot move a limited one or zero, while at
+    # zero input under CAL the same noise splits the votes.
+    limit = CASES / "model_limit.par"
+    phase = CENTRE % (2 * unity.ui)
+    with rm.WordModel(limit, PULSE, seed=3) as word:
+        word.codes(rm.Codes(boost=7, tap=0, thr=20), phase)
+        word.analog(noise_rms=50e-3)
+        words = [word.next() for _ in range(80)]
+        bits = np.concatenate([np.array(d) for d, _ in words[16:]])
+        assert aligned_errors(bits) == 0
+
+        word.codes(rm.Codes(boost=7), phase, cal=True)
+        votes = np.array([word.next()[0] for _ in range(40)])[8:]
+    assert 0.3 < votes.mean() < 0.7
+
+
 def test_word_noise_is_seeded(unity):
     def votes(seed):
         with rm.WordModel(UNITY, PULSE, seed=seed) as word:

@@ -287,6 +287,37 @@ C {lab_pin.sym} 1280 2310 0 0 {name=l157 lab=OUTP}
 C {lab_pin.sym} 1280 2370 0 0 {name=l158 lab=OUTN}
 T {limits the output to 0.3 to 0.45 Vppd over corners} 1295 2330 0 0 0.2 0.2 {}
 
+T {replica of the input pair} 2360 -120 0 0 0.3 0.3 {}
+T {Never biased, with drains crossed. Under CAL the off pair still passes the CTLE output into n0 through its gate-drain} 2360 -95 0 0 0.2 0.2 {}
+T {capacitance and by conducting at the signal peaks, because its source floats. The replica carries the same currents} 2360 -80 0 0 0.2 0.2 {}
+T {into the opposite side.} 2360 -65 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 0 0 0 {name=N31 l=20n nfin=144}
+C {lab_pin.sym} 2420 -30 0 0 {name=l215 lab=INJP}
+C {lab_pin.sym} 2380 0 0 0 {name=l216 lab=INP}
+C {lab_pin.sym} 2420 30 0 0 {name=l217 lab=TRP}
+C {lab_pin.sym} 2420 0 0 0 {name=l218 lab=VSS}
+T {144 fins copy N1, drain crossed} 2440 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 120 0 0 {name=N32 l=20n nfin=144}
+C {lab_pin.sym} 2420 90 0 0 {name=l219 lab=INJN}
+C {lab_pin.sym} 2380 120 0 0 {name=l220 lab=INN}
+C {lab_pin.sym} 2420 150 0 0 {name=l221 lab=TRN}
+C {lab_pin.sym} 2420 120 0 0 {name=l222 lab=VSS}
+T {matches the other side} 2440 110 0 0 0.2 0.2 {}
+C {res.sym} 2400 240 0 0 {name=R20 value="\{250*res_scale\}" m=1}
+C {lab_pin.sym} 2400 210 0 0 {name=l223 lab=TRP}
+C {lab_pin.sym} 2400 270 0 0 {name=l224 lab=TR}
+T {copies R1, so the sources move alike} 2415 230 0 0 0.2 0.2 {}
+C {res.sym} 2400 360 0 0 {name=R21 value="\{250*res_scale\}" m=1}
+C {lab_pin.sym} 2400 330 0 0 {name=l225 lab=TRN}
+C {lab_pin.sym} 2400 390 0 0 {name=l226 lab=TR}
+T {matches the other side} 2415 350 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 480 0 0 {name=N33 l=20n nfin=24}
+C {lab_pin.sym} 2420 450 0 0 {name=l227 lab=TR}
+C {lab_pin.sym} 2380 480 0 0 {name=l228 lab=VSS}
+C {lab_pin.sym} 2420 510 0 0 {name=l229 lab=VSS}
+C {lab_pin.sym} 2420 480 0 0 {name=l230 lab=VSS}
+T {24 fins, always off, leaks as the idle tail N3} 2440 470 0 0 0.2 0.2 {}
+
 T {wire loads} 1800 1380 0 0 0.3 0.3 {}
 C {capa.sym} 1840 1500 0 0 {name=C1 value="\{0.15f*wire_scale\}" m=1}
 C {lab_pin.sym} 1840 1470 0 0 {name=l159 lab=INJP}
@@ -373,3 +404,12 @@ C {lab_pin.sym} 2400 3210 0 0 {name=l212 lab=VSS}
 C {capa.sym} 2400 3300 0 0 {name=C28 value="\{0.15f*wire_scale\}" m=1}
 C {lab_pin.sym} 2400 3270 0 0 {name=l213 lab=T3}
 C {lab_pin.sym} 2400 3330 0 0 {name=l214 lab=VSS}
+C {capa.sym} 2400 3420 0 0 {name=C29 value="\{0.15f*wire_scale\}" m=1}
+C {lab_pin.sym} 2400 3390 0 0 {name=l231 lab=TRP}
+C {lab_pin.sym} 2400 3450 0 0 {name=l232 lab=VSS}
+C {capa.sym} 2400 3540 0 0 {name=C30 value="\{0.15f*wire_scale\}" m=1}
+C {lab_pin.sym} 2400 3510 0 0 {name=l233 lab=TRN}
+C {lab_pin.sym} 2400 3570 0 0 {name=l234 lab=VSS}
+C {capa.sym} 2400 3660 0 0 {name=C31 value="\{0.15f*wire_scale\}" m=1}
+C {lab_pin.sym} 2400 3630 0 0 {name=l235 lab=TR}
+C {lab_pin.sym} 2400 3690 0 0 {name=l236 lab=VSS}

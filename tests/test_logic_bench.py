@@ -1,0 +1,253 @@
+# ---------------------------------------------------------------------------
+# test_logic_bench.py  Logic bench output reader and model checks
+# ---------------------------------------------------------------------------
+# None of these needs the Verilator build: the executable's output comes
+# from hand-written files, and a stand-in script plays the executable.
+
+import importlib.util
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TABLES = CASES / "logic_trim.par"
+STEP_V = 1.5e-3
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(spec)
+sys.modules["logic_bench"] = logic
+spec.loader.exec_module(logic)
+
+
+def run_text(name):
+    return (CASES / name).read_text()
+
+
+def run_figures():
+    figures, _, _ = logic.parse_output(run_text("logic_run.txt"))
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Executable output
+# ---------------------------------------------------------------------------
+
+def test_output_is_read_whole():
+    figures, failed, notes = logic.parse_output(run_text("logic_run.txt"))
+    assert figures["bringup_trim_odd"] == -8
+    assert figures["failures"] == 0 and figures["cases"] == 3
+    assert failed == [] and len(notes) == 1
+
+
+def test_failed_checks_are_kept():
+    figures, failed, _ = logic.parse_output(run_text("logic_run_failed.txt"))
+    assert figures["failures"] == 2
+    assert len(failed) == 2 and "2^19" in failed[1]
+
+
+def test_garbled_line_is_refused():
+    with pytest.raises(logic.BenchError, match="line 3"):
+        logic.parse_output(run_text("logic_run_garbled.txt"))
+
+
+def test_missing_total_is_refused():
+    with pytest.raises(logic.BenchError, match="cases"):
+        logic.parse_output(run_text("logic_run_no_cases.txt"))
+
+
+def test_empty_output_is_refused():
+    with pytest.raises(logic.BenchError, match="failures"):
+        logic.parse_output("")
+
+
+@pytest.mark.parametrize("change, reason", [
+    (("bringup_failures = 0", "bringup_failures = 1"), "add to"),
+    (("cases = 3", "cases = 4"), "cases report"),
+    (("bringup_tap = 3", "bringup_tap = 3\nbringup_tap = 4"), "twice"),
+    (("bringup_tap = 3", "fail: bringup: tap 3"), "0 failures"),
+    (("bringup_thr = 31", "bringup_thr = thirty-one"), "cannot be parsed"),
+])
+def test_inconsistent_output_is_refused(change, reason):
+    text = run_text("logic_run.txt").replace(*change)
+    with pytest.raises(logic.BenchError, match=reason):
+        logic.parse_output(text)
+
+
+def test_figures_print_in_full():
+    assert logic.number_text(524288.0) == "524288"
+    assert logic.number_text(-8.0) == "-8"
+    assert logic.number_text(32.01) == "32.01"
+
+
+def test_codes_file_is_read():
+    codes = logic.read_codes(CASES / "logic_codes.txt")
+    assert codes == {"boost": 5, "tap": 2, "thr": 32, "clock_phase_ps": 47.3479,
+                     "lms_tap": 3, "lms_thr": 31}
+
+
+def test_codes_file_faults_are_refused(tmp_path):
+    good = (CASES / "logic_codes.txt").read_text()
+    with pytest.raises(logic.BenchError, match="missing"):
+        logic.read_codes(tmp_path / "absent.txt")
+    for broken, reason in ((good.replace("lms_thr        = 31\n", ""), "no lms_thr"),
+                           (good.replace("tap            = 2", "tap 2"), "cannot be parsed"),
+                           (good.replace("thr            = 32", "thr = 3x2"), "3x2")):
+        path = tmp_path / "codes.txt"
+        path.write_text(broken)
+        with pytest.raises(logic.BenchError, match=reason):
+            logic.read_codes(path)
+
+
+def test_table_faults_are_refused(tmp_path):
+    assert logic.read_table(TABLES, "trim_v")[32] == 0.0
+    with pytest.raises(logic.BenchError, match="no sum_tap_v"):
+        logic.read_table(TABLES, "sum_tap_v")
+    short = tmp_path / "short.par"
+    short.write_text("trim_v = 0.01 0.0 -0.01\n")
+    with pytest.raises(logic.BenchError, match="3 values"):
+        logic.read_table(short, "trim_v")
+
+
+# ---------------------------------------------------------------------------
+# Vote crossing
+# ---------------------------------------------------------------------------
+
+def falling_table():
+    return -STEP_V * (np.arange(64) - 32)
+
+
+@pytest.mark.parametrize("offset_mv, code", [(15.0, 10.0), (-12.0, -8.0), (3.75, 2.5),
+                                             (0.0, 0.0)])
+def test_crossing_of_a_known_table(offset_mv, code):
+    assert logic.vote_crossing(falling_table(), offset_mv * 1e-3) == pytest.approx(code)
+
+
+def test_crossing_follows_the_table_sign():
+    # A table rising with the code moves the crossing to the other side
+    assert logic.vote_crossing(-falling_table(), 15e-3) == pytest.approx(-10.0)
+
+
+def test_crossing_against_a_threshold():
+    assert logic.vote_crossing(falling_table(), 0.0, 3e-3) == pytest.approx(-2.0)
+    assert logic.vote_crossing(falling_table(), 9e-3, 3e-3) == pytest.approx(4.0)
+
+
+def test_crossing_beyond_the_range_is_the_end_code():
+    assert logic.vote_crossing(falling_table(), 0.1) == 31
+    assert logic.vote_crossing(falling_table(), -0.1) == -32
+
+
+def test_expected_trims_from_a_parameter_file():
+    trims = logic.expected_trims(TABLES, (15.0, -12.0, 9.0))
+    assert trims["trim_even"] == pytest.approx(10.0)
+    assert trims["trim_odd"] == pytest.approx(-8.0)
+    assert trims["trim_error"] == pytest.approx(4.0)
+
+
+# ---------------------------------------------------------------------------
+# Code comparison
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("found, failures", [(5, 0), (1, 0), (6, 1), (0, 1), (3, 0)])
+def test_code_within_two(found, failures):
+    result = logic.code_failures({"tap": found}, {"tap": 3}, 2, "tt bringup")
+    assert len(result) == failures
+
+
+def test_fractional_expectation_rounds_to_its_code():
+    assert logic.code_failures({"trim_error": 5}, {"trim_error": 6.48}, 1, "x") == []
+    assert len(logic.code_failures({"trim_error": 8}, {"trim_error": 6.48}, 1, "x")) == 1
+    assert len(logic.code_failures({"trim_error": 4}, {"trim_error": 6.48}, 1, "x")) == 1
+
+
+def test_missing_figure_is_a_failure():
+    assert "no tap" in logic.code_failures({}, {"tap": 3}, 2, "x")[0]
+
+
+def test_corner_checks_pass_on_the_expected_codes():
+    codes = logic.read_codes(CASES / "logic_codes.txt")
+    failures, extra = logic.corner_checks("tt", run_figures(), TABLES, codes)
+    assert failures == []
+    assert extra["bringup_trim_even_crossing"] == pytest.approx(10.0)
+    assert extra["calfail_trim_odd_limit"] == 31
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("bringup_tap", 6, "tap 6"),
+    ("bringup_thr", 28, "thr 28"),
+    ("bringup_trim_even", -10, "trim_even -10"),
+    ("bringup_trim_error", 6, "trim_error 6"),
+    ("calfail_trim_odd", -32, "trim_odd -32"),
+])
+def test_corner_checks_catch_a_wrong_code(name, value, words):
+    codes = logic.read_codes(CASES / "logic_codes.txt")
+    figures = run_figures()
+    figures[name] = value
+    failures, _ = logic.corner_checks("tt", figures, TABLES, codes)
+    assert len(failures) == 1 and words in failures[0]
+
+
+# ---------------------------------------------------------------------------
+# Runs through stand-in programs
+# ---------------------------------------------------------------------------
+
+def stand_in(path, body):
+    path.write_text("#!/usr/bin/env bash\n" + body + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return path
+
+
+@pytest.fixture
+def case_dir(tmp_path, monkeypatch):
+    folder = tmp_path / "cases"
+    folder.mkdir()
+    (folder / "tt.par").write_text(TABLES.read_text())
+    (folder / "tt_pulse.txt").write_text("0 0\n1e-12 0.1\n2e-12 0\n")
+    (folder / "tt_codes.txt").write_text((CASES / "logic_codes.txt").read_text())
+    monkeypatch.setattr(logic, "CASE_DIR", folder)
+    return folder
+
+
+def test_corner_run_reads_the_executable(tmp_path, case_dir):
+    program = stand_in(tmp_path / "bench", f"cat {CASES / 'logic_run.txt'}")
+    figures, failed, checks, _, _ = logic.run_corner(program, "tt", tmp_path, once=True)
+    assert figures["cases"] == 3 and failed == [] and checks == []
+
+
+def test_corner_run_fails_on_a_crash(tmp_path, case_dir):
+    program = stand_in(tmp_path / "bench", "echo 'bringup_tap = 3'; exit 134")
+    with pytest.raises(logic.BenchError, match="exit 134"):
+        logic.run_corner(program, "tt", tmp_path, once=True)
+
+
+def test_corner_run_fails_without_a_case_file(tmp_path, case_dir):
+    (case_dir / "tt_pulse.txt").unlink()
+    program = stand_in(tmp_path / "bench", f"cat {CASES / 'logic_run.txt'}")
+    with pytest.raises(logic.BenchError, match="tt_pulse.txt is missing"):
+        logic.run_corner(program, "tt", tmp_path, once=True)
+
+
+@pytest.mark.parametrize("body, reason", [
+    ("echo 'unknown_outputs = 0'", None),
+    ("echo 'unknown_outputs = 2'", None),
+    ("echo 'unknown_outputs = two'", "printed"),
+    ("echo 'unknown_outputs = 0'; echo 'unknown_outputs = 0'", "2 lines"),
+    ("exit 1", "exit 1"),
+])
+def test_reset_test_line(tmp_path, monkeypatch, body, reason):
+    monkeypatch.setattr(logic, "RESET_TEST", stand_in(tmp_path / "run_reset.sh", body))
+    if reason is None:
+        assert logic.run_reset_test(tmp_path) == int(body.split("= ")[1][0])
+    else:
+        with pytest.raises(logic.BenchError, match=reason):
+            logic.run_reset_test(tmp_path)
+
+
+def test_missing_reset_test_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "RESET_TEST", tmp_path / "absent.sh")
+    with pytest.raises(logic.BenchError, match="missing"):
+        logic.run_reset_test(tmp_path)
