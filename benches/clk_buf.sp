@@ -69,7 +69,7 @@ Cckn    ckn    0  {3f*wire_scale}
 * The run starts from zero without an operating point, because the Newton
 * solve of the stored states fails at -40 C with this model card.
 
-.tran 0.5p 2.2n uic
+.tran 0.5p 2.2n 0 1p uic
 
 .meas tran delay     trig v(ckp) val={vdd/2} rise=1 td={window}  targ v(ck0)   val={vdd/2} rise=1 td={window}
 .meas tran skew_rise trig v(ck0) val={vdd/2} rise=1 td={window}  targ v(ck180) val={vdd/2} fall=1 td={window}

@@ -30,7 +30,7 @@ TX_CM        = 0.35
 TX_START     = 0.3e-9         # zero differential through the operating point
 CLOCK_EDGE   = 15e-12
 RESET_END    = 0.6e-9
-SETTLE_BITS  = 32
+SETTLE_BITS  = 16             # the pad pulse is under 1 % of its peak 15 bits on
 COMPARE_BITS = 127
 TAIL_BITS    = 28             # deserializer latency, the last word and a spare word
 

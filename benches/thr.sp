@@ -134,7 +134,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     if $done = 0
       alterparam din = $d
       reset
-      tran 1p 100p 0 2p
+      tran 1p 100p
       let npts = length(time) - 1
       let lpn = v(xsa.lp)[npts] - v(xsa.ln)[npts]
       if lpn > 0

@@ -113,7 +113,11 @@ p0 = 1 + s/w00 for node n0 and p = 1 + s/w0 for the others, Af0 the n2-to-n0
 and Af1 the n3-to-n1 feedback. The n0 pole lies inside the n0-n1-n2 loop, so
 it enters the denominator twice, and the form p0 (p^3 + 2 A^2 Af) holds only
 when w00 equals w0. CAL shorts the input pair's gates and moves the input
-tail onto a dump pair, so the input has no effect. The offset loop filters
+tail onto a dump pair. The turned-off pair would still pass the CTLE output
+into n0 through its gate-drain capacitance and by conducting at the signal
+peaks, so a never-biased replica of the pair with its drains crossed
+carries the same currents into the other side of n0, and the data that
+reaches the summers under CAL stays below 0.06 mVpp. The offset loop filters
 the output in 0.84 Mohm and 5 pF, amplifies it in a preamplifier and injects
 a correcting current into n0. A 0.3 pF capacitor on each gate of the
 injection pair keeps n0 from coupling back through the pair's Cgd, which
@@ -126,7 +130,9 @@ low turns the injection off.
 Each summer has a 128-fin main pair on a 0.6 mA tail and a 24-fin tap pair
 whose tail is a 6-bit binary DAC of 6 uA units at 2.31 mV a step at tt. An
 always-on complement pair takes the unused tap current, so the output common
-mode and the supply current do not depend on the tap code. The StrongARM
+mode and the supply current do not depend on the tap code. At high tap codes
+little current flows in that pair and it joins the two outputs, which moves
+the summer's offset with the tap code (section 9). The StrongARM
 slicers have 20-fin input and threshold pairs and an offset-binary
 capacitive trim of 1.1 to 2.0 mV a step, which loads both integrating nodes
 with 64 fins at every code. NOR-type SR latches hold each decision for a
@@ -208,8 +214,15 @@ The library has the IBIS-AMI entries, a whole-waveform entry that returns
 both summer outputs, the decisions and the error samples, and a word-level
 entry that returns the 8 data bits and the error sample of each 1.75 GHz
 word for given codes and slicer offsets, as the deserializer does. The
-logic's bench will link the word-level entry through DPI-C. The C entries,
+logic's bench links the word-level entry through DPI-C. The C entries,
 the AMI parameters and the Python front are listed in model/README.rst.
+
+The word-level entry adds Gaussian noise at the slicers, set from an
+input-referred rms value times the chain's small-signal gain at 7 GHz and
+scaled by the small-signal gain of the CTLE, gain-stage and summer curves at
+the present level, so that a limited level carries little of it, as it does
+on the transistors. Under CAL the front end is cut off and the slicers see
+the whole of it.
 
 5.2 Parameters from the Block Benches
 -------------------------------------
@@ -229,7 +242,7 @@ Gain stage             AC response with the offset loop closed and both
                        with the loop opened at its sense pins
 Summer                 DC transfer at tap 0, AC response, tap level at
                        every code
-Error slicer           trip point at 9 THR codes (interpolated), with the
+Error slicer           trip point at 7 THR codes (interpolated), with the
                        even data slicer firing beside it
 Slicer trim            trip shift at 6 trim codes (interpolated)
 Clock path             CKP to CK0, StrongARM aperture by a vernier of input
@@ -509,17 +522,19 @@ off.
 7 Bench Settings
 ================
 
-The lane bench takes BOOST, TAP, THR and the clock phase from the model at
-the corner of the run, and holds the rest as listed below.
+The lane bench brings the logic up on the model of the corner of the run
+and takes BOOST, TAP, THR and the trims that the logic found, and the clock
+phase from the model. The settings are listed below.
 
 ==============  =======  ===================================================
 Setting         Value    Reason
 ==============  =======  ===================================================
 BOOST           model    largest open area of the model's peak-distortion
                          eye over the eight codes
-TAP, THR        model    equilibrium of the model's sign-sign LMS on PRBS7
-TRIME, TRIMO,   0        no mismatch is simulated in the lane run
-TRIMX
+TAP, THR        logic    the logic's sign-sign LMS on the corner's model,
+                         started from the model's codes
+TRIME, TRIMO,   logic    the logic's trim search on the model with no slicer
+TRIMX                    offset, as no mismatch is simulated in the lane
 CAL, DCOCEN     0, 1     data mode with the offset loop running
 Clock phase     model    the model's eye centre less the clock-path delay,
                          as the CKP crossing after a transmitter bit
@@ -531,8 +546,291 @@ Run             223 bits 36 in flight, 32 settling, 127 compared, and the
                          deserializer latency
 ==============  =======  ===================================================
 
-8 Open Items
-============
+8 Logic
+=======
+
+8.1 Description
+---------------
+
+The lane logic (``rx14_ctrl``) is synthesisable SystemVerilog that runs on
+CK875, with the 8:16 capture on CK1G75. It contains the word capture, a PRBS7
+generator and a self-synchronising checker, a register block on an APB-style
+bus, the bring-up sequencer, the successive-approximation trim of the three
+slicers and the sign-sign LMS of the DFE tap and the error threshold. One
+module is kept in each file under ``rtl/``.
+
+RST is asserted asynchronously and released inside the logic through two
+flops on CK875, and through two more on CK1G75 for the capture. Every output
+comes from a flop with a defined reset value, and the logic drives no reset
+toward the lane, because the lane's dividers make its own clocks. The
+sequencer starts by itself once RST is released and CK875 runs.
+
+On every CK1G75 rising edge D[7:0] and ERR are captured. The two most recent
+captures form the 16-bit word w[15:0] on the next CK875 rising edge, with the
+older capture in w[7:0] and bit 0 earliest. The error samples e[0] and e[1]
+go with w[0] and w[8]. Even word bits come from the even slicer and odd bits
+from the odd slicer. The pair is assembled on the CK1G75 edge that lies
+between two CK875 edges, so the word seen by CK875 is steady for one CK1G75
+period on either side of its edge.
+
+8.2 Ports
+---------
+
+The ports of ``rx14_ctrl`` are listed below in their declared order.
+
+=========  ===  =====  =====================================================
+Port       Dir  Width  Function
+=========  ===  =====  =====================================================
+ck1g75     in   1      1.75 GHz capture clock from the lane
+ck875      in   1      875 MHz word clock, rising with every other CK1G75 edge
+rst        in   1      lane reset RST, active high
+d          in   8      D[7:0] from the deserializer, D[0] earliest
+err        in   1      ERR, taken with D[0]
+psel       in   1      bus select
+penable    in   1      bus access phase
+pwrite     in   1      bus write
+paddr      in   6      byte address, bits 1:0 ignored
+pwdata     in   32     bus write data
+prdata     out  32     bus read data
+pready     out  1      tied high
+boost      out  3      BOOST[2:0]
+tap        out  6      TAP[5:0]
+thr        out  6      THR[5:0]
+trime      out  6      TRIME[5:0], two's complement
+trimo      out  6      TRIMO[5:0], two's complement
+trimx      out  6      TRIMX[5:0], two's complement
+cal        out  1      CAL
+dcocen     out  1      DCOCEN
+step       out  3      sequencer step (table in 8.4)
+status     out  4      status code (table in 8.4)
+prbs       out  16     PRBS7 generator word, bit 0 first
+=========  ===  =====  =====================================================
+
+8.3 Registers
+-------------
+
+The registers are 32 bits wide at the byte addresses below. Bits not listed
+read as 0, and writes to read-only registers are ignored. The bus runs on
+CK875 with no wait states. Read data is loaded in the setup phase and again in
+the access phase, so it is valid in the access phase and holds after the
+transfer. A write takes effect at the end of its access phase.
+
+=======  =======  ======  ==================================================
+Address  Name     Access  Fields (reset value)
+=======  =======  ======  ==================================================
+0x00     CTRL     RW      [0] halt (0), [1] restart (self-clearing, reads 0),
+                          [2] override (0)
+0x04     STATUS   RO      [2:0] step, [7:4] status, [9:8] slicer of the trim
+0x08     MODEL    RW      [2:0] boost, [13:8] tap, [21:16] thr (all 0)
+0x0C     OVR      RW      [2:0] boost, [13:8] tap, [21:16] thr, [24] cal,
+                          [25] dcocen (all 0)
+0x10     OVRTRIM  RW      [5:0] trime, [13:8] trimo, [21:16] trimx (all 0)
+0x14     CODES    RO      [2:0] boost, [13:8] tap, [21:16] thr, [24] cal,
+                          [25] dcocen, as driven
+0x18     TRIMS    RO      [5:0] trime, [13:8] trimo, [21:16] trimx, as driven
+0x1C     LMS      RW      [3:0] THR_SHIFT (2), [11:8] TAP_SHIFT (3),
+                          [23:16] REVERSALS (6)
+0x20     BOTH     RW      [15:0] BOTH words (6000)
+0x24     VOTE     RW      [11:0] VOTE words (1023)
+0x28     ERRCNT   RO      checker mismatches, saturating at 2^32 - 1
+0x2C     BITCNT   RO      checker bits, saturating at 2^32 - 1
+0x30     CHKCTL   RW      [0] clears ERRCNT and BITCNT (self-clearing, reads 0)
+=======  =======  ======  ==================================================
+
+With CTRL.override set, every code output is taken from OVR and OVRTRIM
+instead of the sequencer, which keeps running. MODEL must be written before
+the sequencer reaches EQUALIZE. The trims in STATUS[9:8] are numbered 0 for
+the even slicer, 1 for the odd slicer and 2 for the error slicer, and the
+field keeps its value after TRIM.
+
+8.4 Sequencer
+-------------
+
+The sequencer steps through the table below, one word a CK875 cycle. A step
+that ends on a condition and misses it within its limit, or ends at a code
+limit, enters STOP with a failure status, and the codes then hold. The
+registers can still be read and written in STOP.
+
+====  ========  ===========================================  ================
+Step  Name      Codes and action                             Words
+====  ========  ===========================================  ================
+0     RESET     all codes 0, CAL 0, DCOCEN 0                 16
+1     SETTLE    DCOCEN 1                                     2^19 exactly
+2     TRIM      CAL 1, tap and threshold 0, trim search of   3500 + 3 x 6169
+                even, odd and error slicer in turn           at VOTE = 1023
+3     EQUALIZE  CAL 0, boost, tap and threshold from MODEL,  65536 at most
+                then LMS
+4     CHECK     PRBS7 checker counts                         no end
+5     STOP      codes hold                                   no end
+====  ========  ===========================================  ================
+
+The status codes are listed below. Status 0 is shown while the sequence runs
+and in CHECK.
+
+====  ======================================================================
+Code  Meaning
+====  ======================================================================
+0     running or passed
+1     TRIM time-out, 8192 words for one slicer
+2     TRIM code limit, a final trim at -32 or +31
+3     EQUALIZE time-out, 65536 words from EQUALIZE entry
+4     threshold at 0 or 63 after convergence
+5     tap at 63 after convergence
+6     stopped by CTRL.halt
+====  ======================================================================
+
+RESET lasts 16 words after the release of RST, which adds two words of
+synchroniser and one of output flop before the step output leaves 0. Writing
+CTRL.restart returns the sequencer to RESET from any step with status 0, and
+clears the trims and the LMS. CTRL.halt stops the sequence with status 6 from
+any step but STOP. It stays set until it is written 0, so a write of 0x2 to
+CTRL both clears it and restarts. ERRCNT and BITCNT are cleared by RST and
+CHKCTL only.
+
+8.5 Offset Trim
+---------------
+
+TRIM raises CAL and waits 3500 words before the first vote, which covers five
+time constants of the offset loop. Each slicer is then searched in 6 trials,
+MSB first, on the offset-binary code (trim + 32), which starts at 32. Every
+trial holds its code for 4 words and then votes over VOTE words. The data
+slicers give 8 samples a word and the error slicer 2. A slicer reads a one
+when its input is positive, and a higher trim code raises its trip point. A
+trial bit is therefore kept when the slicer still reads more ones than
+zeros, and cleared on a tie or a majority of zeros. The final code is the
+highest trim at which the slicer still reads a majority of ones. A final
+trim of -32 or +31 stops the sequence with status 2 as soon as that slicer
+ends. A trial takes VOTE + 5 words and a slicer 6 x (VOTE + 5) + 1, so a
+VOTE above 1359 words runs into the 8192-word time-out (status 1). The
+default of 1023 words averages the slicers' noise to well under one trim
+step.
+
+8.6 Tap and Threshold Adaptation
+--------------------------------
+
+EQUALIZE clears CAL and loads boost, tap and threshold from MODEL in the same
+word. No LMS step is taken in the first 3500 words after that CAL change.
+Error samples are used on data ones only, e[0] when w[0] is 1 and e[1] when
+w[8] is 1, with e = +1 for ERR = 1 and -1 otherwise. The update rules are
+listed below, with d(n-1) = +1 for a one and -1 for a zero.
+
+==========  ==============  ==============================================
+Code        Accumulator     Previous bit d(n-1)
+==========  ==============  ==============================================
+threshold   += e            not used
+tap         += e x d(n-1)   w[15] of the previous word for w[0], w[7] for w[8]
+==========  ==============  ==============================================
+
+A code moves by one once its accumulator reaches +2^shift or -2^shift
+(THR_SHIFT and TAP_SHIFT), and the accumulator is then cleared. Codes
+saturate at 0 and 63. The threshold adapts alone until the direction of its
+steps has reversed REVERSALS times, and then tap and threshold adapt together
+for BOTH words, at the end of which the loop has converged. The codes are then
+judged: a threshold at 0 or 63 gives status 4, a trim at a limit status 2 and
+a tap at 63 status 5, in that order. A tap at 0 is a legitimate result and the
+sequence goes on to CHECK. A threshold that never reverses (for instance one
+pinned at a limit) runs into the EQUALIZE time-out.
+
+8.7 PRBS7
+---------
+
+The generator runs from RST release on x^7 + x^6 + 1 with seed 0x7F and
+outputs 16 bits a word, bit 0 first, so the first word is 0x207F. The checker
+predicts every received bit as b[n-6] xor b[n-7] from the received stream, so
+it locks within 7 bits of any PRBS7 phase. It counts in CHECK only. One wrong
+bit gives three mismatches (its own and those of the two bits it predicts),
+so ERRCNT is three times the number of isolated bit errors.
+
+8.8 Logic Bench
+---------------
+
+The logic bench (``python3 benches/logic.py``) is a Verilator build of the
+logic whose testbench feeds D[7:0] and ERR from the model's word-level entry
+through DPI-C and applies the logic's codes, trims and CAL to the model as
+they change. It runs on each corner's model parameters, which
+``make logic_cases`` writes into tests/cases/logic from the model bench, with
+1 mV rms input-referred noise and seed 1. Through RESET and SETTLE, where the
+logic reads no data, the bench feeds the transmitted PRBS7 bits and runs the
+model only from TRIM on. Two assertions on the outputs run in every case:
+SETTLE must hold DCOCEN high for at least 2^19 words before CAL first rises,
+and no trim, tap or threshold code may change within 3500 words of a change
+of CAL. Each bring-up has slicer offsets of +15, -12 and +9 mV on the even,
+odd and error slicers and must reach CHECK with status 0, end EQUALIZE on
+its condition, place every trim within one code of the model's 50 % vote
+crossing and the tap and threshold within two codes of the model's own LMS
+equilibrium, and count no error in at least 10^5 bits.
+
+@@LOGIC_TABLE@@
+
+The other cases run at the tt parameters. With +100 mV on the odd slicer
+TRIM stops with status 2 and the odd trim at +31, and every register still
+reads back. Both clocks stopped and RST pulsed during TRIM and during
+EQUALIZE restart the logic from RESET, and it runs into TRIM again once the
+clocks run. A threshold held away from its equilibrium runs into the
+EQUALIZE time-out after exactly 65536 words (status 3), and the register case
+checks every reset value, read-back, override, halt and restart. The Icarus
+reset test finds no unknown output bit after reset. The logic fault
+``lms_cal_wait``, which starts the LMS without the wait after CAL falls, must
+fail the bench.
+
+9 Offset and Mismatch
+=====================
+
+The mismatch benches draw a threshold offset (delvtrand) for every
+transistor from 20 fixed seeds, with a sigma of 20 mV / sqrt(fins), and run
+one sample a seed. The kit has no mismatch models, so the draws are the
+bench's own, the same for a device in every deck of a seed.
+
+9.1 Offset Loop
+---------------
+
+The ``dcoc`` bench seeds the gain stage, the offset loop and both summers
+as load, holds the input at zero through the CTLE's output resistance, and
+takes the gain stage's output offset from the operating point and the
+loop's low-frequency corner from an AC run with the loop closed.
+
+@@DCOC_TABLE@@
+
+9.2 Slicer Offset after Trim
+----------------------------
+
+The ``offset`` bench seeds every device of the front end and the DFE and
+runs the logic's trim search on the transistors: CAL asserted, the offset
+loop running, the tap at code 0 and THR at 0, six steps MSB first on all
+three slicers, a trial bit kept while the slicer reads a one. The
+transistors are noiseless, so one clock edge stands for the logic's vote.
+Each slicer's trip point at its final code is then found from the summer
+level at which it flips, and its residual decision offset is the trip
+point less the summer's zero-input level in operation (CAL released),
+averaged over both signs of the tap, at tap codes 0, 24, 48 and 63.
+
+@@OFFSET_TABLE@@
+
+Row ``slicer_offset`` is missed at every corner and stands in the pending
+list. The trim works where it runs: at tap code 0 the residual is 5.5 to
+7.2 mV at tt, ss_hot and ss_cold, and the project row
+``slicer_offset_at_trim`` holds it at tt, where the fault that reverses the
+odd slicer's trim bits must fail it. The residual then grows with the tap
+code, because the summer's complement pair joins its outputs at high codes,
+and the offset loop settles to a different residual under CAL than in
+operation. At ff_cold the slicers' own offset reaches the end of the trim
+range. The attempts and what would meet the row are in the slicer-offset
+attempts document.
+
+9.3 CAL Leak
+------------
+
+The ``cal_leak`` bench runs the transmitter and channel with PRBS7 at the
+pads, the front end with CAL asserted and the offset loop running at boost
+code 7 (the most high-frequency gain ahead of the turned-off pair), and both
+summers at tap 0 with their slicers held in precharge. Over one PRBS7 period
+after the data arrives it takes the peak-to-peak of the summer outputs.
+
+@@LEAK_TABLE@@
+
+
+10 Open Items
+=============
 
 Every row not yet met and every part not yet built is listed in
 ``signoff/pending``, which CI prints. The open points of this datasheet are

@@ -480,3 +480,148 @@ slicer's input. The slicers of the model decide on the level without the
 kickback, because the trip points are measured with it. A first table,
 taken from the sampling instant on, started inside the dip and had the
 wrong sign.
+
+10.12 Trip read too early at the extreme codes
+-----------------------------------------------
+
+To shorten the trip-point run, the decision was read 55 ps after the CKP
+crossing instead of 70 ps. At tt the trip at THR code 63 fell from 469 to
+443 mV and the trip shift of trim code -32 from 50.6 to 44.1 mV, because a
+slicer that integrates against a large threshold or trim imbalance
+regenerates late. The read stays at 70 ps. The step of that run and of the
+clock, kickback and pulse runs went from 1 to 2 ps, which moved the clock
+delay by 0.02 ps, the trip at code 63 by 4.4 mV and the model eye by 0.2 mV
+at tt, and THR is measured at seven codes instead of nine. Characterization
+fell from 251 to 184 CPU seconds a corner at tt. In the first whole run the
+clock and kickback runs stopped at ff_cold at 0.78 ns with a time step too
+small at the bench clock node, so a characterization run that stops at 2 ps
+is repeated at 1 ps and its log kept. The same 2 ps limit in the slicer and
+threshold benches lost the operating point of a probe at ss_cold and
+ff_cold, and those benches went back to 1 ps.
+
+10.13 Model noise added after the limiting
+------------------------------------------
+
+The word-level entry added the input-referred noise at the slicers, times
+the chain's small-signal gain at 7 GHz, after the limiting summer. At
+ff_cold that is 54 mV rms on a one held within a few mV by the limiting,
+and the logic bench's 10^5 checked bits passed with about a 30 % chance
+(1.2e-5 on 10^6 bits). The margin analysis already compressed the noise
+with the signal. The slicers' noise is now scaled by the small-signal gain
+of the CTLE, gain-stage and summer curves at the present level, delayed
+with the data, so a limited level carries little of it and a level near
+zero carries all of it.
+
+11 Logic and Mismatch
+=====================
+
+11.1 Trim search ran the wrong way
+----------------------------------
+
+The trim search first cleared a trial bit when the slicer read more ones
+than zeros. A higher trim code raises the slicer's trip point (code +31
+trips about 45 mV above code 0 on the transistors), so the search must keep
+the bit. On the model at tt with +15 mV on the even slicer every trim ran to
+-32 and TRIM stopped with status 2. The bit is now kept on a majority of
+ones and cleared on a tie or a majority of zeros.
+
+11.2 Counter clear one word late
+--------------------------------
+
+The clear of ERRCNT and BITCNT was registered, so it reached the checker one
+word after the write, and a read right after the write returned the old
+counts (3 and 16 in the logic bench). The clear now acts on the edge that
+ends the write.
+
+11.3 TRIM time-out could never fire
+-----------------------------------
+
+With a 10-bit VOTE a slicer's search took at most 6 x (1023 + 5) + 1 words,
+under the 8192-word time-out. VOTE is now 12 bits wide, so a vote of more
+than 1359 words ends TRIM with status 1, and the time-out is a real guard.
+
+11.4 Trim scattered by noise
+----------------------------
+
+Under CAL the model puts 10 to 55 mV rms of noise on the slicers against a
+1.4 to 1.5 mV trim step. A 64-word vote scattered the trims by two codes at
+tt and more at ff_cold. The default vote is now 1023 words, which takes
+TRIM to about 22000 words and leaves the trims within one code of the
+model's 50 % crossing at every corner.
+
+11.5 Data leaked through CAL
+----------------------------
+
+The CAL leak bench first read 161 mVpp of data at the summer outputs at tt
+with CAL asserted and PRBS7 at the pads, against a 1 mV limit. The 16-fin CAL
+switch has about 0.2 V of gate drive against the CTLE's 155 ohm load and
+barely shorts the input. The off 144-fin input pair then passes the CTLE
+output into n0 through about 1.6 fF of gate-drain capacitance a side, and
+it conducts at every signal peak, because its source floats once the tail
+is off. A 72-fin neutralising device cancelled the capacitance alone and
+left 4.1 mVpp. A never-biased replica of the input pair with its drains
+crossed, with its own source resistors and an off tail, carries the same
+capacitive and conduction currents into the opposite side of n0. The leak
+fell to 0.003 to 0.053 mVpp over the corners. At ss_hot the gain-stage
+bandwidth fell from 16.49 to 15.94 GHz and its peaking from 0.70 to
+0.59 dB, the offset-loop corner moved from 0.238 to 0.236 MHz and the CTLE
+peaking from 8.20 to 8.17 dB.
+
+11.6 Slicers settled at their metastable point
+----------------------------------------------
+
+With no mismatch, the offset bench's operating points left the evaluating
+slicers and SR latches balanced at mid-rail, and first-edge decisions were
+not monotonic in the input. The latch, slicer and flop nodes are now held
+by ``.ic`` at a state, so no edge starts metastable.
+
+11.7 Gmin stepping on every operating point
+-------------------------------------------
+
+Each operating point of the offset bench took about 130 iterations through
+gmin stepping, because the trim inverters' nets were missing from the node
+set or set to the wrong level. Node sets for each condition now carry the
+trim nets at their code levels.
+
+11.8 Offset-bench time steps
+----------------------------
+
+The default vntol and abstol took about ten Newton iterations a time point
+on the edge runs. Relaxed to 1e-5 V and 1e-10 A they take three, and
+tightening them five-fold moved the trip points by under 1 uV. At 3 ps the
+runs stopped at node iref at ss_cold and at most runs at ff_cold. A stopped
+run is repeated at 2 ps, which then holds for the rest of the bench.
+
+11.9 Garbled values in the offset log
+-------------------------------------
+
+ngspice's standard output and standard error interleaved within a line and
+garbled the echoed values. They are logged to separate files.
+
+11.10 Complement pair joins the summer outputs
+----------------------------------------------
+
+The summer's complement pair (16 fins a side, gates at VDD, shared source)
+carries the unused tap current into both loads, so that the output common
+mode does not move with the tap code. At high tap codes little current flows
+in it and it conducts between OUTP and OUTN, which compresses the summer's
+own offset after the trim at tap 0. The shift has a sigma of 2.9 to 4.5 mV
+over the corners and reaches 7.4 mV at tt. Resizing the pair did not remove
+it, and taking the drains to VDD moves the output common mode by 75 mV. The
+row stays open (slicer-offset attempts document).
+
+11.11 CAL changes the loop residual
+-----------------------------------
+
+Under CAL the input pair is turned off, and the offset loop settles to a
+different residual than in operation. The shift, 1.7 to 3.1 mV sigma at the
+slicer after a summer gain of 1.9 to 3.0, is outside what a trim under CAL
+can see.
+
+11.12 Kickback across the phases
+--------------------------------
+
+When one clock phase enters precharge it kicks the other phase's summer
+output by about 1.3 mV, with the sign of its last decision, exactly at the
+other slicer's sampling instant. The offset bench measures each trip point
+with the other phase resting in both states and takes the mean.

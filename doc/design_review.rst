@@ -28,8 +28,10 @@ will carry it.
      - The dividers are reset only by the lane input RST, which rst_sync
        releases in step with CK0. The logic never resets them.
      - Lane bench: every run starts the dividers from RST and the words are
-       compared. The logic-bench case with stopped clocks is pending under
-       ``logic``.
+       compared. Logic bench, case ``reset_trim`` and ``reset_equalize``:
+       both clocks stop, RST is asserted and released with the clocks
+       stopped, and the logic must restart from RESET and run into SETTLE
+       once the clocks run again.
    * - R2
      - A transmitter sitting on its first bit through the operating point
        leaves about 350 mV on the 100 nF coupling capacitors for the whole run.
@@ -64,14 +66,20 @@ will carry it.
      - high
      - CAL shorts the gain-stage input with the offset loop running and the
        tap at code 0. The trim is plus or minus 64 mV in 2 mV steps.
-     - The offset bench that seeds gain stage, offset loop, summer and slicer
-       together is pending under ``offset_bench``.
+     - The ``offset`` bench seeds every device of the front end and the DFE
+       together, runs the trim search on the transistors under CAL and
+       reports the residual at the slicer in operation (row
+       ``slicer_offset``, open: 8.6 to 12.2 mV over the corners, see P5) and
+       each block's share. The ``dcoc`` bench holds the loop's output offset
+       (``dcoc_residual``) and corner over 20 seeds.
    * - R6
      - SETTLE lasted 4.7 us against a 71 us input common-mode time constant.
      - high
      - SETTLE ends on a count of 2^19 words, five time constants of the
        common-mode settling through the termination reference.
-     - Pending under ``logic``, whose bench checks the count.
+     - Logic bench: an assertion on the outputs in every case requires at
+       least 2^19 words with DCOCEN high from the end of RESET to the first
+       rise of CAL (row ``logic_bench``).
    * - R7
      - A 66 ps tap loop passes on an exact 50 % clock and fails on a real one,
        whose short half period is 67.5 ps.
@@ -83,7 +91,8 @@ will carry it.
    * - R8
      - A 180-bit run spends its settling bits in channel flight.
      - medium
-     - The run lasts the flight time, 32 settling bits, 127 compared bits and
+     - The run lasts the flight time, 16 settling bits (the pulse at the
+       pads is under 1 % of its peak 15 bits after it), 127 compared bits and
        the deserializer latency.
      - Row ``prbs_bits``.
    * - S1
@@ -98,7 +107,9 @@ will carry it.
      - Rows ``dcoc_corner_floor`` (gain bench) and ``dcoc_cal_settle``
        (cal_step bench, the output settling after a CAL step with a 20 mV
        input offset) of the project's configuration, at every corner. The
-       wait and its logic-bench case are pending under ``logic``.
+       logic bench asserts in every case that no trim, tap or threshold code
+       changes within 3500 words of a change of CAL, and the fault
+       ``lms_cal_wait`` (the LMS started without the wait) must fail it.
 
 2 Review of the First Lane
 ==========================
@@ -139,7 +150,12 @@ seen in the waveforms, and L2 and L3 began as hand estimates.
      - The offset bench judges the residual at tap codes 0, 24, 48 and 63,
        and the dump pair is sized or moved off the loads if that misses
        8 mV.
-     - Pending under ``offset_bench``.
+     - The ``offset`` bench judges the residual at tap codes 0, 24, 48 and
+       63. The shift is real (sigma 2.9 to 4.5 mV, largest 7.4 mV), but it
+       comes from the complement pair joining the outputs at high codes, not
+       from its mismatch, and resizing the pair did not remove it. Row
+       ``slicer_offset`` stays open with three recorded attempts
+       (slicer-offset attempts document).
    * - L3
      - The headroom-worst crossing (ss, -40 C, 0.665 V, passives at 1.15)
        and fast-hot at low supply were never run, nor tap code 63.
@@ -172,8 +188,10 @@ seen in the waveforms, and L2 and L3 began as hand estimates.
      - The model carries the limiting. The gain plan is decided on the
        model and recorded in the datasheet.
      - ``make tap_trade`` runs the lane and the model at tap codes 0 and
-       24 at tt. The limiting stays, and the lane runs the LMS tap (gain plan
-       in the datasheet).
+       24 at tt. The limiting stays, and the lane runs the tap that the
+       logic's LMS reaches on the model (gain plan in the datasheet). The
+       logic bench accepts a tap that settles at 0 and fails one pinned at
+       63.
    * - C1
      - A lane run cost 3.6 to 4.0 CPU seconds a bit, and the whole CI run
        would pass 250 CPU minutes once the model, logic, mismatch benches
@@ -207,9 +225,10 @@ against the findings above, and cases were worked by hand.
      - EQUALIZE starts from the model's tap and threshold codes and adapts
        the threshold alone until its sign dithers. A limit counts only
        after convergence.
-     - The model's LMS sets the tap and threshold codes of the model and
-       lane benches, starting from the model's one level. The logic-bench
-       case is pending under ``logic``.
+     - Logic bench at each corner's parameters: the bring-up must end
+       EQUALIZE on its condition with the tap and threshold within two codes
+       of the model's own LMS equilibrium and reach CHECK with no errors.
+       The lane bench trains the logic the same way on its own corner.
    * - P2
      - With data on the line, a CAL that only shorts the gain-stage input
        leaks 15 to 25 % of the CTLE output, and the vote reads 50 % over
@@ -217,7 +236,11 @@ against the findings above, and cases were worked by hand.
      - high
      - CAL turns the input pair off as well as shorting it. The leak must
        stay below one trim step.
-     - Pending under ``cal_leak``.
+     - The turned-off pair still leaked 161 mVpp through its gate-drain
+       capacitance and by conducting at the signal peaks. A never-biased
+       replica of the input pair with crossed drains cancels both (design
+       notes). Row ``cal_leak`` of the ``cal_leak`` bench, at every corner,
+       at most 1.0 mV peak-to-peak at the summer outputs.
    * - P3
      - ERR leaves the lane once a word, so 127 bits give about 8 error
        samples on ones.
@@ -237,4 +260,11 @@ against the findings above, and cases were worked by hand.
      - high
      - The dump pair is sized or moved off the loads, and the offset bench
        judges taps 0 to 63.
-     - Pending under ``offset_bench``.
+     - The ``offset`` bench at every corner, with each block's share and the
+       summer's gain. Neither a smaller, a four times larger nor an
+       unloaded complement pair met 8 mV without breaking the summer's
+       common mode, and the CAL-to-operation shift of the offset loop adds
+       1.7 to 3.1 mV sigma. Row ``slicer_offset`` is open (attempts
+       document); row ``slicer_offset_at_trim`` holds the trim itself at
+       tap 0 at tt, where the fault with the odd trim bits reversed must
+       fail it.

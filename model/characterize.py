@@ -601,7 +601,31 @@ def check_log(text, name):
 
 
 def run_deck(folder, name, deck):
-    """Run one deck in its own folder; returns (log text, CPU seconds)."""
+    """Run one deck in its own folder; returns (log text, CPU seconds).
+
+    A transient limited to 2 ps that stops on a collapsed time step (the
+    clock and kickback runs at ff_cold) is run again at 1 ps, and the log of
+    the stopped run is kept beside it.
+    """
+    try:
+        return run_once(folder, name, deck)
+    except TransientStopped as stopped:
+        slower = [line.replace(" 0 2p", " 0 1p") if line.lstrip().startswith("tran ") else line
+                  for line in deck]
+        if slower == deck:
+            raise CharacterizationError(str(stopped)) from None
+        (folder / name / f"{name}.log").rename(folder / name / f"{name}_stopped.log")
+        text, seconds = run_once(folder, name, slower)
+        return text, seconds + stopped.seconds
+
+
+class TransientStopped(CharacterizationError):
+    def __init__(self, message, seconds):
+        super().__init__(message)
+        self.seconds = seconds
+
+
+def run_once(folder, name, deck):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(
@@ -618,10 +642,13 @@ def run_deck(folder, name, deck):
     code = os.waitstatus_to_exitcode(status)
     process.returncode = code
     text = log.read_text(errors="replace")
+    seconds = usage.ru_utime + usage.ru_stime
+    if "timestep too small" in text.lower():
+        raise TransientStopped(f"{name}: the transient stopped on a collapsed time step", seconds)
     if code != 0:
         raise CharacterizationError(f"{name}: ngspice exit {code}\n{text[-2000:]}")
     check_log(text, name)
-    return text, usage.ru_utime + usage.ru_stime
+    return text, seconds
 
 
 def run_all(folder, decks, workers=2):

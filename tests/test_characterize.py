@@ -2,9 +2,12 @@
 # test_characterize.py  Crossing search of the large-signal latency
 # ---------------------------------------------------------------------------
 
+import os
+
 import numpy as np
 import pytest
 
+from model import characterize
 from model.characterize import crossing_shift, zero_crossings
 
 
@@ -41,3 +44,37 @@ def test_crossing_shift_skips_edges_without_a_partner():
     other = np.array([90e-12, 260e-12])
     assert crossing_shift(reference, other, 20e-12) == pytest.approx(10e-12, abs=1e-18)
     assert crossing_shift(reference, np.array([]), 20e-12) == 0.0
+
+
+FAKE_NGSPICE = """#!/bin/sh
+if grep -q " 0 2p" "$2"; then
+    echo "doAnalyses: TRAN:  Timestep too small; time = 7.8e-10"
+else
+    echo "value = 1.5"
+fi
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, body=FAKE_NGSPICE):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def test_stopped_deck_runs_again_at_one_picosecond(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    deck = ["* deck", ".control", "  tran 0.5p 1n 0 2p", ".endc", ".end"]
+    text, _ = characterize.run_deck(tmp_path, "clock", deck)
+    assert "value = 1.5" in text
+    assert " 0 1p" in (tmp_path / "clock" / "clock.sp").read_text()
+    assert "Timestep too small" in (tmp_path / "clock" / "clock_stopped.log").read_text()
+
+
+def test_stopped_deck_without_a_coarser_step_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE.replace(' 0 2p', ' 0 1p'))
+    deck = ["* deck", ".control", "tran 0.5p 1n 0 1p", ".endc", ".end"]
+    with pytest.raises(characterize.CharacterizationError, match="collapsed"):
+        characterize.run_deck(tmp_path, "kick", deck)

@@ -239,3 +239,13 @@ former deck). The new bench takes 2.4 times less and moves no figure by more
 than 0.13 ps or 0.7 %. At tt a run with a 1 ps step gave the same figures as
 the 2 ps step to the digits printed. The latencies match those of the
 deserializer level (17.0 UI at ff_cold, 17.3 UI at tt).
+
+5 Run Length
+============
+
+The settling bits ahead of the compared window went from 32 to 16, because
+the pulse at the pads falls under 1 % of its peak 15 bits after it and the
+transmitter holds zero differential through the operating point. A run is
+now 207 bits. This shortens every lane run by 7 % and does not change the
+cost of a bit, so the target stays missed.
+

@@ -1,0 +1,70 @@
+=========================
+Slicer Offset Attempts
+=========================
+
+Residual decision offset after the trim, worst of 20 mismatch seeds
+
+1 Row
+=====
+
+The offset bench seeds every device of the front end and the DFE (sigma
+20 mV / sqrt(fins)), runs the logic's trim search on the transistors with
+CAL asserted and the tap at code 0, and takes each slicer's residual
+decision offset in operation at tap codes 0, 24, 48 and 63. Row
+``slicer_offset`` holds the worst of 20 seeds, three slicers and four tap
+codes at 8 mV at every corner.
+
+2 Why the Row Is Missed
+=======================
+
+Three parts add up after the trim. The summer's complement pair, whose gates
+sit at VDD on a shared source, carries the unused tap current into both
+loads so that the output common mode does not depend on the tap code. At
+high tap codes little current flows through it and it joins OUTP and OUTN,
+compressing the summer's own offset, so the offset moves with the tap code
+after the trim at tap 0 (sigma 2.9 to 4.5 mV, largest 7.4 mV at tt). The
+offset loop settles to a different residual with the input pair turned off
+under CAL than in operation, a shift of 1.7 to 3.1 mV sigma at the slicer
+that no trim under CAL can see. At ff_cold the slicers' own offset (sigma
+20.9 mV at code 0) reaches the end of the trim range, and two error-slicer
+trims end at +31. The figures are from the offset bench of the design as
+committed with these attempts.
+
+3 Attempts
+==========
+
+The attempts are listed below. The first is a whole offset run at every
+corner. The others were judged on the operating points that give the tap
+shift, at tt, with the seeds and trims of the first, because a whole run
+costs 4 to 7 CPU minutes a corner.
+
+=====  ==========================================  ===============================================
+No.    Change                                      Result
+=====  ==========================================  ===============================================
+1      As built: 16-fin complement pair, trim at   residual 10.05 mV (tt), 8.57 (ss_hot),
+       tap 0 under CAL                             10.40 (ss_cold), 12.18 (ff_cold); at tap 0
+                                                   7.17, 6.27, 5.53, 11.62 mV
+2      Complement pair of 4 fins a side            tap shift sigma 1.32 mV, largest 4.26 mV;
+                                                   worst residual 8.64 mV at tt (estimate),
+                                                   still over 8 mV
+3      Complement pair of 64 fins a side (four     tap shift sigma 2.27 mV, largest 7.38 mV, no
+       times, as the review proposed)              better, because the pair's conduction, not
+                                                   its mismatch, moves the offset; the tap at
+                                                   code 63 falls from 147 to 119 mV
+4      Complement pair drains to VDD, off the      tap shift sigma 0.17 mV, worst residual
+       loads                                       7.24 mV at tt (estimate), but the summer
+                                                   output common mode moves by about 75 mV
+                                                   between tap 0 and tap 63, which the
+                                                   threshold DAC's copy of the summer does not
+                                                   follow; not taken
+=====  ==========================================  ===============================================
+
+4 What Would Meet It
+====================
+
+Moving the unused tap current off the loads (attempt 4) removes the tap
+shift, but the summer then needs a common-mode loop or a threshold DAC that
+follows the tap code. The CAL shift needs the offset loop's gain raised, or
+a CAL that leaves the input pair biased with its input held at its common
+mode. The trim range must reach the plan's +/-64 mV at ff_cold. Each is a
+change to a cell that every lane row rests on, and none was made.

@@ -67,8 +67,9 @@ corners and the cost of a run.
 
 The project needs these tools on the machine: ngspice 45 with the OSDI
 BSIM-CMG model of the ASAP7 kit under `PDK_ROOT`, xschem, g++ for the model
-library, Python 3 with the packages in `requirements.txt` (pyibis-ami among
-them), and `signoff`, the project's sign-off command.
+library, Verilator 5 for the logic bench and Icarus Verilog for the logic's
+reset test, Python 3 with the packages in `requirements.txt` (pyibis-ami
+among them), and `signoff`, the project's sign-off command.
 `signoff run signoff/lane.toml` judges every row of the specification at every
 corner. Only a last line of `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which
@@ -95,7 +96,10 @@ wall and CPU time. Longer sweeps stay out of CI: `make crossed` runs each
 block bench at the crossings of process, supply, temperature and passives
 (doc/crossed_corners.rst), and `make tap_trade` runs the lane and the model
 at tap codes 0 and 24 at tt. `make model-bench CORNER=tt` runs the model
-alone. The receiver model is described in `model/README.rst`.
+alone, `make logic` builds the logic bench, and `make logic_cases` writes the
+logic bench's model parameters for the four corners from the model bench.
+The receiver model is described in `model/README.rst`, and the logic is in
+`rtl/`.
 
 The datasheet is in `doc/datasheet.rst`, the design-review table in
 `doc/design_review.rst`, the design failures met so far in
