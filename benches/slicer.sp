@@ -150,7 +150,7 @@ print tcq_ps sr_ps idd_ua
 * from the sign of LP-LN 80 ps after the source edge. Codes run from -32 to
 * 31. The first probe of a code sits half a resolution below the last trip
 * point plus the last step, the bracket then grows by doubling from there
-* and is halved to 0.5 mV, whose centre is the trip point.
+* and is halved to 0.25 mV, whose centre is the trip point.
 
 alterparam amp = 0
 alterparam load = 0
@@ -180,14 +180,14 @@ foreach slicer 0 1
       alterparam b$k = $&bit
     end
     let guess = $last + $step
-    let first = guess - 0.00025
+    let first = guess - 0.000125
     set d = "$&first"
     set est = "$&guess"
     set lo = 0
     set hi = 0
     set havelo = 0
     set havehi = 0
-    set grow = 0.00025
+    set grow = 0.000125
     set done = 0
     foreach probe 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
       if $done = 0
@@ -210,7 +210,7 @@ foreach slicer 0 1
         if $havelo = 1
           if $havehi = 1
             let nd = (xlo+xhi)/2
-            if xhi-xlo < 0.00051
+            if xhi-xlo < 0.00026
               set done = 1
             end
           else

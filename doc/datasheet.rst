@@ -542,7 +542,7 @@ Clock phase     model    the model's eye centre less the clock-path delay,
 Time step       2 ps     with trtol 1 and the trapezoidal rule. A stopped
                          transient is repeated with Gear, then at 1 ps,
                          and the bench prints which one ran.
-Run             223 bits 36 in flight, 32 settling, 127 compared, and the
+Run             207 bits 36 in flight, 16 settling, 127 compared, and the
                          deserializer latency
 ==============  =======  ===================================================
 
@@ -836,15 +836,21 @@ Every row not yet met and every part not yet built is listed in
 ``signoff/pending``, which CI prints. The open points of this datasheet are
 listed below.
 
-- Row ``err_ratio`` is missed at tt, ss_hot and ss_cold (section 6.1). A
-  finer threshold step near the one level, or a dithered threshold in the
-  lane run, would meet it.
-- A lane run costs 2.2 to 2.4 CPU seconds a simulated bit against a target
-  of 2.0.
+- Row ``slicer_offset`` is missed at every corner (section 9.2). The
+  summer's complement pair, the CAL-to-operation shift of the offset loop
+  and, at ff_cold, the trim range each need a change to a cell.
 - The slicer trim reaches +/-42 mV at ss_cold against the plan's +/-64 mV,
-  which the offset bench will judge.
+  and two error-slicer trims of the offset bench end at +31 at ff_cold.
+- Row ``err_ratio`` is missed where a fixed threshold code puts every one on
+  one side (section 6.1). A finer threshold step near the one level, or a
+  dithered threshold in the lane run, would meet it.
+- A lane run costs more than the target of 2.0 CPU seconds a simulated bit.
+- The offset loop's lowest corner over 20 seeds is 0.204 MHz at ss_hot,
+  just above the 0.2 MHz floor that bounds the CAL settling.
 - The gain stage's mid-band gain follows res_scale and falls to 1.66 dB at
   ss, 105 C, 0.665 V with low resistance, where the lane still gave 288 mV.
 - At that crossing the lane needed Gear to start, and the slicer bench lost
   an operating point at the headroom-worst crossing.
 - With the offset loop disabled the stage loses 1.6 dB (design notes).
+- The doubled-wire sweep of every margin at every corner, the logic's
+  OpenROAD flow and its layout fault are not built yet.

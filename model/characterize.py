@@ -868,10 +868,16 @@ def swing_fit(params, params_path, swing, boost):
         result = run(x[0] * 1e-12, np.exp(x[1]))
         return np.interp(swing["time"][window], result.time, result.sum_even) - target
 
+    # The latency may not make the delay of any CTLE code negative, which the
+    # library refuses; a faulty CTLE with a short delay meets that bound.
+    shortest = min(float(params[f"ctle_k{code}"].split()[4]) for code in range(8))
+    low_ps = max(-20.0, -(shortest + float(gain[6]) + tau_s) * 1e12 + 0.01)
+
     start = run(0.0, w_sum)
     before = crossing_shift(transistor, zero_crossings(start.time, start.sum_even, after), UI / 2)
-    fitted = least_squares(residual, [before * 1e12, np.log(w_sum)],
-                           bounds=([-20.0, np.log(2 * np.pi * 5e9)], [60.0, np.log(2 * np.pi * 500e9)]),
+    seed_ps = min(max(before * 1e12, low_ps + 0.01), 59.99)
+    fitted = least_squares(residual, [seed_ps, np.log(w_sum)],
+                           bounds=([low_ps, np.log(2 * np.pi * 5e9)], [60.0, np.log(2 * np.pi * 500e9)]),
                            x_scale=[1.0, 0.1], diff_step=[1e-3, 1e-3])
     latency, pole = fitted.x[0] * 1e-12, float(np.exp(fitted.x[1]))
     final = run(latency, pole)
