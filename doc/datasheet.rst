@@ -38,24 +38,24 @@ scaled by wire_scale.
 
 The lane pins are listed below. Codes are static CMOS levels.
 
-=================================  =====  ==========================================
-Pin                                Dir    Function
-=================================  =====  ==========================================
-RXP, RXN                           in     line inputs at the pads
-CKP, CKN                           in     7 GHz clock, 0 and 180 degrees
-IREF                               in     50 uA reference current
-BOOST[2:0]                         in     CTLE boost code, 7 is the most boost
-TAP[5:0]                           in     DFE tap weight
-THR[5:0]                           in     error slicer threshold
-TRIME[5:0], TRIMO[5:0], TRIMX[5:0] in     slicer offset trims, two's complement
-CAL                                in     shorts the gain-stage input for the trim
-DCOCEN                             in     offset loop enable
-RST                                in     power-on reset of the dividers, active high
-D[7:0]                             out    data word at 1.75 GHz, D[0] earliest
-ERR                                out    error sample taken with D[0]
-CK1G75, CK875                      out    word clocks
-VDD, VSS                           power  0.70 V supply
-=================================  =====  ==========================================
+==================================  =====  ==========================================
+Pin                                 Dir    Function
+==================================  =====  ==========================================
+RXP, RXN                            in     line inputs at the pads
+CKP, CKN                            in     7 GHz clock, 0 and 180 degrees
+IREF                                in     50 uA reference current
+BOOST[2:0]                          in     CTLE boost code, 7 is the most boost
+TAP[5:0]                            in     DFE tap weight
+THR[5:0]                            in     error slicer threshold
+TRIME[5:0], TRIMO[5:0], TRIMX[5:0]  in     slicer offset trims, two's complement
+CAL                                 in     shorts the gain-stage input for the trim
+DCOCEN                              in     offset loop enable
+RST                                 in     power-on reset of the dividers, active high
+D[7:0]                              out    data word at 1.75 GHz, D[0] earliest
+ERR                                 out    error sample taken with D[0]
+CK1G75, CK875                       out    word clocks
+VDD, VSS                            power  0.70 V supply
+==================================  =====  ==========================================
 
 3 Operating Conditions
 ======================
@@ -320,59 +320,61 @@ linear template, with every compression curve at its slope, gives 2861 and
 
 The figures below come from the schematic and from the model, in the whole
 sign-off run (``signoff run signoff/lane.toml`` within the test command) of
-commit fe656d0 on a clean clone. Each lane run carries 223 bits of PRBS7
-through the channel and the lane in ngspice and compares 127 bits after 32
-settling bits, with the codes and clock phase that the model chose at the
-same corner. A run this short proves no low error rate, and ngspice's
-devices are silent in transient, so the error counts say that these 127 bits
-were right and nothing more.
+commit 2a696bb on a clean clone. Each lane run carries 207 bits of PRBS7
+through the channel and the lane in ngspice and compares 127 bits after 16
+settling bits. The logic is first brought up on the model of the same corner
+(section 8), and the transistor lane runs the CTLE code, tap, threshold and
+trims that it found, with the clock phase from the model. A run this short
+proves no low error rate, and ngspice's devices are silent in transient, so
+the error counts say that these 127 bits were right and nothing more.
 
 6.1 Lane
 --------
 
-The lane figures at each corner are listed below, from the schematic. The
-eye is the smaller height and the smaller width of the two summer outputs,
-the sample height is taken at the slicers' sampling instant, and the centre
-is the distance from the eye centre to that instant.
+The lane figures at each corner are listed below, from the schematic, with
+the codes and trims that the logic found on the model. The eye is the
+smaller height and the smaller width of the two summer outputs, the sample
+height is taken at the slicers' sampling instant, and the centre is the
+distance from the eye centre to that instant.
 
-=========  ======  ====  ===  =====  ========  ========  ==========  ==========  ===========
-Corner     Errors  Code  Tap  THR    Eye (mV)  Eye (UI)  Sample      Centre      Energy
-                                                         (mV)        (UI)        (pJ/bit)
-=========  ======  ====  ===  =====  ========  ========  ==========  ==========  ===========
-tt         0       5     2    32     395.1     0.791     390.6       0.016       0.335
-ss_hot     0       5     3    33     416.6     0.803     416.6       0.007       0.298
-ss_cold    0       5     2    34     371.1     0.749     357.5       0.026       0.305
-ff_cold    0       4     3    27     402.2     0.762     380.4       0.023       0.362
-=========  ======  ====  ===  =====  ========  ========  ==========  ==========  ===========
+=======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
+Corner   Errors  Code  Tap  THR  Trims e / o / x  Eye (mV)  Eye (UI)  Sample (mV)  Centre (UI)  Energy (pJ/bit)
+=======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
+tt       0       5     2    32   0 / 0 / 0        393.7     0.816     387.8        0.017        0.335
+ss_hot   0       5     2    32   0 / 0 / 0        420.9     0.809     420.9        0.012        0.299
+ss_cold  0       5     2    36   0 / -1 / 0       367.7     0.766     358.4        0.020        0.305
+ff_cold  0       4     2    28   0 / 0 / 0        408.4     0.784     384.1        0.025        0.361
+=======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
 
 The two variants of the sign-off are listed below. On the distorted clock
-the trapezoidal transient stopped at 2 ps and was repeated with Gear, which
-completed (section 7).
+the trapezoidal rule stopped a third of the way in at every earlier try, so
+that run starts with Gear (section 7).
 
-========================  ======  ========  ========  ==========  ==========  =========
-Run                       Errors  Eye (mV)  Eye (UI)  Centre      Energy      Model
-                                                      (UI)        (pJ/bit)    error (%)
-========================  ======  ========  ========  ==========  ==========  =========
-ss_hot, 48 %, 1 ps        0       415.7     0.795     0.028       0.299       1.3
-ss_cold, wire loads x2    0       361.8     0.750     0.024       0.314       0.8
-========================  ======  ========  ========  ==========  ==========  =========
+======================  ======  ========  ========  ===========  ===============  ===============  ===========
+Run                     Errors  Eye (mV)  Eye (UI)  Centre (UI)  Energy (pJ/bit)  Model error (%)  Integration
+======================  ======  ========  ========  ===========  ===============  ===============  ===========
+ss_hot, 48 %, 1 ps      0       419.5     0.786     0.034        0.299            0.3              Gear
+ss_cold, wire loads x2  0       358.4     0.770     0.018        0.314            1.6              trapezoidal
+======================  ======  ========  ========  ===========  ===============  ===============  ===========
 
 Doubling every wire load at ss_cold lowers the eye by 9.3 mV (2.5 %) and
 leaves its width unchanged. The wire-load sweep of every margin at every
 corner is not run yet.
 
 The mean differential at the lane input over the compared bits is 2.5 to
-2.9 mV, under the 10 mV at which the bench stops, and the lane latency is
-42 bits at every corner. A lane run takes 2.2 to 2.4 CPU seconds a simulated
-bit with the 2 ps step, short of the 2.0 target (lane-cost attempts
-document), and about 3.5 CPU minutes more for the model stage.
+3.0 mV, under the 10 mV at which the bench stops, and the lane latency is
+42 bits at every corner. A lane run took 2.3 to 2.4 CPU seconds a simulated
+bit in this run (2.6 to 2.7 in a run on a busier machine), short of the 2.0
+target (lane-cost attempts document), about 3 CPU minutes more for the
+model stage and 15 CPU seconds for the logic's bring-up on the model.
 
-The share of error samples at 1 on data ones, at the model's threshold code,
-is 0.17 (tt), 0.0 (ss_hot), 1.0 (ss_cold) and 0.43 (ff_cold), from about 31
-ones a run. Row ``err_ratio`` (0.2 to 0.8) is open. The limiting summer
-holds every one within 5 to 9 mV at the sampling instant, and a threshold
-step is 5 to 9 mV, so at a fixed code the share is 0 or 1 unless a trip
-point falls inside that band (error-ratio attempts document).
+The share of error samples at 1 on data ones, at the logic's threshold code,
+is 0.14 (tt), 0.32 (ss_hot), 0.18 (ss_cold) and 0.00 (ff_cold), from about
+28 ones a run. Row ``err_ratio`` (0.2 to 0.8) is met at ss_hot only and is
+open. The limiting summer holds every one within 5 to 9 mV at the sampling
+instant, and a threshold step is 5 to 9 mV, so at a fixed code the share is
+0 or 1 unless a trip point falls inside that band (error-ratio attempts
+document).
 
 6.2 Blocks
 ----------
@@ -385,10 +387,10 @@ Row                    Limit           Worst              Wire loads x2
 =====================  ==============  =================  ==================
 channel_loss           14.0 - 14.5 dB  14.25 dB           (bench material)
 channel_pulse          5 %             0.19 %             (bench material)
-ctle_peaking           6 dB min        8.20 dB ss_hot     8.18 dB ss_hot
-gain_bandwidth         11.2 GHz min    16.49 GHz ss_hot   15.34 GHz ss_hot
-gain_peaking           3 dB max        2.21 dB ff_cold    1.57 dB ff_cold
-dfe_loop               71.4 ps max     25.5 ps ss_hot     30.9 ps ss_hot
+ctle_peaking           6 dB min        8.17 dB ss_hot     8.15 dB ss_hot
+gain_bandwidth         11.2 GHz min    15.94 GHz ss_hot   14.85 GHz ss_hot
+gain_peaking           3 dB max        2.15 dB ff_cold    1.47 dB ff_cold
+dfe_loop               71.4 ps max     25.5 ps ss_hot     31.0 ps ss_hot
 =====================  ==============  =================  ==================
 
 The project's own rows are listed below, met at every corner.
@@ -396,20 +398,23 @@ The project's own rows are listed below, met at every corner.
 =====================  ==============  =================
 Row                    Limit           Worst
 =====================  ==============  =================
-dcoc_corner_floor      0.2 MHz min     0.238 MHz ss_hot
-dcoc_cal_settle        4 us max        2.50 us ss_hot
+dcoc_corner_floor      0.2 MHz min     0.236 MHz ss_hot
+dcoc_cal_settle        4 us max        2.51 us ss_hot
 deser_words            0               0
-clock_skew             1 ps max        0.54 ps ss_hot
-clock_duty             48 - 52 %       50.12 % ff_cold
+clock_skew             1 ps max        0.55 ps ss_hot
+clock_duty             48 - 52 %       50.11 % ff_cold
 thr_span               1.3 min         1.60 ss_cold
 thr_zero               -5 to 5 mV      -0.38 mV
 thr_monotonic          1               1
 trim_monotonic         1               1
 trim_step              3 mV max        2.01 mV tt
+cal_leak               1.0 mVpp max    see section 9.3
 =====================  ==============  =================
 
-Removing the gain stage's shelf (section 4.3) raised its bandwidth from
-13.9 to 16.5 GHz at ss_hot and showed its own peaking, 2.2 dB at ff_cold.
+The replica pair that keeps data out under CAL (section 4.3) lowered the gain
+stage's bandwidth at ss_hot from 16.49 to 15.94 GHz. Removing the gain
+stage's shelf earlier raised it from 13.9 to 16.5 GHz and showed its own
+peaking, 2.2 dB at ff_cold.
 
 .. image:: channel_loss.png
 
@@ -424,18 +429,17 @@ transistor eye, with and without the compression curves. The model bench
 figures (peak-distortion eye and margin) come from the model alone on the
 channel's pulse.
 
-=========  ===========  ===========  =========  ===========  =========  ==========  ==========
-Corner     Transistors  Model        Error (%)  Linear       Linear     PDA eye     Margin at
-           (mV)         (mV)                    model (mV)   error (%)  (mV)        1e-12 (UI)
-=========  ===========  ===========  =========  ===========  =========  ==========  ==========
-tt         395.1        402.3        1.8        2870         626        401.5       0.76
-ss_hot     416.6        422.1        1.3        1626         290        424.1       0.72
-ss_cold    371.1        365.1        1.6        2180         487        361.2       0.76
-ff_cold    402.2        403.0        0.2        9054         2151       405.4       0.76
-=========  ===========  ===========  =========  ===========  =========  ==========  ==========
+=======  ================  ==========  =========  =================  ================  ============  ====================
+Corner   Transistors (mV)  Model (mV)  Error (%)  Linear model (mV)  Linear error (%)  PDA eye (mV)  Margin at 1e-12 (UI)
+=======  ================  ==========  =========  =================  ================  ============  ====================
+tt       393.7             406.2       3.2        2847               623               405.7         0.76
+ss_hot   420.9             417.3       0.9        1582               276               423.6         0.72
+ss_cold  367.7             363.3       1.2        2183               494               357.7         0.76
+ff_cold  408.4             406.4       0.5        9434               2210              400.2         0.76
+=======  ================  ==========  =========  =================  ================  ============  ====================
 
 A linear CTLE template, the same model with every compression curve at its
-slope, overstates the eye by 3 to 22 times, because the chain limits on the
+slope, overstates the eye by 3 to 23 times, because the chain limits on the
 700 mVppd low-frequency swing. The margin is an estimate with 300 fs rms
 random jitter and 1 mV rms input-referred noise (section 5.3).
 
@@ -443,32 +447,32 @@ The block fits and the large-signal terms at each corner are listed below.
 The fit errors are the worst over 0.1 to 20 GHz, in magnitude and in group
 delay.
 
-=========  ==========  ==========  ==========  ========  ======  ===========  ===========  =========
-Corner     CTLE        Gain stage  Summer      Latency   Summer  Kickback     Clock delay  CPU
-           (dB / ps)   (dB / ps)   (dB / ps)   (ps)      pole    even / odd   (ps)         (s)
-                                                         (GHz)   (mV)
-=========  ==========  ==========  ==========  ========  ======  ===========  ===========  =========
-tt         0.02 / 1.5  0.02 / 6.3  0.08 / 0.2  1.1       14.8    -19 / -12    25.5         213
-ss_hot     0.01 / 1.1  0.03 / 4.3  0.11 / 0.3  -0.5      13.1    -11 / -7     33.5         224
-ss_cold    0.03 / 1.1  0.02 / 5.9  0.01 / 0.2  0.2       14.6    -10 / -6     29.4         235
-ff_cold    0.05 / 2.6  0.03 / 10.5 0.10 / 0.3  4.8       14.7    -33 / -19    21.6         233
-=========  ==========  ==========  ==========  ========  ======  ===========  ===========  =========
+=======  ==============  ====================  ================  ============  =================  ========================  ================  =======
+Corner   CTLE (dB / ps)  Gain stage (dB / ps)  Summer (dB / ps)  Latency (ps)  Summer pole (GHz)  Kickback even / odd (mV)  Clock delay (ps)  CPU (s)
+=======  ==============  ====================  ================  ============  =================  ========================  ================  =======
+tt       0.02 / 1.4      0.03 / 6.3            0.08 / 0.2        0.3           14.8               -20 / -13                 25.4              192
+ss_hot   0.01 / 1.1      0.05 / 4.3            0.11 / 0.3        -1.3          13.1               -11 / -7                  33.5              184
+ss_cold  0.01 / 1.0      0.02 / 5.9            0.01 / 0.2        -0.2          14.8               -12 / -7                  29.4              184
+ff_cold  0.03 / 2.5      0.04 / 10.5           0.10 / 0.3        3.5           15.0               -33 / -19                 21.6              192
+=======  ==============  ====================  ================  ============  =================  ========================  ================  =======
 
 The gain stage's group-delay error lies at the low end of the band, where
 the offset loop's corner meets the fitted form. The latency and the summer
-pole are the swing-run fit of section 5.2, which brings the model's mean
-zero crossing from 7 to 12 ps early to within 1.1 ps. The kickback is the
-largest excursion of the data slicer's table on each summer. The CPU time is
-that of the whole characterization at the corner.
+pole are the swing-run fit of section 5.2. The kickback is the largest
+excursion of the data slicer's table on each summer. The CPU time is that of
+the whole characterization at the corner, with the clock and kickback runs
+at ff_cold repeated at 1 ps.
 
 .. image:: model_eye_tt.png
 
 .. image:: model_margin_tt.png
 
-The circuit fault of the model row (tests/faults/ctle_cap_unit.patch, the
-CTLE source capacitor entered as 1.2 fF) closes the model eye to -400,
--432, -373 and -379 mV at tt, ss_hot, ss_cold and ff_cold in the same run,
-so row ``model_eye`` fails at every corner as it must.
+The circuit fault of the model (tests/faults/ctle_cap_unit.patch, the CTLE
+source capacitor entered as 1.2 fF) closes the model eye to -405 mV at tt in
+the same run, so the project row ``model_eye_typical`` (the model eye at tt)
+fails as it must. A fault run repeats its row's corners, and one model run
+at tt costs about 3 CPU minutes where the four corners of ``model_eye`` would
+cost 13.
 
 6.4 Crossed Corners
 -------------------
@@ -542,8 +546,8 @@ Clock phase     model    the model's eye centre less the clock-path delay,
 Time step       2 ps     with trtol 1 and the trapezoidal rule. A stopped
                          transient is repeated with Gear, then at 1 ps,
                          and the bench prints which one ran.
-Run             207 bits 36 in flight, 16 settling, 127 compared, and the
-                         deserializer latency
+Run             207      bits: 36 in flight, 16 settling, 127 compared,
+                         and the deserializer latency
 ==============  =======  ===================================================
 
 8 Logic
@@ -760,7 +764,21 @@ its condition, place every trim within one code of the model's 50 % vote
 crossing and the tap and threshold within two codes of the model's own LMS
 equilibrium, and count no error in at least 10^5 bits.
 
-@@LOGIC_TABLE@@
+The bring-up at each corner's parameters is listed below, from the logic bench
+(model), with the model's own LMS equilibrium in parentheses and the model's
+50 % vote crossing of each trim.
+
+=======  =====  =====  =======  ===============  =================  =====  ========  ======  ======
+Corner   Boost  Tap    THR      Trims e / o / x  Crossing           TRIM   EQUALIZE  Bits    Errors
+=======  =====  =====  =======  ===============  =================  =====  ========  ======  ======
+tt       5      2 (2)  32 (32)  9 / -8 / 6       9.2 / -7.4 / 6.1   22010  9564      100144  0
+ss_hot   5      3 (3)  34 (33)  9 / -8 / 6       9.8 / -7.9 / 6.5   22010  9554      100144  0
+ss_cold  5      2 (2)  36 (35)  11 / -9 / 7      11.2 / -8.9 / 7.4  22010  9564      100144  0
+ff_cold  4      2 (2)  28 (27)  9 / -8 / 6       10.0 / -8.1 / 6.6  22010  9564      100144  0
+=======  =====  =====  =======  ===============  =================  =====  ========  ======  ======
+
+The bench ran 9 cases with 0 failed checks, and the reset test found
+0 unknown output bits.
 
 The other cases run at the tt parameters. With +100 mV on the odd slicer
 TRIM stops with status 2 and the odd trim at +31, and every register still
@@ -789,7 +807,16 @@ as load, holds the input at zero through the CTLE's output resistance, and
 takes the gain stage's output offset from the operating point and the
 loop's low-frequency corner from an AC run with the loop closed.
 
-@@DCOC_TABLE@@
+The worst of the seeds at each corner is listed below, from the schematic.
+
+=======  ===========  ================  ================  =====
+Corner   Offset (mV)  Corner min (MHz)  Corner max (MHz)  Seeds
+=======  ===========  ================  ================  =====
+tt       4.38         0.351             0.483             20
+ss_hot   4.91         0.204             0.251             20
+ss_cold  3.86         0.352             0.478             20
+ff_cold  3.63         0.627             0.896             20
+=======  ===========  ================  ================  =====
 
 9.2 Slicer Offset after Trim
 ----------------------------
@@ -804,10 +831,35 @@ level at which it flips, and its residual decision offset is the trip
 point less the summer's zero-input level in operation (CAL released),
 averaged over both signs of the tap, at tap codes 0, 24, 48 and 63.
 
-@@OFFSET_TABLE@@
+The worst residual over seeds and slicers at each corner is listed below, from
+the schematic, with the largest trim code and the trims at a limit.
+
+=======  ==========  =====  ======  ======  ======  ========  ========  ===========  =====
+Corner   Worst (mV)  Tap 0  Tap 24  Tap 48  Tap 63  Max code  At limit  Summer gain  Seeds
+=======  ==========  =====  ======  ======  ======  ========  ========  ===========  =====
+tt       10.06       7.16   7.55    8.34    10.06   27        0         2.23         20
+ss_hot   8.58        6.21   5.25    6.34    8.58    20        0         1.91         20
+ss_cold  9.78        6.68   6.89    7.38    9.78    24        0         2.08         20
+ff_cold  12.14       11.71  11.59   11.10   12.14   31        2         3.00         20
+=======  ==========  =====  ======  ======  ======  ========  ========  ===========  =====
+
+The spread of each share over the seeds (sigma, mV at the slicer input) is
+listed below.
+
+=======================================  =====  ======  =======  =======
+Share                                    tt     ss_hot  ss_cold  ff_cold
+=======================================  =====  ======  =======  =======
+gain stage and loop, through the summer  4.29   3.86    3.88     5.40
+summer's own                             6.51   5.52    6.00     8.69
+slicer's own at code 0                   15.44  13.08   15.40    20.96
+CAL-to-operation shift                   2.25   1.74    2.01     3.12
+trim quantization                        0.78   0.72    0.71     2.09
+kickback across the phases               0.83   0.68    0.13     2.00
+tap shift, tap 0 to 63                   3.51   2.87    3.16     4.53
+=======================================  =====  ======  =======  =======
 
 Row ``slicer_offset`` is missed at every corner and stands in the pending
-list. The trim works where it runs: at tap code 0 the residual is 5.5 to
+list. The trim works where it runs: at tap code 0 the residual is 6.2 to
 7.2 mV at tt, ss_hot and ss_cold, and the project row
 ``slicer_offset_at_trim`` holds it at tt, where the fault that reverses the
 odd slicer's trim bits must fail it. The residual then grows with the tap
@@ -826,7 +878,16 @@ code 7 (the most high-frequency gain ahead of the turned-off pair), and both
 summers at tap 0 with their slicers held in precharge. Over one PRBS7 period
 after the data arrives it takes the peak-to-peak of the summer outputs.
 
-@@LEAK_TABLE@@
+The leak at each corner is listed below, from the schematic.
+
+=======  ===========  ===========  ======================
+Corner   Pads (mVpp)  Leak (mVpp)  Largest excursion (mV)
+=======  ===========  ===========  ======================
+tt       663          0.0197       0.0114
+ss_hot   707          0.0129       0.0067
+ss_cold  612          0.0028       0.0016
+ff_cold  707          0.0530       0.0312
+=======  ===========  ===========  ======================
 
 
 10 Open Items

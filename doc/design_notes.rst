@@ -390,7 +390,7 @@ now run both ways through the nonlinear model and the worse case is kept,
 which gives 450, 343 and 240 mV.
 
 10.3 Negative fitted delay
--------------------------
+--------------------------
 
 The summer fit returned a delay of -0.5 ps, which the first parameter reader
 refused. The blocks ahead of the summer are time-invariant, so their delays

@@ -199,9 +199,13 @@ seen in the waveforms, and L2 and L3 began as hand estimates.
      - high
      - The doubled-wire lane rows run at ss_cold only, and the lane's
        simulation cost was cut.
-     - The CI script prints its own wall and CPU time. The lane runs at 2.0
-       to 2.4 CPU seconds a bit, short of the 2.0 target at some corners,
-       and the attempts are recorded in the lane-cost attempts document.
+     - The CI script prints its own wall and CPU time: 22.0 minutes and
+       149.2 CPU minutes for the sign-off run of 2a696bb with the model, the
+       logic, the mismatch benches and three faults. The lane runs at 2.3 to
+       2.7 CPU seconds a bit, short of the 2.0 target, with 16 settling bits,
+       and the attempts are recorded in the lane-cost attempts document. The
+       offset bench (4 to 7 CPU minutes a corner) stops after five seeds on
+       a broken trim, and the model fault is judged at tt.
 
 3 Review of the Changed Plan
 ============================

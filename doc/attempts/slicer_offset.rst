@@ -41,9 +41,10 @@ costs 4 to 7 CPU minutes a corner.
 =====  ==========================================  ===============================================
 No.    Change                                      Result
 =====  ==========================================  ===============================================
-1      As built: 16-fin complement pair, trim at   residual 10.05 mV (tt), 8.57 (ss_hot),
-       tap 0 under CAL                             10.40 (ss_cold), 12.18 (ff_cold); at tap 0
-                                                   7.17, 6.27, 5.53, 11.62 mV
+1      As built: 16-fin complement pair, trim at   residual 10.06 mV (tt), 8.58 (ss_hot),
+       tap 0 under CAL                             9.78 (ss_cold), 12.14 (ff_cold); at tap 0
+                                                   7.16, 6.21, 6.68, 11.71 mV (sign-off run of
+                                                   2a696bb)
 2      Complement pair of 4 fins a side            tap shift sigma 1.32 mV, largest 4.26 mV;
                                                    worst residual 8.64 mV at tt (estimate),
                                                    still over 8 mV

@@ -22,13 +22,15 @@ models.
 
 The table below gives every row of the specification and the project's own
 rows with the worst figure over the corners. Lane and block figures come
-from the schematic and model figures from the model, in the whole sign-off
-run (`signoff run signoff/lane.toml`, within the test command) of commit
-fe656d0 on a clean clone, which ended SIGNOFF OPEN (22.2 minutes, 155.6 CPU minutes). Each lane run
-carries 223 bits of PRBS7 through the channel and the lane, and compares 127
-bits after 32 settling bits, with the CTLE code, tap, threshold and clock
-phase that the model chose at the same corner. Rows of the logic, the flow
-and the mismatch benches are not built yet and stand in `signoff/pending`.
+from the schematic, model figures from the model and logic figures from the
+logic bench on the model, in the whole sign-off run (`signoff run
+signoff/lane.toml`, within the test command) of commit 2a696bb on a clean
+clone, which ended SIGNOFF OPEN (22.0 minutes, 149.2 CPU minutes), with the three
+planted faults caught. Each lane
+run carries 207 bits of PRBS7 through the channel and the lane, and compares
+127 bits after 16 settling bits, with the CTLE code, tap, threshold and trims
+that the logic found when it was brought up on the model of the same corner,
+and the clock phase from the model.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -37,29 +39,44 @@ and the mismatch benches are not built yet and stand in `signoff/pending`.
 | prbs_typical, prbs_every_corner | 0 errors | 0 of 127 | every corner | schematic |
 | prbs_clock_error | 0 errors | 0 of 127 | ss_hot, 48 % duty, 1 ps skew | schematic |
 | prbs_bits | at least 127 | 127 | every corner | schematic |
-| eye_height | at least 60 mV | 371.1 mV | ss_cold | schematic |
-| eye_width | at least 0.35 UI | 0.749 UI | ss_cold | schematic |
+| eye_height | at least 60 mV | 367.7 mV | ss_cold | schematic |
+| eye_width | at least 0.35 UI | 0.766 UI | ss_cold | schematic |
 | energy | at most 1.5 pJ/bit | 0.335 pJ/bit | tt | schematic |
-| ctle_peaking | at least 6 dB | 8.20 dB | ss_hot | schematic |
-| gain_bandwidth | at least 11.2 GHz | 16.49 GHz | ss_hot | schematic |
-| gain_peaking | at most 3 dB | 2.21 dB | ff_cold | schematic |
+| ctle_peaking | at least 6 dB | 8.17 dB | ss_hot | schematic |
+| gain_bandwidth | at least 11.2 GHz | 15.94 GHz | ss_hot | schematic |
+| gain_peaking | at most 3 dB | 2.15 dB | ff_cold | schematic |
 | dfe_loop | at most 71.4 ps | 25.5 ps | ss_hot | schematic |
-| model_eye | at least 60 mV | 361.2 mV | ss_cold | model |
-| model_agreement | at most 20 % | 1.8 % | tt | model and schematic |
+| dcoc_residual | at most 10 mV | 4.91 mV | ss_hot, worst of 20 seeds | schematic |
+| dcoc_corner | at most 1.0 MHz | 0.896 MHz | ff_cold, worst of 20 seeds | schematic |
+| dcoc_seeds, slicer_seeds | at least 20 | 20 | every corner | schematic |
+| slicer_offset | at most 8 mV | 12.14 mV | ff_cold (8.58 to 12.14 over the corners) | schematic, open |
+| model_eye | at least 60 mV | 357.7 mV | ss_cold | model |
+| model_agreement | at most 20 % | 3.2 % | tt | model and schematic |
 | timing_margin (stretch) | at least 0.2 UI | 0.72 UI | ss_hot | model estimate |
-| doubled-wire rows (stretch) | as above | 0 errors, 361.8 mV, 0.750 UI, model 0.8 % | ss_cold | schematic |
-| err_ratio (project) | 0.2 to 0.8 | 0.0 and 1.0 | ss_hot, ss_cold | schematic, open |
-| eye_centre (project) | at most 0.1 UI | 0.026 UI | ss_cold | schematic |
+| logic_bench, logic_cases | 0 failures, at least 3 cases | 0 of 9 cases | tt, on four corners' models | logic bench, model |
+| logic_reset | 0 unknown outputs | 0 | after reset | Icarus |
+| flow_violations, flow_setup, flow_hold | | not built | | pending |
+| doubled-wire rows (stretch) | as above | 0 errors, 358.4 mV, 0.770 UI, model 1.6 % | ss_cold | schematic |
+| err_ratio (project) | 0.2 to 0.8 | 0.00 | ff_cold (met at ss_hot only) | schematic, open |
+| eye_centre (project) | at most 0.1 UI | 0.025 UI | ff_cold | schematic |
+| slicer_offset_at_trim (project) | at most 8 mV | 7.16 mV | tt, at tap 0 | schematic |
+| cal_leak (project) | at most 1.0 mVpp | 0.053 mVpp | ff_cold | schematic |
+| model_eye_typical (project) | at least 60 mV | 405.7 mV | tt | model |
 | thr_span, thr_zero, thr_monotonic (project) | 1.3, +/-5 mV, 1 | 1.60, -0.38 mV, 1 | ss_cold | schematic |
 | trim_monotonic, trim_step (project) | 1, at most 3 mV | 1, 2.01 mV | tt | schematic |
-| dcoc, offset, logic and flow rows | | not built | | pending |
 
-The model's eye on the lane's own pad waveform lies within 0.2 to 1.8 % of
+The model's eye on the lane's own pad waveform lies within 0.3 to 3.2 % of
 the transistor eye at the four corners. With its compression removed, which
-is what a linear CTLE template predicts, it overstates the eye by 3 to 22
-times. The other project rows (offset-loop corner floor, CAL settling,
-deserializer words, clock skew and duty) are met at every corner. The
-datasheet gives every figure by corner, the block benches at the crossed
+is what a linear CTLE template predicts, it overstates the eye by 3 to 23
+times. The logic brought itself up on the model at every corner, trimmed
+the slicers to within one code of the model's 50 % vote, settled the tap and
+threshold within two codes of the model's own LMS equilibrium and counted no
+error in 100144 bits. The slicer offset after trim is open: the summer's
+complement pair moves the offset with the tap code, the offset loop settles
+differently under CAL, and at ff_cold the trim runs out of range (attempts in
+`doc/attempts/`). The other project rows (offset-loop corner floor, CAL
+settling, deserializer words, clock skew and duty) are met at every corner.
+The datasheet gives every figure by corner, the block benches at the crossed
 corners and the cost of a run.
 
 
