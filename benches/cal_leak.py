@@ -111,36 +111,16 @@ def write_deck(folder, boost, bits, env, method="trap", step_ps=2):
              "Cc1 ck0 0 {3f*wire_scale}",
              "Cc2 ck180 0 {3f*wire_scale}"]
 
-    lets = [f"let {name} = {probe}" for name, probe in zip(NAMES, PROBES)]
-    gear = " method=gear" if method == "gear" else ""
-    deck += ["", f".options klu rshunt=1e10 trtol=1{gear}",
-             f".tran 0.5p {stop:.4e} 0 {step_ps}p",
-             ".control",
-             "set numdgt=15",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "run"] + lets + [
-             "wrdata lane.dat " + " ".join(NAMES),
-             ".endc",
-             ".end"]
+    deck += lane.transient_lines(stop, step_ps, method, NAMES, PROBES)
     (folder / "lane.sp").write_text("\n".join(deck) + "\n")
 
 
 def run_transient(folder, boost, bits, env, tries):
     """Run the deck down the list of settings until one completes."""
-    cpu_seconds = 0.0
-    for attempt, (method, step_ps) in enumerate(tries):
+    def write(method, step_ps):
         write_deck(folder, boost, bits, env, method=method, step_ps=step_ps)
-        try:
-            cpu_seconds += lane.run_ngspice(folder)
-            return cpu_seconds
-        except lane.TransientStopped as stopped:
-            cpu_seconds += stopped.args[1]
-            kept = folder / f"lane_stopped_{attempt}.log"
-            (folder / "lane.log").rename(kept)
-            print(f"note: boost {boost}, the {method} transient at {step_ps} ps stopped, "
-                  f"log {kept.name}; repeating with the next setting")
-    raise SystemExit(f"boost {boost}: transient stopped in every setting")
+
+    return lane.run_tries(folder, tries, write, f"boost {boost}, ")[0]
 
 
 # ---------------------------------------------------------------------------

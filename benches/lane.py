@@ -155,6 +155,13 @@ def write_deck(folder, settings, bits, env, behavioural=False, method="trap", st
               "v(xlane.xdfe.sop)-v(xlane.xdfe.son)",
               "v(xlane.ck0)", "v(xlane.ck180)", "v(ck1g75)", "i(vdd)", "v(xlane.er)"]
     probes += [f"v(d{i})" for i in range(8)]
+    deck += transient_lines(stop, step_ps, method, names, probes)
+    (folder / "lane.sp").write_text("\n".join(deck) + "\n")
+    return names
+
+
+def transient_lines(stop, step_ps, method, names, probes):
+    """Options, transient and waveform file of a lane deck."""
     lets = [f"let {name} = {probe}" for name, probe in zip(names, probes)]
 
     # rshunt gives the nodes that only gates hold a path to ground, so the
@@ -162,22 +169,43 @@ def write_deck(folder, settings, bits, env, behavioural=False, method="trap", st
     # The 2 ps step needs trtol=1, without which ff_cold stops at 2.8 ns with a
     # singular matrix. It adds about 3 % time points.
     gear = " method=gear" if method == "gear" else ""
-    deck += ["", f".options klu rshunt=1e10 trtol=1{gear}",
-             f".tran 0.5p {stop:.4e} 0 {step_ps}p",
-             ".control",
-             "set numdgt=15",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "run"] + lets + [
-             "wrdata lane.dat " + " ".join(names),
-             ".endc",
-             ".end"]
-    (folder / "lane.sp").write_text("\n".join(deck) + "\n")
-    return names
+    return ["", f".options klu rshunt=1e10 trtol=1{gear}",
+            f".tran 0.5p {stop:.4e} 0 {step_ps}p",
+            ".control",
+            "set numdgt=15",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run"] + lets + [
+            "wrdata lane.dat " + " ".join(names),
+            ".endc",
+            ".end"]
 
 
 class TransientStopped(RuntimeError):
     """ngspice stopped the lane transient or wrote no waveform."""
+
+
+def run_tries(folder, tries, write, label=""):
+    """Write and run the deck at each setting in turn until one completes.
+
+    The log of a stopped run is kept beside the deck and only a plain note
+    is printed, because the sign-off voids a run that prints a simulator
+    error. Returns the CPU seconds of every try, the setting that ran and
+    what its write returned.
+    """
+    cpu_seconds = 0.0
+    for attempt, (method, step_ps) in enumerate(tries):
+        written = write(method, step_ps)
+        try:
+            return cpu_seconds + run_ngspice(folder), method, step_ps, written
+        except TransientStopped as stopped:
+            cpu_seconds += stopped.args[1]
+            kept = folder / f"lane_stopped_{attempt}.log"
+            (folder / "lane.log").rename(kept)
+            if attempt == len(tries) - 1:
+                raise SystemExit(f"{label}transient stopped in every setting, last log {kept.name}")
+            print(f"note: {label}the {method} transient at {step_ps} ps stopped, log {kept.name}; "
+                  "repeating with the next setting")
 
 
 def run_ngspice(folder):
@@ -471,14 +499,10 @@ def main():
     bits = prbs.prbs7(count)
 
     # Where the trapezoidal rule stops the transient at 2 ps (seen at ss,
-    # 105 C, 0.665 V with low resistance, and on the distorted clock at
-    # ss_hot), the run is repeated with Gear, and then at 1 ps, the former
-    # setting, which completed every corner. The bench prints which ran. The
-    # logs of stopped runs are kept beside the deck, and only a plain note is
-    # printed here, because the sign-off voids a run that prints a simulator
-    # error.
-    # On the distorted clock the trapezoidal rule has stopped every time, a
-    # third of the way in, so that run starts with Gear.
+    # 105 C, 0.665 V with low resistance), the run is repeated with Gear, and
+    # then at 1 ps, the former setting, which completed every corner. The
+    # bench prints which ran. On the distorted clock the trapezoidal rule has
+    # stopped every time, a third of the way in, so that run starts with Gear.
     tries = [("trap", 2), ("gear", 2), ("trap", 1)]
     distorted = (float(env.get("SIGNOFF_CLOCK_DUTY", "0.5")) != 0.5
                  or float(env.get("SIGNOFF_CLOCK_SKEW_PS", "0.0")) != 0.0)
@@ -486,21 +510,11 @@ def main():
         tries = [("gear", 2)]
     elif distorted:
         tries = [("gear", 2), ("trap", 1)]
-    cpu_seconds = 0.0
-    for attempt, (method, step_ps) in enumerate(tries):
-        names = write_deck(folder, settings, bits, env, behavioural=bool(args.behavioural),
-                           method=method, step_ps=step_ps)
-        try:
-            cpu_seconds += run_ngspice(folder)
-            break
-        except TransientStopped as stopped:
-            cpu_seconds += stopped.args[1]
-            kept = folder / f"lane_stopped_{attempt}.log"
-            (folder / "lane.log").rename(kept)
-            if attempt == len(tries) - 1:
-                raise SystemExit(f"lane transient stopped in every setting, last log {kept.name}")
-            print(f"note: the {method} transient at {step_ps} ps stopped, log {kept.name}; "
-                  "repeating with the next setting")
+    def write(method, step_ps):
+        return write_deck(folder, settings, bits, env, behavioural=bool(args.behavioural),
+                          method=method, step_ps=step_ps)
+
+    cpu_seconds, method, step_ps, names = run_tries(folder, tries, write)
 
     aperture_s = model.aperture if model else 0.0
     trip_mv = model.thr_trip_v[settings["thr"]] * 1e3 if model else float("nan")

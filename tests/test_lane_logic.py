@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import importlib.util
+import os
 
 import pytest
 
@@ -51,3 +52,45 @@ def test_repeated_code_fails():
 def test_empty_output_fails():
     with pytest.raises(ValueError):
         lane.read_logic("")
+
+
+FAKE_NGSPICE = """#!/bin/sh
+if grep -q " 0 2p" "$2"; then
+    echo "doAnalyses: TRAN:  Timestep too small; time = 4.8e-09"
+else
+    echo "time vin" > lane.dat
+fi
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def deck_writer(folder):
+    def write(method, step_ps):
+        (folder / "lane.sp").write_text(f"* {method}\n.tran 0.5p 1n 0 {step_ps}p\n.end\n")
+        return [method, step_ps]
+    return write
+
+
+def test_stopped_runs_repeat_down_the_list(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch)
+    tries = [("trap", 2), ("gear", 2), ("trap", 1)]
+    _, method, step_ps, written = lane.run_tries(tmp_path, tries, deck_writer(tmp_path))
+    assert (method, step_ps, written) == ("trap", 1, ["trap", 1])
+    assert (tmp_path / "lane_stopped_0.log").exists() and (tmp_path / "lane_stopped_1.log").exists()
+    notes = capsys.readouterr().out
+    assert "the trap transient at 2 ps stopped" in notes and "the gear transient at 2 ps stopped" in notes
+    assert "Timestep" not in notes
+
+
+def test_every_setting_stopped_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(SystemExit, match="boost 7, transient stopped in every setting"):
+        lane.run_tries(tmp_path, [("trap", 2), ("gear", 2)], deck_writer(tmp_path), "boost 7, ")
