@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import pathlib
+import re
 import sys
 
 import pytest
@@ -103,3 +104,35 @@ def test_reference_without_subckt_fails(tmp_path):
     path.write_text("# header\nR1 A B 1\n")
     with pytest.raises(device_lines.NetlistError):
         device_lines.read_reference(path)
+
+
+# ---------------------------------------------------------------------------
+# Drawing and symbol of every cell
+# ---------------------------------------------------------------------------
+
+def symbol_pins(text):
+    return re.findall(r"^B 5 [^{]*\{name=(\S+)", text, flags=re.MULTILINE)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_is_drawn_with_wires(cell):
+    text = (ROOT / "xschem" / "cells" / f"{cell}.sch").read_text()
+    wires = len(re.findall(r"^N ", text, flags=re.MULTILINE))
+    _, devices = device_lines.read_reference(REFERENCES / f"{cell}.devices")
+    circuit = [line for line in devices if "wire_scale" not in line]
+    assert wires >= len(circuit), f"{cell}: {wires} wires for {len(circuit)} devices"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_symbol_pins_follow_the_ports(cell):
+    symbol = ROOT / "xschem" / "cells" / f"{cell}.sym"
+    assert symbol.is_file(), f"{cell} has no symbol"
+    text = symbol.read_text()
+    assert "type=subcircuit" in text
+    head, _ = device_lines.read_reference(REFERENCES / f"{cell}.devices")
+    assert symbol_pins(text) == head.split()[2:]
+
+
+def test_symbol_pins_in_file_order():
+    text = "B 5 -1 -1 1 1 {name=OUTP dir=out}\nL 4 0 0 1 1 {}\nB 5 -1 -1 1 1 {name=INP dir=in}\n"
+    assert symbol_pins(text) == ["OUTP", "INP"]
