@@ -32,7 +32,7 @@ CLOCK_EDGE   = 15e-12
 RESET_END    = 0.6e-9
 SETTLE_BITS  = 16             # the pad pulse is under 1 % of its peak 15 bits on
 COMPARE_BITS = 127
-TAIL_BITS    = 28             # deserializer latency, the last word and a spare word
+TAIL_BITS    = 20             # deserializer latency and the word with the last compared bit
 
 # ---------------------------------------------------------------------------
 # Bench settings
@@ -168,8 +168,12 @@ def transient_lines(stop, step_ps, method, names, probes):
     # operating point converges at -40 C, where off currents are femtoamperes.
     # The 2 ps step needs trtol=1, without which ff_cold stops at 2.8 ns with a
     # singular matrix. It adds about 3 % time points.
-    gear = " method=gear" if method == "gear" else ""
-    return ["", f".options klu rshunt=1e10 trtol=1{gear}",
+    # With doubled wire loads at ff_cold every setting stopped 5 fs into the
+    # transient on a supply-source branch whose current error sat near the
+    # 1 pA default. A 10 pA absolute tolerance, still far below the gate
+    # currents, lets that run start, so it is the last setting tried.
+    extra = {"trap": "", "gear": " method=gear", "trap_abstol": " abstol=1e-11"}[method]
+    return ["", f".options klu rshunt=1e10 trtol=1{extra}",
             f".tran 0.5p {stop:.4e} 0 {step_ps}p",
             ".control",
             "set numdgt=15",
@@ -500,10 +504,11 @@ def main():
 
     # Where the trapezoidal rule stops the transient at 2 ps (seen at ss,
     # 105 C, 0.665 V with low resistance), the run is repeated with Gear, and
-    # then at 1 ps, the former setting, which completed every corner. The
+    # then at 1 ps, the former setting, and last at 2 ps with a 10 pA
+    # absolute tolerance, which started ff_cold with doubled wire loads. The
     # bench prints which ran. On the distorted clock the trapezoidal rule has
     # stopped every time, a third of the way in, so that run starts with Gear.
-    tries = [("trap", 2), ("gear", 2), ("trap", 1)]
+    tries = [("trap", 2), ("gear", 2), ("trap", 1), ("trap_abstol", 2)]
     distorted = (float(env.get("SIGNOFF_CLOCK_DUTY", "0.5")) != 0.5
                  or float(env.get("SIGNOFF_CLOCK_SKEW_PS", "0.0")) != 0.0)
     if args.method == "gear":
@@ -523,6 +528,7 @@ def main():
                     "clock_phase_ps": settings["clock_phase_ps"],
                     "integration_gear": int(method == "gear"),
                     "max_step_ps": step_ps,
+                    "abstol_pa": 10 if method == "trap_abstol" else 1,
                     "simulated_bits": count, "cpu_s_per_bit": cpu_seconds / count})
 
     # model against transistors on the same bits, node and instants

@@ -94,3 +94,19 @@ def test_every_setting_stopped_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch)
     with pytest.raises(SystemExit, match="boost 7, transient stopped in every setting"):
         lane.run_tries(tmp_path, [("trap", 2), ("gear", 2)], deck_writer(tmp_path), "boost 7, ")
+
+
+@pytest.mark.parametrize("method, option", [
+    ("trap", ".options klu rshunt=1e10 trtol=1"),
+    ("gear", ".options klu rshunt=1e10 trtol=1 method=gear"),
+    ("trap_abstol", ".options klu rshunt=1e10 trtol=1 abstol=1e-11"),
+])
+def test_each_setting_writes_its_options(method, option):
+    lines = lane.transient_lines(1e-9, 2, method, ["vin"], ["v(rxp)-v(rxn)"])
+    assert option in lines
+    assert ".tran 0.5p 1.0000e-09 0 2p" in lines
+
+
+def test_unknown_setting_fails():
+    with pytest.raises(KeyError):
+        lane.transient_lines(1e-9, 2, "euler", ["vin"], ["v(rxp)-v(rxn)"])
