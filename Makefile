@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLIST := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER  ?= tt
 
-.PHONY: all netlists model lane model-bench tap_trade behav channel plots crossed logic logic_cases test pytest signoff clean
+.PHONY: all netlists model lane model-bench tap_trade behav channel plots schematic_plots crossed logic logic_cases test pytest signoff clean
 
 all: netlists
 
@@ -52,14 +52,14 @@ build/model/rx14.%: model/rx14.%
 # One lane run at the corner named, with the plain clock and wire loads
 ONE_RUN := --at wire_scale=1.0 --at clock_duty=0.5 --at clock_skew_ps=0.0
 
-lane: netlists model
+lane: netlists model logic
 	signoff sim signoff/lane.toml lane --corner $(CORNER) $(ONE_RUN)
 
 model-bench: netlists model
 	signoff sim signoff/lane.toml model --corner $(CORNER)
 
 # Lane and model at tap codes 0 and 24 at tt, out of CI
-tap_trade: netlists model
+tap_trade: netlists model logic
 	signoff sim sweeps/tap_trade.toml lane_tap0 --corner tt --out build/tap_trade/tap0
 	signoff sim sweeps/tap_trade.toml lane_tap24 --corner tt --out build/tap_trade/tap24
 
@@ -73,11 +73,16 @@ behav:
 # Plots for the datasheet
 # ---------------------------------------------------------------------------
 
-plots: netlists model
+plots: netlists model logic
 	$(PYTHON) tools/plot_channel.py
 	signoff sim signoff/lane.toml lane --corner tt $(ONE_RUN) --out build/signoff/eye
 	$(PYTHON) tools/plot_eye.py build/signoff/eye/spec/lane/tt doc/lane_eye_tt.png \
-	    "lane bench at tt, schematic, 127 compared bits after 32 settling bits"
+	    "lane bench at tt, schematic, 127 compared bits after 16 settling bits"
+
+# Schematic pictures of the CTLE and the gain stage
+schematic_plots:
+	tools/plot_schematic.sh ctle doc/ctle_schematic.png 1600
+	tools/plot_schematic.sh gain_afb doc/gain_afb_schematic.png 3200
 
 # ---------------------------------------------------------------------------
 # Crossed corners, out of CI
@@ -117,6 +122,73 @@ crossed: netlists build/crossed/dfe_loop_tap.sp
 	    --runs "$(CROSSED_RUNS)" --crossings "$(CROSSINGS)"
 
 # ---------------------------------------------------------------------------
+# Doubled wire loads, out of CI
+# ---------------------------------------------------------------------------
+# Every bench whose decks carry wire loads runs once at each corner with
+# wire_scale 2.0, and the table sets each figure beside the sign-off run in
+# WIRE2X_BASE, which WIRE2X_BASE_RUN names for the table (sign-off run of
+# commit 65f83a7). The channel deck is left out because it holds the board
+# trace and pad models and no wire load, and the logic bench because it
+# simulates register-transfer code.
+#
+# The lane, model, offset and dcoc benches run two simulations at once, so
+# they are chained to run one after another, which keeps make -j3 within
+# four cores. A run that stops without its figures leaves BENCH/CORNER.failed
+# beside its output and no stamp, so the next make wire2x runs it again. A
+# missed row alone is no failed run. The table is written in any case and
+# fails the target after a failed run.
+
+.PHONY: wire2x
+
+WIRE2X_CORNERS  := tt ss_hot ss_cold ff_cold
+WIRE2X_PAIRED   := lane model offset dcoc
+WIRE2X_SINGLE   := ctle gain dfe_loop clk_buf deser slicer thr cal_step cal_leak
+WIRE2X_BASE     ?= build/signoff/lane
+WIRE2X_BASE_RUN ?= sign-off run in $(WIRE2X_BASE)
+
+# The lane bench also reads the bench clock, held here to one plain run
+WIRE2X_AT      := --at wire_scale=2.0
+WIRE2X_AT_lane := --at clock_duty=0.5 --at clock_skew_ps=0.0
+
+wire2x_stamps = $(foreach bench,$(1),$(foreach corner,$(WIRE2X_CORNERS),build/wire2x/$(bench)/$(corner).done))
+
+WIRE2X_CHAIN  := $(call wire2x_stamps,$(WIRE2X_PAIRED))
+WIRE2X_RUNS   := $(WIRE2X_CHAIN) $(call wire2x_stamps,$(WIRE2X_SINGLE))
+WIRE2X_INPUTS := $(wildcard xschem/cells/*.sch) $(MODEL_LIB) build/model/rx14.ibs build/model/rx14.ami \
+                 build/logic/rx14_logic signoff/lane.toml signoff/lane.limits.toml \
+                 $(wildcard benches/*.sp benches/*.py benches/channel/* spice/*.sp model/*.py rx14/*.py)
+
+# Each paired run waits for the one before it
+wire2x_chain = $(if $(word 2,$(1)),$(eval $(word 2,$(1)): | $(word 1,$(1)))$(call wire2x_chain,$(wordlist 2,$(words $(1)),$(1))))
+$(call wire2x_chain,$(WIRE2X_CHAIN))
+
+# signoff sim also exits 1 on a missed row, which is told apart from a run
+# that measured nothing by the rows it prints.
+build/wire2x/%.done: $(WIRE2X_INPUTS) | netlists
+	@mkdir -p $(@D)
+	@rm -f build/wire2x/$*.failed
+	@echo "wire2x: $(*D) at $(*F)"
+	@{ git rev-parse --short HEAD; \
+	   git --no-optional-locks status --porcelain -- benches spice xschem model rx14 rtl signoff; } \
+	  > build/wire2x/$*.commit
+	@/usr/bin/time -f "%U %S %e" -o build/wire2x/$*.cpu \
+	  signoff sim signoff/lane.toml $(*D) --corner $(*F) -j 1 $(WIRE2X_AT) $(WIRE2X_AT_$(*D)) \
+	    --out build/wire2x/$* > build/wire2x/$*.out 2>&1; \
+	status=$$?; \
+	if [ $$status -eq 0 ] || { grep -q '^row .*, missed' build/wire2x/$*.out \
+	     && ! grep -q '^row .*, not measured' build/wire2x/$*.out; }; then \
+	  touch $@; \
+	else \
+	  echo "signoff sim exited with $$status" > build/wire2x/$*.failed; \
+	  echo "wire2x: $(*D) at $(*F) failed, see build/wire2x/$*.out"; \
+	fi
+
+wire2x: $(WIRE2X_RUNS)
+	$(PYTHON) tools/wire2x_table.py build/wire2x doc/wire2x.rst \
+	    --base $(WIRE2X_BASE) --base-run "$(WIRE2X_BASE_RUN)" \
+	    --benches "$(WIRE2X_PAIRED) $(WIRE2X_SINGLE)" --corners "$(WIRE2X_CORNERS)"
+
+# ---------------------------------------------------------------------------
 # Logic bench
 # ---------------------------------------------------------------------------
 # The Verilator testbench links the model's own source, so the logic is
@@ -144,13 +216,30 @@ logic_cases: netlists model
 	done
 
 # ---------------------------------------------------------------------------
+# Logic layout
+# ---------------------------------------------------------------------------
+# The OpenROAD flow keeps every stage under build/flow, which is never
+# committed. The plot needs the klayout module of the flow's own Python.
+
+FLOW_RUN       := build/flow
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: flow flow_plot
+
+flow:
+	bash flow/run.sh $(FLOW_RUN)
+
+flow_plot: flow
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $(FLOW_RUN) doc/flow_routed.png
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
 pytest: model
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists model
+signoff: netlists model logic
 	signoff run signoff/lane.toml
 
 test: netlists logic pytest signoff

@@ -85,8 +85,11 @@ corners and the cost of a run.
 The project needs these tools on the machine: ngspice 45 with the OSDI
 BSIM-CMG model of the ASAP7 kit under `PDK_ROOT`, xschem, g++ for the model
 library, Verilator 5 for the logic bench and Icarus Verilog for the logic's
-reset test, Python 3 with the packages in `requirements.txt` (pyibis-ami
-among them), and `signoff`, the project's sign-off command.
+reset test, OpenROAD-flow-scripts under `FLOW_HOME` (with OpenROAD, Yosys
+and KLayout on the path) for the logic's flow, Python 3 with the packages in
+`requirements.txt` (pyibis-ami among them), and `signoff`, the project's
+sign-off command. The datasheet plots also use the klayout module of
+`PYTHON_EXE`, rsvg-convert and ImageMagick.
 `signoff run signoff/lane.toml` judges every row of the specification at every
 corner. Only a last line of `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which
