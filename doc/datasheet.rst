@@ -103,6 +103,12 @@ The stage compresses at large input, as the specification allows. Its 1 dB
 compression point at code 7 is about 137 mVppd at 7 GHz and 500 mVppd at
 0.2 GHz at tt, and its output levels off near 800 mVppd.
 
+The CTLE schematic is drawn below (xschem/cells/ctle.sch, pictured by
+``make schematic_plots``), with the size reason of every device beside it.
+The wire-load capacitors of the cell's nets are grouped under it.
+
+.. image:: ctle_schematic.png
+
 4.3 Gain stage and offset loop
 ------------------------------
 
@@ -123,6 +129,13 @@ a correcting current into n0. A 0.3 pF capacitor on each gate of the
 injection pair keeps n0 from coupling back through the pair's Cgd, which
 otherwise lowered the response by 1.2 to 1.6 dB between 0.1 and 2 GHz. EN
 low turns the injection off.
+
+The gain stage's schematic is drawn below from the input pair on the left to
+stage n2 to n3 on the right, with the replica pair and the calibration
+steering beside the input pair (xschem/cells/gain_afb.sch, pictured by
+``make schematic_plots``).
+
+.. image:: gain_afb_schematic.png
 
 4.4 Decision feedback equalizer
 -------------------------------
@@ -358,8 +371,8 @@ ss_cold, wire loads x2  0       358.4     0.770     0.018        0.314          
 ======================  ======  ========  ========  ===========  ===============  ===============  ===========
 
 Doubling every wire load at ss_cold lowers the eye by 9.3 mV (2.5 %) and
-leaves its width unchanged. The wire-load sweep of every margin at every
-corner is not run yet.
+leaves its width unchanged. Section 10 gives every margin at every corner
+with doubled wire loads.
 
 The mean differential at the lane input over the compared bits is 2.5 to
 3.0 mV, under the 10 mV at which the bench stops, and the lane latency is
@@ -545,9 +558,11 @@ Clock phase     model    the model's eye centre less the clock-path delay,
                          boundary, modulo 142.9 ps
 Time step       2 ps     with trtol 1 and the trapezoidal rule. A stopped
                          transient is repeated with Gear, then at 1 ps,
+                         then at 2 ps with a 10 pA absolute tolerance,
                          and the bench prints which one ran.
-Run             207      bits: 36 in flight, 16 settling, 127 compared,
-                         and the deserializer latency
+Run             199      bits: 36 in flight, 16 settling, 127 compared,
+                         and 20 for the deserializer latency and the word
+                         with the last compared bit
 ==============  =======  ===================================================
 
 8 Logic
@@ -890,7 +905,76 @@ ff_cold  707          0.0530       0.0312
 =======  ===========  ===========  ======================
 
 
-10 Open Items
+10 Doubled Wire Loads
+=====================
+
+No analog block is drawn on ASAP7, so every estimated wire load is doubled
+to stand in for the layout (wire_scale 2.0: 0.3 fF on each local net, 2 fF
+between blocks and 6 fF on clocks). ``make wire2x`` runs every bench that
+carries wire loads once at each corner with a 50 % bench clock, the lane on
+the codes that the logic found on the model of the same run. The table
+below sets the worst corner of each margin at 1x, from the sign-off run of
+commit 65f83a7, beside the worst corner at 2x, from make wire2x at commit
+9117f85 (the lane at ff_cold at commit 48989f3). Every figure is from the
+schematic except the model rows. The generated document
+``doc/wire2x.rst`` lists every figure at every corner with its margin.
+
+=========================  ===============  =====================  =====================  ==========
+Margin                     Limit            1x, worst corner       2x, worst corner       Change
+=========================  ===============  =====================  =====================  ==========
+PRBS7 errors (lane)        0                0 of 127, every        0 of 127, every        none
+Eye height (lane)          60 mV min        367.7 mV ss_cold       358.4 mV ss_cold       -9.3 mV
+Eye width (lane)           0.35 UI min      0.766 UI ss_cold       0.770 UI ss_cold       +0.003 UI
+Eye centre (lane)          0.1 UI max       0.026 UI ff_cold       0.024 UI ff_cold       -0.002 UI
+Energy (lane, tt)          1.5 pJ/bit max   0.335 pJ/bit           0.345 pJ/bit           +0.009
+Model agreement            20 % max         3.2 % tt               2.6 % tt               -0.5 %
+Error ratio (lane)         0.2 to 0.8       0.00 ff_cold           0.00 tt, ss_hot, ff    see 12
+CTLE peaking               6 dB min         8.17 dB ss_hot         8.15 dB ss_hot         -0.02 dB
+Gain bandwidth             11.2 GHz min     15.94 GHz ss_hot       14.85 GHz ss_hot       -1.10 GHz
+Gain peaking               3 dB max         2.15 dB ff_cold        1.47 dB ff_cold        -0.68 dB
+DFE tap loop               71.4 ps max      25.5 ps ss_hot         31.0 ps ss_hot         +5.4 ps
+Clock skew                 1 ps max         0.55 ps ss_hot         0.63 ps ss_hot         +0.08 ps
+Clock duty                 48 to 52 %       50.11 % ff_cold        50.08 % ff_cold        -0.03 %
+Deserializer words         0 errors         0                      0                      none
+Trim step                  3 mV max         2.01 mV tt             1.83 mV tt             -0.19 mV
+THR span                   1.3 min          1.60 ss_cold           1.58 ss_cold           -0.02
+THR zero                   +/-5 mV          -0.38 mV               -0.38 mV               none
+CAL settling               4 us max         2.51 us ss_hot         2.51 us ss_hot         none
+Model eye                  60 mV min        357.7 mV ss_cold       357.8 mV ss_cold       +0.1 mV
+Timing margin (model)      0.2 UI min       0.718 UI ss_hot        0.716 UI ss_hot        -0.002 UI
+Offset-loop residual       10 mV max        4.91 mV ss_hot         4.91 mV ss_hot         none
+Offset-loop corner         1.0 MHz max      0.896 MHz ff_cold      0.896 MHz ff_cold      none
+Slicer offset after trim   8 mV max         12.14 mV ff_cold       47.65 mV ff_cold       +35.5 mV
+Slicer offset at tap 0     8 mV max (tt)    7.16 mV                8.34 mV                +1.17 mV
+CAL leak                   1.0 mVpp max     0.053 mVpp ff_cold     0.053 mVpp ff_cold     none
+=========================  ===============  =====================  =====================  ==========
+
+The lane keeps every bit and its eye within 10 mV at every corner. The
+gain stage loses 6 to 7 % of its bandwidth and its peaking falls, the tap
+loop slows by 2.6 to 5.4 ps and the clock buffer and slicers add 1 to 3 ps,
+with every block row still met. The offset loop, CAL settling and CAL leak
+do not move.
+
+Three margins close or fall by more than a quarter. The slicer trim span
+narrows by about 4.5 mV at each end, and at ff_cold three error-slicer trims
+of the offset bench then end at their limit (+31, -32, +31), so the worst
+residual rises to 47.7 mV, extrapolated beyond the probe edges. At tt one
+trim search stops a code earlier and the residual at tap 0 reads 8.3 mV
+against the 8 mV of row ``slicer_offset_at_trim``. Both come from the trim
+range and the offset shifts of section 9.2, which stay open under row
+``slicer_offset``. The logic chose THR 34 in place of 32 at tt and ss_hot,
+which puts the error slicer's trip point 19 to 30 mV above the one level,
+so the error ratio falls to 0 there, while at ss_cold it rises to 0.36 (row
+``err_ratio``, open). The design notes record each of them.
+
+The first sweep's lane run at ff_cold stopped 5 fs into its transient at
+every integration setting, on a 207-bit run. The lane bench now carries
+199 bits (section 7) and a last setting with a 10 pA absolute tolerance.
+Run again at commit 48989f3 it completed at its first setting (trapezoidal,
+2 ps): no error in 127 bits, 416.5 mV, 0.784 UI and a model error of 1.5 %.
+The sweep took 113.8 CPU minutes, and the ff_cold lane rerun 13.6 more.
+
+12 Open Items
 =============
 
 Every row not yet met and every part not yet built is listed in

@@ -625,3 +625,41 @@ When one clock phase enters precharge it kicks the other phase's summer
 output by about 1.3 mV, with the sign of its last decision, exactly at the
 other slicer's sampling instant. The offset bench measures each trip point
 with the other phase resting in both states and takes the mean.
+
+12 Doubled Wire Loads
+=====================
+
+12.1 Lane transient did not start at ff_cold
+--------------------------------------------
+
+With every wire load doubled, the 207-bit lane run at ff_cold stopped 5 fs
+into its transient at every setting (trapezoidal and Gear at 2 ps,
+trapezoidal at 1 ps), with a time step too small on the DCOCEN source
+branch after the operating point had needed gmin stepping. The same deck
+started at wire_scale 1.0, and at 2.0 with a 20 ps stop time, so the first
+time step failed and not the loaded circuit. The lane run was cut to 199
+bits, which only drops bits after the word with the last compared bit, and
+a last setting with a 10 pA absolute tolerance was added. A short deck at
+that tolerance started where the default stopped. The 199-bit run at ff_cold
+then completed at its first setting.
+
+12.2 Trim range with doubled loads
+----------------------------------
+
+The added capacitance on the slicer's internal nodes dilutes the trim
+capacitors, so the trim span narrows by about 4.5 mV at each end (from
++51.5/-53.3 to +47.0/-48.5 mV at ff_cold). Three error-slicer seeds of the
+offset bench at ff_cold then need more than the span, and their trims end
+at +31, -32 and +31 with residuals of 36 to 48 mV. At tt one trim search
+stopped a code earlier and the residual at tap 0 read 8.3 mV, against
+7.2 mV at 1x. A wider trim at the same step needs a seventh trim bit. The
+margin falls under row ``slicer_offset``, which stays open.
+
+12.3 Error ratio with doubled loads
+-----------------------------------
+
+Trained on the 2x model, the logic settled the threshold at code 34 at tt
+and ss_hot (32 at 1x). The error slicer's trip point then sits 19 to 30 mV
+above the one level, and no data one reaches it, so the ratio is 0. At
+ss_cold the code fell by one and the ratio rose to 0.36. It is the fixed-code
+quantization of row ``err_ratio``, which stays open.
