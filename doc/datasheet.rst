@@ -974,6 +974,88 @@ Run again at commit 48989f3 it completed at its first setting (trapezoidal,
 2 ps): no error in 127 bits, 416.5 mV, 0.784 UI and a model error of 1.5 %.
 The sweep took 113.8 CPU minutes, and the ff_cold lane rerun 13.6 more.
 
+11 Logic Implementation
+=======================
+
+11.1 Flow
+---------
+
+The logic is placed and routed by the kit's stock OpenROAD-flow-scripts
+asap7 platform from the same RTL that the logic bench and the lane use
+(rtl/, top rx14_ctrl, default parameters). ``flow/run.sh`` runs the flow's
+own Makefile on ``flow/config.mk`` and ``flow/constraint.sdc`` into a run
+folder, and ``make flow`` runs it into build/flow. Synthesis reads the
+SystemVerilog through slang at the slow corner. Every later step loads the
+slow and fast libraries together, so repair sees setup at the slow corner
+and hold, with a 10 ps margin, at the fast one. The platform's adder map is
+left out, because it leaves 32-bit ripple carries in the checker counters
+that miss the slow corner by 0.8 ns, and ABC builds the carries instead.
+The core is placed at 40 % utilisation with one site of padding either side
+of each cell, which shortens the router's pin-access analysis fourfold.
+
+11.2 Constraints
+----------------
+
+The constraints are in ps and fF and are listed below. A 5 % derate (0.95
+early, 1.05 late) applies at both corners.
+
+===================  ==========================================================
+Item                 Constraint
+===================  ==========================================================
+CK1G75               571.43 ps on port ck1g75, the capture clock
+CK875                1142.86 ps on port ck875, source latency 45 ps (one
+                     divider delay after CK1G75)
+D[7:0], ERR          from the deserializer's flops on the CK1G75 fall, input
+                     delay 20 to 90 ps after that edge
+CK1G75 to CK875      pair registers into the word registers, hold checked
+                     against the next CK1G75 edge
+APB inputs           5 to 35 % of a CK875 period
+Outputs              0 to 30 % of a CK875 period, 4 fF load
+RST                  asynchronous assertion, release within one CK1G75
+                     period, no hold check
+Drivers              BUFx4 on the clocks, BUFx2 on the other inputs
+===================  ==========================================================
+
+11.3 Results
+------------
+
+The flow bench (``python3 benches/flow.py``) runs the flow in its own folder,
+then times the final layout with its extracted parasitics in a session of
+its own at both corners, with the committed constraints, and reads the
+router's rule markers and the antenna check. It prints ``violations``, the
+sum of the routing-rule markers left by detailed routing, the antenna
+violations and the maximum slew, capacitance and fanout violations at either
+corner, and the worst setup and hold slack over both corners. A missing
+report, an unparsed line or a flow that stops fails the bench. The figures
+below are from the flow bench in the sign-off run of commit 179ea0c, on the
+routed layout, and two earlier runs of the same settings gave the same
+figures.
+
+=====================  ===========  ===========  ========
+Figure                 Slow corner  Fast corner  Limit
+=====================  ===========  ===========  ========
+Setup slack (ns)       0.037        0.188        0 min
+Hold slack (ns)        0.026        0.028        0 min
+Routing markers        0                         0
+Antenna violations     0                         0
+Slew, cap, fanout      0            0            0
+=====================  ===========  ===========  ========
+
+The routed block holds 4386 cells in 517.5 um2 of cell area at 46 %
+utilisation, among them 482 flip-flops with asynchronous set and reset, each
+with a tie cell on its unused set pin, because the library has no flop with
+a reset alone. One flow run costs 26 to 31 CPU minutes, 20 to 24 of them
+in detailed routing (passes of about 9, 9, 4 and 1 CPU minutes with two
+threads). The routed layout is pictured below (``make flow_plot``, layers
+M2 to M7, the power grid on M5 and M6 included).
+
+.. image:: flow_routed.png
+
+The layout fault ``flow_route_passes`` stops detailed routing after its
+first two passes, a slip made to shorten the flow. It leaves 91
+routing-rule markers with timing still met, and must fail row
+``flow_violations``.
+
 12 Open Items
 =============
 
@@ -997,5 +1079,12 @@ listed below.
 - At that crossing the lane needed Gear to start, and the slicer bench lost
   an operating point at the headroom-worst crossing.
 - With the offset loop disabled the stage loses 1.6 dB (design notes).
-- The doubled-wire sweep of every margin at every corner, the logic's
-  OpenROAD flow and its layout fault are not built yet.
+- With doubled wire loads three error-slicer trims at ff_cold end at their
+  limit (worst residual 47.7 mV), and the residual at tap 0 at tt is
+  8.3 mV (section 10).
+- The whole CI run took 205.2 CPU minutes and 44.4 minutes in the sign-off
+  run of commit 179ea0c, over its 180 CPU minutes and 30 minutes, because
+  each of the two flow runs (the flow bench and the layout fault) costs 25
+  to 31 CPU minutes, most of it in detailed routing (section 11.3). Fewer
+  routed nets in the logic, or lane runs on a deserializer of fewer
+  devices, would bring it back.

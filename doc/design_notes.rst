@@ -663,3 +663,52 @@ and ss_hot (32 at 1x). The error slicer's trip point then sits 19 to 30 mV
 above the one level, and no data one reaches it, so the ratio is 0. At
 ss_cold the code fell by one and the ratio rose to 0.36. It is the fixed-code
 quantization of row ``err_ratio``, which stays open.
+
+13 Logic Flow
+=============
+
+13.1 Ripple carries from the adder map
+--------------------------------------
+
+The platform maps adders onto full-adder cells ahead of ABC. The checker's
+32-bit error and bit counters then kept ripple carries and missed the slow
+corner by 0.8 ns at CK875. The flow leaves the adder map out, and ABC builds
+the carries for the clock.
+
+13.2 Clock periods out of ratio
+-------------------------------
+
+With the two periods rounded separately, CK875 was not exactly twice
+CK1G75, and the timer aligned edges a fraction of a picosecond apart many
+periods on, which gave false setup misses. Both periods are now written from
+one word period to 10 fs.
+
+13.3 Divider latency on CK875
+-----------------------------
+
+An early and a late source latency on CK875 (the divider delay over the
+corners) counted against every CK875 hold check, because the timer does not
+remove that spread as reconvergence pessimism. One mid value of 45 ps is
+given.
+
+13.4 Cost of detailed routing
+-----------------------------
+
+Detailed routing takes 20 to 24 of the flow's 26 to 31 CPU minutes, about
+9 CPU minutes for each of its first two passes, though global routing peaks
+at 25 % on M2. Placement densities of 0.35 to 0.6 and utilisations of 30 to
+40 % gave the same first pass.
+Padding each cell by one site cut the pin-access analysis from 70 to 17
+seconds a stage. Routing on M2 to M5 only gave the same first pass (9.5 CPU
+minutes), so the layer range stays as the platform sets it. Each of the 482
+flip-flops has asynchronous set and reset, the only asynchronous flop of the
+library, and carries a tie cell on its set pin, so the tie cells add 11 % to
+the routed nets. Leaving the tie repair out left 480 slew violations on the
+tied pins, so it stays.
+
+13.5 Timing session stopped on a violation count
+------------------------------------------------
+
+Reading the fanout violation count before any check report stopped
+OpenROAD with a segmentation fault. The flow bench now runs the check
+report first and then reads the counts.

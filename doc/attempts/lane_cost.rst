@@ -240,7 +240,7 @@ than 0.13 ps or 0.7 %. At tt a run with a 1 ps step gave the same figures as
 the 2 ps step to the digits printed. The latencies match those of the
 deserializer level (17.0 UI at ff_cold, 17.3 UI at tt).
 
-5 Run Length
+7 Run Length
 ============
 
 The settling bits ahead of the compared window went from 32 to 16, because
@@ -249,3 +249,40 @@ transmitter holds zero differential through the operating point. A run is
 now 207 bits. This shortens every lane run by 7 % and does not change the
 cost of a bit, so the target stays missed.
 
+The tail after the compared window went from 28 to 20 bits, so a run is now
+199 bits. Cutting the waveform of the doubled-wire tt run (make wire2x) at 8
+and at 12 bits before its end gave the same errors, latency, eye and energy
+to every digit, and at 14 bits the word with the last compared bit was lost.
+The sign-off run of 179ea0c gave the same figures as the 207-bit runs
+within 0.5 mV.
+
+8 Whole Run with the Flow
+=========================
+
+With the logic's OpenROAD flow (the flow bench) and its layout fault in the
+sign-off, the whole CI run of commit 179ea0c took 205.2 CPU minutes and
+44.4 minutes on 8 cores, against 147 to 179 CPU minutes before. Each flow
+run costs 25 to 31 CPU minutes, 20 to 24 of them in detailed routing. The
+attempts on that cost are listed below.
+
+====  ======================================================  ==========================================
+No.   Change                                                  Result
+====  ======================================================  ==========================================
+1     one site of padding beside each cell                    pin-access analysis 70 s to 17 s a stage,
+                                                              routing passes unchanged
+2     placement density 0.35 to 0.6, utilisation 30 to 40 %   first routing pass 8.5 to 10.5 CPU minutes
+                                                              in every case
+3     routing layers M2 to M5 only                            first pass 9.5 CPU minutes (8.6 on M2 to
+                                                              M7)
+4     tie repair left out (450 fewer cells)                   480 slew violations on the tied set pins,
+                                                              not kept
+5     layout fault that stops routing after two passes        25.0 CPU minutes against 29.9 for one that
+      in place of one that leaves hold repair out             leaves hold repair out
+6     lane tail of 20 bits                                    2 CPU minutes less in the six lane runs
+====  ======================================================  ==========================================
+
+A perf profile of the router shows its maze search dominating, for about
+3600 to 4100 nets, and the flow's own small example design
+(gcd) takes 4.3 CPU
+minutes for the whole flow on this machine. The budget needs fewer routed
+nets in the logic or cheaper lane runs, and neither was changed here.

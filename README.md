@@ -22,15 +22,17 @@ models.
 
 The table below gives every row of the specification and the project's own
 rows with the worst figure over the corners. Lane and block figures come
-from the schematic, model figures from the model and logic figures from the
-logic bench on the model, in the whole sign-off run (`signoff run
-signoff/lane.toml`, within the test command) of commit 2a696bb on a clean
-clone, which ended SIGNOFF OPEN (22.0 minutes, 149.2 CPU minutes), with the three
-planted faults caught. Each lane
-run carries 207 bits of PRBS7 through the channel and the lane, and compares
-127 bits after 16 settling bits, with the CTLE code, tap, threshold and trims
-that the logic found when it was brought up on the model of the same corner,
-and the clock phase from the model.
+from the schematic, model figures from the model, logic figures from the
+logic bench on the model and flow figures from the routed layout of the
+logic, in the whole sign-off run (`signoff run signoff/lane.toml`, within
+the test command) of commit 179ea0c on a clean clone (44.4 minutes, 205.2
+CPU minutes). Every row and the logic, circuit and flow faults ran there;
+the CTLE fault's patch no longer applied to the redrawn schematic and was
+remade afterwards. Each lane run carries 199 bits of PRBS7 through the
+channel and the lane, and compares 127 bits after 16 settling bits, with
+the CTLE code, tap, threshold and trims that the logic found when it was
+brought up on the model of the same corner, and the clock phase from the
+model.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -39,7 +41,7 @@ and the clock phase from the model.
 | prbs_typical, prbs_every_corner | 0 errors | 0 of 127 | every corner | schematic |
 | prbs_clock_error | 0 errors | 0 of 127 | ss_hot, 48 % duty, 1 ps skew | schematic |
 | prbs_bits | at least 127 | 127 | every corner | schematic |
-| eye_height | at least 60 mV | 367.7 mV | ss_cold | schematic |
+| eye_height | at least 60 mV | 367.8 mV | ss_cold | schematic |
 | eye_width | at least 0.35 UI | 0.766 UI | ss_cold | schematic |
 | energy | at most 1.5 pJ/bit | 0.335 pJ/bit | tt | schematic |
 | ctle_peaking | at least 6 dB | 8.17 dB | ss_hot | schematic |
@@ -50,13 +52,14 @@ and the clock phase from the model.
 | dcoc_corner | at most 1.0 MHz | 0.896 MHz | ff_cold, worst of 20 seeds | schematic |
 | dcoc_seeds, slicer_seeds | at least 20 | 20 | every corner | schematic |
 | slicer_offset | at most 8 mV | 12.14 mV | ff_cold (8.58 to 12.14 over the corners) | schematic, open |
-| model_eye | at least 60 mV | 357.7 mV | ss_cold | model |
+| model_eye | at least 60 mV | 357.3 mV | ss_cold | model |
 | model_agreement | at most 20 % | 3.2 % | tt | model and schematic |
 | timing_margin (stretch) | at least 0.2 UI | 0.72 UI | ss_hot | model estimate |
 | logic_bench, logic_cases | 0 failures, at least 3 cases | 0 of 9 cases | tt, on four corners' models | logic bench, model |
 | logic_reset | 0 unknown outputs | 0 | after reset | Icarus |
-| flow_violations, flow_setup, flow_hold | | not built | | pending |
-| doubled-wire rows (stretch) | as above | 0 errors, 358.4 mV, 0.770 UI, model 1.6 % | ss_cold | schematic |
+| flow_violations | 0 | 0 | routed layout, slow and fast | flow |
+| flow_setup, flow_hold | at least 0 ns | 0.037 ns, 0.026 ns | slow corner, 5 % derate | flow |
+| doubled-wire rows (stretch) | as above | 0 errors, 358.4 mV, 0.770 UI, model 1.6 % | ss_cold (every corner in doc/wire2x.rst) | schematic |
 | err_ratio (project) | 0.2 to 0.8 | 0.00 | ff_cold (met at ss_hot only) | schematic, open |
 | eye_centre (project) | at most 0.1 UI | 0.025 UI | ff_cold | schematic |
 | slicer_offset_at_trim (project) | at most 8 mV | 7.16 mV | tt, at tap 0 | schematic |
@@ -65,7 +68,7 @@ and the clock phase from the model.
 | thr_span, thr_zero, thr_monotonic (project) | 1.3, +/-5 mV, 1 | 1.60, -0.38 mV, 1 | ss_cold | schematic |
 | trim_monotonic, trim_step (project) | 1, at most 3 mV | 1, 2.01 mV | tt | schematic |
 
-The model's eye on the lane's own pad waveform lies within 0.3 to 3.2 % of
+The model's eye on the lane's own pad waveform lies within 0.5 to 3.2 % of
 the transistor eye at the four corners. With its compression removed, which
 is what a linear CTLE template predicts, it overstates the eye by 3 to 23
 times. The logic brought itself up on the model at every corner, trimmed
@@ -76,6 +79,9 @@ complement pair moves the offset with the tap code, the offset loop settles
 differently under CAL, and at ff_cold the trim runs out of range (attempts in
 `doc/attempts/`). The other project rows (offset-loop corner floor, CAL
 settling, deserializer words, clock skew and duty) are met at every corner.
+The logic routes with no violation and meets setup and hold at the slow and
+fast corners with a 5 % derate, and every margin at every corner with
+doubled wire loads is in `doc/wire2x.rst`.
 The datasheet gives every figure by corner, the block benches at the crossed
 corners and the cost of a run.
 
@@ -112,10 +118,14 @@ make test
 ```
 
 `.ci/run` installs what the run needs, calls `make test` and prints its own
-wall and CPU time. Longer sweeps stay out of CI: `make crossed` runs each
-block bench at the crossings of process, supply, temperature and passives
-(doc/crossed_corners.rst), and `make tap_trade` runs the lane and the model
-at tap codes 0 and 24 at tt. `make model-bench CORNER=tt` runs the model
+wall and CPU time. Longer sweeps stay out of CI: `make wire2x` runs every
+bench at every corner with doubled wire loads and writes doc/wire2x.rst,
+`make crossed` runs each block bench at the crossings of process, supply,
+temperature and passives (doc/crossed_corners.rst), and `make tap_trade`
+runs the lane and the model at tap codes 0 and 24 at tt. `make flow` takes
+the logic through the OpenROAD flow into build/flow, and `make flow_plot`
+and `make schematic_plots` draw the datasheet's layout and schematic
+pictures. `make model-bench CORNER=tt` runs the model
 alone, `make logic` builds the logic bench, and `make logic_cases` writes the
 logic bench's model parameters for the four corners from the model bench.
 The receiver model is described in `model/README.rst`, and the logic is in
