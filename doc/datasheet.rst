@@ -1044,7 +1044,7 @@ Slew, cap, fanout      0            0            0
 The routed block holds 4386 cells in 517.5 um2 of cell area at 46 %
 utilisation, among them 482 flip-flops with asynchronous set and reset, each
 with a tie cell on its unused set pin, because the library has no flop with
-a reset alone. One flow run costs 26 to 31 CPU minutes, 20 to 24 of them
+a reset alone. One flow run costs 22 to 31 CPU minutes, 20 to 24 of them
 in detailed routing (passes of about 9, 9, 4 and 1 CPU minutes with two
 threads). The routed layout is pictured below (``make flow_plot``, layers
 M2 to M7, the power grid on M5 and M6 included).
@@ -1082,9 +1082,10 @@ listed below.
 - With doubled wire loads three error-slicer trims at ff_cold end at their
   limit (worst residual 47.7 mV), and the residual at tap 0 at tt is
   8.3 mV (section 10).
-- The whole CI run took 205.2 CPU minutes and 44.4 minutes in the sign-off
-  run of commit 179ea0c, over its 180 CPU minutes and 30 minutes, because
-  each of the two flow runs (the flow bench and the layout fault) costs 25
-  to 31 CPU minutes, most of it in detailed routing (section 11.3). Fewer
-  routed nets in the logic, or lane runs on a deserializer of fewer
-  devices, would bring it back.
+- The whole CI run took 178.1 CPU minutes and 34.6 minutes in the sign-off
+  run of commit a045eeb (205.2 and 44.4 in the run of 179ea0c on a busier
+  machine), against 180 CPU minutes and 30 minutes, because each of the two
+  flow runs (the flow bench and the layout fault) costs 22 to 31 CPU
+  minutes, most of it in detailed routing (section 11.3). Fewer routed nets
+  in the logic, or lane runs on a deserializer of fewer devices, would give
+  back the margin.

@@ -206,10 +206,10 @@ seen in the waveforms, and L2 and L3 began as hand estimates.
        and the attempts are recorded in the lane-cost attempts document. The
        offset bench (4 to 7 CPU minutes a corner) stops after five seeds on
        a broken trim, and the model fault is judged at tt. With the logic's
-       OpenROAD flow and its layout fault the sign-off run of 179ea0c took
-       205.2 CPU minutes and 44.4 minutes, over budget: each flow run costs
-       25 to 31 CPU minutes, 20 to 24 of them in detailed routing (lane-cost
-       attempts document, section 8).
+       OpenROAD flow and its layout fault the sign-off run of a045eeb took
+       178.1 CPU minutes and 34.6 minutes (205.2 and 44.4 for 179ea0c on a
+       busier machine): each flow run costs 22 to 31 CPU minutes, 20 to 24
+       of them in detailed routing (lane-cost attempts document, section 8).
 
 3 Review of the Changed Plan
 ============================

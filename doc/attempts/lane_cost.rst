@@ -260,9 +260,10 @@ within 0.5 mV.
 =========================
 
 With the logic's OpenROAD flow (the flow bench) and its layout fault in the
-sign-off, the whole CI run of commit 179ea0c took 205.2 CPU minutes and
-44.4 minutes on 8 cores, against 147 to 179 CPU minutes before. Each flow
-run costs 25 to 31 CPU minutes, 20 to 24 of them in detailed routing. The
+sign-off, the whole CI run of commit a045eeb took 178.1 CPU minutes and
+34.6 minutes on 8 cores, and that of 179ea0c, on a busier machine, 205.2
+CPU minutes and 44.4 minutes, against 147 to 179 CPU minutes before. Each
+flow run costs 22 to 31 CPU minutes, 20 to 24 of them in detailed routing. The
 attempts on that cost are listed below.
 
 ====  ======================================================  ==========================================

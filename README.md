@@ -25,10 +25,9 @@ rows with the worst figure over the corners. Lane and block figures come
 from the schematic, model figures from the model, logic figures from the
 logic bench on the model and flow figures from the routed layout of the
 logic, in the whole sign-off run (`signoff run signoff/lane.toml`, within
-the test command) of commit 179ea0c on a clean clone (44.4 minutes, 205.2
-CPU minutes). Every row and the logic, circuit and flow faults ran there;
-the CTLE fault's patch no longer applied to the redrawn schematic and was
-remade afterwards. Each lane run carries 199 bits of PRBS7 through the
+the test command) of commit a045eeb on a clean clone, which ended SIGNOFF
+OPEN with the four planted faults caught (34.6 minutes, 178.1 CPU
+minutes). Each lane run carries 199 bits of PRBS7 through the
 channel and the lane, and compares 127 bits after 16 settling bits, with
 the CTLE code, tap, threshold and trims that the logic found when it was
 brought up on the model of the same corner, and the clock phase from the
@@ -110,6 +109,10 @@ corner:
 python3 -m pip install -r requirements.txt
 make lane CORNER=tt
 ```
+
+The lane run prints every row that it reads. While row `err_ratio` is open
+(signoff/pending) it is printed as missed at tt, and the command then ends
+with make's error for that missed row.
 
 The test command runs the measurement tests and the whole sign-off:
 
