@@ -231,6 +231,7 @@ flow:
 
 flow_plot: flow
 	$(KLAYOUT_PYTHON) tools/plot_layout.py $(FLOW_RUN) doc/flow_routed.png
+	convert doc/flow_routed.png -colors 16 -define png:compression-level=9 doc/flow_routed.png
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

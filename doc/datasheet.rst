@@ -1046,7 +1046,8 @@ utilisation, among them 482 flip-flops with asynchronous set and reset, each
 with a tie cell on its unused set pin, because the library has no flop with
 a reset alone. One flow run costs 22 to 31 CPU minutes, 20 to 24 of them
 in detailed routing (passes of about 9, 9, 4 and 1 CPU minutes with two
-threads). The routed layout is pictured below (``make flow_plot``, layers
+threads). The routed layout of the sign-off run of a045eeb is pictured
+below (``make flow_plot``, layers
 M2 to M7, the power grid on M5 and M6 included).
 
 .. image:: flow_routed.png

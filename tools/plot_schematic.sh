@@ -5,7 +5,7 @@
 # Usage: tools/plot_schematic.sh CELL OUT.png [WIDTH]
 # Needs xschem, rsvg-convert (Debian package librsvg2-bin) and ImageMagick.
 # ImageMagick's own SVG reader drops xschem's wires, so rsvg-convert draws
-# the picture and convert only trims the margin that the window leaves.
+# the picture and convert trims the margin and cuts it to 16 colours.
 set -euo pipefail
 cell=$1
 out=$2
@@ -25,4 +25,4 @@ xschem -x -q --rcfile "$root/xschem/xschemrc" --tcl 'set dark_colorscheme 0' \
     "$root/xschem/cells/$cell.sch" > "$work/xschem.log" 2>&1
 test -s "$work/$cell.svg" || { echo "xschem wrote no picture of $cell"; cat "$work/xschem.log"; exit 1; }
 rsvg-convert -w "$width" -b white "$work/$cell.svg" -o "$work/$cell.png"
-convert "$work/$cell.png" -trim -bordercolor white -border 20 "$out"
+convert "$work/$cell.png" -trim -bordercolor white -border 20 -colors 16 -define png:compression-level=9 "$out"
