@@ -88,7 +88,7 @@ def write_deck(folder, boost, bits, env, method="trap", step_ps=2):
 
     ports = ["ck0", "ck180"] + [f"tap{i}" for i in range(6)] + [f"thr{i}" for i in range(6)]
     for group in ("trime", "trimo", "trimx"):
-        ports += [f"{group}{i}" for i in range(6)]
+        ports += [f"{group}{i}" for i in range(7)]
     deck += ["", "* front end and DFE",
              "Xafe rxp rxn iref boost0 boost1 boost2 cal dcocen afp afn vbn vdd 0 rx_afe",
              "Xdfe afp afn " + " ".join(ports) + " de do er vbn vdd 0 rx_dfe"]

@@ -135,9 +135,9 @@ Vcm   vcm  0  0.5
 Vinp  inp  0  0.51
 Vinn  inn  0  0.49
 
-Xse  inp inn vcm vcm ck0   sep sen 0 0 0 0 0 0 vload 0  sa_slicer
-Xsx  inp inn vcm vcm ck0   sxp sxn 0 0 0 0 0 0 vload 0  sa_slicer
-Xso  inp inn vcm vcm ck180 sop son 0 0 0 0 0 0 vload 0  sa_slicer
+Xse  inp inn vcm vcm ck0   sep sen 0 0 0 0 0 0 0 vload 0  sa_slicer
+Xsx  inp inn vcm vcm ck0   sxp sxn 0 0 0 0 0 0 0 vload 0  sa_slicer
+Xso  inp inn vcm vcm ck180 sop son 0 0 0 0 0 0 0 vload 0  sa_slicer
 
 Csep  sep  0  {1f*wire_scale}
 Csen  sen  0  {1f*wire_scale}

@@ -60,7 +60,7 @@ Vlo    LO  0  0
 * ---------------------------------------------------------------------------
 
 Xdfe   INP INN CK0 CK180  LO LO LO HI LO HI  LO LO HI LO HI LO
-+      LO LO LO LO LO LO  LO LO LO LO LO LO  LO LO LO LO LO LO
++      LO LO LO LO LO LO LO  LO LO LO LO LO LO LO  LO LO LO LO LO LO LO
 +      DE DO ER VBN VDFE 0  rx_dfe
 
 Xffe   DE  CK0    QE  VDD 0  dff

@@ -70,8 +70,8 @@ def bits_of(value, width):
 def code_sources(settings):
     lines = []
     groups = [("BOOST", settings["boost"], 3), ("TAP", settings["tap"], 6),
-              ("THR", settings["thr"], 6), ("TRIME", settings["trime"], 6),
-              ("TRIMO", settings["trimo"], 6), ("TRIMX", settings["trimx"], 6)]
+              ("THR", settings["thr"], 6), ("TRIME", settings["trime"], 7),
+              ("TRIMO", settings["trimo"], 7), ("TRIMX", settings["trimx"], 7)]
     for name, value, width in groups:
         for index, bit in enumerate(bits_of(value, width)):
             lines.append(f"V{name}{index} {name.lower()}{index} 0 {{{bit}*vdd}}")
@@ -140,7 +140,7 @@ def write_deck(folder, settings, bits, env, behavioural=False, method="trap", st
     ports = ["rxp", "rxn", "ckp", "ckn", "iref", "boost0", "boost1", "boost2"]
     ports += [f"tap{i}" for i in range(6)] + [f"thr{i}" for i in range(6)]
     for group in ("trime", "trimo", "trimx"):
-        ports += [f"{group}{i}" for i in range(6)]
+        ports += [f"{group}{i}" for i in range(7)]
     ports += ["cal", "dcocen", "rst"] + [f"d{i}" for i in range(8)]
     ports += ["err", "ck1g75", "ck875", "vdd", "0"]
     deck += ["", "* lane", "Xlane " + " ".join(ports) + " rx_lane"]

@@ -132,7 +132,7 @@ def lane_part(vdd, phase, codes, tap):
         pins = SLICERS[slicer][3]
         lines += code_sources(pins, offset.pin_levels(codes.get(slicer, 0)), vdd)
     taps = " ".join(f"tap{index}" for index in range(6))
-    trims = " ".join(f"{name}{index}" for name in ("trime", "trimo", "trimx") for index in range(6))
+    trims = " ".join(f"{name}{index}" for name in ("trime", "trimo", "trimx") for index in range(7))
     lines += ["",
               "* lane",
               "Xafe   rxp rxn iref lo lo lo cal dcocen afp afn vbn vdd 0  rx_afe",
@@ -189,10 +189,10 @@ Xsume  INP INN DOP DON SEP SEN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 VBN VDD VSS  dfe_su
 Xsumo  INP INN DEP DEN SOP SON TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 VBN VDD VSS  dfe_sum
 Xthr   VSS VSS VSS VSS VSS VSS THP THN VBN VDD VSS  thr_dac
 Xthz   VSS VSS VSS VSS VSS VSS THZ THZ VBN VDD VSS  thr_dac
-Xslie  SEP SEN THZ THZ VSS EQP EQN VSS VSS VSS VSS VSS VSS VDD VSS  sa_slicer
-Xslix  SEP SEN THP THN VSS XQP XQN VSS VSS VSS VSS VSS VSS VDD VSS  sa_slicer
-Xslio  SOP SON THZ THZ VSS OQP OQN VSS VSS VSS VSS VSS VSS VDD VSS  sa_slicer
-Xslid  SOP SON THZ THZ VSS DQP DQN VSS VSS VSS VSS VSS VSS VDD VSS  sa_slicer
+Xslie  SEP SEN THZ THZ VSS EQP EQN VSS VSS VSS VSS VSS VSS VSS VDD VSS  sa_slicer
+Xslix  SEP SEN THP THN VSS XQP XQN VSS VSS VSS VSS VSS VSS VSS VDD VSS  sa_slicer
+Xslio  SOP SON THZ THZ VSS OQP OQN VSS VSS VSS VSS VSS VSS VSS VDD VSS  sa_slicer
+Xslid  SOP SON THZ THZ VSS DQP DQN VSS VSS VSS VSS VSS VSS VSS VDD VSS  sa_slicer
 Cw1    SEP  VSS  {1f*wire_scale}
 Cw2    SEN  VSS  {1f*wire_scale}
 Cw3    SOP  VSS  {1f*wire_scale}

@@ -10,7 +10,7 @@ StrongARM slicer and SR latch design deck
 .param vcmo   = 0.5
 .param load   = 1
 .param sel    = 0
-.param b0 = 0  b1 = 0  b2 = 0  b3 = 0  b4 = 0  b5 = 0
+.param b0 = 0  b1 = 0  b2 = 0  b3 = 0  b4 = 0  b5 = 0  b6 = 0
 
 * ---------------------------------------------------------------------------
 * Supply and bias
@@ -75,6 +75,7 @@ VP2    P2   0    {vdd*b2}
 VP3    P3   0    {vdd*b3}
 VP4    P4   0    {vdd*b4}
 VP5    P5   0    {vdd*b5}
+VP6    P6   0    {vdd*b6}
 
 * ---------------------------------------------------------------------------
 * Slicer and latch
@@ -84,9 +85,9 @@ VP5    P5   0    {vdd*b5}
 * trim sweep drops the latch and its loads (load = 0) to save time.
 
 .if (sel == 0)
-Xsa    INP INN THZ THZ CK QP QN P0 P1 P2 P3 P4 P5 VDDS 0  sa_slicer
+Xsa    INP INN THZ THZ CK QP QN P0 P1 P2 P3 P4 P5 P6 VDDS 0  sa_slicer
 .else
-Xsa    INP INN THP THN CK QP QN P0 P1 P2 P3 P4 P5 VDDS 0  sa_slicer
+Xsa    INP INN THP THN CK QP QN P0 P1 P2 P3 P4 P5 P6 VDDS 0  sa_slicer
 .endif
 CQP    QP   0    {1f*wire_scale}
 CQN    QN   0    {1f*wire_scale}
@@ -172,9 +173,9 @@ foreach slicer 0 1
   foreach code -32 -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     let word = $code
     if word < 0
-      let word = word + 64
+      let word = word + 128
     end
-    foreach k 0 1 2 3 4 5
+    foreach k 0 1 2 3 4 5 6
       let bit = word - 2*floor(word/2)
       let word = floor(word/2)
       alterparam b$k = $&bit

@@ -74,7 +74,7 @@ Xthr   T0 T1 T2 T3 T4 T5 THP THN VBN VDD 0  thr_dac
 CTHP   THP  0    {1f*wire_scale}
 CTHN   THN  0    {1f*wire_scale}
 
-Xsa    INP INN THP THN CK QP QN 0 0 0 0 0 0 VDD 0  sa_slicer
+Xsa    INP INN THP THN CK QP QN 0 0 0 0 0 0 0 VDD 0  sa_slicer
 CQP    QP   0    {1f*wire_scale}
 CQN    QN   0    {1f*wire_scale}
 

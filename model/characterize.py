@@ -106,7 +106,7 @@ def dac_line(env, name, code, thp, thn, vbn="vbn", vdd="vdd", vss="0", low="lo",
 
 
 def slicer_line(env, name, inp, inn, thp, thn, clock, qp, qn, trim, vdd="vdd", vss="0", low="lo", high="hi"):
-    connections = {f"P{bit}": (high if value else low) for bit, value in enumerate(bits_of(trim, 6))}
+    connections = {f"P{bit}": (high if value else low) for bit, value in enumerate(bits_of(trim, 7))}
     connections.update(INP=inp, INN=inn, THP=thp, THN=thn, CK=clock, QP=qp, QN=qn, VDD=vdd, VSS=vss)
     return instance(env, name, "sa_slicer", connections)
 

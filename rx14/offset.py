@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-TRIM_BITS   = 6
+TRIM_BITS   = 7
 TRIM_LOW    = -(1 << (TRIM_BITS - 1))
 TRIM_HIGH   = (1 << (TRIM_BITS - 1)) - 1
 LINEAR_MAX  = 0.1             # V, largest regeneration signal used for interpolation

@@ -4,9 +4,9 @@
 
 .subckt rx_dfe INP INN CK0 CK180 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5
 + THR0 THR1 THR2 THR3 THR4 THR5
-+ TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5
-+ TRIMO0 TRIMO1 TRIMO2 TRIMO3 TRIMO4 TRIMO5
-+ TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMX5
++ TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5 TRIME6
++ TRIMO0 TRIMO1 TRIMO2 TRIMO3 TRIMO4 TRIMO5 TRIMO6
++ TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMX5 TRIMX6
 + DE DO ER VBN VDD VSS
 
 * summers
@@ -23,14 +23,14 @@ Xthr   THR0 THR1 THR2 THR3 THR4 THR5 THP THN VBN VDD VSS                thr_dac
 Xthz   VSS VSS VSS VSS VSS VSS THZ THZ VBN VDD VSS                      thr_dac
 
 * slicers
-Xslie  SEP SEN THZ THZ CK0   EQP EQN TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5 VDD VSS  sa_slicer
-Xslix  SEP SEN THP THN CK0   XQP XQN TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMX5 VDD VSS  sa_slicer
-Xslio  SOP SON THZ THZ CK180 OQP OQN TRIMO0 TRIMO1 TRIMO2 TRIMO3 TRIMO4 TRIMO5 VDD VSS  sa_slicer
+Xslie  SEP SEN THZ THZ CK0   EQP EQN TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5 TRIME6 VDD VSS  sa_slicer
+Xslix  SEP SEN THP THN CK0   XQP XQN TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMX5 TRIMX6 VDD VSS  sa_slicer
+Xslio  SOP SON THZ THZ CK180 OQP OQN TRIMO0 TRIMO1 TRIMO2 TRIMO3 TRIMO4 TRIMO5 TRIMO6 VDD VSS  sa_slicer
 
 * dummy slicer input
 * Held in precharge with its clock at VSS. It gives the odd summer the same
 * load as the even summer, which drives two slicers.
-Xslid  SOP SON THZ THZ VSS   DQP DQN VSS VSS VSS VSS VSS VSS VDD VSS                    sa_slicer
+Xslid  SOP SON THZ THZ VSS   DQP DQN VSS VSS VSS VSS VSS VSS VSS VDD VSS                sa_slicer
 
 * decision latches
 Xlate  EQP EQN DE DEB VDD VSS  sr_latch

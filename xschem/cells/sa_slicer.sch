@@ -18,17 +18,18 @@ C {ipin.sym} -1300 900 0 0 {name=p10 lab=P2}
 C {ipin.sym} -1300 1200 0 0 {name=p11 lab=P3}
 C {ipin.sym} -1300 1500 0 0 {name=p12 lab=P4}
 C {ipin.sym} -1300 1800 0 0 {name=p13 lab=P5}
+C {ipin.sym} -1300 2100 0 0 {name=p16 lab=P6}
 C {iopin.sym} -1300 -400 0 1 {name=p14 lab=VDD}
-C {iopin.sym} -1300 2000 0 1 {name=p15 lab=VSS}
+C {iopin.sym} -1300 2300 0 1 {name=p15 lab=VSS}
 T {QP rises after the CK rise when INP-INN is above THP-THN, QN otherwise.} -1300 -1180 0 0 0.25 0.25 {}
 T {Both outputs are low while CK is low.} -1300 -1156 0 0 0.25 0.25 {}
 T {THP and THN work at the summer output common mode, as the inputs do, so the threshold gain is near one.} -1300 -1132 0 0 0.25 0.25 {}
 T {Data slicers tie THP to THN at that level to keep the same pair currents as the error slicer.} -1300 -1108 0 0 0.25 0.25 {}
-T {P5..P0 is a two's complement trim. A positive code raises the threshold by about 1.7 mV a step at tt.} -1300 -1084 0 0 0.25 0.25 {}
+T {P6..P0 is a two's complement trim. A positive code raises the threshold by about 1.7 mV a step at tt.} -1300 -1084 0 0 0.25 0.25 {}
 T {The trim devices can stall the DC operating point, so decks set a .nodeset of XP, XN, LN and LP to VDD.} -1300 -1060 0 0 0.25 0.25 {}
 T {CK drives 5 gates (56 fins).} -1300 -1036 0 0 0.25 0.25 {}
-T {The trim works in offset binary (P5 inverted). Each bit moves its pmos capacitors from XN to XP, so both} -1300 -1012 0 0 0.25 0.25 {}
-T {integrating nodes carry 64 fins of trim capacitance at every code and every step is the same.} -1300 -988 0 0 0.25 0.25 {}
+T {The trim works in offset binary (P6 inverted). Each bit moves its pmos capacitors from XN to XP, so both} -1300 -1012 0 0 0.25 0.25 {}
+T {integrating nodes carry 128 fins of trim capacitance at every code and every step is the same.} -1300 -988 0 0 0.25 0.25 {}
 
 T {slicer core} -300 -440 0 0 0.3 0.3 {}
 C {pfet.sym} -140 -300 2 0 {name=N8 l=20n nfin=6}
@@ -169,7 +170,7 @@ N 840 -260 840 -240 {lab=QN}
 N 840 -240 840 -220 {lab=QN}
 N 840 -240 1300 -240 {lab=QN}
 
-T {trim capacitors on XP} -1040 -900 0 0 0.3 0.3 {}
+T {trim capacitors on XP} -700 -960 0 0 0.3 0.3 {}
 N -720 -150 -720 -220 {lab=XP}
 N -720 -220 -720 -320 {lab=XP}
 N -720 -320 -720 -420 {lab=XP}
@@ -184,6 +185,8 @@ N -720 -520 -740 -520 {lab=XP}
 N -720 -620 -740 -620 {lab=XP}
 N -720 -720 -740 -720 {lab=XP}
 N -720 -820 -740 -820 {lab=XP}
+N -720 -820 -720 -920 {lab=XP}
+N -720 -920 -740 -920 {lab=XP}
 C {pfet.sym} -760 -220 2 0 {name=N42 l=20n nfin=1}
 C {lab_pin.sym} -780 -250 0 0 {name=l38 lab=P0D}
 C {lab_pin.sym} -780 -190 0 0 {name=l39 lab=P0D}
@@ -210,15 +213,20 @@ C {lab_pin.sym} -780 -590 0 0 {name=l51 lab=P4D}
 C {lab_pin.sym} -780 -620 0 0 {name=l52 lab=VDD}
 T {weight 16, on XP when P4 is set} -840 -628 0 1 0.2 0.2 {}
 C {pfet.sym} -760 -720 2 0 {name=N52 l=20n nfin=32}
-C {lab_pin.sym} -780 -750 0 0 {name=l53 lab=P5B}
-C {lab_pin.sym} -780 -690 0 0 {name=l54 lab=P5B}
+C {lab_pin.sym} -780 -750 0 0 {name=l53 lab=P5D}
+C {lab_pin.sym} -780 -690 0 0 {name=l54 lab=P5D}
 C {lab_pin.sym} -780 -720 0 0 {name=l55 lab=VDD}
-T {weight 32, on XP when P5 is clear} -840 -728 0 1 0.2 0.2 {}
-C {pfet.sym} -760 -820 2 0 {name=N54 l=20n nfin=1}
-C {lab_pin.sym} -780 -850 0 0 {name=l56 lab=VSS}
-C {lab_pin.sym} -780 -790 0 0 {name=l57 lab=VSS}
-C {lab_pin.sym} -780 -820 0 0 {name=l58 lab=VDD}
-T {always off, pairs with the next} -840 -828 0 1 0.2 0.2 {}
+T {weight 32, on XP when P5 is set} -840 -728 0 1 0.2 0.2 {}
+C {pfet.sym} -760 -820 2 0 {name=N56 l=20n nfin=64}
+C {lab_pin.sym} -780 -850 0 0 {name=l180 lab=P6B}
+C {lab_pin.sym} -780 -790 0 0 {name=l181 lab=P6B}
+C {lab_pin.sym} -780 -820 0 0 {name=l182 lab=VDD}
+T {weight 64, on XP when P6 is clear} -840 -828 0 1 0.2 0.2 {}
+C {pfet.sym} -760 -920 2 0 {name=N54 l=20n nfin=1}
+C {lab_pin.sym} -780 -950 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} -780 -890 0 0 {name=l57 lab=VSS}
+C {lab_pin.sym} -780 -920 0 0 {name=l58 lab=VDD}
+T {always off, pairs with the next} -840 -928 0 1 0.2 0.2 {}
 
 T {trim capacitors on XN} 880 -120 0 0 0.3 0.3 {}
 N 720 -150 720 -40 {lab=XN}
@@ -228,6 +236,7 @@ N 720 160 720 260 {lab=XN}
 N 720 260 720 360 {lab=XN}
 N 720 360 720 460 {lab=XN}
 N 720 460 720 560 {lab=XN}
+N 720 560 720 660 {lab=XN}
 N 720 -40 740 -40 {lab=XN}
 N 720 60 740 60 {lab=XN}
 N 720 160 740 160 {lab=XN}
@@ -235,6 +244,7 @@ N 720 260 740 260 {lab=XN}
 N 720 360 740 360 {lab=XN}
 N 720 460 740 460 {lab=XN}
 N 720 560 740 560 {lab=XN}
+N 720 660 740 660 {lab=XN}
 C {pfet.sym} 760 -40 0 0 {name=N43 l=20n nfin=1}
 C {lab_pin.sym} 780 -70 0 1 {name=l59 lab=P0B}
 C {lab_pin.sym} 780 -10 0 1 {name=l60 lab=P0B}
@@ -261,15 +271,20 @@ C {lab_pin.sym} 780 390 0 1 {name=l72 lab=P4B}
 C {lab_pin.sym} 780 360 0 1 {name=l73 lab=VDD}
 T {complement of the XP capacitor} 840 352 0 0 0.2 0.2 {}
 C {pfet.sym} 760 460 0 0 {name=N53 l=20n nfin=32}
-C {lab_pin.sym} 780 430 0 1 {name=l74 lab=P5D}
-C {lab_pin.sym} 780 490 0 1 {name=l75 lab=P5D}
+C {lab_pin.sym} 780 430 0 1 {name=l74 lab=P5B}
+C {lab_pin.sym} 780 490 0 1 {name=l75 lab=P5B}
 C {lab_pin.sym} 780 460 0 1 {name=l76 lab=VDD}
 T {complement of the XP capacitor} 840 452 0 0 0.2 0.2 {}
-C {pfet.sym} 760 560 0 0 {name=N55 l=20n nfin=1}
-C {lab_pin.sym} 780 530 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 780 590 0 1 {name=l78 lab=VDD}
-C {lab_pin.sym} 780 560 0 1 {name=l79 lab=VDD}
-T {always on, centres code 0} 840 552 0 0 0.2 0.2 {}
+C {pfet.sym} 760 560 0 0 {name=N57 l=20n nfin=64}
+C {lab_pin.sym} 780 530 0 1 {name=l183 lab=P6D}
+C {lab_pin.sym} 780 590 0 1 {name=l184 lab=P6D}
+C {lab_pin.sym} 780 560 0 1 {name=l185 lab=VDD}
+T {complement of the XP capacitor} 840 552 0 0 0.2 0.2 {}
+C {pfet.sym} 760 660 0 0 {name=N55 l=20n nfin=1}
+C {lab_pin.sym} 780 630 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 780 690 0 1 {name=l78 lab=VDD}
+C {lab_pin.sym} 780 660 0 1 {name=l79 lab=VDD}
+T {always on, centres code 0} 840 652 0 0 0.2 0.2 {}
 
 T {trim drivers} -800 165 0 0 0.3 0.3 {}
 N -1300 300 -1000 300 {lab=P0}
@@ -452,6 +467,36 @@ C {lab_pin.sym} -520 1880 3 0 {name=l138 lab=VSS}
 C {lab_pin.sym} -520 1850 0 1 {name=l139 lab=VSS}
 T {same scaling as the pmos} -465 1842 0 0 0.2 0.2 {}
 
+N -1300 2100 -1000 2100 {lab=P6}
+N -1000 2050 -1000 2100 {lab=P6}
+N -1000 2100 -1000 2150 {lab=P6}
+N -960 2080 -960 2100 {lab=P6B}
+N -960 2100 -960 2120 {lab=P6B}
+N -960 2100 -560 2100 {lab=P6B}
+N -560 2050 -560 2100 {lab=P6B}
+N -560 2100 -560 2150 {lab=P6B}
+N -520 2080 -520 2100 {lab=P6D}
+N -520 2100 -520 2120 {lab=P6D}
+N -520 2100 -200 2100 {lab=P6D}
+C {lab_wire.sym} -600 2100 0 0 {name=l186 lab=P6B}
+C {lab_pin.sym} -200 2100 0 1 {name=l187 lab=P6D}
+C {pfet.sym} -980 2050 2 1 {name=N58 l=20n nfin=64}
+C {lab_pin.sym} -960 2020 1 0 {name=l188 lab=VDD}
+C {lab_pin.sym} -960 2050 0 1 {name=l189 lab=VDD}
+T {scaled with its capacitors, 64 fins} -905 2042 0 0 0.2 0.2 {}
+C {nfet.sym} -980 2150 0 0 {name=N59 l=20n nfin=64}
+C {lab_pin.sym} -960 2180 3 0 {name=l190 lab=VSS}
+C {lab_pin.sym} -960 2150 0 1 {name=l191 lab=VSS}
+T {same scaling as the pmos} -905 2142 0 0 0.2 0.2 {}
+C {pfet.sym} -540 2050 2 1 {name=N60 l=20n nfin=64}
+C {lab_pin.sym} -520 2020 1 0 {name=l192 lab=VDD}
+C {lab_pin.sym} -520 2050 0 1 {name=l193 lab=VDD}
+T {second phase, so both nodes see equal drive} -465 2042 0 0 0.2 0.2 {}
+C {nfet.sym} -540 2150 0 0 {name=N61 l=20n nfin=64}
+C {lab_pin.sym} -520 2180 3 0 {name=l194 lab=VSS}
+C {lab_pin.sym} -520 2150 0 1 {name=l195 lab=VSS}
+T {same scaling as the pmos} -465 2142 0 0 0.2 0.2 {}
+
 T {wire loads} 20 780 0 0 0.3 0.3 {}
 C {capa.sym} 60 900 0 0 {name=C1 value="\{0.15f*wire_scale\}" m=1}
 C {lab_pin.sym} 60 870 0 0 {name=l140 lab=TAIL}
@@ -510,3 +555,9 @@ C {lab_pin.sym} 500 1470 0 0 {name=l175 lab=VSS}
 C {capa.sym} 720 1440 0 0 {name=C19 value="\{0.15f*wire_scale\}" m=1}
 C {lab_pin.sym} 720 1410 0 0 {name=l176 lab=P5D}
 C {lab_pin.sym} 720 1470 0 0 {name=l177 lab=VSS}
+C {capa.sym} 940 1440 0 0 {name=C20 value="\{0.15f*wire_scale\}" m=1}
+C {lab_pin.sym} 940 1410 0 0 {name=l196 lab=P6B}
+C {lab_pin.sym} 940 1470 0 0 {name=l197 lab=VSS}
+C {capa.sym} 60 1620 0 0 {name=C21 value="\{0.15f*wire_scale\}" m=1}
+C {lab_pin.sym} 60 1590 0 0 {name=l198 lab=P6D}
+C {lab_pin.sym} 60 1650 0 0 {name=l199 lab=VSS}

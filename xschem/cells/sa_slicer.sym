@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -140 80 -140 {}
-L 4 80 -140 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -140 {}
+L 4 80 -140 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -140 {}
 L 4 -100 -120 -80 -120 {}
 L 4 -100 -100 -80 -100 {}
 L 4 -100 -80 -80 -80 {}
@@ -24,8 +24,9 @@ L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
 L 4 -100 80 -80 80 {}
 L 4 -100 100 -80 100 {}
+L 4 -100 120 -80 120 {}
 L 4 0 -160 0 -140 {}
-L 4 0 120 0 140 {}
+L 4 0 140 0 160 {}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=INP dir=in}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=INN dir=in}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=THP dir=in}
@@ -39,8 +40,9 @@ B 5 -102.5 37.5 -97.5 42.5 {name=P2 dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=P3 dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=P4 dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=P5 dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=P6 dir=in}
 B 5 -2.5 -162.5 2.5 -157.5 {name=VDD dir=inout}
-B 5 -2.5 137.5 2.5 142.5 {name=VSS dir=inout}
+B 5 -2.5 157.5 2.5 162.5 {name=VSS dir=inout}
 T {INP} -75 -126 0 0 0.2 0.2 {}
 T {INN} -75 -106 0 0 0.2 0.2 {}
 T {THP} -75 -86 0 0 0.2 0.2 {}
@@ -54,7 +56,8 @@ T {P2} -75 34 0 0 0.2 0.2 {}
 T {P3} -75 54 0 0 0.2 0.2 {}
 T {P4} -75 74 0 0 0.2 0.2 {}
 T {P5} -75 94 0 0 0.2 0.2 {}
+T {P6} -75 114 0 0 0.2 0.2 {}
 T {VDD} 0 -136 0 0 0.2 0.2 {hcenter=true}
-T {VSS} 0 104 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 0 124 0 0 0.2 0.2 {hcenter=true}
 T {@symname} 0 -6 0 0 0.25 0.25 {hcenter=true}
 T {@name} 85 -160 0 0 0.2 0.2 {}
