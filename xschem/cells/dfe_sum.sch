@@ -20,11 +20,12 @@ C {ipin.sym} -600 2640 0 0 {name=p12 lab=T5}
 C {ipin.sym} -600 450 0 0 {name=p13 lab=VBN}
 C {iopin.sym} -600 0 0 1 {name=p14 lab=VDD}
 C {iopin.sym} -600 2860 0 1 {name=p15 lab=VSS}
-T {OUTP-OUTN follows INP-INN with a gain of about 2.} -600 -260 0 0 0.25 0.25 {}
+T {OUTP-OUTN follows INP-INN with a gain of about 1.75.} -600 -260 0 0 0.25 0.25 {}
 T {DP high subtracts the tap from OUTP-OUTN, DN high adds it.} -600 -236 0 0 0.25 0.25 {}
-T {The tap is T5..T0 times 2.3 mV at tt, 136 mV at code 63.} -600 -212 0 0 0.25 0.25 {}
-T {The unused tap current splits evenly across both loads, so the output CM stays at 0.5 V for every code.} -600 -188 0 0 0.25 0.25 {}
-T {Supply current is 1.0 mA at tt for any code.} -600 -164 0 0 0.25 0.25 {}
+T {The tap is T5..T0 times 1.75 mV at tt, 106 mV at code 63.} -600 -212 0 0 0.25 0.25 {}
+T {The unused tap current is drawn from MID, the midpoint of R3 and R4, so the loads carry the whole tap current at every code and the output CM stays near 0.5 V at tt.} -600 -188 0 0 0.25 0.25 {}
+T {R3 and R4 load OUTP-OUTN at every code, which costs about a fifth of the gain and swing.} -600 -164 0 0 0.25 0.25 {}
+T {Supply current is 1.0 mA at tt for any code.} -600 -140 0 0 0.25 0.25 {}
 
 T {loads} 40 -70 0 0 0.3 0.3 {}
 N -600 0 0 0 {lab=VDD}
@@ -95,24 +96,22 @@ N 940 360 940 400 {lab=TAP}
 N 940 400 940 740 {lab=TAP}
 C {lab_pin.sym} 940 400 2 0 {name=l12 lab=TAP}
 
-T {complement pair} 1640 90 0 0 0.3 0.3 {}
+T {midpoint resistors} 1640 90 0 0 0.3 0.3 {}
 N 1620 180 1620 270 {lab=OUTN}
-C {nfet.sym} 1600 300 0 0 {name=N7 l=20n nfin=16}
-C {lab_pin.sym} 1580 300 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 1620 300 2 0 {name=l14 lab=VSS}
-T {matches N6} 1540 270 0 1 0.2 0.2 {}
+C {res.sym} 1620 300 0 0 {name=R4 value="\{1.1k*res_scale\}" m=1}
+T {matches R3} 1600 290 0 1 0.2 0.2 {}
 N 1780 140 1780 270 {lab=OUTP}
-C {nfet.sym} 1800 300 0 1 {name=N6 l=20n nfin=16}
-C {lab_pin.sym} 1820 300 2 0 {name=l15 lab=VDD}
-C {lab_pin.sym} 1780 300 0 0 {name=l16 lab=VSS}
-T {splits the unused tap current so the CM holds at every code} 1880 270 0 0 0.2 0.2 {}
-N 1620 330 1620 360 {lab=DUMP}
-N 1620 360 1700 360 {lab=DUMP}
-N 1700 360 1780 360 {lab=DUMP}
-N 1780 360 1780 330 {lab=DUMP}
-N 1700 360 1700 400 {lab=DUMP}
-N 1700 400 1700 700 {lab=DUMP}
-C {lab_pin.sym} 1700 400 2 0 {name=l17 lab=DUMP}
+C {res.sym} 1780 300 0 0 {name=R3 value="\{1.1k*res_scale\}" m=1}
+T {keeps about 80 % of the gain and MID at 0.22 V or more at code 0} 1880 270 0 0 0.2 0.2 {}
+T {ideal, so the unused tap current splits exactly} 1880 294 0 0 0.2 0.2 {}
+T {1k lost the tap-loop bench's operating point at ss_cold} 1880 318 0 0 0.2 0.2 {}
+N 1620 330 1620 360 {lab=MID}
+N 1620 360 1700 360 {lab=MID}
+N 1700 360 1780 360 {lab=MID}
+N 1780 360 1780 330 {lab=MID}
+N 1700 360 1700 400 {lab=MID}
+N 1700 400 1700 700 {lab=MID}
+C {lab_pin.sym} 1700 400 2 0 {name=l17 lab=MID}
 
 N 820 740 940 740 {lab=TAP}
 N 940 740 1220 740 {lab=TAP}
@@ -120,12 +119,12 @@ N 1220 740 1620 740 {lab=TAP}
 N 1620 740 2020 740 {lab=TAP}
 N 2020 740 2420 740 {lab=TAP}
 N 2420 740 2820 740 {lab=TAP}
-N 980 700 1380 700 {lab=DUMP}
-N 1380 700 1700 700 {lab=DUMP}
-N 1700 700 1780 700 {lab=DUMP}
-N 1780 700 2180 700 {lab=DUMP}
-N 2180 700 2580 700 {lab=DUMP}
-N 2580 700 2980 700 {lab=DUMP}
+N 980 700 1380 700 {lab=MID}
+N 1380 700 1700 700 {lab=MID}
+N 1700 700 1780 700 {lab=MID}
+N 1780 700 2180 700 {lab=MID}
+N 2180 700 2580 700 {lab=MID}
+N 2580 700 2980 700 {lab=MID}
 N -500 450 -500 1080 {lab=VBN}
 N -500 1080 840 1080 {lab=VBN}
 N 840 1080 1240 1080 {lab=VBN}
@@ -140,7 +139,7 @@ C {nfet.sym} 800 850 0 0 {name=N9 l=20n nfin=2}
 C {lab_pin.sym} 780 850 0 0 {name=l18 lab=T0}
 C {lab_pin.sym} 820 850 2 0 {name=l19 lab=VSS}
 T {twice the tail fins, so the cell keeps its headroom} 790 812 0 1 0.2 0.2 {}
-N 980 700 980 820 {lab=DUMP}
+N 980 700 980 820 {lab=MID}
 C {nfet.sym} 1000 850 0 1 {name=N10 l=20n nfin=2}
 C {lab_pin.sym} 1020 850 2 0 {name=l20 lab=T0B}
 C {lab_pin.sym} 980 850 0 0 {name=l21 lab=VSS}
@@ -157,7 +156,7 @@ N 840 1000 860 1000 {lab=VBN}
 C {nfet.sym} 880 1000 0 0 {name=N8 l=20n nfin=1}
 C {lab_pin.sym} 900 1000 2 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 900 1030 3 0 {name=l24 lab=VSS}
-T {1 x 5.8 uA, one LSB of 2.3 mV} 970 990 0 0 0.2 0.2 {}
+T {1 x 5.8 uA, one LSB of 1.75 mV} 970 990 0 0 0.2 0.2 {}
 
 T {tap current bit 1} 1230 1110 0 0 0.3 0.3 {}
 N 1220 740 1220 820 {lab=TAP}
@@ -165,7 +164,7 @@ C {nfet.sym} 1200 850 0 0 {name=N12 l=20n nfin=4}
 C {lab_pin.sym} 1180 850 0 0 {name=l25 lab=T1}
 C {lab_pin.sym} 1220 850 2 0 {name=l26 lab=VSS}
 T {twice its tail} 1190 812 0 1 0.2 0.2 {}
-N 1380 700 1380 820 {lab=DUMP}
+N 1380 700 1380 820 {lab=MID}
 C {nfet.sym} 1400 850 0 1 {name=N13 l=20n nfin=4}
 C {lab_pin.sym} 1420 850 2 0 {name=l27 lab=T1B}
 C {lab_pin.sym} 1380 850 0 0 {name=l28 lab=VSS}
@@ -190,7 +189,7 @@ C {nfet.sym} 1600 850 0 0 {name=N15 l=20n nfin=8}
 C {lab_pin.sym} 1580 850 0 0 {name=l32 lab=T2}
 C {lab_pin.sym} 1620 850 2 0 {name=l33 lab=VSS}
 T {twice its tail} 1590 812 0 1 0.2 0.2 {}
-N 1780 700 1780 820 {lab=DUMP}
+N 1780 700 1780 820 {lab=MID}
 C {nfet.sym} 1800 850 0 1 {name=N16 l=20n nfin=8}
 C {lab_pin.sym} 1820 850 2 0 {name=l34 lab=T2B}
 C {lab_pin.sym} 1780 850 0 0 {name=l35 lab=VSS}
@@ -215,7 +214,7 @@ C {nfet.sym} 2000 850 0 0 {name=N18 l=20n nfin=16}
 C {lab_pin.sym} 1980 850 0 0 {name=l39 lab=T3}
 C {lab_pin.sym} 2020 850 2 0 {name=l40 lab=VSS}
 T {twice its tail} 1990 812 0 1 0.2 0.2 {}
-N 2180 700 2180 820 {lab=DUMP}
+N 2180 700 2180 820 {lab=MID}
 C {nfet.sym} 2200 850 0 1 {name=N19 l=20n nfin=16}
 C {lab_pin.sym} 2220 850 2 0 {name=l41 lab=T3B}
 C {lab_pin.sym} 2180 850 0 0 {name=l42 lab=VSS}
@@ -240,7 +239,7 @@ C {nfet.sym} 2400 850 0 0 {name=N21 l=20n nfin=32}
 C {lab_pin.sym} 2380 850 0 0 {name=l46 lab=T4}
 C {lab_pin.sym} 2420 850 2 0 {name=l47 lab=VSS}
 T {twice its tail} 2390 812 0 1 0.2 0.2 {}
-N 2580 700 2580 820 {lab=DUMP}
+N 2580 700 2580 820 {lab=MID}
 C {nfet.sym} 2600 850 0 1 {name=N22 l=20n nfin=32}
 C {lab_pin.sym} 2620 850 2 0 {name=l48 lab=T4B}
 C {lab_pin.sym} 2580 850 0 0 {name=l49 lab=VSS}
@@ -265,7 +264,7 @@ C {nfet.sym} 2800 850 0 0 {name=N24 l=20n nfin=64}
 C {lab_pin.sym} 2780 850 0 0 {name=l53 lab=T5}
 C {lab_pin.sym} 2820 850 2 0 {name=l54 lab=VSS}
 T {twice its tail} 2790 812 0 1 0.2 0.2 {}
-N 2980 700 2980 820 {lab=DUMP}
+N 2980 700 2980 820 {lab=MID}
 C {nfet.sym} 3000 850 0 1 {name=N25 l=20n nfin=64}
 C {lab_pin.sym} 3020 850 2 0 {name=l55 lab=T5B}
 C {lab_pin.sym} 2980 850 0 0 {name=l56 lab=VSS}
@@ -407,7 +406,7 @@ C {capa.sym} 500 1400 0 0 {name=C4 value="\{0.15f*wire_scale\}" m=1}
 C {lab_pin.sym} 500 1370 1 0 {name=l96 lab=TAP}
 C {lab_pin.sym} 500 1430 3 0 {name=l97 lab=VSS}
 C {capa.sym} 600 1400 0 0 {name=C5 value="\{0.15f*wire_scale\}" m=1}
-C {lab_pin.sym} 600 1370 1 0 {name=l98 lab=DUMP}
+C {lab_pin.sym} 600 1370 1 0 {name=l98 lab=MID}
 C {lab_pin.sym} 600 1430 3 0 {name=l99 lab=VSS}
 C {capa.sym} 700 1400 0 0 {name=C6 value="\{0.15f*wire_scale\}" m=1}
 C {lab_pin.sym} 700 1370 1 0 {name=l100 lab=CELL0}
