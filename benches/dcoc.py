@@ -21,15 +21,19 @@ WORKERS = 2
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-# The front end runs as the lane wires it, with CAL low, DCOCEN high and the
-# CTLE at code 0. The line is AC-coupled as on the module board, so the
-# termination holds the input at zero differential and sets its common mode.
-# Both summers load the gain stage at tap code 0.
+# The front end runs as the lane wires it, with DCOCEN high and the CTLE at
+# code 0. The line is AC-coupled as on the module board, so the termination
+# holds the input at zero differential and sets its common mode. Both summers
+# load the gain stage at tap code 0. CAL is low except for the second
+# operating point of each seed. Ecal holds CAL at vdd times the level of
+# Vcal, so the control lines can raise it without the corner's supply.
 
 BENCH = """
 Vdd    vdd   0     {vdd}
 Vhi    hi    0     {vdd}
 Vlo    lo    0     0
+Vcal   calon 0     0
+Ecal   cal   0     calon 0  {vdd}
 Iref   vdd   iref  50u
 
 VSP    sp    0     dc 0 ac 0.5
@@ -43,7 +47,7 @@ CPN    rxn   0     150f
 Cwrxp  rxp   0     {1f*wire_scale}
 Cwrxn  rxn   0     {1f*wire_scale}
 
-Xafe   rxp rxn iref lo lo lo lo hi afp afn vbn vdd 0  rx_afe
+Xafe   rxp rxn iref lo lo lo cal hi afp afn vbn vdd 0  rx_afe
 Cwafp  afp   0     {1f*wire_scale}
 Cwafn  afn   0     {1f*wire_scale}
 Cwvbn  vbn   0     {1f*wire_scale}
@@ -57,19 +61,71 @@ Cwson  son   0     {1f*wire_scale}
 """
 
 
+def outputs_echoed(prefix, seed):
+    return ["let out = v(afp)-v(afn)",
+            "let sume = v(sep)-v(sen)",
+            "let sumo = v(sop)-v(son)",
+            f"echo {prefix}out{seed} = $&out",
+            f"echo {prefix}sume{seed} = $&sume",
+            f"echo {prefix}sumo{seed} = $&sumo"]
+
+
 def seed_block(found, seed):
-    """Control lines of one seed: draws, operating point, loop response."""
+    """Control lines of one seed: draws, both operating points, loop response."""
     lines = [f"* seed {seed}"] + mismatch.alter_lines(mismatch.draws(found, seed))
-    lines += ["op",
-              "let out = v(afp)-v(afn)",
-              f"echo out{seed} = $&out",
-              "ac dec 40 1e4 1e9",
+    lines += ["op"] + outputs_echoed("", seed) + ["destroy all"]
+    lines += ["ac dec 40 1e4 1e9",
               "let gain = (v(afp)-v(afn))/(v(xafe.ctp)-v(xafe.ctn))",
               "let gain_re = real(gain)",
               "let gain_im = imag(gain)",
               f"wrdata ac{seed}.txt gain_re gain_im",
               "destroy all"]
+    lines += ["alter vcal dc = 1", "op"] + outputs_echoed("cal", seed) + ["destroy all", "alter vcal dc = 0"]
     return lines
+
+
+# ---------------------------------------------------------------------------
+# CAL shift
+# ---------------------------------------------------------------------------
+# The trim is taken with CAL asserted and holds in operation only as far as
+# the summer outputs stay where they were. The shift of a seed is its
+# summer output under CAL less the one in operation, for each summer.
+
+SUMMERS = ("even", "odd")
+
+
+def cal_shift(operating, calibrating):
+    """Worst shift (seed, summer, volts) and the larger of the two summers' sigmas.
+
+    operating and calibrating map each seed to its (even, odd) summer
+    outputs in volts, with CAL low and high.
+    """
+    if not operating or set(operating) != set(calibrating):
+        raise ValueError("the CAL-low and CAL-high runs hold different seeds")
+    shifts = {}
+    for seed in operating:
+        pair_low, pair_high = operating[seed], calibrating[seed]
+        if len(pair_low) != len(SUMMERS) or len(pair_high) != len(SUMMERS):
+            raise ValueError(f"seed {seed} lacks a summer output")
+        for summer, low, high in zip(SUMMERS, pair_low, pair_high):
+            shifts[(seed, summer)] = high - low
+    (seed, summer), worst = offset.worst_abs(shifts)
+    sigmas = [offset.sigma(shifts[(each, name)] for each in sorted(operating)) for name in SUMMERS]
+    return seed, summer, worst, max(sigmas)
+
+
+ECHOED = ("out", "sume", "sumo", "calout", "calsume", "calsumo")
+
+
+def operating_points(text, share):
+    """Echoed outputs of the seeds in one log, by seed and name."""
+    values = characterize.echoed(text, [f"{name}{seed}" for seed in share for name in ECHOED])
+    points = {}
+    for seed in share:
+        points[seed] = {name: values[f"{name}{seed}"] for name in ECHOED}
+        if not all(np.isfinite(value) for value in points[seed].values()):
+            raise ValueError(f"seed {seed} has an output that is not finite")
+    return points
 
 
 def decks(env, seeds, workers):
@@ -80,7 +136,9 @@ def decks(env, seeds, workers):
             f".include {env['SIGNOFF_HEADER']}",
             f".include {env['SIGNOFF_NETLIST']}",
             f".include {ROOT / 'spice' / 'rx_afe.sp'}"]
-    head += BENCH.strip().splitlines() + ["", ".options klu rshunt=1e10"]
+    # Newton from the zero state never converges on this deck, and every
+    # operating point ends in gmin stepping, so the direct attempt is skipped.
+    head += BENCH.strip().splitlines() + ["", ".options klu rshunt=1e10 noopiter"]
     result = []
     for part in range(workers):
         share = seeds[part::workers]
@@ -106,27 +164,36 @@ def main():
     try:
         found, runs = decks(env, SEEDS, WORKERS)
         logs, cpu = characterize.run_all(folder, [(name, deck) for name, _, deck in runs], WORKERS)
-        outputs, corners = {}, {}
+        outputs, cal_outputs, corners, operating, calibrating = {}, {}, {}, {}, {}
         for name, share, _ in runs:
-            values = characterize.echoed(logs[name], [f"out{seed}" for seed in share])
-            for seed in share:
-                outputs[seed] = values[f"out{seed}"]
+            for seed, point in operating_points(logs[name], share).items():
+                outputs[seed] = point["out"]
+                cal_outputs[seed] = point["calout"]
+                operating[seed] = (point["sume"], point["sumo"])
+                calibrating[seed] = (point["calsume"], point["calsumo"])
                 response = characterize.read_complex(folder / name / f"ac{seed}.txt", ["gain"])
                 corners[seed] = characterize.loop_corner_hz(response["freq"], response["gain"])
-    except (characterize.CharacterizationError, mismatch.MismatchError, ValueError) as error:
+        seeds = sorted(outputs)
+        residual_seed, residual = offset.worst_abs({seed: outputs[seed] for seed in seeds})
+        high_seed, high = offset.worst_high({seed: corners[seed] for seed in seeds})
+        low_seed, low = offset.worst_low({seed: corners[seed] for seed in seeds})
+        shift_seed, shift_summer, shift, shift_sigma = cal_shift(operating, calibrating)
+        gain_shift_sigma = offset.sigma(cal_outputs[seed] - outputs[seed] for seed in seeds)
+    except (characterize.CharacterizationError, mismatch.MismatchError, offset.OffsetError,
+            ValueError) as error:
         raise SystemExit(f"dcoc bench failed: {error}")
 
-    seeds = sorted(outputs)
-    residual_seed, residual = offset.worst_abs({seed: outputs[seed] for seed in seeds})
-    high_seed, high = offset.worst_high({seed: corners[seed] for seed in seeds})
-    low_seed, low = offset.worst_low({seed: corners[seed] for seed in seeds})
-
-    rows = ["# seed  out_mv  corner_mhz"]
-    rows += [f"{seed:4d}  {1e3 * outputs[seed]:8.3f}  {corners[seed] / 1e6:8.4f}" for seed in seeds]
+    rows = ["# seed  out_mv  corner_mhz  cal_out_mv  sume_mv  sumo_mv  cal_sume_mv  cal_sumo_mv"]
+    rows += [f"{seed:4d}  {1e3 * outputs[seed]:8.3f}  {corners[seed] / 1e6:8.4f}  "
+             f"{1e3 * cal_outputs[seed]:8.3f}  "
+             + "  ".join(f"{1e3 * value:8.3f}" for value in operating[seed] + calibrating[seed])
+             for seed in seeds]
     (folder / "dcoc_seeds.txt").write_text("\n".join(rows) + "\n")
 
     print("note: delvtrand on every transistor, sigma 20 mV / sqrt(nfin x nf x m), "
           f"seeds {seeds[0]} to {seeds[-1]}")
+    print(f"note: CAL shift is the summer output with CAL high less that with CAL low, worst at seed "
+          f"{shift_seed} on the {shift_summer} summer")
     figures = {
         "residual_mv": 1e3 * abs(residual),
         "residual_seed": residual_seed,
@@ -135,6 +202,10 @@ def main():
         "corner_seed": high_seed,
         "corner_min_mhz": low / 1e6,
         "corner_min_seed": low_seed,
+        "cal_shift_mv": 1e3 * abs(shift),
+        "cal_shift_seed": shift_seed,
+        "cal_shift_sigma_mv": 1e3 * shift_sigma,
+        "cal_shift_gain_sigma_mv": 1e3 * gain_shift_sigma,
         "seeds": len(seeds),
         "seeded_devices": len(found),
         "vt_sigma_one_fin_mv": 1e3 * mismatch.one_fin_sigma(found, seeds),
