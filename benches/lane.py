@@ -375,8 +375,12 @@ def model_stage(folder, env):
 # ---------------------------------------------------------------------------
 
 LOGIC = ROOT / "build" / "logic" / "rx14_logic"
-LOGIC_CODES = ("boost", "tap", "thr", "trim_even", "trim_odd", "trim_error", "status", "step",
-               "check_bits", "check_errors", "words")
+LOGIC_CODES = ("boost", "tap", "thr", "trim_even", "trim_odd", "trim_error", "error_limit",
+               "status", "step", "check_bits", "check_errors", "words")
+
+# Code ranges as the lane's ports take them; the trims are 7-bit two's complement
+LOGIC_RANGES = {"boost": (0, 7), "tap": (0, 63), "thr": (0, 63), "trim_even": (-64, 63),
+                "trim_odd": (-64, 63), "trim_error": (-64, 63), "error_limit": (0, 1)}
 
 
 def read_logic(text):
@@ -396,6 +400,9 @@ def read_logic(text):
     missing = [name for name in LOGIC_CODES if name not in values]
     if missing:
         raise ValueError(f"logic training printed no {', '.join(missing)}")
+    for name, (low, high) in LOGIC_RANGES.items():
+        if not low <= values[name] <= high:
+            raise ValueError(f"logic training printed {name} = {values[name]}, outside {low} to {high}")
     return values
 
 

@@ -23,25 +23,29 @@ CORNERS    = ("tt", "ss_hot", "ss_cold", "ff_cold")
 # ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
-# Slicer offsets of the bring-up (even, odd, error slicer), and the odd
-# slicer offset of the calibration that cannot succeed, beyond the trim
-# range. The bring-up runs at every corner's parameters. The other cases
-# test the sequencer, which no corner's parameters change, so they run at
-# the first corner only, as does the EQUALIZE time-out with its 65536 words.
+# Slicer offsets of the bring-up (even, odd, error slicer). The executable
+# sets the other cases' offsets and prints every offset it applies, which
+# the checks read. The bring-up and the error slicer at +60 mV run at every
+# corner's parameters, because the trim range follows the corner. The other
+# cases test the sequencer, so they run at the first corner only, as does
+# the EQUALIZE time-out with its 65536 words.
 
 OFFSETS_MV      = (15.0, -12.0, 9.0)
-CALFAIL_ODD_MV  = 100.0
-MODEL_CASES     = ("bringup",)
-ONCE_CASES      = ("calfail", "reset_trim", "reset_equalize", "equalize_timeout", "registers")
+MODEL_CASES     = ("bringup", "error_offset")
+ONCE_CASES      = ("error_limit", "calfail", "reset_trim", "reset_equalize", "equalize_timeout",
+                   "registers")
+BRINGUP_CASES   = ("bringup", "error_offset", "error_limit")
 TRACE_CORNER    = "tt"
 TRIM_TOLERANCE  = 1               # codes from the model's 50 % vote crossing
 LMS_TOLERANCE   = 2               # codes from the model's LMS equilibrium
-TRIM_ZERO       = 32
-CODES           = 64
+CODES           = 64              # tap and threshold
+TRIM_CODES      = 128
+TRIM_ZERO       = 64              # index of trim code 0
+SLICERS         = ("even", "odd", "error")
 
 # The bring-up votes 1023 words a trial, the register's default. The
-# model's noise at the slicers in CAL is 10 to 55 mV rms against a 1.4 to
-# 1.5 mV trim step, and a 64-word vote scatters the trims by more than a
+# model's noise at the slicers in CAL is 10 to 55 mV rms against a trim
+# step of 1 to 2 mV, and a 64-word vote scatters the trims by more than a
 # code, which would hide a search fault behind the noise.
 BRINGUP_VOTE    = 1023
 
@@ -154,6 +158,8 @@ def vote_crossing(trim_v, offset_v, threshold_v=0.0):
     Beyond the trim range the nearest end code is returned.
     """
     margin = offset_v + np.asarray(trim_v) - threshold_v
+    if margin.size != TRIM_CODES:
+        raise BenchError(f"the trim table has {margin.size} codes, not {TRIM_CODES}")
     codes = np.arange(margin.size) - TRIM_ZERO
     for k in range(margin.size - 1):
         if margin[k] == 0.0:
@@ -171,7 +177,7 @@ def expected_trims(par_path, offsets_mv):
     During the trim the threshold code is 0, so the error slicer's trip
     point is thr_trip_v at code 0.
     """
-    trim_v = read_table(par_path, "trim_v")
+    trim_v = read_table(par_path, "trim_v", TRIM_CODES)
     trip_0 = read_table(par_path, "thr_trip_v")[0]
     even, odd, error = (value * 1e-3 for value in offsets_mv)
     return {"trim_even": vote_crossing(trim_v, even),
@@ -196,29 +202,99 @@ def code_failures(found, expected, tolerance, what):
     return failures
 
 
-def corner_checks(corner, figures, par_path, codes):
+def beyond_range(trim_v, offset_v, threshold_v=0.0):
+    """True when the slicer reads the same way at every trim code."""
+    margin = offset_v + np.asarray(trim_v) - threshold_v
+    return bool(np.all(margin > 0.0) or np.all(margin < 0.0))
+
+
+def shifted_threshold(thr_trip_v, thr, residual_v):
+    """Threshold code whose trip point lies residual_v above that of code thr.
+
+    An error slicer left with residual_v of offset after its trim fires
+    residual_v early, so the threshold LMS settles that much higher than
+    the model's own equilibrium thr. The code is fractional, and an end
+    code beyond the table.
+    """
+    table = np.asarray(thr_trip_v)
+    target = table[thr] + residual_v
+    codes = np.arange(table.size, dtype=float)
+    if np.any(np.diff(table) <= 0.0):
+        raise BenchError("thr_trip_v does not rise with the code")
+    return float(np.interp(target, table, codes))
+
+
+def case_offsets(figures, case):
+    """Slicer offsets (mV) that the executable printed for a case, or None."""
+    names = [f"{case}_offset_{slicer}_mv" for slicer in SLICERS]
+    if not all(name in figures for name in names):
+        return None
+    return tuple(figures[name] for name in names)
+
+
+def corner_checks(corner, figures, par_path, codes, cases=MODEL_CASES + ONCE_CASES):
     """Checks against the model: trims, LMS codes, the calibration limit."""
     failures, extra = [], {}
+    trim_v = read_table(par_path, "trim_v", TRIM_CODES)
+    thr_trip_v = read_table(par_path, "thr_trip_v")
+    lms = {"tap": codes["lms_tap"], "thr": codes["lms_thr"]}
 
     def found(case, names):
         return {name: figures[f"{case}_{name}"] for name in names if f"{case}_{name}" in figures}
 
-    # Bring-up: trims at the vote crossing, tap and threshold at the LMS equilibrium
-    trims = expected_trims(par_path, OFFSETS_MV)
-    for name, target in trims.items():
-        extra[f"bringup_{name}_crossing"] = round(target, 3)
-    failures += code_failures(found("bringup", trims), trims, TRIM_TOLERANCE,
-                              f"{corner} bringup")
-    lms = {"tap": codes["lms_tap"], "thr": codes["lms_thr"]}
-    extra["bringup_lms_tap"], extra["bringup_lms_thr"] = lms["tap"], lms["thr"]
-    failures += code_failures(found("bringup", lms), lms, LMS_TOLERANCE, f"{corner} bringup")
+    # Bring-ups: trims at the vote crossing, tap and threshold at the LMS
+    # equilibrium, the threshold moved by what the error trim leaves
+    for case in (case for case in BRINGUP_CASES if case in cases):
+        what = f"{corner} {case}"
+        offsets = case_offsets(figures, case)
+        if offsets is None:
+            failures.append(f"{what}: no slicer offsets printed")
+            continue
+        # A slicer beyond the trim range must end exactly at the end code
+        trims = expected_trims(par_path, offsets)
+        thresholds = (0.0, 0.0, thr_trip_v[0])
+        for name, target in trims.items():
+            extra[f"{case}_{name}_crossing"] = round(target, 3)
+        for (name, target), offset, threshold in zip(trims.items(), offsets, thresholds):
+            tolerance = 0 if beyond_range(trim_v, offset * 1e-3, threshold) else TRIM_TOLERANCE
+            failures += code_failures(found(case, [name]), {name: target}, tolerance, what)
+        # The error slicer beyond its range sets the STATUS bit and leaves a
+        # residual that moves the threshold's equilibrium
+        error_beyond = beyond_range(trim_v, offsets[2] * 1e-3, thr_trip_v[0])
+        extra[f"{case}_error_beyond_range"] = int(error_beyond)
+        if case == "error_limit" and not error_beyond:
+            failures.append(f"{what}: {offsets[2]:g} mV lies inside the error trim range")
+        if case == "bringup" and error_beyond:
+            failures.append(f"{what}: {offsets[2]:g} mV lies beyond the error trim range")
+        bit = figures.get(f"{case}_error_limit")
+        if bit != int(error_beyond):
+            failures.append(f"{what}: error-trim limit bit {bit}, the trim table gives "
+                            f"{int(error_beyond)}")
+        target = dict(lms)
+        if error_beyond and f"{case}_trim_error" in figures:
+            trim = int(figures[f"{case}_trim_error"])
+            if -TRIM_ZERO <= trim < TRIM_CODES - TRIM_ZERO:
+                residual = offsets[2] * 1e-3 + trim_v[trim + TRIM_ZERO]
+                extra[f"{case}_residual_mv"] = round(residual * 1e3, 3)
+                target["thr"] = shifted_threshold(thr_trip_v, lms["thr"], residual)
+                extra[f"{case}_thr_expected"] = round(target["thr"], 3)
+        failures += code_failures(found(case, target), target, LMS_TOLERANCE, what)
+        extra[f"{case}_lms_tap"], extra[f"{case}_lms_thr"] = lms["tap"], lms["thr"]
 
-    # Calibration failure: a code limit must be the end the offset asks for
-    if figures.get("calfail_status") == 2:
-        limit = expected_trims(par_path, (0.0, CALFAIL_ODD_MV, 0.0))["trim_odd"]
-        extra["calfail_trim_odd_limit"] = limit
-        failures += code_failures(found("calfail", ["trim_odd"]), {"trim_odd": limit}, 0,
-                                  f"{corner} calfail")
+    # Calibration failure: the odd trim at the end that the offset asks for
+    if "calfail" in cases:
+        offsets = case_offsets(figures, "calfail")
+        if offsets is None:
+            failures.append(f"{corner} calfail: no slicer offsets printed")
+        else:
+            if not beyond_range(trim_v, offsets[1] * 1e-3):
+                failures.append(f"{corner} calfail: {offsets[1]:g} mV lies inside the trim range")
+            limit = expected_trims(par_path, offsets)["trim_odd"]
+            extra["calfail_trim_odd_limit"] = limit
+            failures += code_failures(found("calfail", ["trim_odd"]), {"trim_odd": limit}, 0,
+                                      f"{corner} calfail")
+            if figures.get("calfail_status") != 2:
+                failures.append(f"{corner} calfail: status {figures.get('calfail_status')}, not 2")
     return failures, extra
 
 
@@ -254,7 +330,7 @@ def run_corner(executable, corner, folder, once):
         raise BenchError(f"{corner}: the executable stopped with exit {done.returncode}: "
                          f"{done.stderr.strip()[-300:]}")
     figures, failed, notes = parse_output(done.stdout)
-    checks, extra = corner_checks(corner, figures, files["params"], codes)
+    checks, extra = corner_checks(corner, figures, files["params"], codes, cases)
     return figures, failed, checks, notes, extra
 
 

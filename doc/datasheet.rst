@@ -582,7 +582,10 @@ RST is asserted asynchronously and released inside the logic through two
 flops on CK875, and through two more on CK1G75 for the capture. Every output
 comes from a flop with a defined reset value, and the logic drives no reset
 toward the lane, because the lane's dividers make its own clocks. The
-sequencer starts by itself once RST is released and CK875 runs.
+sequencer starts by itself once RST is released and CK875 runs. The
+capture's data flops, the checker's history, the trim's trial code and vote
+sum and the LMS accumulators have no reset (106 flops in a Yosys synthesis
+of the RTL), because each is loaded before it is read.
 
 On every CK1G75 rising edge D[7:0] and ERR are captured. The two most recent
 captures form the 16-bit word w[15:0] on the next CK875 rising edge, with the
@@ -615,9 +618,9 @@ pready     out  1      tied high
 boost      out  3      BOOST[2:0]
 tap        out  6      TAP[5:0]
 thr        out  6      THR[5:0]
-trime      out  6      TRIME[5:0], two's complement
-trimo      out  6      TRIMO[5:0], two's complement
-trimx      out  6      TRIMX[5:0], two's complement
+trime      out  7      TRIME[6:0], two's complement
+trimo      out  7      TRIMO[6:0], two's complement
+trimx      out  7      TRIMX[6:0], two's complement
 cal        out  1      CAL
 dcocen     out  1      DCOCEN
 step       out  3      sequencer step (table in 8.4)
@@ -639,14 +642,15 @@ Address  Name     Access  Fields (reset value)
 =======  =======  ======  ==================================================
 0x00     CTRL     RW      [0] halt (0), [1] restart (self-clearing, reads 0),
                           [2] override (0)
-0x04     STATUS   RO      [2:0] step, [7:4] status, [9:8] slicer of the trim
+0x04     STATUS   RO      [2:0] step, [7:4] status, [9:8] slicer of the trim,
+                          [10] error-trim limit
 0x08     MODEL    RW      [2:0] boost, [13:8] tap, [21:16] thr (all 0)
 0x0C     OVR      RW      [2:0] boost, [13:8] tap, [21:16] thr, [24] cal,
                           [25] dcocen (all 0)
-0x10     OVRTRIM  RW      [5:0] trime, [13:8] trimo, [21:16] trimx (all 0)
+0x10     OVRTRIM  RW      [6:0] trime, [14:8] trimo, [22:16] trimx (all 0)
 0x14     CODES    RO      [2:0] boost, [13:8] tap, [21:16] thr, [24] cal,
                           [25] dcocen, as driven
-0x18     TRIMS    RO      [5:0] trime, [13:8] trimo, [21:16] trimx, as driven
+0x18     TRIMS    RO      [6:0] trime, [14:8] trimo, [22:16] trimx, as driven
 0x1C     LMS      RW      [3:0] THR_SHIFT (2), [11:8] TAP_SHIFT (3),
                           [23:16] REVERSALS (6)
 0x20     BOTH     RW      [15:0] BOTH words (6000)
@@ -660,7 +664,8 @@ With CTRL.override set, every code output is taken from OVR and OVRTRIM
 instead of the sequencer, which keeps running. MODEL must be written before
 the sequencer reaches EQUALIZE. The trims in STATUS[9:8] are numbered 0 for
 the even slicer, 1 for the odd slicer and 2 for the error slicer, and the
-field keeps its value after TRIM.
+field keeps its value after TRIM. STATUS[10] is set when the error slicer's
+final trim is -64 or +63, and it is cleared by RST and CTRL.restart only.
 
 8.4 Sequencer
 -------------
@@ -675,7 +680,7 @@ Step  Name      Codes and action                             Words
 ====  ========  ===========================================  ================
 0     RESET     all codes 0, CAL 0, DCOCEN 0                 16
 1     SETTLE    DCOCEN 1                                     2^19 exactly
-2     TRIM      CAL 1, tap and threshold 0, trim search of   3500 + 3 x 6169
+2     TRIM      CAL 1, tap and threshold 0, trim search of   3500 + 3 x 7198
                 even, odd and error slicer in turn           at VOTE = 1023
 3     EQUALIZE  CAL 0, boost, tap and threshold from MODEL,  65536 at most
                 then LMS
@@ -691,7 +696,7 @@ Code  Meaning
 ====  ======================================================================
 0     running or passed
 1     TRIM time-out, 8192 words for one slicer
-2     TRIM code limit, a final trim at -32 or +31
+2     TRIM code limit, a data slicer's final trim at -64 or +63
 3     EQUALIZE time-out, 65536 words from EQUALIZE entry
 4     threshold at 0 or 63 after convergence
 5     tap at 63 after convergence
@@ -710,19 +715,29 @@ CHKCTL only.
 ---------------
 
 TRIM raises CAL and waits 3500 words before the first vote, which covers five
-time constants of the offset loop. Each slicer is then searched in 6 trials,
-MSB first, on the offset-binary code (trim + 32), which starts at 32. Every
+time constants of the offset loop. Each slicer is then searched in 7 trials,
+MSB first, on the offset-binary code (trim + 64), which starts at 64. Every
 trial holds its code for 4 words and then votes over VOTE words. The data
 slicers give 8 samples a word and the error slicer 2. A slicer reads a one
 when its input is positive, and a higher trim code raises its trip point. A
 trial bit is therefore kept when the slicer still reads more ones than
 zeros, and cleared on a tie or a majority of zeros. The final code is the
-highest trim at which the slicer still reads a majority of ones. A final
-trim of -32 or +31 stops the sequence with status 2 as soon as that slicer
-ends. A trial takes VOTE + 5 words and a slicer 6 x (VOTE + 5) + 1, so a
-VOTE above 1359 words runs into the 8192-word time-out (status 1). The
-default of 1023 words averages the slicers' noise to well under one trim
-step.
+highest trim at which the slicer still reads a majority of ones.
+
+A data slicer's final trim of -64 or +63 stops the sequence with status 2 as
+soon as that slicer ends. The error slicer's final trim at -64 or +63 sets
+STATUS[10], and the sequence goes on to EQUALIZE, because the threshold LMS
+takes up the error slicer's remaining offset by moving its own code.
+
+A trial takes VOTE + 5 words, and a slicer's search ends 7 x (VOTE + 5) + 1
+words after its start. The next slicer starts one word later, so TRIM lasts
+3500 + 3 x (7 x (VOTE + 5) + 2) words, 25094 at the default VOTE of 1023
+(every bring-up of the logic bench in section 8.8). The time-out is 8192
+words a slicer, which leaves the default vote 995 words of margin. A VOTE of
+up to 1165 words ends within it, and 1166 words or more runs into it with
+status 1 (directed Icarus test tests/logic/seq_smoke_tb.sv, run folder
+build/logic_task/smoke). The default averages the slicers' noise to well
+under one trim step.
 
 8.6 Tap and Threshold Adaptation
 --------------------------------
@@ -745,10 +760,10 @@ A code moves by one once its accumulator reaches +2^shift or -2^shift
 saturate at 0 and 63. The threshold adapts alone until the direction of its
 steps has reversed REVERSALS times, and then tap and threshold adapt together
 for BOTH words, at the end of which the loop has converged. The codes are then
-judged: a threshold at 0 or 63 gives status 4, a trim at a limit status 2 and
-a tap at 63 status 5, in that order. A tap at 0 is a legitimate result and the
-sequence goes on to CHECK. A threshold that never reverses (for instance one
-pinned at a limit) runs into the EQUALIZE time-out.
+judged: a threshold at 0 or 63 gives status 4 and a tap at 63 status 5, in
+that order. A tap at 0 is a legitimate result and the sequence goes on to
+CHECK. A threshold that never reverses (for instance one pinned at a limit)
+runs into the EQUALIZE time-out.
 
 8.7 PRBS7
 ---------
@@ -773,38 +788,65 @@ logic reads no data, the bench feeds the transmitted PRBS7 bits and runs the
 model only from TRIM on. Two assertions on the outputs run in every case:
 SETTLE must hold DCOCEN high for at least 2^19 words before CAL first rises,
 and no trim, tap or threshold code may change within 3500 words of a change
-of CAL. Each bring-up has slicer offsets of +15, -12 and +9 mV on the even,
-odd and error slicers and must reach CHECK with status 0, end EQUALIZE on
-its condition, place every trim within one code of the model's 50 % vote
-crossing and the tap and threshold within two codes of the model's own LMS
-equilibrium, and count no error in at least 10^5 bits.
+of CAL.
 
-The bring-up at each corner's parameters is listed below, from the logic bench
-(model), with the model's own LMS equilibrium in parentheses and the model's
-50 % vote crossing of each trim.
+Every bring-up must reach CHECK with status 0, take exactly the TRIM words of
+section 8.5, end EQUALIZE on its condition, place every trim within one code
+of the model's 50 % vote crossing (exactly at the end code for a slicer
+beyond the trim range), place the tap and threshold within two codes of the
+model's own LMS equilibrium and count no error in at least 10^5 bits.
+STATUS[10] must be set exactly when the model's trim table leaves the error
+slicer's offset beyond its range, and the threshold's equilibrium is then
+moved by the offset that the trim leaves. The bring-up cases are listed
+below.
 
-=======  =====  =====  =======  ===============  =================  =====  ========  ======  ======
-Corner   Boost  Tap    THR      Trims e / o / x  Crossing           TRIM   EQUALIZE  Bits    Errors
-=======  =====  =====  =======  ===============  =================  =====  ========  ======  ======
-tt       5      2 (2)  32 (32)  9 / -8 / 6       9.2 / -7.4 / 6.1   22010  9564      100144  0
-ss_hot   5      3 (3)  34 (33)  9 / -8 / 6       9.8 / -7.9 / 6.5   22010  9554      100144  0
-ss_cold  5      2 (2)  36 (35)  11 / -9 / 7      11.2 / -8.9 / 7.4  22010  9564      100144  0
-ff_cold  4      2 (2)  28 (27)  9 / -8 / 6       10.0 / -8.1 / 6.6  22010  9564      100144  0
-=======  =====  =====  =======  ===============  =================  =====  ========  ======  ======
+============  ========  ==================  ==================================
+Case          Corners   Offsets e / o / x   STATUS[10] and error trim
+============  ========  ==================  ==================================
+bringup       all four  +15, -12, +9 mV     clear, at the vote crossing
+error_offset  all four  +15, -12, +60 mV    as the model's trim table gives
+error_limit   tt        +15, -12, +150 mV   set, trim at +63
+============  ========  ==================  ==================================
 
-The bench ran 9 cases with 0 failed checks, and the reset test found
-0 unknown output bits.
+The bring-up at each corner's parameters is listed below, from the logic
+bench (model), run folder build/logic_task/bench4 with the model tables of
+the schematic at commit 9b9a858, with the model's own LMS equilibrium in
+parentheses and the model's 50 % vote crossing of each trim.
 
-The other cases run at the tt parameters. With +100 mV on the odd slicer
-TRIM stops with status 2 and the odd trim at +31, and every register still
-reads back. Both clocks stopped and RST pulsed during TRIM and during
-EQUALIZE restart the logic from RESET, and it runs into TRIM again once the
-clocks run. A threshold held away from its equilibrium runs into the
-EQUALIZE time-out after exactly 65536 words (status 3), and the register case
-checks every reset value, read-back, override, halt and restart. The Icarus
-reset test finds no unknown output bit after reset. The logic fault
-``lms_cal_wait``, which starts the LMS without the wait after CAL falls, must
-fail the bench.
+=======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
+Corner   Boost  Tap    THR      Trims e / o / x  Crossing              TRIM   EQUALIZE  Bits    Errors
+=======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
+tt       5      2 (2)  35 (34)  16 / -14 / 9     15.9 / -13.1 / 9.0    25094  9563      100144  0
+ss_hot   4      3 (2)  34 (35)  16 / -14 / 9     16.2 / -13.3 / 9.1    25094  9604      100144  0
+ss_cold  5      2 (2)  37 (37)  18 / -16 / 10    18.9 / -15.4 / 10.7   25094  9563      100144  0
+ff_cold  4      3 (2)  30 (30)  17 / -15 / 10    17.6 / -14.4 / 10.0   25094  9563      100144  0
+=======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
+
+The error slicer at +60 mV reached CHECK with status 0 at every corner. The
+model tables of that run reach +43.4 to +53.9 mV at code -64 and -51.0 to
+-60.4 mV at code +63 over the corners, short of the 75 mV that the trim must
+reach, so at tt the error trim ended at +62 (crossing 62.1) with STATUS[10]
+clear, and at ss_hot, ss_cold and ff_cold at +63 with STATUS[10] set and
+0.8 to 9.0 mV left to the threshold, which settled at 34, 39 and 30 against
+35.1, 38.6 and 30.5 expected. With +150 mV on the error slicer at tt the
+trim ended at +63, STATUS[10] was set, 89.6 mV was left, and the threshold
+settled at 46 against 46.7 expected, with no error in 100144 bits. The bench
+ran 14 cases with 0 failed checks in 97.3 CPU seconds, and the reset test
+found 0 unknown output bits.
+
+The other cases run at the tt parameters. With +200 mV on the odd slicer,
+well beyond the trim range of every corner, TRIM stops with status 2 and the
+odd trim at +63, STATUS[9:8] names the odd slicer, STATUS[10] stays clear,
+and every register still reads back. Both clocks stopped and RST pulsed
+during TRIM and during EQUALIZE restart the logic from RESET, and it runs
+into TRIM again once the clocks run. A threshold held away from its
+equilibrium runs into the EQUALIZE time-out after exactly 65536 words
+(status 3), and the register case checks every reset value, read-back,
+override (trims -64, +63 and -5), halt and restart. The Icarus reset test
+finds no unknown output bit after reset. The logic fault ``lms_cal_wait``,
+which starts the LMS without the wait after CAL falls, must fail the bench,
+and it failed 5980 checks in a run on a patched copy of the tree (run folder
+build/logic_task/fault2_run).
 
 9 Offset and Mismatch
 =====================

@@ -125,6 +125,53 @@ acts as a resistor across n0 and the stage loses 1.6 dB at tt. DCOCEN is
 high in every mode of operation, so the lane is not affected. A test run with
 one tail for each side removed the loss. It is not applied.
 
+3.9 CAL shift of the offset loop
+--------------------------------
+
+With one preamplifier the loop gain was 7 to 20, and the residual under CAL,
+where the dump pair replaces the input pair, differed from the one in
+operation by 0.9 to 1.1 mV sigma at the gain-stage output and 1.4 to 2.7 mV
+sigma at the summer output (dcoc bench, 20 seeds). A second preamplifier
+stage raises the loop gain to 50 to 101, and a 4.0 Mohm, 6 pF filter holds
+the corner at 0.24 to 0.77 MHz. The shift is now 0.15 to 0.22 mV sigma at the
+gain-stage output and 0.23 to 0.55 mV sigma at the summer output.
+
+3.10 Loop corner spread with two stages
+---------------------------------------
+
+The corner follows the gain stage's G (1.8 at ss_hot to 3.9 at ff_cold) and
+the filter RC, which alone spread it 2.7 times. A second stage with a gm
+times load-resistor gain would have added 1.6 times and left the window.
+Both stages are biased from a constant-gm cell, so each gain is a resistor
+ratio. In the first cut the tails copied an undegenerated diode whose drain
+sat 0.1 to 0.2 V lower, and the copy ran 9 to 20 % high over the corners. The
+diode and the tails are now degenerated in the same ratio.
+
+3.11 Supply term in the bias
+----------------------------
+
+At ff_cold the bias current still ran 12 to 14 % above its ideal, because
+of the pmos mirror's drain voltages and N17's DIBL at 0.735 V. A 700 kohm
+resistor from VDD into N17's source takes 17 mV off the gate difference at
+tt, so the bias falls with the supply and rises with temperature, against G.
+The nominal corner spread fell from 3.3 to 2.6 times.
+
+3.12 Bias mismatch and diode saturation
+---------------------------------------
+
+With 32-fin bias devices the loop gain spread by 19 % over the seeds at
+ff_cold and the corner reached 1.18 MHz, because the pmos mirror's error
+passes into both tails and the degenerated loop doubles it. With 256-fin
+devices at 11 nA a fin the pmos diode sat at 2 kT/q at ss_hot. A 5.2 uA bias,
+a 256-fin diode and a 128-fin pmos pair with 0.16 V of degeneration keep both
+diodes above 3.3 kT/q, and the gain spreads by 8 to 12 % over the seeds.
+
+3.13 Bias start-up
+------------------
+
+A 40 Mohm start-up resistor left one operating point at ss_cold unsolved.
+10 Mohm, a 40 nA leak, solves every seed at every corner.
+
 4 Measurement code
 ==================
 
@@ -186,6 +233,43 @@ At the same crossing the summer tail sits at 0.115 V and loses 6.6 % of its
 current, and the tap DAC keeps 0.148 V of drain voltage and gives 4.1 % less
 than linear at code 63. The main tail, not the DAC, is the first at the edge.
 No row is missed, and the tap loop keeps 48 ps of margin.
+
+5.6 Summer offset moved with the tap code
+-----------------------------------------
+
+The complement pair that carried the unused tap current into both loads
+split it by its own mismatch and joined OUTP to OUTN when starved at high
+codes. With 20 seeds on the summer alone, its zero-input offset moved
+between tap 0 and tap 63 by 2.7 to 4.4 mV sigma (9.3 mV largest at
+ff_cold). The unused current is now drawn from the midpoint of two 1.1 kohm
+resistors between OUTP and OUTN, and the same seeds give 0.16 to 0.40 mV
+sigma (0.93 mV largest at ss_hot). The resistors cost 16 to 24 % of the
+summer's gain and 10 to 25 % of its one level.
+
+5.7 Tap-loop bench without an operating point at 1 kohm
+--------------------------------------------------------
+
+With 1 kohm midpoint resistors the dfe_loop bench found no operating point
+at ss_cold, because gmin and source stepping failed on slicer nodes. The
+deck converged at 0.9 to 0.98 and 1.02 to 1.1 kohm, and at 1 kohm with a
+nodeset on both summers' midpoint nodes. 1.1 kohm was taken, which the dump
+cells' headroom allowed.
+
+5.8 Output common mode still follows the tap code
+-------------------------------------------------
+
+Over tap codes 0, 24, 48 and 63 the summer output common mode moves by
+4.3 mV at tt, 10.6 mV at ss_hot, 5.5 mV at ss_cold and 3.7 mV at ff_cold,
+much as with the complement pair. A DAC cell's current follows its drain
+voltage by about 0.5 % for 10 mV, and its drain sits on the midpoint or on
+the tap pair's source depending on the code. At ss_hot the bit-5 cell is
+near triode at code 63 and the DAC gives about 12 % less current than at
+code 24. Cascoded DAC cells with a wider tap pair would hold the common mode
+within 2 mV. They were not built. A 10 mV move of the common mode changes
+the capacitive trim's weight by about 2 % (scaled from the 11 to 15 % for
+66 to 90 mV of design review finding Q2), and the offset bench's tap
+share, which includes it, is judged against 1 mV sigma (datasheet section
+9.2).
 
 6 Slicer and SR Latch
 =====================
@@ -625,6 +709,39 @@ When one clock phase enters precharge it kicks the other phase's summer
 output by about 1.3 mV, with the sign of its last decision, exactly at the
 other slicer's sampling instant. The offset bench measures each trip point
 with the other phase resting in both states and takes the mean.
+
+11.13 Kickback deck on six trim bits
+-----------------------------------
+
+After the trim ports widened to 7 bits, the kickback deck of the
+characterization still wired 18 trim pins into rx_dfe, and the model bench
+stopped at every corner with too few parameters for the subcircuit. The
+deck now wires 21.
+
+11.14 Error-slicer case beyond a narrow trim
+--------------------------------------------
+
+With the slicer trim as first widened to 7 bits (old unit sizes), the model's
+trim tables reached only 43 to 60 mV a side. The logic-bench case with
++60 mV on the error slicer then ended at +63 at ss_hot, ss_cold and ff_cold
+with the new error-limit STATUS bit set, while the bench expected it clear.
+The bench now takes the expected bit and the threshold's shift from the
+model's trim table. The case reached CHECK with status 0 at every corner,
+because the threshold LMS takes up the error slicer's residual.
+
+11.15 Reset-free datapath flops
+-------------------------------
+
+The capture data, the checker history, the trim's trial and vote sum and the
+LMS accumulators lost their asynchronous reset (106 flops), since each is
+written before it is read. ASAP7's only flop with a reset has set and reset
+pins, and each took a tie cell. The Icarus reset test and sequencer test
+pass and the logic bench figures are unchanged. One flow run each way gave
+4391 and 4278 cells, 4103 and 3992 routed nets, 15.3 and 10.2 CPU minutes
+of detailed routing (6 and 4 passes) and 19.3 and 14.6 CPU minutes for the
+whole flow, with timing met and no violation. Most of the saving comes from
+the router converging two passes earlier, which one pair of runs cannot
+separate from its scatter.
 
 12 Doubled Wire Loads
 =====================

@@ -39,10 +39,11 @@ KICK_LEAD     = 0.125         # the table starts UI/8 before the sampling instan
 SOURCE_SWEEP  = 1.4           # floating source, so the pads see half
 GAIN_SWEEP    = 0.4           # gain-stage input, V differential
 THR_CODES     = (0, 12, 24, 32, 40, 52, 63)
-TRIM_CODES    = (-32, -16, -1, 0, 15, 31)
+TRIM_CODES    = (-64, -32, -1, 0, 31, 63)
+TRIM_COUNT    = 128           # codes -64 to +63
 SEARCH_STEPS  = 9
 THR_RANGE     = (-0.05, 0.70)
-TRIM_RANGE    = (-0.12, 0.12)
+TRIM_RANGE    = (-0.15, 0.15)
 VERNIER_STEP  = 2.0e-12       # aperture offset added every clock period
 VERNIER_COUNT = 10            # clock periods a vernier run
 APERTURE_IN   = 0.01          # small input for the aperture, V differential
@@ -519,13 +520,14 @@ def kick_deck(env, gain_cm):
     deck += ["Cinp   inp 0 {1f*wire_scale}", "Cinn   inn 0 {1f*wire_scale}"]
     deck += clock_lines(start)
     low, high = " ".join(["lo"] * 6), " ".join(["hi"] * 6)
+    trims = " ".join(["lo"] * 7)
     for copy, thr in (("a", low), ("b", high)):
         deck += [f"Rckp{copy} ckp_src ckp{copy} 50",
                  f"Rckn{copy} ckn_src ckn{copy} 50",
                  f"Cckp{copy} ckp{copy} 0 {{3f*wire_scale}}",
                  f"Cckn{copy} ckn{copy} 0 {{3f*wire_scale}}",
                  f"Xclk{copy} ckp{copy} ckn{copy} ck0{copy} ck180{copy} vdd 0  clk_buf",
-                 f"Xd{copy} inp inn ck0{copy} ck180{copy} {low} {thr} {low} {low} {low} "
+                 f"Xd{copy} inp inn ck0{copy} ck180{copy} {low} {thr} {trims} {trims} {trims} "
                  f"de{copy} do{copy} er{copy} vbn vdd 0  rx_dfe"]
     stop = start + 6 * PERIOD
     names = ["sea", "soa", "seb", "sob", "ck0a", "ck180a", "ck0b", "ck180b"]
@@ -894,6 +896,21 @@ def interpolate_codes(codes, values, count, first=0):
     return np.interp(np.arange(first, first + count), codes[order], values[order])
 
 
+def trim_table(trim):
+    """Trim shift at every code from -64 to +63, and the trip point at code 0.
+
+    trim holds (code, trip point) pairs. The trim adds to the input, so its
+    shift is the trip point's move from code 0 with the sign reversed.
+    """
+    codes = np.array([code for code, _ in trim])
+    trips = np.array([value for _, value in trim])
+    if 0 not in codes or codes.min() > -TRIM_COUNT // 2 or codes.max() < TRIM_COUNT // 2 - 1:
+        raise CharacterizationError(f"trim probes {sorted(codes.tolist())} miss code 0 or an end")
+    zero = trips[list(codes).index(0)]
+    table = interpolate_codes(codes, -(trips - zero), TRIM_COUNT, first=-TRIM_COUNT // 2)
+    return table, zero
+
+
 # ---------------------------------------------------------------------------
 # Characterization
 # ---------------------------------------------------------------------------
@@ -1071,12 +1088,7 @@ def characterize(folder, env=None):
     figures["thr_trip_max_mv"] = 1e3 * float(trip_all.max())
     figures["thr_monotonic"] = int(np.all(np.diff(trip_all) > 0))
 
-    trim_codes = np.array([code for code, _ in trim])
-    trim_trip = np.array([value for _, value in trim])
-    zero = trim_trip[list(trim_codes).index(0)]
-    # the trim adds to the input, so its shift is the trip's move with the sign reversed
-    shift = -(trim_trip - zero)
-    trim_all = interpolate_codes(trim_codes, shift, 64, first=-32)
+    trim_all, zero = trim_table(trim)
     params["trim_v"] = " ".join(f"{value:.6e}" for value in trim_all)
     figures["trim_span_mv"] = 1e3 * float(trim_all[-1] - trim_all[0])
     figures["slicer_offset_mv"] = 1e3 * float(-zero)

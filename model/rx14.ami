@@ -25,11 +25,11 @@
             (Description "DFE tap code"))
         (thr         (Usage In) (Type Integer) (Range 32 0 63)
             (Description "Error slicer threshold code"))
-        (trim_even   (Usage In) (Type Integer) (Range 0 -32 31)
+        (trim_even   (Usage In) (Type Integer) (Range 0 -64 63)
             (Description "Even slicer trim, two's complement"))
-        (trim_odd    (Usage In) (Type Integer) (Range 0 -32 31)
+        (trim_odd    (Usage In) (Type Integer) (Range 0 -64 63)
             (Description "Odd slicer trim, two's complement"))
-        (trim_error  (Usage In) (Type Integer) (Range 0 -32 31)
+        (trim_error  (Usage In) (Type Integer) (Range 0 -64 63)
             (Description "Error slicer trim, two's complement"))
         (phase_ps    (Usage In) (Type Float)   (Range 0.0 0.0 142.857)
             (Description "Even sampling instant after time zero of the waveform, ps"))

@@ -24,9 +24,10 @@
 
 namespace {
 
-constexpr int    CODES       = 64;
+constexpr int    CODES       = 64;       // tap and threshold
 constexpr int    BOOSTS      = 8;
-constexpr int    TRIM_ZERO   = 32;
+constexpr int    TRIM_CODES  = 128;
+constexpr int    TRIM_ZERO   = 64;
 constexpr int    WORD_BITS   = 8;
 constexpr int    UI_SAMPLES  = 64;
 constexpr int    KICKS       = 32;       // kickback table, UI/16 a step over 2 UI
@@ -135,7 +136,7 @@ struct Params {
     GainStage gain;
     Summer sum;
     std::array<double, CODES> thr_trip_v;
-    std::array<double, CODES> trim_v;     // index = trim code + 32
+    std::array<double, TRIM_CODES> trim_v;    // index = trim code + 64
     double clock_delay, aperture, decision_delay;
 
     // Slicer kickback on the summer output over one clock period for a
@@ -307,7 +308,7 @@ Params read_params(const std::string &path)
     p.sum.compression = r.curve("sum_comp_in", "sum_comp_out");
     p.sum.tap_v = r.table<CODES>("sum_tap_v");
     p.thr_trip_v = r.table<CODES>("thr_trip_v");
-    p.trim_v = r.table<CODES>("trim_v");
+    p.trim_v = r.table<TRIM_CODES>("trim_v");
     p.kick_even = r.table<KICKS>("kick_even_v");
     p.kick_error = r.table<KICKS>("kick_error_v");
     p.kick_odd = r.table<KICKS>("kick_odd_v");
@@ -1199,9 +1200,11 @@ extern "C" int rx14_value(const char *param_path, const char *key, int index, do
     return guarded(message, message_size, [&] {
         Params p = read_params(param_path);
         std::string name(key);
-        auto pick = [&](const std::array<double, CODES> &table) {
-            if (index < 0 || index >= CODES)
-                throw ModelError(name + ": index " + std::to_string(index) + " is outside 0 to 63");
+        auto pick = [&](const auto &table) {
+            int last = static_cast<int>(table.size()) - 1;
+            if (index < 0 || index > last)
+                throw ModelError(name + ": index " + std::to_string(index) + " is outside 0 to "
+                                 + std::to_string(last));
             return table[index];
         };
         if (name == "ui_s") *value = p.ui;

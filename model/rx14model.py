@@ -22,8 +22,9 @@ from rx14.prbs import PERIOD, prbs7  # noqa: E402
 
 LIBRARY     = ROOT / "build" / "model" / "librx14_ami.so"
 BOOSTS      = 8
-CODES       = 64
-TRIM_ZERO   = 32
+CODES       = 64          # tap and threshold
+TRIM_CODES  = 128
+TRIM_ZERO   = 64          # index of trim code 0
 UI_SAMPLES  = 64
 WORD_BITS   = 8
 Q_1E12      = 7.03
@@ -191,6 +192,7 @@ class Model:
         self.decision_delay = self.value("decision_delay_s")
         self.tap_v = np.array([self.value("sum_tap_v", code) for code in range(CODES)])
         self.thr_trip_v = np.array([self.value("thr_trip_v", code) for code in range(CODES)])
+        self.trim_v = np.array([self.value("trim_v", index) for index in range(TRIM_CODES)])
 
     def value(self, key, index=0):
         out = ctypes.c_double()

@@ -38,33 +38,27 @@ module rx14_capture (
     logic [1:0]  pair_errors;
 
     always_ff @(posedge ck1g75 or negedge rst_1g75_n)
-        if (!rst_1g75_n) begin
-            phase_seen  <= 1'b0;
-            older_data  <= '0;
-            older_error <= 1'b0;
-            pair_data   <= '0;
-            pair_errors <= '0;
-        end else begin
-            phase_seen  <= phase;
-            older_data  <= d;
-            older_error <= err;
-            if (phase != phase_seen) begin
-                pair_data   <= {d, older_data};
-                pair_errors <= {err, older_error};
-            end
+        if (!rst_1g75_n) phase_seen <= 1'b0;
+        else             phase_seen <= phase;
+
+    // The data flops have no reset, because nothing reads the word before
+    // TRIM, long after the first edges have loaded them.
+    always_ff @(posedge ck1g75) begin
+        older_data  <= d;
+        older_error <= err;
+        if (phase != phase_seen) begin
+            pair_data   <= {d, older_data};
+            pair_errors <= {err, older_error};
         end
+    end
 
     // -----------------------------------------------------------------------
     // Word on ck875
     // -----------------------------------------------------------------------
 
-    always_ff @(posedge ck875 or negedge rst_875_n)
-        if (!rst_875_n) begin
-            word   <= '0;
-            errors <= '0;
-        end else begin
-            word   <= pair_data;
-            errors <= pair_errors;
-        end
+    always_ff @(posedge ck875) begin
+        word   <= pair_data;
+        errors <= pair_errors;
+    end
 
 endmodule

@@ -20,9 +20,9 @@ module rx14_ctrl #(
     output logic [2:0]  boost,
     output logic [5:0]  tap,
     output logic [5:0]  thr,
-    output logic [5:0]  trime,
-    output logic [5:0]  trimo,
-    output logic [5:0]  trimx,
+    output logic [6:0]  trime,
+    output logic [6:0]  trimo,
+    output logic [6:0]  trimx,
     output logic        cal,
     output logic        dcocen,
     output logic [2:0]  step,
@@ -103,15 +103,16 @@ module rx14_ctrl #(
     logic [5:0]  ovr_thr;
     logic        ovr_cal;
     logic        ovr_dcocen;
-    logic [5:0]  ovr_trime;
-    logic [5:0]  ovr_trimo;
-    logic [5:0]  ovr_trimx;
+    logic [6:0]  ovr_trime;
+    logic [6:0]  ovr_trimo;
+    logic [6:0]  ovr_trimx;
     logic [3:0]  thr_shift;
     logic [3:0]  tap_shift;
     logic [7:0]  reversals;
     logic [15:0] both_words;
     logic [11:0] vote_words;
     logic [1:0]  slicer;
+    logic        error_limit;
 
     rx14_regs registers (
         .clk         (ck875),
@@ -145,6 +146,7 @@ module rx14_ctrl #(
         .step        (step),
         .status      (status),
         .slicer      (slicer),
+        .error_limit (error_limit),
         .boost       (boost),
         .tap         (tap),
         .thr         (thr),
@@ -169,9 +171,9 @@ module rx14_ctrl #(
     logic [1:0] trim_slicer;
     logic       trim_done;
     logic       trim_limit;
-    logic [5:0] seq_trime;
-    logic [5:0] seq_trimo;
-    logic [5:0] seq_trimx;
+    logic [6:0] seq_trime;
+    logic [6:0] seq_trimo;
+    logic [6:0] seq_trimx;
     logic       lms_clear;
     logic       lms_load;
     logic       lms_run;
@@ -198,9 +200,6 @@ module rx14_ctrl #(
         .trim_slicer   (trim_slicer),
         .trim_done     (trim_done),
         .trim_limit    (trim_limit),
-        .trime         (seq_trime),
-        .trimo         (seq_trimo),
-        .trimx         (seq_trimx),
         .lms_clear     (lms_clear),
         .lms_load      (lms_load),
         .lms_run       (lms_run),
@@ -209,6 +208,7 @@ module rx14_ctrl #(
         .thr           (seq_thr),
         .step          (seq_step),
         .status        (seq_status),
+        .error_limit   (error_limit),
         .boost         (seq_boost),
         .cal           (seq_cal),
         .dcocen        (seq_dcocen),

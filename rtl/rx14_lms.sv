@@ -99,18 +99,31 @@ module rx14_lms (
 
     assign converged = phase == DONE;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            previous_last <= 1'b0;
-        else
-            previous_last <= last;
+    // Steps of each code in the phase
+    logic thr_adapts;
+    logic tap_adapts;
+
+    assign tap_adapts = run && phase == BOTH && both_count < both_words;
+    assign thr_adapts = tap_adapts || (run && phase == THRESHOLD && reversal_count < reversals);
+
+    // The previous bit and the accumulators have no reset: EQUALIZE loads
+    // the codes and clears the accumulators before its first step.
+    always_ff @(posedge clk)
+        previous_last <= last;
+
+    always_ff @(posedge clk)
+        if (load) begin
+            thr_acc <= '0;
+            tap_acc <= '0;
+        end else begin
+            if (thr_adapts) thr_acc <= thr_up || thr_down ? '0 : thr_sum;
+            if (tap_adapts) tap_acc <= tap_up || tap_down ? '0 : tap_sum;
+        end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             tap             <= '0;
             thr             <= '0;
-            thr_acc         <= '0;
-            tap_acc         <= '0;
             phase           <= THRESHOLD;
             direction_up    <= 1'b0;
             direction_known <= 1'b0;
@@ -119,42 +132,36 @@ module rx14_lms (
         end else if (clear || load) begin
             tap             <= load ? model_tap : 6'd0;
             thr             <= load ? model_thr : 6'd0;
-            thr_acc         <= '0;
-            tap_acc         <= '0;
             phase           <= THRESHOLD;
             direction_up    <= 1'b0;
             direction_known <= 1'b0;
             reversal_count  <= '0;
             both_count      <= '0;
-        end else if (run)
-            case (phase)
-                THRESHOLD:
-                    if (reversal_count >= reversals)
-                        phase <= BOTH;
-                    else begin
-                        thr     <= move(thr, thr_up, thr_down);
-                        thr_acc <= thr_up || thr_down ? '0 : thr_sum;
-                        if (thr_up || thr_down) begin
+        end else begin
+            if (thr_adapts) thr <= move(thr, thr_up, thr_down);
+            if (tap_adapts) tap <= move(tap, tap_up, tap_down);
+
+            if (run)
+                case (phase)
+                    THRESHOLD:
+                        if (reversal_count >= reversals)
+                            phase <= BOTH;
+                        else if (thr_up || thr_down) begin
                             if (direction_known && direction_up != thr_up &&
                                 reversal_count != 8'hFF)
                                 reversal_count <= reversal_count + 8'd1;
                             direction_up    <= thr_up;
                             direction_known <= 1'b1;
                         end
-                    end
 
-                BOTH:
-                    if (both_count >= both_words)
-                        phase <= DONE;
-                    else begin
-                        thr        <= move(thr, thr_up, thr_down);
-                        thr_acc    <= thr_up || thr_down ? '0 : thr_sum;
-                        tap        <= move(tap, tap_up, tap_down);
-                        tap_acc    <= tap_up || tap_down ? '0 : tap_sum;
-                        both_count <= both_count + 16'd1;
-                    end
+                    BOTH:
+                        if (both_count >= both_words)
+                            phase <= DONE;
+                        else
+                            both_count <= both_count + 16'd1;
 
-                default: ;
-            endcase
+                    default: ;
+                endcase
+        end
 
 endmodule

@@ -34,20 +34,20 @@ module rx14_prbs7_check (
     assign errors_sum = {1'b0, errors} + {28'd0, mismatch_count};
     assign bits_sum   = {1'b0, bits} + 33'd16;
 
+    // The history is loaded every word and read only while counting
+    always_ff @(posedge clk)
+        history <= word[WORD_BITS-1:WORD_BITS-7];
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            history <= '0;
-            errors  <= '0;
-            bits    <= '0;
-        end else begin
-            history <= word[WORD_BITS-1:WORD_BITS-7];
-            if (clear) begin
-                errors <= '0;
-                bits   <= '0;
-            end else if (enable) begin
-                errors <= errors_sum[32] ? '1 : errors_sum[31:0];
-                bits   <= bits_sum[32]   ? '1 : bits_sum[31:0];
-            end
+            errors <= '0;
+            bits   <= '0;
+        end else if (clear) begin
+            errors <= '0;
+            bits   <= '0;
+        end else if (enable) begin
+            errors <= errors_sum[32] ? '1 : errors_sum[31:0];
+            bits   <= bits_sum[32]   ? '1 : bits_sum[31:0];
         end
 
 endmodule

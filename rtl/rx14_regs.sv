@@ -26,9 +26,9 @@ module rx14_regs (
     output logic [5:0]  ovr_thr,
     output logic        ovr_cal,
     output logic        ovr_dcocen,
-    output logic [5:0]  ovr_trime,
-    output logic [5:0]  ovr_trimo,
-    output logic [5:0]  ovr_trimx,
+    output logic [6:0]  ovr_trime,
+    output logic [6:0]  ovr_trimo,
+    output logic [6:0]  ovr_trimx,
     output logic [3:0]  thr_shift,
     output logic [3:0]  tap_shift,
     output logic [7:0]  reversals,
@@ -40,14 +40,15 @@ module rx14_regs (
     input  logic [2:0]  step,
     input  logic [3:0]  status,
     input  logic [1:0]  slicer,
+    input  logic        error_limit,
     input  logic [2:0]  boost,
     input  logic [5:0]  tap,
     input  logic [5:0]  thr,
     input  logic        cal,
     input  logic        dcocen,
-    input  logic [5:0]  trime,
-    input  logic [5:0]  trimo,
-    input  logic [5:0]  trimx,
+    input  logic [6:0]  trime,
+    input  logic [6:0]  trimo,
+    input  logic [6:0]  trimx,
     input  logic [31:0] error_count,
     input  logic [31:0] bit_count
 );
@@ -84,8 +85,7 @@ module rx14_regs (
 
     // Byte-lane bits of the address and unused data bits
     logic unused_bus;
-    assign unused_bus = &{1'b0, paddr[1:0], pwdata[31:26], pwdata[23:22], pwdata[15:14],
-                          pwdata[7:6]};
+    assign unused_bus = &{1'b0, paddr[1:0], pwdata[31:26]};
 
     // -----------------------------------------------------------------------
     // Writes
@@ -134,9 +134,9 @@ module rx14_regs (
                         ovr_dcocen <= pwdata[25];
                     end
                     OVRTRIM: begin
-                        ovr_trime <= pwdata[5:0];
-                        ovr_trimo <= pwdata[13:8];
-                        ovr_trimx <= pwdata[21:16];
+                        ovr_trime <= pwdata[6:0];
+                        ovr_trimo <= pwdata[14:8];
+                        ovr_trimx <= pwdata[22:16];
                     end
                     LMS: begin
                         thr_shift <= pwdata[3:0];
@@ -162,13 +162,13 @@ module rx14_regs (
     always_comb
         case (index)
             CTRL:    read_data = {29'd0, override, 1'b0, halt};
-            STATUS:  read_data = {22'd0, slicer, status, 1'b0, step};
+            STATUS:  read_data = {21'd0, error_limit, slicer, status, 1'b0, step};
             MODEL:   read_data = {10'd0, model_thr, 2'd0, model_tap, 5'd0, model_boost};
             OVR:     read_data = {6'd0, ovr_dcocen, ovr_cal, 2'd0, ovr_thr, 2'd0, ovr_tap,
                                   5'd0, ovr_boost};
-            OVRTRIM: read_data = {10'd0, ovr_trimx, 2'd0, ovr_trimo, 2'd0, ovr_trime};
+            OVRTRIM: read_data = {9'd0, ovr_trimx, 1'd0, ovr_trimo, 1'd0, ovr_trime};
             CODES:   read_data = {6'd0, dcocen, cal, 2'd0, thr, 2'd0, tap, 5'd0, boost};
-            TRIMS:   read_data = {10'd0, trimx, 2'd0, trimo, 2'd0, trime};
+            TRIMS:   read_data = {9'd0, trimx, 1'd0, trimo, 1'd0, trime};
             LMS:     read_data = {8'd0, reversals, 4'd0, tap_shift, 4'd0, thr_shift};
             BOTH:    read_data = {16'd0, both_words};
             VOTE:    read_data = {20'd0, vote_words};

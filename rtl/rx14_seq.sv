@@ -18,9 +18,6 @@ module rx14_seq #(
     output logic [1:0] trim_slicer,
     input  logic       trim_done,
     input  logic       trim_limit,
-    input  logic [5:0] trime,
-    input  logic [5:0] trimo,
-    input  logic [5:0] trimx,
 
     // LMS
     output logic       lms_clear,
@@ -33,6 +30,7 @@ module rx14_seq #(
     // state and codes
     output logic [2:0] step,
     output logic [3:0] status,
+    output logic       error_limit,
     output logic [2:0] boost,
     output logic       cal,
     output logic       dcocen,
@@ -43,6 +41,8 @@ module rx14_seq #(
     // Counts
     // -----------------------------------------------------------------------
 
+    // A slicer's search ends 7 x (VOTE + 5) + 1 words after its start, so
+    // VOTE of 1165 words or fewer ends within the trim time-out.
     localparam int unsigned RESET_WORDS      = 16;
     localparam int unsigned CAL_WAIT         = 3500;
     localparam int unsigned TRIM_TIMEOUT     = 8192;
@@ -76,7 +76,7 @@ module rx14_seq #(
     localparam logic [3:0] TAP_LIMIT         = 4'd5;
     localparam logic [3:0] HALTED            = 4'd6;
 
-    localparam logic [1:0] LAST_SLICER = 2'd2;
+    localparam logic [1:0] ERROR_SLICER = 2'd2;
 
     // -----------------------------------------------------------------------
     // Next state
@@ -90,27 +90,23 @@ module rx14_seq #(
     logic                  waiting_next;
     logic [1:0]            slicer_next;
     logic                  start_next;
-    logic                  trims_at_limit;
-
-    function automatic logic at_limit(input logic [5:0] code);
-        return code == 6'b100000 || code == 6'b011111;
-    endfunction
-
-    assign trims_at_limit = at_limit(trime) || at_limit(trimo) || at_limit(trimx);
+    logic                  error_limit_next;
 
     always_comb begin
-        step_next    = step;
-        status_next  = status;
-        count_next   = count + COUNT_BITS'(1);
-        waiting_next = waiting;
-        slicer_next  = trim_slicer;
-        start_next   = 1'b0;
+        step_next        = step;
+        status_next      = status;
+        count_next       = count + COUNT_BITS'(1);
+        waiting_next     = waiting;
+        slicer_next      = trim_slicer;
+        start_next       = 1'b0;
+        error_limit_next = error_limit;
 
         if (restart) begin
-            step_next   = RESET;
-            status_next = RUNNING;
-            count_next  = '0;
-            slicer_next = '0;
+            step_next        = RESET;
+            status_next      = RUNNING;
+            count_next       = '0;
+            slicer_next      = '0;
+            error_limit_next = 1'b0;
         end else if (halt && step != STOP) begin
             step_next   = STOP;
             status_next = HALTED;
@@ -139,12 +135,15 @@ module rx14_seq #(
                         end
                     end else if (trim_done) begin
                         count_next = '0;
-                        if (trim_limit) begin
+                        // The threshold LMS absorbs the error slicer's
+                        // offset, so its trim at a limit is only reported.
+                        if (trim_slicer == ERROR_SLICER) begin
+                            step_next        = EQUALIZE;
+                            error_limit_next = trim_limit;
+                        end else if (trim_limit) begin
                             step_next   = STOP;
                             status_next = TRIM_LIMIT;
-                        end else if (trim_slicer == LAST_SLICER)
-                            step_next = EQUALIZE;
-                        else begin
+                        end else begin
                             slicer_next = trim_slicer + 2'd1;
                             start_next  = 1'b1;
                         end
@@ -159,9 +158,6 @@ module rx14_seq #(
                         if (thr == 6'd0 || thr == 6'd63) begin
                             step_next   = STOP;
                             status_next = THR_LIMIT;
-                        end else if (trims_at_limit) begin
-                            step_next   = STOP;
-                            status_next = TRIM_LIMIT;
                         end else if (tap == 6'd63) begin
                             step_next   = STOP;
                             status_next = TAP_LIMIT;
@@ -191,6 +187,7 @@ module rx14_seq #(
             waiting     <= 1'b0;
             trim_slicer <= '0;
             trim_start  <= 1'b0;
+            error_limit <= 1'b0;
             boost       <= '0;
             cal         <= 1'b0;
             dcocen      <= 1'b0;
@@ -201,6 +198,7 @@ module rx14_seq #(
             waiting     <= waiting_next;
             trim_slicer <= slicer_next;
             trim_start  <= start_next;
+            error_limit <= error_limit_next;
 
             // Codes follow the step entered and hold in STOP
             case (step_next)

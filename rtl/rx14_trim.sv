@@ -12,9 +12,9 @@ module rx14_trim (
     input  logic [11:0] vote_words,
     input  logic [15:0] word,
     input  logic [1:0]  errors,
-    output logic [5:0]  trime,
-    output logic [5:0]  trimo,
-    output logic [5:0]  trimx,
+    output logic [6:0]  trime,
+    output logic [6:0]  trimo,
+    output logic [6:0]  trimx,
     output logic        done,
     output logic        limit
 );
@@ -25,7 +25,7 @@ module rx14_trim (
     localparam logic [1:0] ODD   = 2'd1;
     localparam logic [1:0] ERROR = 2'd2;
 
-    localparam logic [5:0] MIDDLE = 6'b100000;
+    localparam logic [6:0] MIDDLE = 7'b1000000;
 
     typedef enum logic [1:0] {IDLE, HOLD, VOTE} state_t;
 
@@ -63,27 +63,27 @@ module rx14_trim (
     // Search
     // -----------------------------------------------------------------------
 
-    // Codes are searched in offset binary (code + 32) and driven in two's
+    // Codes are searched in offset binary (code + 64) and driven in two's
     // complement, which differ in the MSB alone.
     state_t             state;
     logic [2:0]         position;
-    logic [5:0]         trial;
+    logic [6:0]         trial;
     logic [11:0]        count;
     logic signed [15:0] balance;
-    logic [5:0]         result;
-    logic [5:0]         next_trial;
+    logic [6:0]         result;
+    logic [6:0]         next_trial;
 
     // A higher code raises the trip point, so a trial that still reads more
     // ones than zeros keeps its bit.
     always_comb begin
-        result     = balance > 0 ? trial : trial & ~(6'd1 << position);
-        next_trial = position == 3'd0 ? result : result | (6'd1 << (position - 3'd1));
+        result     = balance > 0 ? trial : trial & ~(7'd1 << position);
+        next_trial = position == 3'd0 ? result : result | (7'd1 << (position - 3'd1));
     end
 
     // Code load
     logic       load;
     logic [1:0] load_slicer;
-    logic [5:0] load_code;
+    logic [6:0] load_code;
 
     always_comb begin
         load        = 1'b0;
@@ -118,18 +118,14 @@ module rx14_trim (
             state    <= IDLE;
             target   <= EVEN;
             position <= '0;
-            trial    <= '0;
             count    <= '0;
-            balance  <= '0;
             done     <= 1'b0;
             limit    <= 1'b0;
         end else if (clear) begin
             state    <= IDLE;
             target   <= EVEN;
             position <= '0;
-            trial    <= '0;
             count    <= '0;
-            balance  <= '0;
             done     <= 1'b0;
             limit    <= 1'b0;
         end else begin
@@ -138,39 +134,48 @@ module rx14_trim (
                 if (start) begin
                     state    <= HOLD;
                     target   <= slicer;
-                    position <= 3'd5;
-                    trial    <= MIDDLE;
+                    position <= 3'd6;
                     count    <= '0;
                     limit    <= 1'b0;
                 end else
                     case (state)
                         HOLD:
                             if (count == 12'(HOLD_WORDS - 1)) begin
-                                state   <= VOTE;
-                                count   <= '0;
-                                balance <= '0;
+                                state <= VOTE;
+                                count <= '0;
                             end else
                                 count <= count + 12'd1;
 
                         VOTE:
                             if (count >= vote_words) begin
-                                trial <= next_trial;
                                 count <= '0;
                                 if (position == 3'd0) begin
                                     state <= IDLE;
                                     done  <= 1'b1;
-                                    limit <= result == 6'd0 || result == 6'd63;
+                                    limit <= result == 7'd0 || result == 7'd127;
                                 end else begin
                                     state    <= HOLD;
                                     position <= position - 3'd1;
                                 end
-                            end else begin
-                                balance <= balance + 16'(delta);
-                                count   <= count + 12'd1;
-                            end
+                            end else
+                                count <= count + 12'd1;
 
                         default: ;
                     endcase
         end
+
+    // The trial code and the vote have no reset: a start loads the first,
+    // and the hold ahead of every vote clears the second.
+    always_ff @(posedge clk)
+        if (run)
+            if (start)
+                trial <= MIDDLE;
+            else if (state == HOLD)
+                balance <= '0;
+            else if (state == VOTE)
+                if (count >= vote_words)
+                    trial <= next_trial;
+                else
+                    balance <= balance + 16'(delta);
 
 endmodule

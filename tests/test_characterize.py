@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_characterize.py  Crossing search of the large-signal latency
+# test_characterize.py  Latency crossing search and trim table
 # ---------------------------------------------------------------------------
 
 import os
@@ -78,3 +78,49 @@ def test_stopped_deck_without_a_coarser_step_fails(tmp_path, monkeypatch):
     deck = ["* deck", ".control", "tran 0.5p 1n 0 1p", ".endc", ".end"]
     with pytest.raises(characterize.CharacterizationError, match="collapsed"):
         characterize.run_deck(tmp_path, "kick", deck)
+
+
+# ---------------------------------------------------------------------------
+# Trim table
+# ---------------------------------------------------------------------------
+
+def probed(trip_of_code):
+    return [(code, trip_of_code(code)) for code in characterize.TRIM_CODES]
+
+
+def test_trim_probes_cover_both_ends_and_zero():
+    codes = characterize.TRIM_CODES
+    assert min(codes) == -64 and max(codes) == 63 and 0 in codes and -1 in codes
+    assert len(codes) <= 7
+
+
+def test_trim_table_of_a_linear_trim():
+    # The trip point rises 1.5 mV a code from +4 mV at code 0, so the trim
+    # takes 1.5 mV a code off the input.
+    table, zero = characterize.trim_table(probed(lambda code: 4e-3 + 1.5e-3 * code))
+    assert zero == pytest.approx(4e-3)
+    assert table.size == 128
+    assert table[0] == pytest.approx(96e-3)
+    assert table[64] == pytest.approx(0.0)
+    assert table[63] == pytest.approx(1.5e-3)
+    assert table[127] == pytest.approx(-94.5e-3)
+    assert np.allclose(np.diff(table), -1.5e-3)
+
+
+def test_trim_table_keeps_unequal_halves_in_both_orders():
+    # A steeper negative half: 2 mV a code below zero, 1 mV above
+    def trip(code):
+        return 2e-3 * code if code < 0 else 1e-3 * code
+    for pairs in (probed(trip), probed(trip)[::-1]):
+        table, _ = characterize.trim_table(pairs)
+        assert table[0] == pytest.approx(128e-3)
+        assert table[127] == pytest.approx(-63e-3)
+        assert table[64 - 32] == pytest.approx(64e-3)
+        assert table[64 + 31] == pytest.approx(-31e-3)
+
+
+@pytest.mark.parametrize("codes", [(-32, -16, -1, 0, 15, 31), (-64, -32, -1, 31, 63),
+                                   (-63, -1, 0, 63)])
+def test_trim_table_refuses_probes_missing_an_end_or_zero(codes):
+    with pytest.raises(characterize.CharacterizationError, match="miss code 0 or an end"):
+        characterize.trim_table([(code, 1e-3 * code) for code in codes])

@@ -20,6 +20,7 @@ thr = 33
 trim_even = -1
 trim_odd = 0
 trim_error = 3
+error_limit = 0
 status = 0
 step = 4
 check_bits = 100016
@@ -52,6 +53,31 @@ def test_repeated_code_fails():
 def test_empty_output_fails():
     with pytest.raises(ValueError):
         lane.read_logic("")
+
+
+@pytest.mark.parametrize("name, value", [("trim_even", -64), ("trim_odd", 63), ("trim_error", 63),
+                                         ("trim_error", -64), ("error_limit", 1)])
+def test_seven_bit_trims_at_their_ends_are_read(name, value):
+    line = next(line for line in GOOD.splitlines() if line.startswith(name + " "))
+    assert lane.read_logic(GOOD.replace(line, f"{name} = {value}"))[name] == value
+
+
+@pytest.mark.parametrize("name, value", [("trim_even", 64), ("trim_odd", -65), ("trim_error", 127),
+                                         ("tap", 64), ("thr", -1), ("boost", 8),
+                                         ("error_limit", 2)])
+def test_code_outside_its_range_fails(name, value):
+    line = next(line for line in GOOD.splitlines() if line.startswith(name + " "))
+    with pytest.raises(ValueError, match=f"{name} = {value}, outside"):
+        lane.read_logic(GOOD.replace(line, f"{name} = {value}"))
+
+
+def test_trims_drive_seven_bits_of_each_port():
+    settings = dict(lane.SETTINGS, trime=-64, trimo=63, trimx=-1)
+    lines = lane.code_sources(settings)
+    for name, bits in (("TRIME", "0000001"), ("TRIMO", "1111110"), ("TRIMX", "1111111")):
+        found = "".join("1" if f"{{1*vdd}}" in line else "0"
+                        for line in lines if line.startswith(f"V{name}"))
+        assert found == bits
 
 
 FAKE_NGSPICE = """#!/bin/sh

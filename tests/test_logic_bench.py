@@ -39,7 +39,8 @@ def run_figures():
 def test_output_is_read_whole():
     figures, failed, notes = logic.parse_output(run_text("logic_run.txt"))
     assert figures["bringup_trim_odd"] == -8
-    assert figures["failures"] == 0 and figures["cases"] == 3
+    assert figures["error_limit_trim_error"] == 63
+    assert figures["failures"] == 0 and figures["cases"] == 5
     assert failed == [] and len(notes) == 1
 
 
@@ -66,7 +67,7 @@ def test_empty_output_is_refused():
 
 @pytest.mark.parametrize("change, reason", [
     (("bringup_failures = 0", "bringup_failures = 1"), "add to"),
-    (("cases = 3", "cases = 4"), "cases report"),
+    (("cases = 5", "cases = 4"), "cases report"),
     (("bringup_tap = 3", "bringup_tap = 3\nbringup_tap = 4"), "twice"),
     (("bringup_tap = 3", "fail: bringup: tap 3"), "0 failures"),
     (("bringup_thr = 31", "bringup_thr = thirty-one"), "cannot be parsed"),
@@ -103,13 +104,17 @@ def test_codes_file_faults_are_refused(tmp_path):
 
 
 def test_table_faults_are_refused(tmp_path):
-    assert logic.read_table(TABLES, "trim_v")[32] == 0.0
+    trim_v = logic.read_table(TABLES, "trim_v", logic.TRIM_CODES)
+    assert trim_v[64] == 0.0 and trim_v[0] == pytest.approx(0.096)
+    assert trim_v[127] == pytest.approx(-0.0945)
+    with pytest.raises(logic.BenchError, match="128 values, not 64"):
+        logic.read_table(TABLES, "trim_v")
     with pytest.raises(logic.BenchError, match="no sum_tap_v"):
         logic.read_table(TABLES, "sum_tap_v")
     short = tmp_path / "short.par"
     short.write_text("trim_v = 0.01 0.0 -0.01\n")
     with pytest.raises(logic.BenchError, match="3 values"):
-        logic.read_table(short, "trim_v")
+        logic.read_table(short, "trim_v", logic.TRIM_CODES)
 
 
 # ---------------------------------------------------------------------------
@@ -117,7 +122,7 @@ def test_table_faults_are_refused(tmp_path):
 # ---------------------------------------------------------------------------
 
 def falling_table():
-    return -STEP_V * (np.arange(64) - 32)
+    return -STEP_V * (np.arange(128) - 64)
 
 
 @pytest.mark.parametrize("offset_mv, code", [(15.0, 10.0), (-12.0, -8.0), (3.75, 2.5),
@@ -137,8 +142,40 @@ def test_crossing_against_a_threshold():
 
 
 def test_crossing_beyond_the_range_is_the_end_code():
-    assert logic.vote_crossing(falling_table(), 0.1) == 31
-    assert logic.vote_crossing(falling_table(), -0.1) == -32
+    assert logic.vote_crossing(falling_table(), 0.1) == 63
+    assert logic.vote_crossing(falling_table(), -0.1) == -64
+    assert logic.vote_crossing(-falling_table(), 0.1) == -64
+    assert logic.vote_crossing(-falling_table(), -0.1) == 63
+
+
+def test_crossing_near_the_ends_of_the_range():
+    assert logic.vote_crossing(falling_table(), 93e-3) == pytest.approx(62.0)
+    assert logic.vote_crossing(falling_table(), -94.5e-3) == pytest.approx(-63.0)
+
+
+def test_crossing_refuses_a_64_code_table():
+    with pytest.raises(logic.BenchError, match="64 codes, not 128"):
+        logic.vote_crossing(falling_table()[32:96], 0.0)
+
+
+@pytest.mark.parametrize("offset_mv, beyond", [(94.0, False), (97.0, True), (-95.0, False),
+                                               (-97.0, True), (0.0, False)])
+def test_beyond_range(offset_mv, beyond):
+    # The table spans +96 mV (code -64) to -94.5 mV (code 63)
+    assert logic.beyond_range(falling_table(), offset_mv * 1e-3) is beyond
+
+
+@pytest.mark.parametrize("thr, residual_mv, code", [(31, 0.0, 31.0), (31, 55.5, 42.1),
+                                                    (31, -20.0, 27.0), (10, 500.0, 63.0),
+                                                    (10, -500.0, 0.0)])
+def test_threshold_moved_by_the_residual(thr, residual_mv, code):
+    thr_trip_v = logic.read_table(TABLES, "thr_trip_v")
+    assert logic.shifted_threshold(thr_trip_v, thr, residual_mv * 1e-3) == pytest.approx(code)
+
+
+def test_threshold_table_must_rise():
+    with pytest.raises(logic.BenchError, match="does not rise"):
+        logic.shifted_threshold(np.array([0.0, 0.01, 0.01, 0.02]), 1, 0.0)
 
 
 def test_expected_trims_from_a_parameter_file():
@@ -168,12 +205,19 @@ def test_missing_figure_is_a_failure():
     assert "no tap" in logic.code_failures({}, {"tap": 3}, 2, "x")[0]
 
 
+CHECKED = ("bringup", "error_offset", "error_limit", "calfail")
+
+
 def test_corner_checks_pass_on_the_expected_codes():
     codes = logic.read_codes(CASES / "logic_codes.txt")
-    failures, extra = logic.corner_checks("tt", run_figures(), TABLES, codes)
+    failures, extra = logic.corner_checks("tt", run_figures(), TABLES, codes, CHECKED)
     assert failures == []
     assert extra["bringup_trim_even_crossing"] == pytest.approx(10.0)
-    assert extra["calfail_trim_odd_limit"] == 31
+    assert extra["error_offset_trim_error_crossing"] == pytest.approx(38.0)
+    assert extra["error_limit_trim_error_crossing"] == 63
+    assert extra["error_limit_residual_mv"] == pytest.approx(55.5)
+    assert extra["error_limit_thr_expected"] == pytest.approx(42.1)
+    assert extra["calfail_trim_odd_limit"] == 63
 
 
 @pytest.mark.parametrize("name, value, words", [
@@ -181,14 +225,46 @@ def test_corner_checks_pass_on_the_expected_codes():
     ("bringup_thr", 28, "thr 28"),
     ("bringup_trim_even", -10, "trim_even -10"),
     ("bringup_trim_error", 6, "trim_error 6"),
-    ("calfail_trim_odd", -32, "trim_odd -32"),
+    ("error_offset_trim_error", 36, "trim_error 36"),
+    ("error_offset_thr", 34, "thr 34"),
+    ("error_limit_trim_error", 62, "trim_error 62"),
+    ("error_limit_thr", 31, "thr 31"),
+    ("error_limit_thr", 45, "thr 45"),
+    ("calfail_trim_odd", -64, "trim_odd -64"),
+    ("calfail_trim_odd", 62, "trim_odd 62"),
+    ("calfail_status", 1, "status 1"),
 ])
 def test_corner_checks_catch_a_wrong_code(name, value, words):
     codes = logic.read_codes(CASES / "logic_codes.txt")
     figures = run_figures()
     figures[name] = value
-    failures, _ = logic.corner_checks("tt", figures, TABLES, codes)
+    failures, _ = logic.corner_checks("tt", figures, TABLES, codes, CHECKED)
     assert len(failures) == 1 and words in failures[0]
+
+
+@pytest.mark.parametrize("case, offset_mv, words", [
+    ("bringup", 150.0, "beyond the error trim range"),
+    ("error_offset", 150.0, "the trim table gives 1"),
+    ("error_limit", 60.0, "inside the error trim range"),
+    ("error_limit", 60.0, "the trim table gives 0"),
+    ("calfail", 50.0, "inside the trim range"),
+])
+def test_corner_checks_need_each_offset_on_its_side_of_the_range(case, offset_mv, words):
+    codes = logic.read_codes(CASES / "logic_codes.txt")
+    figures = run_figures()
+    slicer = "odd" if case == "calfail" else "error"
+    figures[f"{case}_offset_{slicer}_mv"] = offset_mv
+    failures, _ = logic.corner_checks("tt", figures, TABLES, codes, CHECKED)
+    assert any(words in failure for failure in failures)
+
+
+@pytest.mark.parametrize("case", CHECKED)
+def test_corner_checks_fail_without_a_case(case):
+    codes = logic.read_codes(CASES / "logic_codes.txt")
+    figures = {name: value for name, value in run_figures().items()
+               if not name.startswith(case + "_")}
+    failures, _ = logic.corner_checks("tt", figures, TABLES, codes, CHECKED)
+    assert failures and all(case in failure for failure in failures)
 
 
 # ---------------------------------------------------------------------------
@@ -215,7 +291,7 @@ def case_dir(tmp_path, monkeypatch):
 def test_corner_run_reads_the_executable(tmp_path, case_dir):
     program = stand_in(tmp_path / "bench", f"cat {CASES / 'logic_run.txt'}")
     figures, failed, checks, _, _ = logic.run_corner(program, "tt", tmp_path, once=True)
-    assert figures["cases"] == 3 and failed == [] and checks == []
+    assert figures["cases"] == 5 and failed == [] and checks == []
 
 
 def test_corner_run_fails_on_a_crash(tmp_path, case_dir):
@@ -251,3 +327,29 @@ def test_missing_reset_test_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "RESET_TEST", tmp_path / "absent.sh")
     with pytest.raises(logic.BenchError, match="missing"):
         logic.run_reset_test(tmp_path)
+
+
+
+def test_error_offset_beyond_a_narrow_range_moves_the_threshold(tmp_path):
+    # The trim table scaled to 0.45 mV a code ends at -28.35 mV, so +60 mV
+    # on the error slicer lies beyond it: the bit must be set, the trim at
+    # 63, and the threshold must rise by the 31.65 mV left, to code 37.33.
+    codes = logic.read_codes(CASES / "logic_codes.txt")
+    text = TABLES.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("trim_v"))
+    scaled = 0.3 * logic.read_table(TABLES, "trim_v", logic.TRIM_CODES)
+    table = tmp_path / "narrow.par"
+    table.write_text(text.replace(line, "trim_v = " + " ".join(f"{v:.7g}" for v in scaled)))
+    figures = run_figures()
+    figures.update(error_offset_trim_even=33, error_offset_trim_odd=-27,
+                   error_offset_trim_error=63, error_offset_error_limit=1, error_offset_thr=37)
+    failures, extra = logic.corner_checks("tt", figures, table, codes, ("error_offset",))
+    assert failures == []
+    assert extra["error_offset_error_beyond_range"] == 1
+    assert extra["error_offset_residual_mv"] == pytest.approx(31.65)
+    assert extra["error_offset_thr_expected"] == pytest.approx(37.33)
+    for wrong in ({"error_offset_error_limit": 0}, {"error_offset_thr": 34},
+                  {"error_offset_trim_error": 62}):
+        failures, _ = logic.corner_checks("tt", dict(figures, **wrong), table, codes,
+                                          ("error_offset",))
+        assert len(failures) == 1

@@ -41,6 +41,8 @@ def test_ami_file_parses():
     assert reserved["GetWave_Exists"].pvalue is True
     assert reserved["Max_Init_Aggressors"].pvalue == 0
     assert set(rm.ami_params(UNITY, rm.Codes())) - {"root_name"} == set(specific)
+    for name in ("trim_even", "trim_odd", "trim_error"):
+        assert (specific[name].pmin, specific[name].pmax, specific[name].pvalue) == (-64, 63, 0)
 
 
 def test_ibis_file_names_the_library():
@@ -93,3 +95,16 @@ def test_init_refuses_missing_parameter_file(tmp_path):
 def test_init_refuses_bad_code():
     with pytest.raises(rm.ModelError, match="boost code 9"):
         rm.ami_model(UNITY, rm.Codes(boost=9), ideal_channel(), DT, UI)
+
+
+@pytest.mark.parametrize("codes, accepted", [(rm.Codes(trim_error=-64), True),
+                                             (rm.Codes(trim_odd=63), True),
+                                             (rm.Codes(trim_even=-65), False),
+                                             (rm.Codes(trim_error=64), False)])
+def test_init_takes_trims_from_minus_64_to_63(codes, accepted):
+    if accepted:
+        model = rm.ami_model(UNITY, codes, ideal_channel(), DT, UI)
+        assert model.msg.startswith(b"rx14: corner unity")
+    else:
+        with pytest.raises(rm.ModelError, match="code (-65|64) is outside -64 to 63"):
+            rm.ami_model(UNITY, codes, ideal_channel(), DT, UI)

@@ -258,8 +258,57 @@ def test_unknown_key_fails(tmp_path):
 def test_code_out_of_range_fails(unity):
     with pytest.raises(rm.ModelError, match="tap code 64"):
         unity.run(np.zeros(100), rm.Codes(tap=64), 0.0)
-    with pytest.raises(rm.ModelError, match="trim_odd code -33"):
-        unity.run(np.zeros(100), rm.Codes(trim_odd=-33), 0.0)
+    with pytest.raises(rm.ModelError, match="trim_odd code -65 is outside -64 to 63"):
+        unity.run(np.zeros(100), rm.Codes(trim_odd=-65), 0.0)
+    with pytest.raises(rm.ModelError, match="trim_even code 64 is outside -64 to 63"):
+        unity.run(np.zeros(100), rm.Codes(trim_even=64), 0.0)
+    with rm.WordModel(UNITY, PULSE) as word:
+        with pytest.raises(rm.ModelError, match="trim_error code 64"):
+            word.codes(rm.Codes(trim_error=64), 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Trim table of 128 codes
+# ---------------------------------------------------------------------------
+
+def test_trim_table_runs_from_code_minus_64_to_63(unity):
+    assert unity.trim_v.size == rm.TRIM_CODES == 128
+    assert unity.trim_v[0] == pytest.approx(-0.128)
+    assert unity.trim_v[rm.TRIM_ZERO] == 0.0
+    assert unity.trim_v[-1] == pytest.approx(0.126)
+    with pytest.raises(rm.ModelError, match="index 128 is outside 0 to 127"):
+        unity.value("trim_v", 128)
+    with pytest.raises(rm.ModelError, match="index 64 is outside 0 to 63"):
+        unity.value("thr_trip_v", 64)
+
+
+@pytest.mark.parametrize("offset, zeros, ones", [(0.125, -63, -62), (-0.123, 61, 62)])
+def test_cal_trim_at_the_ends_of_the_range(unity, offset, zeros, ones):
+    # +125 mV reads zeros against trim -63 (-126 mV) and ones against -62
+    # (-124 mV); -123 mV reads zeros against 61 (122 mV) and ones against 62
+    with rm.WordModel(UNITY, PULSE, seed=7) as word:
+        word.analog(offset_odd=offset)
+        word.codes(rm.Codes(boost=7, trim_odd=zeros), 0.5 * unity.ui, cal=True)
+        low = np.array([word.next()[0] for _ in range(20)])[4:, 1::2].mean()
+        word.codes(rm.Codes(boost=7, trim_odd=ones), 0.5 * unity.ui, cal=True)
+        high = np.array([word.next()[0] for _ in range(20)])[4:, 1::2].mean()
+    assert (low, high) == (0.0, 1.0)
+
+
+@pytest.mark.parametrize("codes", [rm.Codes(trim_even=-64, trim_odd=63, trim_error=-64),
+                                   rm.Codes(trim_even=63, trim_odd=-64, trim_error=63)])
+def test_end_codes_are_accepted(unity, codes):
+    result = unity.run(np.zeros(400), codes, 0.0)
+    assert result.time.size == 400
+
+
+def test_short_trim_table_fails(tmp_path):
+    text = UNITY.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("trim_v"))
+    head, values = line.split("=")
+    path = tmp_path / "short.par"
+    path.write_text(text.replace(line, head + "= " + " ".join(values.split()[32:96])))
+    assert "trim_v takes 128 values, got 64" in refusal(path)
 
 
 def test_word_entry_refuses_bad_pulse(tmp_path):

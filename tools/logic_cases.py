@@ -126,8 +126,13 @@ def write_case(corner, run, commit, out=OUT):
     (out / f"{corner}.par").write_text("\n".join(head) + "\n" + params.read_text())
     (out / f"{corner}_pulse.txt").write_text("\n".join(head) + "\n" + pulse.read_text())
 
-    # The LMS runs on the copied files, which the bench reads
-    result = lms_codes(out / f"{corner}.par", out / f"{corner}_pulse.txt", codes)
+    # The LMS runs on the copied files, which the bench reads. The library
+    # refuses a parameter file of another format, such as a 64-code trim table.
+    import rx14model
+    try:
+        result = lms_codes(out / f"{corner}.par", out / f"{corner}_pulse.txt", codes)
+    except rx14model.ModelError as error:
+        raise CaseError(f"the model refused the run at {corner}: {error}") from None
     rows = [("corner", corner), ("boost", codes["boost"]), ("tap", codes["tap"]),
             ("thr", codes["thr"]), ("clock_phase_ps", f"{codes['clock_phase_ps']:.4f}"),
             ("lms_tap", result.tap), ("lms_thr", result.thr),

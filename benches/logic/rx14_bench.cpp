@@ -30,6 +30,7 @@ namespace {
 
 constexpr long   SETTLE_WORDS   = 1L << 19;
 constexpr long   CAL_WAIT       = 3500;
+constexpr long   TRIM_TRIALS    = 7;
 constexpr long   TRIM_LIMIT     = CAL_WAIT + 3 * 8192;
 constexpr long   EQUALIZE_LIMIT = 65536;
 constexpr long   BOTH_DEFAULT   = 6000;
@@ -48,6 +49,7 @@ enum Register : uint8_t {
 
 constexpr uint32_t LMS_DEFAULT  = 2 | (3 << 8) | (6 << 16);
 constexpr uint32_t VOTE_DEFAULT = 1023;
+constexpr int      ERROR_LIMIT_BIT = 10;       // STATUS
 
 // ---------------------------------------------------------------------------
 // Model handle seen by the testbench through DPI-C
@@ -170,7 +172,11 @@ struct Codes {
     }
 };
 
-int signed6(int code) { return code >= 32 ? code - 64 : code; }
+int signed7(int code) { return code >= 64 ? code - 128 : code; }
+
+// Words of TRIM: the CAL wait, then for each slicer every trial's hold and
+// vote, one word for the result and one for the next start
+long expected_trim_words(long vote) { return CAL_WAIT + 3 * (TRIM_TRIALS * (vote + 5) + 2); }
 
 // ---------------------------------------------------------------------------
 // Bench: clocks, reset, bus and step bookkeeping
@@ -201,8 +207,8 @@ class Bench {
 
     Codes codes() const
     {
-        return {top_->boost, top_->tap, top_->thr, signed6(top_->trime), signed6(top_->trimo),
-                signed6(top_->trimx), top_->cal, top_->dcocen};
+        return {top_->boost, top_->tap, top_->thr, signed7(top_->trime), signed7(top_->trimo),
+                signed7(top_->trimx), top_->cal, top_->dcocen};
     }
 
     int step() const { return top_->step; }
@@ -422,8 +428,8 @@ uint32_t model_register(int boost, int tap, int thr)
 Codes codes_register(uint32_t codes, uint32_t trims)
 {
     return {static_cast<int>(codes & 7), static_cast<int>(codes >> 8 & 63),
-            static_cast<int>(codes >> 16 & 63), signed6(trims & 63), signed6(trims >> 8 & 63),
-            signed6(trims >> 16 & 63), static_cast<int>(codes >> 24 & 1),
+            static_cast<int>(codes >> 16 & 63), signed7(trims & 127), signed7(trims >> 8 & 127),
+            signed7(trims >> 16 & 127), static_cast<int>(codes >> 24 & 1),
             static_cast<int>(codes >> 25 & 1)};
 }
 
@@ -476,6 +482,7 @@ int alarms_since(Bench &bench, int before)
 struct BringUp {
     bool reached_check = false;
     long bits = 0, errors = 0;
+    int error_limit = -1;
 };
 
 BringUp bring_up(Bench &bench, Report &report, const Settings &s, bool train)
@@ -513,7 +520,10 @@ BringUp bring_up(Bench &bench, Report &report, const Settings &s, bool train)
         return result;
     result.reached_check = true;
     report.check(bench.status() == 0, text("status %d in CHECK", bench.status()));
-    report.check(trim_words <= TRIM_LIMIT, text("TRIM took %ld words", trim_words));
+    long vote = s.vote ? s.vote : VOTE_DEFAULT;
+    report.check(trim_words == expected_trim_words(vote),
+                 text("TRIM took %ld words, not %ld for three searches of %ld trials", trim_words,
+                      expected_trim_words(vote), TRIM_TRIALS));
     report.check(equalize_words < EQUALIZE_LIMIT,
                  text("EQUALIZE took %ld words, its time-out", equalize_words));
     report.check(equalize_words >= CAL_WAIT + BOTH_DEFAULT,
@@ -539,6 +549,8 @@ BringUp bring_up(Bench &bench, Report &report, const Settings &s, bool train)
     report.check(result.bits >= CHECK_BITS, text("checker counted %ld bits", result.bits));
     report.check(result.errors == 0, text("checker counted %ld bit errors in %ld bits",
                                           result.errors, result.bits));
+    result.error_limit = bench.read(STATUS) >> ERROR_LIMIT_BIT & 1;
+    report.figure("error_limit", result.error_limit);
     check_readback(bench, report);
     return result;
 }
@@ -562,22 +574,31 @@ void check_checker(Bench &bench, Report &report)
     report.check(bits >= 16 * 64, text("checker counted %u bits in 64 words after a clear", bits));
 }
 
-void case_bringup(const Settings &s, Report &report)
+// Bring-up with the given slicer offsets (mV). The error slicer's trim
+// reaching a limit must set its STATUS bit and nothing more. error_limit is
+// the bit expected, or -1 where the corner's trim range decides it, which
+// the script checks against the model's table.
+void case_bringup(const Settings &s, Report &report, const double (&offsets_mv)[3],
+                  int error_limit, const std::string &trace_path = "")
 {
     FILE *trace = nullptr;
-    if (!s.trace.empty() && !(trace = std::fopen(s.trace.c_str(), "w")))
-        refuse("cannot write " + s.trace);
+    if (!trace_path.empty() && !(trace = std::fopen(trace_path.c_str(), "w")))
+        refuse("cannot write " + trace_path);
     {
-        ModelRun model(s, s.offsets_mv[0], s.offsets_mv[1], s.offsets_mv[2]);
+        ModelRun model(s, offsets_mv[0], offsets_mv[1], offsets_mv[2]);
         Bench bench(trace);
         int alarms = bench.top().alarms;
-        report.figure("offset_even_mv", s.offsets_mv[0]);
-        report.figure("offset_odd_mv", s.offsets_mv[1]);
-        report.figure("offset_error_mv", s.offsets_mv[2]);
+        report.figure("offset_even_mv", offsets_mv[0]);
+        report.figure("offset_odd_mv", offsets_mv[1]);
+        report.figure("offset_error_mv", offsets_mv[2]);
         report.figure("vote_words", s.vote ? s.vote : VOTE_DEFAULT);
         BringUp result = bring_up(bench, report, s, false);
-        if (result.reached_check)
+        if (result.reached_check) {
+            report.check(error_limit < 0 || result.error_limit == error_limit,
+                         text("error-trim limit bit %d, expected %d", result.error_limit,
+                              error_limit));
             check_checker(bench, report);
+        }
         report.figure("model_words", bench.top().model_words);
         report.add(alarms_since(bench, alarms));
         bench.end_trace();
@@ -587,18 +608,29 @@ void case_bringup(const Settings &s, Report &report)
 }
 
 // ---------------------------------------------------------------------------
+// Error slicer offsets
+// ---------------------------------------------------------------------------
+// 60 mV is meant to lie inside the trim range at every corner, and 150 mV
+// beyond it, where the threshold LMS must take up the rest.
+
+constexpr double ERROR_OFFSET_MV = 60.0;
+constexpr double ERROR_LIMIT_MV  = 150.0;
+
+// ---------------------------------------------------------------------------
 // Calibration that cannot succeed
 // ---------------------------------------------------------------------------
-// The odd slicer is 100 mV off, beyond the trim range.
+// The odd slicer is 200 mV off, well beyond the trim range at every corner.
 
-constexpr double CALFAIL_ODD_MV = 100.0;
+constexpr double CALFAIL_ODD_MV = 200.0;
 
 void case_calfail(const Settings &s, Report &report)
 {
     ModelRun model(s, 0.0, CALFAIL_ODD_MV, 0.0);
     Bench bench;
     int alarms = bench.top().alarms;
+    report.figure("offset_even_mv", 0.0);
     report.figure("offset_odd_mv", CALFAIL_ODD_MV);
+    report.figure("offset_error_mv", 0.0);
     if (start_up(bench, report, s)) {
         long trim_entry = bench.words();
         bool stopped = bench.run_until([&] { return bench.step() != TRIM; }, TRIM_LIMIT + 64);
@@ -612,8 +644,9 @@ void case_calfail(const Settings &s, Report &report)
         report.figure("trim_error", held.trimx);
         report.check(stopped && bench.step() == STOP,
                      text("step %d %ld words after TRIM entry, not STOP", bench.step(), taken));
-        report.check(bench.status() == 1 || bench.status() == 2,
-                     text("status %d, neither TRIM time-out nor code limit", bench.status()));
+        report.check(bench.status() == 2, text("status %d, not the TRIM code limit", bench.status()));
+        report.check(held.trimo == -64 || held.trimo == 63,
+                     text("odd trim %d, not at a limit", held.trimo));
         report.check(taken <= TRIM_LIMIT, text("TRIM stopped after %ld words", taken));
 
         // Codes hold and every register still answers
@@ -623,6 +656,10 @@ void case_calfail(const Settings &s, Report &report)
         check_readback(bench, report);
         uint32_t status_reg = bench.read(STATUS);
         report.figure("status_slicer", status_reg >> 8 & 3);
+        report.figure("error_limit", status_reg >> ERROR_LIMIT_BIT & 1);
+        report.check((status_reg >> 8 & 3) == 1 && (status_reg >> ERROR_LIMIT_BIT & 1) == 0,
+                     text("STATUS reads %08x, not the odd slicer without the error-trim limit",
+                          status_reg));
         uint32_t model_reg = bench.read(MODEL);
         report.check((model_reg & 0x3F3F07) == model_register(s.boost, s.tap, s.thr),
                      text("MODEL reads %08x in STOP", model_reg));
@@ -751,7 +788,8 @@ void case_registers(const Settings &, Report &report)
     // Defaults
     struct Default { uint8_t address; uint32_t mask, value; const char *name; };
     const Default defaults[] = {
-        {CTRL, 0x7, 0, "CTRL"}, {LMS, 0xFF0F0F, LMS_DEFAULT, "LMS"},
+        {CTRL, 0x7, 0, "CTRL"}, {STATUS, 1u << ERROR_LIMIT_BIT, 0, "STATUS"},
+        {LMS, 0xFF0F0F, LMS_DEFAULT, "LMS"},
         {BOTH, 0xFFFF, BOTH_DEFAULT, "BOTH"}, {VOTE, 0xFFF, VOTE_DEFAULT, "VOTE"},
         {ERRCNT, 0xFFFFFFFF, 0, "ERRCNT"}, {BITCNT, 0xFFFFFFFF, 0, "BITCNT"},
     };
@@ -764,7 +802,7 @@ void case_registers(const Settings &, Report &report)
     // Read and write, then the defaults back
     struct Field { uint8_t address; uint32_t mask; const char *name; };
     const Field fields[] = {
-        {MODEL, 0x3F3F07, "MODEL"}, {OVR, 0x33F3F07, "OVR"}, {OVRTRIM, 0x3F3F3F, "OVRTRIM"},
+        {MODEL, 0x3F3F07, "MODEL"}, {OVR, 0x33F3F07, "OVR"}, {OVRTRIM, 0x7F7F7F, "OVRTRIM"},
         {LMS, 0xFF0F0F, "LMS"}, {BOTH, 0xFFFF, "BOTH"}, {VOTE, 0xFFF, "VOTE"},
     };
     Codes settle = bench.codes();
@@ -785,9 +823,9 @@ void case_registers(const Settings &, Report &report)
                  "writes to read-only registers moved the outputs: " + bench.codes().str());
 
     // Override: codes from OVR and OVRTRIM, as driven in CODES and TRIMS
-    const Codes forced{5, 17, 40, -5, 7, -1, 0, 1};
+    const Codes forced{5, 17, 40, -64, 63, -5, 0, 1};
     bench.write(OVR, model_register(5, 17, 40) | 1u << 25);
-    bench.write(OVRTRIM, 0x3Bu | 7u << 8 | 0x3Fu << 16);
+    bench.write(OVRTRIM, 0x40u | 0x3Fu << 8 | 0x7Bu << 16);
     bench.write(CTRL, 4);
     bench.run(4);
     report.check(bench.codes() == forced, "override drives " + bench.codes().str());
@@ -846,10 +884,11 @@ int train(const Settings &s)
 const char *const USAGE =
     "usage: rx14_logic --params P --pulse Q --boost B --tap T --thr H --phase-ps X\n"
     "                  [--seed N] [--vote N] [--offsets-mv E,O,X] [--trace FILE]\n"
-    "                  [--cases bringup,calfail,reset_trim,reset_equalize,\n"
-    "                           equalize_timeout,registers]\n"
+    "                  [--cases bringup,error_offset,error_limit,calfail,reset_trim,\n"
+    "                           reset_equalize,equalize_timeout,registers]\n"
     "       rx14_logic --train (same model options)\n"
-    "--vote sets the VOTE register in the bring-up and train runs only.\n"
+    "--vote sets the VOTE register in the bring-up, error_offset, error_limit and\n"
+    "train runs only.\n"
     "X is the bench clock phase (CKP crossing after a symbol boundary, modulo 2 UI,\n"
     "as the model bench prints clock_phase_ps); the clock path delay of the\n"
     "parameter file is added to give the model's sampling instant.\n";
@@ -884,8 +923,8 @@ int integer(const std::string &option, const std::string &value, int low, int hi
 Settings parse(int argc, char **argv)
 {
     Settings s;
-    s.cases = {"bringup", "calfail", "reset_trim", "reset_equalize", "equalize_timeout",
-               "registers"};
+    s.cases = {"bringup", "error_offset", "error_limit", "calfail", "reset_trim",
+               "reset_equalize", "equalize_timeout", "registers"};
     for (int i = 1; i < argc; ++i) {
         std::string option = argv[i];
         if (option == "--train") {
@@ -938,8 +977,12 @@ int main(int argc, char **argv)
     std::printf("note: model noise %.1f mV rms input-referred, sampling phase %.3f ps, seed %lld\n",
                 NOISE_RMS * 1e3, sampling_phase(s) * 1e12, s.seed);
 
+    const double error_offset[3] = {s.offsets_mv[0], s.offsets_mv[1], ERROR_OFFSET_MV};
+    const double error_limit[3] = {s.offsets_mv[0], s.offsets_mv[1], ERROR_LIMIT_MV};
     const std::map<std::string, std::function<void(Report &)>> cases = {
-        {"bringup", [&](Report &r) { case_bringup(s, r); }},
+        {"bringup", [&](Report &r) { case_bringup(s, r, s.offsets_mv, 0, s.trace); }},
+        {"error_offset", [&](Report &r) { case_bringup(s, r, error_offset, -1); }},
+        {"error_limit", [&](Report &r) { case_bringup(s, r, error_limit, 1); }},
         {"calfail", [&](Report &r) { case_calfail(s, r); }},
         {"reset_trim", [&](Report &r) { case_reset(s, r, TRIM, 1000); }},
         {"reset_equalize", [&](Report &r) { case_reset(s, r, EQUALIZE, CAL_WAIT + 1500); }},

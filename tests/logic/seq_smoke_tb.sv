@@ -13,8 +13,13 @@ module seq_smoke_tb;
     parameter int SETTLE_WORDS = 64;       // shortened for simulation
 
     localparam int HALF_PERIOD = 286;      // ck1g75, ps
-    localparam int CAL_WAIT    = 3500;
-    localparam int TRIM_STEP   = 2;        // mV a trim code
+    localparam int CAL_WAIT     = 3500;
+    localparam int TRIM_STEP    = 2;       // mV a trim code
+    localparam int TRIM_TIMEOUT = 8192;    // words a slicer
+    localparam int VOTE_LONGEST = 1165;    // 7 x (VOTE + 5) + 1 within the time-out
+
+    // CAL wait and three slicers of 7 x (VOTE + 5) + 1 words at the default vote
+    localparam int TRIM_WORDS = CAL_WAIT + 3 * (7 * (1023 + 5) + 1);
 
     // Slicer offsets (mV) and the codes the search must reach
     localparam int OFFSET_EVEN  = 7;
@@ -49,9 +54,9 @@ module seq_smoke_tb;
     wire  [2:0]  boost;
     wire  [5:0]  tap;
     wire  [5:0]  thr;
-    wire  [5:0]  trime;
-    wire  [5:0]  trimo;
-    wire  [5:0]  trimx;
+    wire  [6:0]  trime;
+    wire  [6:0]  trimo;
+    wire  [6:0]  trimx;
     wire         cal;
     wire         dcocen;
     wire  [2:0]  step;
@@ -111,7 +116,7 @@ module seq_smoke_tb;
     logic [6:0] pattern  = 7'h7F;
     logic       previous = 1'b0;
 
-    function automatic int signed_code(input logic [5:0] code);
+    function automatic int signed_code(input logic [6:0] code);
         return int'($signed(code));
     endfunction
 
@@ -130,7 +135,8 @@ module seq_smoke_tb;
                 bits[i] = pattern[6];
                 pattern = {pattern[5:0], pattern[6] ^ pattern[5]};
             end
-            one = 2 * level + (2 * CURSOR - int'(tap)) * (previous ? 1 : -1);
+            one = 2 * level + (2 * CURSOR - int'(tap)) * (previous ? 1 : -1)
+                + offset_error - TRIM_STEP * signed_code(trimx);
             err <= bits[0] && one > 2 * int'(thr);
             if (inject) begin
                 bits[3] = ~bits[3];
@@ -152,7 +158,7 @@ module seq_smoke_tb;
     int   step_words [6];
     logic last_cal   = 1'b0;
     logic [2:0]  last_step  = '0;
-    logic [17:0] last_codes = '0;
+    logic [20:0] last_codes = '0;
     logic [11:0] last_lms   = '0;
     int   first_trim = -1;
     int   release_cycle;
@@ -262,7 +268,8 @@ module seq_smoke_tb;
         // Two synchroniser flops, 16 words of RESET and the output flop
         expect_value("RESET words after release", step_words[0] - release_cycle, 19, 19);
         expect_value("SETTLE words", step_words[1], SETTLE_WORDS, SETTLE_WORDS);
-        wait_step(3'd3, 3 * 8192 + CAL_WAIT);
+        wait_step(3'd3, 3 * TRIM_TIMEOUT + CAL_WAIT);
+        expect_value("TRIM words", step_words[2], TRIM_WORDS, TRIM_WORDS + 4);
         expect_value("first trim change after CAL", first_trim, CAL_WAIT, CAL_WAIT + 1100);
         expect_value("trime", signed_code(trime), FINAL_EVEN, FINAL_EVEN);
         expect_value("trimo", signed_code(trimo), FINAL_ODD, FINAL_ODD);
@@ -275,6 +282,8 @@ module seq_smoke_tb;
         expect_value("status after EQUALIZE", int'(status), 0, 0);
         expect_value("thr", int'(thr), LEVEL - 2, LEVEL + 2);
         expect_value("tap", int'(tap), 2 * CURSOR - 4, 2 * CURSOR + 4);
+        read_register(6'h04, value);
+        expect_value("STATUS error-trim limit clear", int'(value[10]), 0, 0);
 
         // Checker
         write_register(6'h30, 32'h1);
@@ -291,15 +300,17 @@ module seq_smoke_tb;
 
         // Override and halt
         write_register(6'h0C, {6'd0, 1'b1, 1'b0, 2'd0, 6'd40, 2'd0, 6'd12, 5'd0, 3'd3});
-        write_register(6'h10, {10'd0, 6'd3, 2'd0, 6'd2, 2'd0, 6'd1});
+        write_register(6'h10, {9'd0, 7'h40, 1'd0, 7'd63, 1'd0, 7'h7F});
         write_register(6'h00, 32'h4);
         repeat (2) @(posedge ck875);
         #1;
         expect_value("override codes", int'({boost, tap, thr, trime, trimo, trimx, cal, dcocen}
-                                          == {3'd3, 6'd12, 6'd40, 6'd1, 6'd2, 6'd3, 1'b0, 1'b1}),
+                                          == {3'd3, 6'd12, 6'd40, 7'h7F, 7'd63, 7'h40, 1'b0, 1'b1}),
                      1, 1);
         read_register(6'h14, value);
         expect_value("CODES as driven", int'(value == 32'h0228_0C03), 1, 1);
+        read_register(6'h18, value);
+        expect_value("TRIMS as driven", int'(value == 32'h0040_3F7F), 1, 1);
         write_register(6'h00, 32'h1);
         repeat (2) @(posedge ck875);
         #1;
@@ -308,20 +319,54 @@ module seq_smoke_tb;
         read_register(6'h04, value);
         expect_value("STATUS register", int'(value[7:0]), 8'h65, 8'h65);
 
-        // Trim at its limit
-        offset_even = 100;
+        // Data trim at its limit
+        offset_even = 200;
         write_register(6'h00, 32'h2);
         wait_step(3'd0, 10);
-        wait_step(3'd5, 2 * SETTLE_WORDS + CAL_WAIT + 8192);
+        wait_step(3'd5, 2 * SETTLE_WORDS + CAL_WAIT + TRIM_TIMEOUT);
         expect_value("limit status", int'(status), 2, 2);
-        expect_value("limit trime", signed_code(trime), 31, 31);
+        expect_value("limit trime", signed_code(trime), 63, 63);
         offset_even = OFFSET_EVEN;
+
+        // Error trim at its limit: reported, and the threshold takes the rest
+        offset_error = -150;
+        write_register(6'h00, 32'h2);
+        wait_step(3'd0, 10);
+        wait_step(3'd3, 2 * SETTLE_WORDS + CAL_WAIT + 3 * TRIM_TIMEOUT);
+        expect_value("error limit trimx", signed_code(trimx), -64, -64);
+        read_register(6'h04, value);
+        expect_value("STATUS error-trim limit in EQUALIZE", int'(value[10]), 1, 1);
+        wait_step(3'd4, 65536);
+        expect_value("error limit status", int'(status), 0, 0);
+        expect_value("error limit thr", int'(thr), LEVEL - 11 - 2, LEVEL - 11 + 2);
+        read_register(6'h04, value);
+        expect_value("STATUS error-trim limit in CHECK", int'(value[10]), 1, 1);
+        write_register(6'h00, 32'h2);
+        wait_step(3'd1, 40);
+        read_register(6'h04, value);
+        expect_value("STATUS error-trim limit after restart", int'(value[10]), 0, 0);
+        offset_error = OFFSET_ERROR;
+
+        // Longest vote that ends within the time-out, then one word more
+        write_register(6'h24, VOTE_LONGEST);
+        write_register(6'h00, 32'h2);
+        wait_step(3'd0, 10);
+        wait_step(3'd4, 2 * SETTLE_WORDS + CAL_WAIT + 3 * TRIM_TIMEOUT + 65536);
+        expect_value("longest vote status", int'(status), 0, 0);
+        write_register(6'h24, VOTE_LONGEST + 1);
+        write_register(6'h00, 32'h2);
+        wait_step(3'd0, 10);
+        wait_step(3'd5, 2 * SETTLE_WORDS + CAL_WAIT + TRIM_TIMEOUT + 10);
+        expect_value("vote too long status", int'(status), 1, 1);
+        expect_value("vote too long TRIM words", step_words[2], CAL_WAIT + TRIM_TIMEOUT,
+                     CAL_WAIT + TRIM_TIMEOUT + 1);
+        write_register(6'h24, 1023);
 
         // Threshold pinned high, EQUALIZE runs out of time
         level = 90;
         write_register(6'h00, 32'h2);
         wait_step(3'd0, 10);
-        wait_step(3'd3, 2 * SETTLE_WORDS + CAL_WAIT + 3 * 8192);
+        wait_step(3'd3, 2 * SETTLE_WORDS + CAL_WAIT + 3 * TRIM_TIMEOUT);
         wait_step(3'd5, 65536 + 10);
         expect_value("time-out status", int'(status), 3, 3);
         expect_value("time-out EQUALIZE words", step_words[3], 65536, 65536);
