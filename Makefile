@@ -146,9 +146,12 @@ WIRE2X_SINGLE   := ctle gain dfe_loop clk_buf deser slicer thr cal_step cal_leak
 WIRE2X_BASE     ?= build/signoff/lane
 WIRE2X_BASE_RUN ?= sign-off run in $(WIRE2X_BASE)
 
-# The lane bench also reads the bench clock, held here to one plain run
-WIRE2X_AT      := --at wire_scale=2.0
-WIRE2X_AT_lane := --at clock_duty=0.5 --at clock_skew_ps=0.0
+# The lane bench also reads the bench clock, held here to one plain run, and
+# the slicer bench sweeps every one of the 128 trim codes here, where CI
+# probes the ends and the carries only.
+WIRE2X_AT        := --at wire_scale=2.0
+WIRE2X_AT_lane   := --at clock_duty=0.5 --at clock_skew_ps=0.0
+WIRE2X_AT_slicer := --at trim_sweep=1
 
 wire2x_stamps = $(foreach bench,$(1),$(foreach corner,$(WIRE2X_CORNERS),build/wire2x/$(bench)/$(corner).done))
 

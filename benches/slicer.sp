@@ -12,6 +12,10 @@ StrongARM slicer and SR latch design deck
 .param sel    = 0
 .param b0 = 0  b1 = 0  b2 = 0  b3 = 0  b4 = 0  b5 = 0  b6 = 0
 
+* 1 sweeps all 128 trim codes, 0 the reduced set
+.param trim_sweep = 0
+.csparam full_sweep = {trim_sweep}
+
 * ---------------------------------------------------------------------------
 * Supply and bias
 * ---------------------------------------------------------------------------
@@ -57,13 +61,16 @@ CINN   INN  0    {1f*wire_scale}
 * ---------------------------------------------------------------------------
 * As in rx_dfe, THZ comes from a DAC with its outputs joined for the data
 * slicer, and THP and THN from a DAC at code 0, where the trim search runs,
-* for the error slicer.
+* for the error slicer. Only the DAC of the placed slicer is built.
 
+.if (sel == 0)
 Xthz   0 0 0 0 0 0 THZ THZ VBN VDD 0  thr_dac
-Xthr   0 0 0 0 0 0 THP THN VBN VDD 0  thr_dac
 CTHZ   THZ  0    {1f*wire_scale}
+.else
+Xthr   0 0 0 0 0 0 THP THN VBN VDD 0  thr_dac
 CTHP   THP  0    {1f*wire_scale}
 CTHN   THN  0    {1f*wire_scale}
+.endif
 
 * ---------------------------------------------------------------------------
 * Trim code
@@ -94,7 +101,7 @@ CQN    QN   0    {1f*wire_scale}
 
 * The slicer trim devices are slow to converge, so the operating point
 * starts from the precharged state.
-.nodeset v(Xsa.XP)=0.7 v(Xsa.XN)=0.7 v(Xsa.LN)=0.7 v(Xsa.LP)=0.7
+.nodeset v(Xsa.XP)={vdd} v(Xsa.XN)={vdd} v(Xsa.LN)={vdd} v(Xsa.LP)={vdd}
 
 .if (load == 1)
 Xsr    QP QN Q QB VDDS 0  sr_latch
@@ -102,7 +109,7 @@ CQ     Q    0    {1f*wire_scale}
 CQB    QB   0    {1f*wire_scale}
 
 * The latch is bistable, so it starts reset.
-.nodeset v(Q)=0 v(QB)=0.7
+.nodeset v(Q)=0 v(QB)={vdd}
 
 * ---------------------------------------------------------------------------
 * Latch load
@@ -117,10 +124,17 @@ CSON   SOUTN 0   {1f*wire_scale}
 Xff    Q 0 FFQ VDD 0  dff
 .endif
 
-.option noopiter klu rshunt=1e12
+* With 1 Tohm shunts about 1 % of the probes lost their operating point at
+* ss_cold. 10 Gohm shunts keep them all and move no trip point at tt.
+.option noopiter klu rshunt=1e10
 
 .control
 set num_threads=1
+
+set full = 0
+if full_sweep > 0.5
+  set full = 1
+end
 
 op
 let cm = v(thz)
@@ -143,34 +157,64 @@ let sr_ps  = 1e12*max(tsr_q, tsr_qb)
 meas tran idds avg i(vdds) from=160p to=731.4p
 let idd_ua = -1e6*idds
 print tcq_ps sr_ps idd_ua
+destroy all
+
+* ---------------------------------------------------------------------------
+* Trim codes
+* ---------------------------------------------------------------------------
+* The reduced set holds the end codes with their neighbours and both codes
+* of every carry of bits 3 to 6 of the offset-binary code u = c + 64 (u = 7
+* and 8, 15 and 16, up to 119 and 120), 34 codes and 17 adjacent pairs. A
+* binary-weighted trim has its largest weight errors at the carries of its
+* upper bits, and the steps of this trim grow towards both ends, so the set
+* holds the range and the steps most likely to be the largest or smallest.
+* It leaves out the other 110 steps, the carries of bits 0 to 2 away from
+* the ends, and judges monotonicity only between the codes it measures. The
+* full sweep (trim_sweep = 1, run by make wire2x) measures every step. Code
+* 0 is measured first and the ends next, so every other code is predicted
+* from its measured neighbours.
+
+set order = ( 0 -64 63 )
+let c = -63
+while c < 63
+  let u = c + 64
+  let m = u - 8*floor(u/8)
+  if $full = 1 | m = 0 | m = 7 | u = 1 | u = 126
+    if c <> 0
+      set order = ( $order $&c )
+    end
+  end
+  let c = c + 1
+end
 
 * ---------------------------------------------------------------------------
 * Trim sweep
 * ---------------------------------------------------------------------------
 * Every probe is one clock edge from the operating point at a DC input, read
-* from the sign of LP-LN 80 ps after the source edge. Codes run from -32 to
-* 31. The first probe of a code sits half a resolution below the last trip
-* point plus the last step, the bracket then grows by doubling from there
-* and is halved to 0.25 mV, whose centre is the trip point.
+* from the sign of LP-LN 80 ps after the source edge. The first probe of a
+* code sits h below its predicted trip point and the second h above. The
+* bracket grows by doubling until it holds the trip point and is then halved
+* to 1/32 mV, whose centre is the trip point. The error slicer's predictions
+* are the data slicer's trip points moved by the difference at code 0.
 
 alterparam amp = 0
 alterparam load = 0
-set worst_lo = -1e9
-set worst_hi = 1e9
-set worst_smax = 0
-set worst_smin = 1e9
-set worst_mono = 1
+let trip = vector(128)*0
+let have = vector(128)*0
+let ref = vector(128)*0
+let probes = 0
 foreach slicer 0 1
+  if $slicer = 0
+    set name = data
+  else
+    set name = error
+  end
   alterparam sel = $slicer
-  alterparam vos = 0
   reset
-  op
-  let g0 = -0.06
-  set last = "$&g0"
-  set step = 0
-  set trips = ( )
-  set zero = 0
-  foreach code -32 -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let have = vector(128)*0
+
+  foreach code $order
+    let u = $code + 64
     let word = $code
     if word < 0
       let word = word + 128
@@ -180,149 +224,113 @@ foreach slicer 0 1
       let word = floor(word/2)
       alterparam b$k = $&bit
     end
-    let guess = $last + $step
-    let first = guess - 0.000125
-    set d = "$&first"
-    set est = "$&guess"
-    set lo = 0
-    set hi = 0
-    set havelo = 0
-    set havehi = 0
-    set grow = 0.000125
-    set done = 0
-    foreach probe 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-      if $done = 0
-        alterparam vos = $d
-        reset
-        tran 1p 100p
-        let npts = length(time) - 1
-        let lpn = v(xsa.lp)[npts] - v(xsa.ln)[npts]
-        if lpn > 0
-          set hi = "$d"
-          set havehi = 1
-        else
-          set lo = "$d"
-          set havelo = 1
+
+    * prediction
+    let h = 0.000125
+    if $slicer = 1
+      let pred = ref[u]
+      if $code <> 0
+        let pred = ref[u] - ref[64] + trip[64]
+      end
+    else
+      let pred = 0
+      if $code = -64
+        let pred = trip[64] - 0.1
+        let h = 0.002
+      end
+      if $code = 63
+        let pred = 2*trip[64] - trip[0]
+        let h = 0.001
+      end
+      if abs($code) < 63 & $code <> 0
+        let ulo = u - 1
+        while have[ulo] = 0
+          let ulo = ulo - 1
         end
-        let xlo = $lo
-        let xhi = $hi
-        let xest = $est
-        let xgrow = $grow
-        if $havelo = 1
-          if $havehi = 1
-            let nd = (xlo+xhi)/2
-            if xhi-xlo < 0.00026
-              set done = 1
-            end
-          else
-            let nd = xest + xgrow
-            if xlo > xest
-              let nd = xlo + xgrow
-            end
-            let xgrow = 2*xgrow
-          end
-        else
-          let nd = xest - xgrow
-          if xhi < xest
-            let nd = xhi - xgrow
-          end
-          let xgrow = 2*xgrow
+        let uhi = u + 1
+        while have[uhi] = 0
+          let uhi = uhi + 1
         end
-        set d = "$&nd"
-        set grow = "$&xgrow"
-        destroy all
+        let pred = trip[ulo] + (trip[uhi] - trip[ulo])*(u - ulo)/(uhi - ulo)
       end
     end
-    if $done = 0
-      echo "trim search failed for slicer $slicer at code $code"
+
+    * bracketing search
+    let d = pred - h
+    let grow = 2*h
+    let lo = 0
+    let hi = 0
+    let havelo = 0
+    let havehi = 0
+    let done = 0
+    let n = 0
+    while n < 40
+      alterparam vos = $&d
+      reset
+      let tend = 0
+      tran 1p 100p
+      let npts = length(time) - 1
+      let tend = time[npts]
+      if tend < 99.9e-12
+        echo "trim probe failed for the $name slicer at code $code"
+        quit 1
+      end
+      let lpn = v(xsa.lp)[npts] - v(xsa.ln)[npts]
+      set above = 0
+      if lpn > 0
+        set above = 1
+      end
+      destroy all
+      let n = n + 1
+      if $above = 1
+        let hi = d
+        let havehi = 1
+      else
+        let lo = d
+        let havelo = 1
+      end
+      if havelo = 1 & havehi = 1
+        if hi - lo < 0.0000325
+          let done = 1
+          break
+        end
+        let d = (lo + hi)/2
+      else
+        if havelo = 1
+          let d = lo + grow
+        else
+          let d = hi - grow
+        end
+        let grow = 2*grow
+      end
+    end
+    let probes = probes + n
+    if done = 0
+      echo "trim search failed for the $name slicer at code $code"
       quit 1
     end
-    let trip = ($lo + $hi)/2
-    let stp = trip - $last
-    if $code = -32
-      let stp = 0.0017
-    end
-    set last = "$&trip"
-    set step = "$&stp"
-    let tmv = 1000*trip
-    set trips = ( $trips $&tmv )
-    if $code = 0
-      set zero = "$&tmv"
-    end
+    let trip[u] = (lo + hi)/2
+    let have[u] = 1
   end
 
-  let tlo = 1e9
-  let thi = -1e9
-  let smax = 0
-  let smin = 1e9
-  let mono = 1
-  let prev = 0
-  let n = 0
-  foreach t $trips
-    let rel = $t - $zero
-    if rel < tlo
-      let tlo = rel
+  * trip table, judged by slicer_post.py
+  let u = 0
+  while u < 128
+    if have[u] = 1
+      let rel = 1000*(trip[u] - trip[64])
+      let c = u - 64
+      echo "trim $name code $&c: $&rel mV"
     end
-    if rel > thi
-      let thi = rel
-    end
-    if n > 0
-      let s = $t - prev
-      if s <= 0
-        let mono = 0
-      end
-      if s > smax
-        let smax = s
-      end
-      if s < smin
-        let smin = s
-      end
-    end
-    let prev = $t
-    let n = n + 1
+    let u = u + 1
   end
+  let zero = floor(1e9*trip[64] + 0.5)/1e6
+  echo "trim_zero_mv_$name = $&zero"
   if $slicer = 0
-    set name = data
-  else
-    set name = error
-  end
-  echo "trim_min_mv_$name = $&tlo"
-  echo "trim_max_mv_$name = $&thi"
-  echo "trim_step_max_mv_$name = $&smax"
-  echo "trim_step_min_mv_$name = $&smin"
-  echo "trim_monotonic_$name = $&mono"
-  echo "trim_zero_mv_$name = $zero"
-  echo "trim_codes_$name = $&n"
-  let wl = $worst_lo
-  let wh = $worst_hi
-  let wx = $worst_smax
-  let wn = $worst_smin
-  if tlo > wl
-    let wl = tlo
-  end
-  if thi < wh
-    let wh = thi
-  end
-  if smax > wx
-    let wx = smax
-  end
-  if smin < wn
-    let wn = smin
-  end
-  set worst_lo = "$&wl"
-  set worst_hi = "$&wh"
-  set worst_smax = "$&wx"
-  set worst_smin = "$&wn"
-  if mono = 0
-    set worst_mono = 0
+    let ref = trip
   end
 end
 
-echo "trim_min_mv = $worst_lo"
-echo "trim_max_mv = $worst_hi"
-echo "trim_step_max_mv = $worst_smax"
-echo "trim_step_min_mv = $worst_smin"
-echo "trim_monotonic = $worst_mono"
+echo "trim_probes = $&probes"
 .endc
 
 .end

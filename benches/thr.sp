@@ -78,8 +78,8 @@ Xsa    INP INN THP THN CK QP QN 0 0 0 0 0 0 0 VDD 0  sa_slicer
 CQP    QP   0    {1f*wire_scale}
 CQN    QN   0    {1f*wire_scale}
 
-.nodeset v(Xsa.XP)=0.7 v(Xsa.XN)=0.7 v(Xsa.LN)=0.7 v(Xsa.LP)=0.7
-.option noopiter klu rshunt=1e12
+.nodeset v(Xsa.XP)={vdd} v(Xsa.XN)={vdd} v(Xsa.LN)={vdd} v(Xsa.LP)={vdd}
+.option noopiter klu rshunt=1e10
 
 .control
 set num_threads=1
@@ -136,6 +136,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
       reset
       tran 1p 100p
       let npts = length(time) - 1
+      if time[npts] < 99.9e-12
+        echo "threshold probe failed at code $code"
+        quit 1
+      end
       let lpn = v(xsa.lp)[npts] - v(xsa.ln)[npts]
       if lpn > 0
         set hi = "$d"

@@ -327,6 +327,47 @@ About one single-edge probe in 300 failed to find an operating point at
 ss_cold, at MOS-capacitor internal nodes and the weak DAC nodes. KLU alone
 left one failure, and rshunt of 1 Tohm cleared them.
 
+6.7 Seven-bit trim range
+------------------------
+
+The 7-bit trim first kept the 1-fin pmos units, 128 fins on each integrating
+node. The trim already outweighed the rest of the node, so the extra fins
+nearly halved the step, to 0.71 to 0.87 mV at ss_cold, and the range there
+was -51.5 to +50.7 mV. A pmos capacitor inverts only once its node has
+fallen a threshold below VDD, near the end of the integration, and larger
+pmos units would have gained about 10 %. The capacitors are now nmos, which
+stay inverted through the whole integration while their drive is low, so one
+fin moves the trip point about twice as far. Alone they gave end steps of
+2.97 mV at ff_cold. A fixed 40-fin nmos capacitor on each node sets the
+step. Fixed pmos fins were tried and dropped, because they cut the ss_hot
+range faster than the ff_cold step. With 40 fins the smallest range is
++82.5 mV at ss_hot (+79.2 mV with doubled wire loads), and the largest step
+is 1.81 mV at ff_cold. The steps grow by 10 to 15 % from code 0 to the ends,
+and no carry stands out in the full sweeps at tt and ss_hot. The clock to
+output rose from 18.7 to 21.0 ps at tt and from 25.2 to 26.6 ps at ss_hot,
+and the tap loop at ss_hot with doubled wire loads from 35.3 to 37.7 ps.
+
+6.8 Trim probes without an operating point, again
+-------------------------------------------------
+
+With 128 trim fins a side, about one probe in 100 lost its operating point at
+ss_cold, with pmos and with nmos units. Gmin stepping, source stepping and
+the transient operating point all failed, and the search read such a probe
+as a low decision. The slicer and threshold benches now stop at a probe
+whose transient ends early, their nodesets follow vdd instead of 0.7 V, and
+their shunts are 10 Gohm, as in the lane and offset benches. No trip point
+moved at tt, and the threshold bench, which had lost its operating point at
+ss_cold, gives a span of 2.03 there.
+
+6.9 Trim figures out of the deck
+--------------------------------
+
+The slicer bench computed the range, steps and monotonicity in the deck's
+control script, where no test could reach them. The deck now prints its trip
+table, and a post script with its own tests judges it, refusing a table that
+is garbled, repeats a code or holds neither the reduced nor the full code
+set.
+
 7 Lane
 ======
 

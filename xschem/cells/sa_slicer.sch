@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sa_slicer.sch  StrongARM slicer with threshold pair and trim} -1300 -1260 0 0 0.4 0.4 {}
+T {sa_slicer.sch  StrongARM slicer with threshold pair and trim} -1300 -1400 0 0 0.4 0.4 {}
 C {ipin.sym} -1300 -80 0 0 {name=p1 lab=INP}
 C {ipin.sym} -1300 100 0 0 {name=p2 lab=INN}
 C {ipin.sym} -1300 130 0 0 {name=p3 lab=THP}
@@ -21,15 +21,17 @@ C {ipin.sym} -1300 1800 0 0 {name=p13 lab=P5}
 C {ipin.sym} -1300 2100 0 0 {name=p16 lab=P6}
 C {iopin.sym} -1300 -400 0 1 {name=p14 lab=VDD}
 C {iopin.sym} -1300 2300 0 1 {name=p15 lab=VSS}
-T {QP rises after the CK rise when INP-INN is above THP-THN, QN otherwise.} -1300 -1180 0 0 0.25 0.25 {}
-T {Both outputs are low while CK is low.} -1300 -1156 0 0 0.25 0.25 {}
-T {THP and THN work at the summer output common mode, as the inputs do, so the threshold gain is near one.} -1300 -1132 0 0 0.25 0.25 {}
-T {Data slicers tie THP to THN at that level to keep the same pair currents as the error slicer.} -1300 -1108 0 0 0.25 0.25 {}
-T {P6..P0 is a two's complement trim. A positive code raises the threshold by about 1.7 mV a step at tt.} -1300 -1084 0 0 0.25 0.25 {}
-T {The trim devices can stall the DC operating point, so decks set a .nodeset of XP, XN, LN and LP to VDD.} -1300 -1060 0 0 0.25 0.25 {}
-T {CK drives 5 gates (56 fins).} -1300 -1036 0 0 0.25 0.25 {}
-T {The trim works in offset binary (P6 inverted). Each bit moves its pmos capacitors from XN to XP, so both} -1300 -1012 0 0 0.25 0.25 {}
-T {integrating nodes carry 128 fins of trim capacitance at every code and every step is the same.} -1300 -988 0 0 0.25 0.25 {}
+T {QP rises after the CK rise when INP-INN is above THP-THN, QN otherwise.} -1300 -1320 0 0 0.25 0.25 {}
+T {Both outputs are low while CK is low.} -1300 -1296 0 0 0.25 0.25 {}
+T {THP and THN work at the summer output common mode, as the inputs do, so the threshold gain is near one.} -1300 -1272 0 0 0.25 0.25 {}
+T {Data slicers tie THP to THN at that level to keep the same pair currents as the error slicer.} -1300 -1248 0 0 0.25 0.25 {}
+T {P6..P0 is a two's complement trim. A positive code raises the threshold by about 1.6 mV a step at tt.} -1300 -1224 0 0 0.25 0.25 {}
+T {The trim devices can stall the DC operating point, so decks set a .nodeset of XP, XN, LN and LP to VDD.} -1300 -1200 0 0 0.25 0.25 {}
+T {CK drives 5 gates (56 fins).} -1300 -1176 0 0 0.25 0.25 {}
+T {The trim works in offset binary (P6 inverted). Each bit moves its nmos capacitors from XN to XP, so both} -1300 -1152 0 0 0.25 0.25 {}
+T {integrating nodes carry 128 switched and 40 fixed fins of capacitance at every code.} -1300 -1128 0 0 0.25 0.25 {}
+T {An nmos capacitor with its drive low stays inverted through the whole integration, where a pmos one turns} -1300 -1104 0 0 0.25 0.25 {}
+T {on only near its end, so one fin moves the threshold twice as far. The fixed fins set the step.} -1300 -1080 0 0 0.25 0.25 {}
 
 T {slicer core} -300 -440 0 0 0.3 0.3 {}
 C {pfet.sym} -140 -300 2 0 {name=N8 l=20n nfin=6}
@@ -170,7 +172,7 @@ N 840 -260 840 -240 {lab=QN}
 N 840 -240 840 -220 {lab=QN}
 N 840 -240 1300 -240 {lab=QN}
 
-T {trim capacitors on XP} -700 -960 0 0 0.3 0.3 {}
+T {trim capacitors on XP} -700 -1080 0 0 0.3 0.3 {}
 N -720 -150 -720 -220 {lab=XP}
 N -720 -220 -720 -320 {lab=XP}
 N -720 -320 -720 -420 {lab=XP}
@@ -187,46 +189,54 @@ N -720 -720 -740 -720 {lab=XP}
 N -720 -820 -740 -820 {lab=XP}
 N -720 -820 -720 -920 {lab=XP}
 N -720 -920 -740 -920 {lab=XP}
-C {pfet.sym} -760 -220 2 0 {name=N42 l=20n nfin=1}
-C {lab_pin.sym} -780 -250 0 0 {name=l38 lab=P0D}
-C {lab_pin.sym} -780 -190 0 0 {name=l39 lab=P0D}
-C {lab_pin.sym} -780 -220 0 0 {name=l40 lab=VDD}
+N -720 -920 -720 -1020 {lab=XP}
+N -720 -1020 -740 -1020 {lab=XP}
+C {nfet.sym} -760 -220 2 0 {name=N42 l=20n nfin=1}
+C {lab_pin.sym} -780 -250 0 0 {name=l38 lab=P0B}
+C {lab_pin.sym} -780 -190 0 0 {name=l39 lab=P0B}
+C {lab_pin.sym} -780 -220 0 0 {name=l40 lab=VSS}
 T {weight 1, on XP when P0 is set} -840 -228 0 1 0.2 0.2 {}
-C {pfet.sym} -760 -320 2 0 {name=N44 l=20n nfin=2}
-C {lab_pin.sym} -780 -350 0 0 {name=l41 lab=P1D}
-C {lab_pin.sym} -780 -290 0 0 {name=l42 lab=P1D}
-C {lab_pin.sym} -780 -320 0 0 {name=l43 lab=VDD}
+C {nfet.sym} -760 -320 2 0 {name=N44 l=20n nfin=2}
+C {lab_pin.sym} -780 -350 0 0 {name=l41 lab=P1B}
+C {lab_pin.sym} -780 -290 0 0 {name=l42 lab=P1B}
+C {lab_pin.sym} -780 -320 0 0 {name=l43 lab=VSS}
 T {weight 2, on XP when P1 is set} -840 -328 0 1 0.2 0.2 {}
-C {pfet.sym} -760 -420 2 0 {name=N46 l=20n nfin=4}
-C {lab_pin.sym} -780 -450 0 0 {name=l44 lab=P2D}
-C {lab_pin.sym} -780 -390 0 0 {name=l45 lab=P2D}
-C {lab_pin.sym} -780 -420 0 0 {name=l46 lab=VDD}
+C {nfet.sym} -760 -420 2 0 {name=N46 l=20n nfin=4}
+C {lab_pin.sym} -780 -450 0 0 {name=l44 lab=P2B}
+C {lab_pin.sym} -780 -390 0 0 {name=l45 lab=P2B}
+C {lab_pin.sym} -780 -420 0 0 {name=l46 lab=VSS}
 T {weight 4, on XP when P2 is set} -840 -428 0 1 0.2 0.2 {}
-C {pfet.sym} -760 -520 2 0 {name=N48 l=20n nfin=8}
-C {lab_pin.sym} -780 -550 0 0 {name=l47 lab=P3D}
-C {lab_pin.sym} -780 -490 0 0 {name=l48 lab=P3D}
-C {lab_pin.sym} -780 -520 0 0 {name=l49 lab=VDD}
+C {nfet.sym} -760 -520 2 0 {name=N48 l=20n nfin=8}
+C {lab_pin.sym} -780 -550 0 0 {name=l47 lab=P3B}
+C {lab_pin.sym} -780 -490 0 0 {name=l48 lab=P3B}
+C {lab_pin.sym} -780 -520 0 0 {name=l49 lab=VSS}
 T {weight 8, on XP when P3 is set} -840 -528 0 1 0.2 0.2 {}
-C {pfet.sym} -760 -620 2 0 {name=N50 l=20n nfin=16}
-C {lab_pin.sym} -780 -650 0 0 {name=l50 lab=P4D}
-C {lab_pin.sym} -780 -590 0 0 {name=l51 lab=P4D}
-C {lab_pin.sym} -780 -620 0 0 {name=l52 lab=VDD}
+C {nfet.sym} -760 -620 2 0 {name=N50 l=20n nfin=16}
+C {lab_pin.sym} -780 -650 0 0 {name=l50 lab=P4B}
+C {lab_pin.sym} -780 -590 0 0 {name=l51 lab=P4B}
+C {lab_pin.sym} -780 -620 0 0 {name=l52 lab=VSS}
 T {weight 16, on XP when P4 is set} -840 -628 0 1 0.2 0.2 {}
-C {pfet.sym} -760 -720 2 0 {name=N52 l=20n nfin=32}
-C {lab_pin.sym} -780 -750 0 0 {name=l53 lab=P5D}
-C {lab_pin.sym} -780 -690 0 0 {name=l54 lab=P5D}
-C {lab_pin.sym} -780 -720 0 0 {name=l55 lab=VDD}
+C {nfet.sym} -760 -720 2 0 {name=N52 l=20n nfin=32}
+C {lab_pin.sym} -780 -750 0 0 {name=l53 lab=P5B}
+C {lab_pin.sym} -780 -690 0 0 {name=l54 lab=P5B}
+C {lab_pin.sym} -780 -720 0 0 {name=l55 lab=VSS}
 T {weight 32, on XP when P5 is set} -840 -728 0 1 0.2 0.2 {}
-C {pfet.sym} -760 -820 2 0 {name=N56 l=20n nfin=64}
-C {lab_pin.sym} -780 -850 0 0 {name=l180 lab=P6B}
-C {lab_pin.sym} -780 -790 0 0 {name=l181 lab=P6B}
-C {lab_pin.sym} -780 -820 0 0 {name=l182 lab=VDD}
+C {nfet.sym} -760 -820 2 0 {name=N56 l=20n nfin=64}
+C {lab_pin.sym} -780 -850 0 0 {name=l180 lab=P6D}
+C {lab_pin.sym} -780 -790 0 0 {name=l181 lab=P6D}
+C {lab_pin.sym} -780 -820 0 0 {name=l182 lab=VSS}
 T {weight 64, on XP when P6 is clear} -840 -828 0 1 0.2 0.2 {}
-C {pfet.sym} -760 -920 2 0 {name=N54 l=20n nfin=1}
-C {lab_pin.sym} -780 -950 0 0 {name=l56 lab=VSS}
-C {lab_pin.sym} -780 -890 0 0 {name=l57 lab=VSS}
-C {lab_pin.sym} -780 -920 0 0 {name=l58 lab=VDD}
+C {nfet.sym} -760 -920 2 0 {name=N54 l=20n nfin=1}
+C {lab_pin.sym} -780 -950 0 0 {name=l56 lab=VDD}
+C {lab_pin.sym} -780 -890 0 0 {name=l57 lab=VDD}
+C {lab_pin.sym} -780 -920 0 0 {name=l58 lab=VSS}
 T {always off, pairs with the next} -840 -928 0 1 0.2 0.2 {}
+C {nfet.sym} -760 -1020 2 0 {name=N62 l=20n nfin=40}
+C {lab_pin.sym} -780 -1050 0 0 {name=l200 lab=VSS}
+C {lab_pin.sym} -780 -990 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} -780 -1020 0 0 {name=l202 lab=VSS}
+T {always on, dilutes the switched fins to
+about 1.6 mV a step at tt} -840 -1035 0 1 0.2 0.2 {}
 
 T {trim capacitors on XN} 880 -120 0 0 0.3 0.3 {}
 N 720 -150 720 -40 {lab=XN}
@@ -237,6 +247,7 @@ N 720 260 720 360 {lab=XN}
 N 720 360 720 460 {lab=XN}
 N 720 460 720 560 {lab=XN}
 N 720 560 720 660 {lab=XN}
+N 720 660 720 760 {lab=XN}
 N 720 -40 740 -40 {lab=XN}
 N 720 60 740 60 {lab=XN}
 N 720 160 740 160 {lab=XN}
@@ -245,46 +256,52 @@ N 720 360 740 360 {lab=XN}
 N 720 460 740 460 {lab=XN}
 N 720 560 740 560 {lab=XN}
 N 720 660 740 660 {lab=XN}
-C {pfet.sym} 760 -40 0 0 {name=N43 l=20n nfin=1}
-C {lab_pin.sym} 780 -70 0 1 {name=l59 lab=P0B}
-C {lab_pin.sym} 780 -10 0 1 {name=l60 lab=P0B}
-C {lab_pin.sym} 780 -40 0 1 {name=l61 lab=VDD}
+N 720 760 740 760 {lab=XN}
+C {nfet.sym} 760 -40 0 0 {name=N43 l=20n nfin=1}
+C {lab_pin.sym} 780 -70 0 1 {name=l59 lab=P0D}
+C {lab_pin.sym} 780 -10 0 1 {name=l60 lab=P0D}
+C {lab_pin.sym} 780 -40 0 1 {name=l61 lab=VSS}
 T {complement of the XP capacitor} 840 -48 0 0 0.2 0.2 {}
-C {pfet.sym} 760 60 0 0 {name=N45 l=20n nfin=2}
-C {lab_pin.sym} 780 30 0 1 {name=l62 lab=P1B}
-C {lab_pin.sym} 780 90 0 1 {name=l63 lab=P1B}
-C {lab_pin.sym} 780 60 0 1 {name=l64 lab=VDD}
+C {nfet.sym} 760 60 0 0 {name=N45 l=20n nfin=2}
+C {lab_pin.sym} 780 30 0 1 {name=l62 lab=P1D}
+C {lab_pin.sym} 780 90 0 1 {name=l63 lab=P1D}
+C {lab_pin.sym} 780 60 0 1 {name=l64 lab=VSS}
 T {complement of the XP capacitor} 840 52 0 0 0.2 0.2 {}
-C {pfet.sym} 760 160 0 0 {name=N47 l=20n nfin=4}
-C {lab_pin.sym} 780 130 0 1 {name=l65 lab=P2B}
-C {lab_pin.sym} 780 190 0 1 {name=l66 lab=P2B}
-C {lab_pin.sym} 780 160 0 1 {name=l67 lab=VDD}
+C {nfet.sym} 760 160 0 0 {name=N47 l=20n nfin=4}
+C {lab_pin.sym} 780 130 0 1 {name=l65 lab=P2D}
+C {lab_pin.sym} 780 190 0 1 {name=l66 lab=P2D}
+C {lab_pin.sym} 780 160 0 1 {name=l67 lab=VSS}
 T {complement of the XP capacitor} 840 152 0 0 0.2 0.2 {}
-C {pfet.sym} 760 260 0 0 {name=N49 l=20n nfin=8}
-C {lab_pin.sym} 780 230 0 1 {name=l68 lab=P3B}
-C {lab_pin.sym} 780 290 0 1 {name=l69 lab=P3B}
-C {lab_pin.sym} 780 260 0 1 {name=l70 lab=VDD}
+C {nfet.sym} 760 260 0 0 {name=N49 l=20n nfin=8}
+C {lab_pin.sym} 780 230 0 1 {name=l68 lab=P3D}
+C {lab_pin.sym} 780 290 0 1 {name=l69 lab=P3D}
+C {lab_pin.sym} 780 260 0 1 {name=l70 lab=VSS}
 T {complement of the XP capacitor} 840 252 0 0 0.2 0.2 {}
-C {pfet.sym} 760 360 0 0 {name=N51 l=20n nfin=16}
-C {lab_pin.sym} 780 330 0 1 {name=l71 lab=P4B}
-C {lab_pin.sym} 780 390 0 1 {name=l72 lab=P4B}
-C {lab_pin.sym} 780 360 0 1 {name=l73 lab=VDD}
+C {nfet.sym} 760 360 0 0 {name=N51 l=20n nfin=16}
+C {lab_pin.sym} 780 330 0 1 {name=l71 lab=P4D}
+C {lab_pin.sym} 780 390 0 1 {name=l72 lab=P4D}
+C {lab_pin.sym} 780 360 0 1 {name=l73 lab=VSS}
 T {complement of the XP capacitor} 840 352 0 0 0.2 0.2 {}
-C {pfet.sym} 760 460 0 0 {name=N53 l=20n nfin=32}
-C {lab_pin.sym} 780 430 0 1 {name=l74 lab=P5B}
-C {lab_pin.sym} 780 490 0 1 {name=l75 lab=P5B}
-C {lab_pin.sym} 780 460 0 1 {name=l76 lab=VDD}
+C {nfet.sym} 760 460 0 0 {name=N53 l=20n nfin=32}
+C {lab_pin.sym} 780 430 0 1 {name=l74 lab=P5D}
+C {lab_pin.sym} 780 490 0 1 {name=l75 lab=P5D}
+C {lab_pin.sym} 780 460 0 1 {name=l76 lab=VSS}
 T {complement of the XP capacitor} 840 452 0 0 0.2 0.2 {}
-C {pfet.sym} 760 560 0 0 {name=N57 l=20n nfin=64}
-C {lab_pin.sym} 780 530 0 1 {name=l183 lab=P6D}
-C {lab_pin.sym} 780 590 0 1 {name=l184 lab=P6D}
-C {lab_pin.sym} 780 560 0 1 {name=l185 lab=VDD}
+C {nfet.sym} 760 560 0 0 {name=N57 l=20n nfin=64}
+C {lab_pin.sym} 780 530 0 1 {name=l183 lab=P6B}
+C {lab_pin.sym} 780 590 0 1 {name=l184 lab=P6B}
+C {lab_pin.sym} 780 560 0 1 {name=l185 lab=VSS}
 T {complement of the XP capacitor} 840 552 0 0 0.2 0.2 {}
-C {pfet.sym} 760 660 0 0 {name=N55 l=20n nfin=1}
-C {lab_pin.sym} 780 630 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 780 690 0 1 {name=l78 lab=VDD}
-C {lab_pin.sym} 780 660 0 1 {name=l79 lab=VDD}
+C {nfet.sym} 760 660 0 0 {name=N55 l=20n nfin=1}
+C {lab_pin.sym} 780 630 0 1 {name=l77 lab=VSS}
+C {lab_pin.sym} 780 690 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 780 660 0 1 {name=l79 lab=VSS}
 T {always on, centres code 0} 840 652 0 0 0.2 0.2 {}
+C {nfet.sym} 760 760 0 0 {name=N63 l=20n nfin=40}
+C {lab_pin.sym} 780 730 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 780 790 0 1 {name=l204 lab=VSS}
+C {lab_pin.sym} 780 760 0 1 {name=l205 lab=VSS}
+T {matches N62} 840 752 0 0 0.2 0.2 {}
 
 T {trim drivers} -800 165 0 0 0.3 0.3 {}
 N -1300 300 -1000 300 {lab=P0}
