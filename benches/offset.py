@@ -7,6 +7,7 @@ import concurrent.futures
 import math
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -17,20 +18,25 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import characterize  # noqa: E402
+from benches import lane  # noqa: E402
+from model import characterize, rx14model  # noqa: E402
 from rx14 import mismatch, offset, wave  # noqa: E402
 
-SEEDS       = tuple(range(1, 21))
-TAPS        = (0, 24, 48, 63)
-PROBE_TAP   = 1              # tap code that moves the summer level for the second edge
-FAR         = 4e-3           # trip point this far outside its two edges is an extrapolation
-WORKERS     = 2
-PERIOD      = 1.0 / 7e9
-CLOCK_EDGE  = 15e-12
-STEPS       = ("3p", "2p", "1p")   # largest transient step, shorter where a run stops
-FORCE_R     = 500            # source resistance of the forced tap sign
-FIRST_SEEDS = 5              # seeds run before the early stop is judged
-BROKEN_TRIM = 40e-3          # residual at tap 0 that no working trim gives
+SEEDS         = tuple(range(1, 21))
+TAPS          = (0, 24, 48, 63)
+SHIFT_TAPS    = (24, 48, 63)
+PROBE_MOVE    = 4e-3          # summer move of the first probe, twice the largest trim step allowed
+PROBE_LIMIT   = 0.2           # largest summer move of a probe
+PROBE_ROUNDS  = 6             # probe rounds before an unbracketed trip point fails the bench
+NOMINAL_PROBE = 5e-6          # probe current of the nominal runs
+SEARCH_STATE  = 1             # resting state of the other phase during the search
+WORKERS       = 2
+PERIOD        = 1.0 / 7e9
+CLOCK_EDGE    = 15e-12
+STEPS         = ("3p", "2p", "1p")   # largest transient step, shorter where a run stops
+FORCE_R       = 500           # source resistance of the forced tap sign
+FIRST_SEEDS   = 5             # seeds run before the early stop is judged
+BROKEN_TRIM   = 40e-3         # residual at tap 0 that no working trim gives
 
 # The deserializer flops on de, do and er hold 13 % of the deck's
 # transistors and only load the latches and the clock. Each is replaced by
@@ -40,13 +46,13 @@ BROKEN_TRIM = 40e-3          # residual at tap 0 that no working trim gives
 # crossing and not over the full swing (0.23 fF), because the slicers
 # sample there and the error slicer's trip point moves by about 0.9 mV
 # for each fF on ck0.
-FLOP_D      = "0.22f"
-FLOP_CK     = 0.18e-15
+FLOP_D        = "0.22f"
+FLOP_CK       = 0.18e-15
 
-# The slicer's trip point rises with its trim code (slicer bench: -54.7 mV
-# at code -32 to +53.0 mV at +31 at tt), so a higher code acts as a
-# negative input, and a slicer that reads more ones keeps its trial bit.
-TRIM_SIGN   = -1
+# The slicer's trip point rises with its trim code (slicer bench), so a
+# higher code acts as a negative input, and a slicer that reads more ones
+# keeps its trial bit.
+TRIM_SIGN     = -1
 
 # slicer: (instance, summer nets, clock, trim pins)
 SLICERS = {
@@ -55,9 +61,7 @@ SLICERS = {
     "odd":   ("xslio", ("sop", "son"), "ck180", "trimo"),
 }
 PHASES = {"ck0": ("even", "error"), "ck180": ("odd",)}
-
-# edges: tap code and resting state of the other phase
-EDGE_KINDS  = ((0, 1), (0, 0), (PROBE_TAP, 1))
+DATA_SLICERS = ("even", "odd")
 
 # summer levels: CAL, tap code, tap sign
 CONDITIONS = {"cal": (1, 0, 1)}
@@ -83,15 +87,27 @@ class TransientStopped(RuntimeError):
 
 
 # ---------------------------------------------------------------------------
+# Model stage
+# ---------------------------------------------------------------------------
+# The lane runs at the boost code that the model chooses for the corner, so
+# the bench characterizes the blocks and fits the model as the model and
+# lane benches do, and every deck below runs at that code.
+
+def model_stage(folder, env):
+    _, choice, _, figures, _ = lane.model_stage(folder, env)
+    return choice.codes.boost, figures
+
+
+# ---------------------------------------------------------------------------
 # Lane runs
 # ---------------------------------------------------------------------------
 # The front end, clock buffer and DFE as rx_lane wires them, with rx_lane's
 # wire loads and the input of a deserializer flop on each decision, CAL
 # asserted and the offset loop running. The line is AC-coupled as on the
-# module board behind 50 ohm a side. Each run is one clock edge from the operating point: CKP
-# rises at once for the ck0 slicers and falls at once for the ck180 one.
-# The transistors are noiseless, so every edge of a steady input decides
-# alike and one edge stands for the logic's vote.
+# module board behind 50 ohm a side. Each run is one clock edge from the
+# operating point: CKP rises at once for the ck0 slicers and falls at once
+# for the ck180 one. The transistors are noiseless, so every edge of a
+# steady input decides alike and one edge stands for the logic's vote.
 
 def code_sources(name, levels, vdd):
     return [f"V{name}{index} {name}{index} 0 {level * vdd}" for index, level in enumerate(levels)]
@@ -101,7 +117,13 @@ def tap_levels(code):
     return [(code >> index) & 1 for index in range(6)]
 
 
-def lane_part(vdd, phase, codes, tap):
+def boost_levels(code):
+    if not 0 <= code <= 7:
+        raise BenchError(f"boost code {code} outside 0 to 7")
+    return [(code >> index) & 1 for index in range(3)]
+
+
+def lane_part(vdd, phase, codes, tap, boost):
     first, second = ("{vdd}", "0") if phase == "ck180" else ("0", "{vdd}")
     width = PERIOD / 2 - CLOCK_EDGE
     lines = ["Vdd    vdd  0  {vdd}",
@@ -127,15 +149,16 @@ def lane_part(vdd, phase, codes, tap):
              "* codes",
              f"Vcal   cal     0  {vdd}",
              f"Vdcoc  dcocen  0  {vdd}"]
+    lines += code_sources("boost", boost_levels(boost), vdd)
     lines += code_sources("tap", tap_levels(tap), vdd)
     for slicer in ("even", "odd", "error"):
         pins = SLICERS[slicer][3]
         lines += code_sources(pins, offset.pin_levels(codes.get(slicer, 0)), vdd)
     taps = " ".join(f"tap{index}" for index in range(6))
-    trims = " ".join(f"{name}{index}" for name in ("trime", "trimo", "trimx") for index in range(7))
+    trims = " ".join(f"{name}{index}" for name in ("trime", "trimo", "trimx") for index in range(offset.TRIM_BITS))
     lines += ["",
               "* lane",
-              "Xafe   rxp rxn iref lo lo lo cal dcocen afp afn vbn vdd 0  rx_afe",
+              "Xafe   rxp rxn iref boost0 boost1 boost2 cal dcocen afp afn vbn vdd 0  rx_afe",
               "Xclk   ckp ckn ck0 ck180 vdd 0  clk_buf",
               f"Xdfe   afp afn ck0 ck180 {taps} lo lo lo lo lo lo {trims} de do er vbn vdd 0  rx_dfe",
               "Cw1    afp  0  {1f*wire_scale}",
@@ -204,7 +227,7 @@ Cw7    THZ  VSS  {1f*wire_scale}
 """
 
 
-def held_part(vdd):
+def held_part(vdd, boost):
     lines = ["Vdd    vdd  0  {vdd}",
              "Vlo    lo   0  0",
              "Iref   vdd  iref  50u",
@@ -222,6 +245,7 @@ def held_part(vdd):
              "* codes and forced tap signs",
              f"Vcal   cal     0  {vdd}",
              f"Vdcoc  dcocen  0  {vdd}"]
+    lines += code_sources("boost", boost_levels(boost), vdd)
     lines += code_sources("tap", tap_levels(0), vdd)
     for summer in ("e", "o"):
         lines += [f"Vd{summer}p  d{summer}p_src  0  {vdd}",
@@ -231,7 +255,7 @@ def held_part(vdd):
     taps = " ".join(f"tap{index}" for index in range(6))
     lines += ["",
               "* front end and summers",
-              "Xafe   rxp rxn iref lo lo lo cal dcocen afp afn vbn vdd 0  rx_afe",
+              "Xafe   rxp rxn iref boost0 boost1 boost2 cal dcocen afp afn vbn vdd 0  rx_afe",
               f"Xdfe   afp afn dep den dop don {taps} vbn vdd 0  dfe_held",
               "Cw1    afp  0  {1f*wire_scale}",
               "Cw2    afn  0  {1f*wire_scale}",
@@ -245,11 +269,22 @@ def held_part(vdd):
 # Decks
 # ---------------------------------------------------------------------------
 
+def lane_kind(phase, state, current=0.0):
+    return f"{phase}_r{state}" + ("_probe" if current else "")
+
+
+def probe_line(phase, current):
+    """Bench current drawn from the phase's summer plus output into its minus output."""
+    _, (plus, minus), _, _ = SLICERS[PHASES[phase][0]]
+    return f"Iprobe xdfe.{plus} xdfe.{minus} {current:.6e}"
+
+
 class Bench:
-    def __init__(self, env, folder):
+    def __init__(self, env, folder, boost=0):
         self.env = env
         self.folder = folder
         self.vdd = float(env.get("SIGNOFF_VDD", "0.7"))
+        self.boost = boost
         netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
         self.libraries = [netlist] + [(ROOT / "spice" / name).read_text() for name in ("rx_afe.sp", "rx_dfe.sp")]
         self.cpu = {}
@@ -259,6 +294,7 @@ class Bench:
         self.found = {}
         self.nodesets = {}
         self.edges = {}
+        self.levels = {}
         self.drawn = {}
 
     def head(self, title):
@@ -316,14 +352,20 @@ class Bench:
                 results[futures[future]] = future.result()
         return results
 
-    # node sets and clock timing from runs without mismatch
+    # node sets, clock timing and the probe's reach from runs without mismatch
 
-    def nominal_lane(self, phase, tap, state):
-        body = lane_part(self.vdd, phase, {}, tap) + held_states(self.vdd, phase, state)
+    def nominal_lanes(self):
+        return [(phase, state, current) for phase in PHASES
+                for state, current in ((1, 0.0), (0, 0.0), (1, NOMINAL_PROBE))]
+
+    def nominal_lane(self, phase, state, current):
+        body = lane_part(self.vdd, phase, {}, 0, self.boost) + held_states(self.vdd, phase, state)
+        if current:
+            body.append(probe_line(phase, current))
         deck = self.head(f"rx14 offset bench, nominal {phase} edge") + body
         deck += ["", OPTIONS, ".control", "set filetype=ascii", f"tran 0.5p 60p 0 {STEPS[0]}",
                  "write nominal.raw", ".endc", ".end"]
-        return f"nominal_{phase}_{tap}{state}", deck
+        return f"nominal_{lane_kind(phase, state, current)}", deck
 
     def nominal_held(self, condition):
         deck = self.head("rx14 offset bench, nominal operating point") + self.held_body(condition)
@@ -336,10 +378,30 @@ class Bench:
                                if name.startswith("v(") and "#" not in name}
         phase = kind.split("_")[0]
         if phase in PHASES:
-            self.edges[kind] = offset.rising_crossing(raw["time"], raw[f"v({phase})"], self.vdd / 2, 0.0)
+            slicer = PHASES[phase][0]
+            instance, (plus, minus), _, _ = SLICERS[slicer]
+            try:
+                found = offset.probe(raw["time"], raw[f"v({phase})"],
+                                     raw[f"v(xdfe.{instance}.lp)"] - raw[f"v(xdfe.{instance}.ln)"],
+                                     raw[f"v(xdfe.{plus})"] - raw[f"v(xdfe.{minus})"], self.vdd)
+            except KeyError as missing:
+                raise BenchError(f"nominal {kind}: no vector {missing}") from None
+            self.edges[kind] = found["edge"]
+            self.levels[kind] = found["level"]
+
+    def per_amp(self):
+        """Move of each phase's summer level for each ampere of probe current, nominal."""
+        found = {}
+        for phase in PHASES:
+            move = self.levels[lane_kind(phase, 1, NOMINAL_PROBE)] - self.levels[lane_kind(phase, 1)]
+            if not move < -1e-4:
+                raise BenchError(f"a probe of {NOMINAL_PROBE * 1e6:g} uA moves the {phase} summer by "
+                                 f"{move * 1e3:.3f} mV in the nominal run")
+            found[phase] = move / NOMINAL_PROBE
+        return found
 
     def nodeset(self, kind, codes=None):
-        """Node set of the nominal run, with the trim nets at the levels of the codes given.
+        """Node set of a nominal run, with the trim nets at the levels of the codes given.
 
         Newton does not recover from a trim inverter started at the wrong
         rail, and every operating point would go through gmin stepping.
@@ -355,11 +417,13 @@ class Bench:
 
     # one edge of one seed
 
-    def lane_deck(self, phase, seed, codes, tap=0, state=1):
-        kind = f"{phase}_{tap}{state}"
-        body = lane_part(self.vdd, phase, codes, tap) + held_states(self.vdd, phase, state)
+    def lane_deck(self, phase, seed, codes, state=SEARCH_STATE, current=0.0):
+        body = lane_part(self.vdd, phase, codes, 0, self.boost) + held_states(self.vdd, phase, state)
+        if current:
+            body.append(probe_line(phase, current))
         control = list(self.alters(phase, body, seed))
-        control.append(f"tran 0.5p {self.edges[kind] + offset.DELAYS[-1] + 2e-12:.4e} 0 {STEPS[0]}")
+        stop = self.edges[lane_kind(phase, SEARCH_STATE)] + offset.DELAYS[-1] + 2e-12
+        control.append(f"tran 0.5p {stop:.4e} 0 {STEPS[0]}")
         names = []
         for slicer in PHASES[phase]:
             instance, (plus, minus), _, _ = SLICERS[slicer]
@@ -368,7 +432,7 @@ class Bench:
             names += [f"regen_{slicer}", f"summer_{slicer}"]
         control += [f"let clock = v({phase})", f"wrdata edge.txt clock {' '.join(names)}"]
         deck = self.head(f"rx14 offset bench, {phase} edge, seed {seed}")
-        deck += body + self.nodeset(kind, codes) + ["", OPTIONS] + characterize.control(control)
+        deck += body + self.nodeset(lane_kind(phase, state), codes) + ["", OPTIONS] + characterize.control(control)
         return deck
 
     def read_lane(self, phase, name):
@@ -388,7 +452,7 @@ class Bench:
         levels = {"vcal": cal, "vdep": sign > 0, "vden": sign < 0, "vdop": sign > 0, "vdon": sign < 0}
         levels.update({f"vtap{index}": level for index, level in enumerate(tap_levels(tap))})
         result = []
-        for line in held_part(self.vdd):
+        for line in held_part(self.vdd, self.boost):
             words = line.split()
             if words and words[0].lower() in levels:
                 line = f"{words[0]} {words[1]} {words[2]} {float(levels[words[0].lower()]) * self.vdd}"
@@ -402,9 +466,9 @@ class Bench:
             control += [f"* seed {seed}"] + self.alters("held", body, seed)
             control += ["op",
                         "let e = v(xdfe.sep)-v(xdfe.sen)", "let o = v(xdfe.sop)-v(xdfe.son)",
-                        "let g = v(afp)-v(afn)",
-                        f"echo s{seed}_{condition}_e = $&e", f"echo s{seed}_{condition}_o = $&o",
-                        f"echo s{seed}_{condition}_g = $&g"]
+                        "let ce = (v(xdfe.sep)+v(xdfe.sen))/2", "let co = (v(xdfe.sop)+v(xdfe.son))/2",
+                        "let g = v(afp)-v(afn)"]
+            control += [f"echo s{seed}_{condition}_{name} = $&{name}" for name in ("e", "o", "ce", "co", "g")]
             if condition == "t0p":
                 control += ["ac lin 1 100meg 100meg",
                             "let ae = real((v(xdfe.sep)-v(xdfe.sen))/(v(afp)-v(afn)))",
@@ -416,7 +480,7 @@ class Bench:
         return deck
 
     def read_held(self, condition, text, seeds):
-        names = [f"s{seed}_{condition}_{part}" for seed in seeds for part in ("e", "o", "g")]
+        names = [f"s{seed}_{condition}_{part}" for seed in seeds for part in ("e", "o", "ce", "co", "g")]
         if condition == "t0p":
             names += [f"s{seed}_sum_{summer}" for seed in seeds for summer in ("e", "o")]
         try:
@@ -490,7 +554,7 @@ def nodeset_lines(nodes):
 
 
 # ---------------------------------------------------------------------------
-# Run
+# Rounds
 # ---------------------------------------------------------------------------
 
 def held_rounds(bench, seeds):
@@ -536,37 +600,95 @@ def search_rounds(bench, seeds):
         bench.run_many(jobs)
         for name, (phase, seed, codes) in plans.items():
             for slicer, result in bench.read_lane(phase, name).items():
-                result.update(code=codes[slicer], tap=0, state=1)
+                result.update(code=codes[slicer], state=SEARCH_STATE, current=0.0)
                 edges[seed][slicer].append(result)
                 searches[seed][slicer].update(result["reads_one"])
     return searches, edges
 
 
-def trip_rounds(bench, seeds, searches, edges):
-    """Edges at the final codes: tap 0 in both resting states, PROBE_TAP resting on a one."""
-    jobs, plans = [], {}
-    for phase, slicers in PHASES.items():
-        for seed in seeds:
-            codes = {slicer: searches[seed][slicer].final for slicer in slicers}
-            for tap, state in EDGE_KINDS:
-                if (tap, state) == (0, 1) and all(
-                        searches[seed][slicer].tried(codes[slicer]) is not None for slicer in slicers):
-                    continue
-                name = f"trip{tap}{state}_{phase}_{seed}"
-                jobs.append((name, bench.lane_deck(phase, seed, codes, tap, state)))
-                plans[name] = (phase, seed, codes, tap, state)
-    bench.run_many(jobs)
-    for name, (phase, seed, codes, tap, state) in plans.items():
-        for slicer, result in bench.read_lane(phase, name).items():
-            result.update(code=codes[slicer], tap=tap, state=state)
-            edges[seed][slicer].append(result)
+def at_final(found, final, state):
+    return [item for item in found if item["code"] == final and item["state"] == state]
 
 
-def edge_at(found, code, tap, state):
-    chosen = [item for item in found if (item["code"], item["tap"], item["state"]) == (code, tap, state)]
+def trip_rounds(bench, seeds, searches, edges, per_amp):
+    """Probes around every slicer's trip point at its final code, for both resting states.
+
+    Each round runs the edges that the last one asked for: the edge without
+    probe current where a state has none, then probes (resolve_trip). A trim
+    whose trip point for the search's resting state lies further than
+    BROKEN_TRIM from its level is broken, and its other state is not probed.
+    """
+    results, rounds = {}, 0
+    pending = {(seed, phase) for seed in seeds for phase in PHASES}
+    while True:
+        wanted = {}
+        for seed, phase in sorted(pending):
+            for slicer in PHASES[phase]:
+                final = searches[seed][slicer].final
+                searched = None
+                for state in (SEARCH_STATE, 1 - SEARCH_STATE):
+                    found = at_final(edges[seed][slicer], final, state)
+                    if state != SEARCH_STATE:
+                        searched = results.get((seed, slicer, SEARCH_STATE))
+                        if searched is not None and broken(
+                                searched, edge_at(edges[seed][slicer], final, SEARCH_STATE)["level"]):
+                            results[(seed, slicer, state)] = ("skipped", None, None)
+                            continue
+                    if not [item for item in found if item["current"] == 0]:
+                        wanted.setdefault((seed, phase), set()).add((state, 0.0))
+                        continue
+                    try:
+                        outcome = offset.resolve_trip(found, per_amp[phase], PROBE_MOVE, PROBE_LIMIT)
+                    except offset.OffsetError as error:
+                        # judged again once the search's own state is resolved, as it may be broken
+                        if state != SEARCH_STATE and searched is None:
+                            continue
+                        raise BenchError(f"seed {seed}, {slicer} slicer at code {final}, resting state "
+                                         f"{state}: {error}") from None
+                    if outcome[0] == "probe":
+                        wanted.setdefault((seed, phase), set()).add((state, round(outcome[1], 10)))
+                        results.pop((seed, slicer, state), None)
+                    else:
+                        results[(seed, slicer, state)] = outcome
+        if not wanted:
+            return results, rounds
+        rounds += 1
+        if rounds > PROBE_ROUNDS:
+            open_items = sorted(f"seed {seed} {phase}" for seed, phase in wanted)
+            raise BenchError(f"trip points not bracketed after {PROBE_ROUNDS} probe rounds: {open_items[:6]}")
+
+        jobs, plans = [], {}
+        for (seed, phase), kinds in sorted(wanted.items()):
+            codes = {slicer: searches[seed][slicer].final for slicer in PHASES[phase]}
+            for index, (state, current) in enumerate(sorted(kinds)):
+                name = f"trip{rounds}{chr(ord('a') + index)}_r{state}_{phase}_{seed}"
+                jobs.append((name, bench.lane_deck(phase, seed, codes, state, current)))
+                plans[name] = (phase, seed, codes, state, current)
+        bench.run_many(jobs)
+        for name, (phase, seed, codes, state, current) in plans.items():
+            for slicer, result in bench.read_lane(phase, name).items():
+                result.update(code=codes[slicer], state=state, current=current)
+                edges[seed][slicer].append(result)
+        pending = set(wanted)
+
+
+def broken(outcome, level):
+    """A trip point of the search's resting state that no working trim leaves."""
+    kind, trip, _ = outcome
+    return kind == "beyond" or abs(trip - level) > BROKEN_TRIM
+
+
+def edge_at(found, code, state, current=0.0):
+    chosen = [item for item in found if (item["code"], item["state"], item["current"]) == (code, state, current)]
     if not chosen:
-        raise BenchError(f"no edge at code {code}, tap {tap}, resting state {state}")
+        raise BenchError(f"no edge at code {code}, resting state {state}, probe current {current:g} A")
     return chosen[-1]
+
+
+def usage_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -576,49 +698,61 @@ def main():
             raise SystemExit(f"{key} is not set: run under signoff")
     folder = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    bench = Bench(env, folder)
-    seeds = SEEDS
-    own_start = resource.getrusage(resource.RUSAGE_SELF)
+    started = usage_seconds()
 
     try:
-        lanes = [(phase, tap, state) for phase in PHASES for tap, state in EDGE_KINDS]
+        boost, model_figures = model_stage(folder, env)
+        model_seconds = usage_seconds() - started
+        bench = Bench(env, folder, boost)
+        seeds = SEEDS
+
+        lanes = bench.nominal_lanes()
         bench.run_many([bench.nominal_lane(*lane) for lane in lanes] +
                        [bench.nominal_held(condition) for condition in CONDITIONS])
-        for kind in [f"{phase}_{tap}{state}" for phase, tap, state in lanes] + list(CONDITIONS):
+        for kind in [lane_kind(*lane) for lane in lanes] + list(CONDITIONS):
             bench.read_nominal(kind)
+        per_amp = bench.per_amp()
 
-        levels, searches, edges, done = {}, {}, {}, ()
+        levels, searches, edges, outcomes, done, rounds = {}, {}, {}, {}, (), 0
         for group in (seeds[:FIRST_SEEDS], seeds[FIRST_SEEDS:]):
             levels.update(held_rounds(bench, group))
             found, traced = search_rounds(bench, group)
-            trip_rounds(bench, group, found, traced)
+            resolved, used = trip_rounds(bench, group, found, traced, per_amp)
             searches.update(found)
             edges.update(traced)
+            outcomes.update(resolved)
+            rounds = max(rounds, used)
             done += group
-            result = assemble(done, searches, edges, levels)
+            result = assemble(done, searches, edges, outcomes, levels)
             if trim_broken(result["figures"]):
                 break
-    except (characterize.CharacterizationError, mismatch.MismatchError, offset.OffsetError,
-            BenchError, ValueError) as error:
+    except (characterize.CharacterizationError, rx14model.ModelError, mismatch.MismatchError,
+            offset.OffsetError, BenchError, ValueError) as error:
         raise SystemExit(f"offset bench failed: {error}")
 
-    own = resource.getrusage(resource.RUSAGE_SELF)
     write_table(folder / "offset_seeds.txt", result)
-    groups = {}
+    groups = {"model": model_seconds}
     for name, seconds in bench.cpu.items():
-        group = name.split("_")[0].rstrip("0123456789")
+        group = re.match(r"[a-z]+", name).group()
         groups[group] = groups.get(group, 0.0) + seconds
+    total = usage_seconds() - started
+    groups["python"] = total - sum(groups.values())
     (folder / "offset_cpu.txt").write_text("".join(f"{group:10s} {seconds:8.1f}\n"
                                                    for group, seconds in sorted(groups.items())))
     print("note: delvtrand on every transistor, sigma 20 mV / sqrt(nfin x nf x m), "
           f"seeds {done[0]} to {done[-1]}")
+    print(f"note: boost code {boost}, the model's choice on the block benches of this run "
+          f"(model eye {model_figures['eye_mv']:.1f} mV)")
     if done != seeds:
         print(f"note: residual at tap 0 above {BROKEN_TRIM * 1e3:.0f} mV after the first {len(done)} seeds, "
               f"so the trim is broken and seeds {seeds[len(done)]} to {seeds[-1]} were not run")
-    figures = dict(result["figures"])
+    for line in result["notes"]:
+        print(f"note: {line}")
+    figures = {"boost": boost, "probe_ohms": -per_amp["ck0"], "probe_rounds": rounds}
+    figures.update(result["figures"])
     figures["retried_runs"] = bench.retries
-    figures["cpu_s"] = sum(bench.cpu.values()) + (own.ru_utime - own_start.ru_utime) + \
-        (own.ru_stime - own_start.ru_stime)
+    figures["model_cpu_s"] = model_seconds
+    figures["cpu_s"] = total
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 
@@ -626,44 +760,52 @@ def main():
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-# A slicer's trip point at its final code comes from two edges at the same
-# code with the other phase resting on a one, one with the tap at 0 and one
-# at PROBE_TAP, which moves its summer by a few millivolts. A third edge
-# with the other phase resting on a zero gives the trip point there on the
-# same slope. The summer's common mode is the same with CAL asserted and
-# released, so the trip point holds in operation, and the residual at tap N
-# is the trip point averaged over the two resting states, less the summer's
-# zero-input level at tap N averaged over the two tap signs with CAL
-# released.
+# A slicer's trip point at its final code is found for each resting state
+# of the other phase, from edges at that code and state (resolve_trip). The
+# residual at tap N is the trip point averaged over the two resting states,
+# less the summer's zero-input level at tap N averaged over the two tap
+# signs with CAL released. The trip point is taken to hold in operation,
+# which assumes that the summer's common mode stays where the trim was
+# taken; its largest move between the two is given beside the residual.
 
-def assemble(seeds, searches, edges, levels):
+def assemble(seeds, searches, edges, outcomes, levels):
     summer_of = {"even": "e", "error": "e", "odd": "o"}
-    residual, rows, settled = {}, [], {}
-    shares = {"loop": [], "summer": [], "slicer": [], "untrimmed": [], "cal": [], "trim": [], "kick": [],
-              "tap": []}
-    limits, far = 0, 0
+    residual, rows, settled, notes = {}, [], {}, []
+    shares = {"loop": [], "summer": [], "slicer": [], "untrimmed": [], "cal": [], "trim": [], "kick": []}
+    shifts = {tap: [] for tap in SHIFT_TAPS}
+    limits = {"data": 0, "error": 0}
+    counts = {"bracketed": 0, "beyond": 0, "skipped": 0}
     for seed in seeds:
         for slicer in SLICERS:
             found = edges[seed][slicer]
             final = searches[seed][slicer].final
-            low, high = edge_at(found, final, 0, 1), edge_at(found, final, PROBE_TAP, 1)
-            resting_one, _ = offset.trip_point(low, high)
-            resting_zero = offset.trip_from_slope(edge_at(found, final, 0, 0), low, high)
-            trip = 0.5 * (resting_zero + resting_one)
-            span = sorted((low["level"], high["level"]))
-            if not span[0] - FAR <= resting_one <= span[1] + FAR:
-                far += 1
+            trips = {}
+            for state in (SEARCH_STATE, 1 - SEARCH_STATE):
+                outcome = outcomes.get((seed, slicer, state))
+                if outcome is None or outcome[0] not in counts:
+                    raise BenchError(f"seed {seed}, {slicer} slicer: resting state {state} not resolved")
+                counts[outcome[0]] += 1
+                trips[state] = outcome
+            kind, searched, pair = trips[SEARCH_STATE]
+            other = trips[1 - SEARCH_STATE]
+            whole = other[0] != "skipped" and kind != "beyond"
+            trip = 0.5 * (searched + other[1]) if whole else searched
+            if not whole:
+                notes.append(f"seed {seed}, {slicer} slicer: trim broken at code {final}, residual from "
+                             f"resting state {SEARCH_STATE} alone" + (", a bound beyond the largest probe"
+                                                                    if kind == "beyond" else ""))
             summer = summer_of[slicer]
-            cal_level = low["level"]
-            untrimmed = edge_at(found, 0, 0, 1)
-            own = offset.trip_from_slope(untrimmed, low, high)
-            shares["slicer"].append(own)
-            shares["untrimmed"].append(own - untrimmed["level"])
-            shares["trim"].append(resting_one - cal_level)
-            settled[(seed, slicer)] = resting_one - cal_level
-            shares["kick"].append(resting_one - resting_zero)
+            cal_level = edge_at(found, final, SEARCH_STATE)["level"]
+            shares["trim"].append(searched - cal_level)
+            settled[(seed, slicer)] = searched - cal_level
+            if whole:
+                untrimmed = edge_at(found, 0, SEARCH_STATE)
+                own = offset.trip_from_slope(untrimmed, *pair)
+                shares["slicer"].append(own)
+                shares["untrimmed"].append(own - untrimmed["level"])
+                shares["kick"].append(searched - other[1])
             if final in (offset.TRIM_LOW, offset.TRIM_HIGH):
-                limits += 1
+                limits["data" if slicer in DATA_SLICERS else "error"] += 1
             for tap in TAPS:
                 zero = offset.reference_level(levels[f"s{seed}_t{tap}p_{summer}"],
                                               levels[f"s{seed}_t{tap}n_{summer}"])
@@ -676,9 +818,9 @@ def assemble(seeds, searches, edges, levels):
             shares["loop"].append(loop)
             shares["summer"].append(zero - loop)
             shares["cal"].append(levels[f"s{seed}_cal_{summer}"] - zero)
-            shifts = {tap: offset.reference_level(levels[f"s{seed}_t{tap}p_{summer}"],
-                                                  levels[f"s{seed}_t{tap}n_{summer}"]) - zero for tap in TAPS}
-            shares["tap"].append(offset.worst_abs(shifts)[1])
+            for tap in SHIFT_TAPS:
+                shifts[tap].append(offset.reference_level(levels[f"s{seed}_t{tap}p_{summer}"],
+                                                          levels[f"s{seed}_t{tap}n_{summer}"]) - zero)
 
     worst_key, worst = offset.worst_abs(residual)
     figures = {"residual_mv": 1e3 * abs(worst),
@@ -691,14 +833,35 @@ def assemble(seeds, searches, edges, levels):
     for slicer in SLICERS:
         figures[f"residual_{slicer}_mv"] = 1e3 * abs(offset.worst_abs(
             {key: value for key, value in residual.items() if key[1] == slicer})[1])
+    for tap in SHIFT_TAPS:
+        figures[f"share_tap{tap}_sigma_mv"] = 1e3 * offset.sigma(shifts[tap])
     for name, values in shares.items():
-        figures[f"share_{name}_sigma_mv"] = 1e3 * offset.sigma(values)
+        if len(values) >= 2:
+            figures[f"share_{name}_sigma_mv"] = 1e3 * offset.sigma(values)
+        else:
+            notes.append(f"share_{name}_sigma_mv not given: {len(values)} slicers with both resting states")
+    figures["share_tap_sigma_mv"] = max(figures[f"share_tap{tap}_sigma_mv"] for tap in SHIFT_TAPS)
     figures["summer_gain"] = float(np.mean([levels[f"s{seed}_sum_{summer}"] for seed in seeds for summer in "eo"]))
+    figures["summer_cm_shift_mv"] = 1e3 * abs(offset.worst_abs(cm_shifts(seeds, levels))[1])
     figures["trim_error_mv"] = 1e3 * abs(offset.worst_abs(settled)[1])
     figures["trim_max_code"] = max(abs(searches[seed][slicer].final) for seed in seeds for slicer in SLICERS)
-    figures["trim_at_limit"] = limits
-    figures["trips_extrapolated"] = far
-    return {"figures": figures, "rows": rows}
+    figures["trim_at_limit_data"] = limits["data"]
+    figures["trim_at_limit_error"] = limits["error"]
+    figures["trips_bracketed"] = counts["bracketed"]
+    figures["trips_beyond_reach"] = counts["beyond"]
+    return {"figures": figures, "rows": rows, "notes": notes}
+
+
+def cm_shifts(seeds, levels):
+    """Summer common mode in operation at each tap code and sign, against CAL at tap 0."""
+    found = {}
+    for seed in seeds:
+        for summer in ("e", "o"):
+            reference = levels[f"s{seed}_cal_c{summer}"]
+            for condition in CONDITIONS:
+                if condition != "cal":
+                    found[(seed, summer, condition)] = levels[f"s{seed}_{condition}_c{summer}"] - reference
+    return found
 
 
 def write_table(path, result):

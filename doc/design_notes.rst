@@ -784,6 +784,41 @@ whole flow, with timing met and no violation. Most of the saving comes from
 the router converging two passes earlier, which one pair of runs cannot
 separate from its scatter.
 
+11.16 Trip points outside their probes
+--------------------------------------
+
+The first offset bench took each trip point from two edges at the final
+trim code, the tap at 0 and at 1, and accepted one up to 4 mV outside them.
+For one resting state of the other phase the tap moves the summer level one
+way only, by 1.5 to 3.3 mV at code 1 under mismatch, while the search
+leaves the trip point up to one trim step under the level. A resting-zero
+trip point under its level cannot be crossed by the tap at all, which was 38
+of 60 at tt with the redrawn slicer. The bench now draws a bench current
+from one summer output into the other, which moves the level either way by
+about 0.58 kohm at tt, adds probes until two edges bracket the trip point,
+and fails on one that six rounds do not bracket. All 120 trip points are
+bracketed at every corner.
+
+11.17 Marginal edges
+--------------------
+
+An edge within a fraction of a millivolt of its trip point regenerates
+slowly, and the other phase's kick bends its regeneration. At tt the
+resting-zero edge of seed 2's odd slicer read one by 0.43 mV at 16 ps after
+falling to -5 mV, while its line with a probe, taken at 14 ps, put the trip
+point 0.37 mV above it. The line decides, and two edges that decide apart
+with no line between them get a probe halfway, whose line is taken at a
+later delay.
+
+11.18 Offset bench without the clock cells
+------------------------------------------
+
+The offset bench takes its boost code from the characterization and model
+choice that the lane and model benches make, and the characterization's
+clock deck places the dividers and the reset synchronizer. With the bench's
+cell list of the former bench the run stopped on an unknown subcircuit
+rst_sync. The list now holds div2 and rst_sync.
+
 12 Doubled Wire Loads
 =====================
 

@@ -52,7 +52,7 @@ def worst_low(values):
 # ---------------------------------------------------------------------------
 # Trim search
 # ---------------------------------------------------------------------------
-# Successive approximation MSB first on the offset-binary code (code + 32).
+# Successive approximation MSB first on the offset-binary code (code + 64).
 # Each trial sets the next bit. A slicer that reads more ones than zeros has
 # a positive effective input, so the trim must push it down: the trial bit
 # is cleared where a higher code acts as a positive input (trim_sign +1)
@@ -215,6 +215,114 @@ def trip_from_slope(edge, first, second, limit=LINEAR_MAX):
         raise OffsetError("no delay keeps the edge in the linear range")
     index = usable[-1]
     return float(edge["level"] - regen[index] * span / (regen_b[index] - regen_a[index]))
+
+
+# ---------------------------------------------------------------------------
+# Probes around a trip point
+# ---------------------------------------------------------------------------
+# The trip point of a slicer at its final code and one resting state of the
+# other phase comes from edges at that code and state: one with no probe
+# current and probes with a bench current drawn from the summer's plus
+# output into its minus output, which moves the level either way. A trip
+# point is bracketed where the line through two edges adjacent in level
+# crosses zero between them. Near its trip point an edge regenerates slowly
+# and the other phase's kick bends its regeneration, so the line, taken at
+# the latest delay where both edges are linear, and the decision at the last
+# delay can disagree by a fraction of a millivolt; the line decides. Where no
+# pair brackets the trip point, the next probe goes between two edges that
+# decide apart, whose line is then taken later, or past the outermost edge
+# on the side that every decision points to.
+
+PROBE_MARGIN  = 1.5           # next probe's move over the distance still to cover
+BRACKET_AGREE = 0.1e-3        # largest spread of two pairs that bracket one trip point
+
+
+def crossing_pair(edges):
+    """The two edges adjacent in level that decide apart, lower first, or None."""
+    if not edges:
+        raise OffsetError("no edges to bracket a trip point")
+    ordered = sorted(edges, key=lambda item: item["level"])
+    pairs = [(low, high) for low, high in zip(ordered, ordered[1:]) if low["reads_one"] != high["reads_one"]]
+    if not pairs:
+        return None
+    if len(pairs) > 1:
+        raise OffsetError("the decisions change more than once along the summer level")
+    low, high = pairs[0]
+    if low["reads_one"]:
+        raise OffsetError("a lower summer level reads one where a higher one reads zero")
+    return low, high
+
+
+def bracketing_pairs(edges, limit=LINEAR_MAX):
+    """(trip, (low, high)) of every pair adjacent in level whose line crosses zero between them."""
+    ordered = sorted(edges, key=lambda item: item["level"])
+    found = []
+    for low, high in zip(ordered, ordered[1:]):
+        try:
+            trip, _ = trip_point(low, high, limit)
+        except OffsetError:
+            continue
+        if low["level"] <= trip <= high["level"]:
+            found.append((trip, (low, high)))
+    return found
+
+
+def resolve_trip(edges, per_amp, first_move, max_move):
+    """Trip point of one slicer, code and resting state, or the probe current to run next.
+
+    edges hold the level, regeneration, decision and probe current of every
+    edge at that code and state; per_amp is the nominal move of the summer
+    level for each ampere of probe current (negative). Returns one of
+    ("bracketed", trip, (low, high)), ("beyond", bound, (base, outer)) or
+    ("probe", current, None).
+    """
+    if not per_amp < 0:
+        raise OffsetError(f"the probe current must lower the summer level, got {per_amp!r} V/A")
+    bases = [item for item in edges if item["current"] == 0]
+    if len(bases) != 1:
+        raise OffsetError(f"{len(bases)} edges without probe current, one expected")
+    base = bases[0]
+    probes = [item for item in edges if item["current"] != 0]
+    if not probes:
+        return "probe", (-first_move if base["reads_one"] else first_move) / per_amp, None
+    measured = [(item["level"] - base["level"]) / item["current"] for item in probes]
+    if any(value >= 0 for value in measured):
+        raise OffsetError("a probe current moves the summer level the wrong way")
+    per_amp = min(measured, key=abs)
+
+    # bracketed by a line
+    found = bracketing_pairs(edges)
+    if found:
+        trips = [trip for trip, _ in found]
+        if max(trips) - min(trips) > BRACKET_AGREE:
+            raise OffsetError("two probe pairs bracket trip points "
+                              f"{min(trips) * 1e3:.3f} and {max(trips) * 1e3:.3f} mV apart")
+        trip, pair = found[0]
+        return "bracketed", trip, pair
+
+    # decided apart with no line between: a probe between them
+    pair = crossing_pair(edges)
+    if pair is not None:
+        return "probe", 0.5 * (pair[0]["current"] + pair[1]["current"]), None
+
+    # every edge decides alike: past the outermost one
+    ordered = sorted(edges, key=lambda item: item["level"])
+    below = base["reads_one"]
+    outer, inner = (ordered[0], ordered[1]) if below else (ordered[-1], ordered[-2])
+    span = abs(outer["level"] - base["level"])
+    distance = 2 * span
+    try:
+        trip, _ = trip_point(inner, outer)
+        if (trip < outer["level"]) == below:
+            distance = abs(trip - base["level"])
+    except OffsetError:
+        pass
+    move = max(PROBE_MARGIN * distance, 2 * span)
+    if move > max_move:
+        if span >= max_move * (1 - 1e-6):
+            return "beyond", outer["level"], (base, outer)
+        move = max_move
+    return "probe", (-move if below else move) / per_amp, None
 
 
 # ---------------------------------------------------------------------------
