@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLIST := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER  ?= tt
 
-.PHONY: all netlists model lane model-bench tap_trade behav channel plots schematic_plots crossed logic logic_cases test pytest signoff clean
+.PHONY: all netlists model lane model-bench tap_trade behav channel plots offset_plot schematic_plots crossed logic logic_cases test pytest signoff clean
 
 all: netlists
 
@@ -78,6 +78,13 @@ plots: netlists model logic
 	signoff sim signoff/lane.toml lane --corner tt $(ONE_RUN) --out build/signoff/eye
 	$(PYTHON) tools/plot_eye.py build/signoff/eye/spec/lane/tt doc/lane_eye_tt.png \
 	    "lane bench at tt, schematic, 127 compared bits after 16 settling bits"
+
+# Residual offset histogram from the offset bench of a sign-off run
+SIGNOFF_RUN ?= build/signoff/lane
+
+offset_plot:
+	$(PYTHON) tools/plot_offset.py $(SIGNOFF_RUN)/spec/offset doc/offset_histogram.png \
+	    "offset bench, schematic, 20 seeds, three slicers, tap codes 0, 24, 48 and 63"
 
 # Schematic pictures of the CTLE and the gain stage
 schematic_plots:

@@ -151,11 +151,11 @@ seen in the waveforms, and L2 and L3 began as hand estimates.
        and the dump pair is sized or moved off the loads if that misses
        8 mV.
      - The ``offset`` bench judges the residual at tap codes 0, 24, 48 and
-       63. The shift is real (sigma 2.9 to 4.5 mV, largest 7.4 mV), but it
-       comes from the complement pair joining the outputs at high codes, not
-       from its mismatch, and resizing the pair did not remove it. Row
-       ``slicer_offset`` stays open with three recorded attempts
-       (slicer-offset attempts document).
+       63. The shift was real (sigma 2.9 to 4.5 mV, largest 7.4 mV) and came
+       from the complement pair joining the outputs at high codes. The
+       summer now draws the unused current from the midpoint of two
+       resistors (finding M1), and project row ``offset_tap_shift`` holds
+       the shift under 1 mV sigma at every corner.
    * - L3
      - The headroom-worst crossing (ss, -40 C, 0.665 V, passives at 1.15)
        and fast-hot at low supply were never run, nor tap code 63.
@@ -271,8 +271,154 @@ against the findings above, and cases were worked by hand.
      - The ``offset`` bench at every corner, with each block's share and the
        summer's gain. Neither a smaller, a four times larger nor an
        unloaded complement pair met 8 mV without breaking the summer's
-       common mode, and the CAL-to-operation shift of the offset loop adds
-       1.7 to 3.1 mV sigma. Row ``slicer_offset`` is open (attempts
-       document); row ``slicer_offset_at_trim`` holds the trim itself at
-       tap 0 at tt, where the fault with the odd trim bits reversed must
-       fail it.
+       common mode. The pair was replaced by midpoint resistors and the
+       offset loop's gain raised (findings M1 and Q5), and row
+       ``slicer_offset`` is met. Row ``slicer_offset_at_trim`` holds the
+       trim itself at tap 0 at tt, where the fault with the odd trim bits
+       reversed must fail it.
+
+4 Review of the Trained Lane
+============================
+
+The lane as built after the model, logic and mismatch work was read as
+netlists, benches, logic, model and recorded figures, and the model was
+loaded from a build into a stock IBIS-AMI simulator as a board team would.
+The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The trim is set at tap 0 under CAL, but in operation the summer's
+       complement pair moved the offset with the tap code (2.9 to 4.5 mV
+       sigma) and the offset loop settled on another input offset (1.7 to
+       3.1 mV sigma), so the residual reached 8.6 to 12.1 mV.
+     - high
+     - The summer draws the unused tap current from the midpoint of two
+       1.1 kohm resistors between its outputs. The offset loop has a second
+       preamplifier stage on a constant-gm bias, which raises its DC gain
+       five to seven times, with a 4.0 Mohm and 6 pF filter.
+     - ``offset`` bench over 20 seeds at every corner, tap codes 0, 24, 48
+       and 63, at the model's boost: rows ``slicer_offset``,
+       ``offset_tap_shift`` and ``offset_cal_shift`` (each shift under
+       1 mV sigma). ``dcoc`` bench: ``cal_shift_sigma_mv`` at the summer
+       outputs. ``make wire2x`` runs the offset bench with doubled wire
+       loads at every corner.
+   * - M2
+     - The trim reached only -53 to +52 mV at ff_cold, and an error-slicer
+       trim at its limit stopped the sequencer, so about one lane in ten at
+       ff_cold never reached EQUALIZE.
+     - high
+     - A 7-bit trim of nmos capacitors reaching 82 to 105 mV a side in
+       steps of 1.3 to 1.8 mV. The error slicer's trim at a limit sets
+       STATUS[10] and the sequence goes on, because the threshold LMS
+       absorbs its offset. A data slicer at a limit still stops with
+       status 2.
+     - Rows ``trim_range``, ``trim_step`` and ``trim_monotonic`` of the
+       ``slicer`` bench at every corner, row ``trim_limit_data`` of the
+       ``offset`` bench. Logic bench cases ``error_offset`` (+60 mV on the
+       error slicer reaches CHECK at every corner's parameters),
+       ``error_limit`` (+150 mV, STATUS[10] set, CHECK reached) and
+       ``calfail`` (+200 mV on the odd slicer, status 2).
+   * - M3
+     - The threshold DAC's 1-fin units run in weak inversion, so under
+       mismatch its full scale spreads by more than 2 to 1 and its major
+       carry is non-monotonic, while the thr bench runs without mismatch.
+     - high
+     - An 8-bit DAC, monotonic by construction, with its bias devices in
+       strong inversion (plan sections 3 and 6).
+     - Not built yet: pending key ``thr_dac_8bit``.
+   * - M4
+     - The one-level margin was read from the summer waveform with no
+       slicer firing, and at 6 to 9 mV a threshold step the error ratio is
+       0 or 1 by construction.
+     - medium
+     - Trip points measured with the data slicer firing, and 2 mV threshold
+       steps.
+     - Not built yet: pending key ``thr_dac_8bit``; row ``err_ratio`` is
+       pending.
+   * - M5
+     - The offset bench tied BOOST to 0 while the lane runs at boost 4 or 5,
+       and trip points up to 4 mV outside their probes were accepted.
+     - medium
+     - The offset bench takes its boost from the characterization and model
+       choice of the corner and brackets every trip point with a bench
+       current between the summer outputs.
+     - ``offset`` bench: prints ``boost`` and fails on a trip point that six
+       rounds of probes do not bracket (``trips_beyond_reach``).
+   * - E1
+     - A stock IBIS-AMI simulator that loaded the model from a build failed
+       in AMI_Init on a parameter file looked up in its own working folder,
+       and ran on showing the channel's eye.
+     - high
+     - One parameter file a corner ships beside the library, selected by a
+       Format Corner parameter, with [AMI Test Configuration] blocks (plan
+       section 8).
+     - Not built yet: pending key ``model_package``.
+
+5 Review of the Changed Plan for Offset, Threshold and Model Package
+====================================================================
+
+The plan changed for M1 to M5 and E1 was read again against the built
+netlists and figures, and cases were worked by hand. Every finding below
+changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With the unused tap current sent to VDD, the threshold DAC following
+       the summer's common mode could not rise to 1.3 times the one level
+       (248 against 300 mV at tt).
+     - high
+     - The summer's common mode stays fixed (Q2), and the DAC is redesigned
+       with the threshold path.
+     - Midpoint resistors built; the summer's common mode moves 4 to 11 mV
+       over the tap codes (design notes). The threshold redesign is not
+       built yet: pending key ``thr_dac_8bit``.
+   * - Q2
+     - A capacitive trim's weight follows the slicers' common mode, which
+       falls 66 to 90 mV from tap 0 to tap 63 with the unused current off
+       the loads, shifting the trimmed offset by 1.3 to 2.0 mV sigma.
+     - high
+     - The unused current is drawn from the midpoint of two equal resistors
+       between OUTP and OUTN.
+     - Row ``offset_tap_shift`` at every corner (tap 63 included). The
+       offset bench prints ``summer_cm_shift_mv``.
+   * - Q3
+     - A List parameter keeps its default whatever the simulator's corner
+       setting, so a slow run would pair the 0.665 V analog model with the
+       tt parameter file.
+     - medium
+     - The corner parameter goes in Format Corner and AMI_Init names the
+       file it loaded.
+     - Not built yet: pending key ``model_package``.
+   * - Q4
+     - 20 seeds of a 256-code threshold sweep and a 128-code trim sweep
+       would add about 90 CPU minutes to CI.
+     - medium
+     - The slicer bench measures the ends and every carry of bits 3 to 6 in
+       CI, 34 codes, and ``make wire2x`` sweeps all 128. No code sweep is
+       multiplied by seeds.
+     - ``slicer`` bench (``trim_codes``), ``make wire2x``, and the CPU time
+       that .ci/run prints.
+   * - Q5
+     - Keeping the input pair biased under CAL would need an input short
+       under 0.5 ohm to hold the leak below a trim step.
+     - medium
+     - CAL keeps the input pair off, and the CAL shift is removed by the
+       offset loop's DC gain.
+     - Row ``cal_leak`` at every corner, row ``offset_cal_shift`` and the
+       ``dcoc`` bench's ``cal_shift_sigma_mv``.

@@ -58,7 +58,8 @@ export GPL_ROUTABILITY_DRIVEN = 0
 # Run
 # ---------------------------------------------------------------------------
 # The bench times the final layout in a session of its own, so the flow's
-# reports at every stage are left out.
+# reports at every stage are left out. The router takes every core: its
+# wall time falls with the thread count and its CPU time does not.
 
-export NUM_CORES           = 2
+export NUM_CORES           := $(shell nproc)
 export SKIP_REPORT_METRICS = 1

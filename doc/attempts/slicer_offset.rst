@@ -60,12 +60,37 @@ No.    Change                                      Result
                                                    follow; not taken
 =====  ==========================================  ===============================================
 
-4 What Would Meet It
-====================
+4 The Change That Met It
+========================
 
-Moving the unused tap current off the loads (attempt 4) removes the tap
-shift, but the summer then needs a common-mode loop or a threshold DAC that
-follows the tap code. The CAL shift needs the offset loop's gain raised, or
-a CAL that leaves the input pair biased with its input held at its common
-mode. The trim range must reach the plan's +/-64 mV at ff_cold. Each is a
-change to a cell that every lane row rests on, and none was made.
+The three causes of section 2 were each removed at their cell, and the
+offset bench was rebuilt to judge the result at the lane's own boost code
+with every trip point bracketed by its probes. The figures below are from
+the offset bench run at every corner on the schematic, with the summer of
+commit 9972bf0, the offset loop of commit 489f702 and a working copy of the
+slicer with the 63 devices of commit 9fc503a (runs under
+build/offset/final_CORNER, before the sign-off run).
+
+=====  ==========================================  ===============================================
+No.    Change                                      Result
+=====  ==========================================  ===============================================
+5      Summer: unused tap current from the         worst residual 2.88 mV (tt), 3.22 (ss_hot),
+       midpoint of two 1.1 kohm resistors.         2.13 (ss_cold), 3.25 (ff_cold); tap shift
+       Offset loop: second preamplifier stage on   sigma 0.14 to 0.32 mV, CAL shift sigma 0.27
+       a constant-gm bias, loop gain 50 to 101.    to 0.72 mV; no trim at a limit; met
+       Slicer: 7-bit nmos capacitor trim of 82 to
+       105 mV a side
+=====  ==========================================  ===============================================
+
+The sign-off figures are in the datasheet, section 9.2.
+
+5 What Was Judged Before
+========================
+
+Moving the unused tap current off the loads (attempt 4) removed the tap
+shift, but the summer then needed a common-mode loop or a threshold DAC that
+followed the tap code, which the midpoint resistors of attempt 5 avoid. The
+CAL shift needed the offset loop's gain raised, because a CAL that leaves
+the input pair biased reopens the CAL leak. The trim range had to reach past
+the slicers' own offset at ff_cold. Each is a change to a cell that every
+lane row rests on, and all three were made in attempt 5.
