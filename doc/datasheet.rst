@@ -47,7 +47,7 @@ IREF                                in     50 uA reference current
 BOOST[2:0]                          in     CTLE boost code, 7 is the most boost
 TAP[5:0]                            in     DFE tap weight
 THR[5:0]                            in     error slicer threshold
-TRIME[5:0], TRIMO[5:0], TRIMX[5:0]  in     slicer offset trims, two's complement
+TRIME[6:0], TRIMO[6:0], TRIMX[6:0]  in     slicer offset trims, two's complement
 CAL                                 in     shorts the gain-stage input for the trim
 DCOCEN                              in     offset loop enable
 RST                                 in     power-on reset of the dividers, active high
@@ -124,11 +124,18 @@ into n0 through its gate-drain capacitance and by conducting at the signal
 peaks, so a never-biased replica of the pair with its drains crossed
 carries the same currents into the other side of n0, and the data that
 reaches the summers under CAL stays below 0.06 mVpp. The offset loop filters
-the output in 0.84 Mohm and 5 pF, amplifies it in a preamplifier and injects
-a correcting current into n0. A 0.3 pF capacitor on each gate of the
-injection pair keeps n0 from coupling back through the pair's Cgd, which
-otherwise lowered the response by 1.2 to 1.6 dB between 0.1 and 2 GHz. EN
-low turns the injection off.
+the output in 4.0 Mohm and 6 pF, amplifies it in two preamplifier stages
+(gains of about 4.9 and 4.3) and injects a correcting current into n0. The
+loop's DC gain is 50 to 101 over the corners, so the residual under CAL,
+where the dump pair replaces the input pair, differs from the one in
+operation by well under a trim step. Both stages are biased from a
+constant-gm cell inside dcoc, so each gain is a ratio of resistors, and a
+700 kohm resistor from VDD into the cell's wide device lowers the bias with
+the supply against the gain stage's own rise at ff_cold. This holds the
+loop corner between 0.2 and 1 MHz at every corner and seed. A 0.3 pF
+capacitor on each gate of the injection pair keeps n0 from coupling back
+through the pair's Cgd, which otherwise lowered the response by 1.2 to
+1.6 dB between 0.1 and 2 GHz. EN low turns the injection off.
 
 The gain stage's schematic is drawn below from the input pair on the left to
 stage n2 to n3 on the right, with the replica pair and the calibration
@@ -141,15 +148,25 @@ steering beside the input pair (xschem/cells/gain_afb.sch, pictured by
 -------------------------------
 
 Each summer has a 128-fin main pair on a 0.6 mA tail and a 24-fin tap pair
-whose tail is a 6-bit binary DAC of 6 uA units at 2.31 mV a step at tt. An
-always-on complement pair takes the unused tap current, so the output common
-mode and the supply current do not depend on the tap code. At high tap codes
-little current flows in that pair and it joins the two outputs, which moves
-the summer's offset with the tap code (section 9). The StrongARM
-slicers have 20-fin input and threshold pairs and an offset-binary
-capacitive trim of 1.1 to 2.0 mV a step, which loads both integrating nodes
-with 64 fins at every code. NOR-type SR latches hold each decision for a
-whole clock period and drive the other slice's tap pair.
+whose tail is a 6-bit binary DAC of 6 uA units. The unused tap current is
+drawn from the midpoint of two equal 1.1 kohm resistors between OUTP and
+OUTN. The loads therefore carry the whole tap current at every code, the
+output common mode stays near 0.5 V at tt, and no device joins or splits
+the outputs, so the summer's offset holds where the slicers were trimmed.
+The resistors load the output at every code, so the gain is 1.75 and the
+tap step 1.75 mV at tt (106 mV at code 63), about a fifth less than with the
+complement pair of the first build. The common mode still moves by up to
+11 mV over the tap codes at ss_hot, because the DAC cells' current follows
+their drain voltage (design notes).
+
+The StrongARM slicers have 20-fin input and threshold pairs and a 7-bit
+offset-binary capacitive trim. Each bit moves its nmos capacitors (1-fin
+units up to 64 fins) from XN to XP, and a fixed 40-fin nmos capacitor sits
+on each node, so both integrating nodes carry the same capacitance at every
+code. An nmos capacitor stays inverted through the whole integration, where
+a pmos one turns on only near its end, and the fixed capacitor sets the
+step. NOR-type SR latches hold each decision for a whole clock period and
+drive the other slice's tap pair.
 
 4.5 Threshold path
 ------------------
@@ -169,24 +186,23 @@ The trip point is measured by the thr bench with the slicer, the DAC and
 the summer common mode together, over all 64 codes. The one level is that
 of the summer at tap 0 driven by the gain stage's largest output, which is
 the highest one level any tap code gives. The figures below come from the
-schematic, in the whole sign-off run named in section 6.
+schematic, in the whole sign-off run named in section 6. The trip point at
+code 0 reads 0.0 mV to the bench's 0.25 mV resolution. The midpoint
+resistors of the summer lowered the one level by 10 to 25 %, and the span
+over the one level rose from 1.60 to 2.03 at ss_cold.
 
 =======  ============  ===========  ==========  ==========  ============
 Corner   One level     Trip at 63   Trip / one  Trip at 0   Largest step
          (mV)          (mV)         level       (mV)        (mV)
 =======  ============  ===========  ==========  ==========  ============
-tt       230.4         410.1        1.78        -0.38       7.13
-ss_hot   237.3         422.4        1.78        -0.19       7.19
-ss_cold  205.6         328.9        1.60        -0.38       5.87
-ff_cold  240.7         513.0        2.13        -0.38       9.06
+tt       185.9         383.8        2.07        0.0         6.63
+ss_hot   194.7         408.0        2.10        0.0         7.00
+ss_cold  155.3         315.6        2.03        0.0         5.63
+ff_cold  217.3         453.0        2.08        0.0         8.37
 =======  ============  ===========  ==========  ==========  ============
 
 The trip point is monotonic over all 64 codes at every corner. The slicer
-bench sweeps the data and error slicers over all 64 trim codes. The trim is
-monotonic at every corner with steps of 1.08 to 2.01 mV, and its range is
--54.7 to +53.0 mV at tt and -42.2 to +40.9 mV at ss_cold, short of the
-plan's +/-64 mV. The offset bench will judge whether that range holds the
-residual.
+trim is given in section 9.2.
 
 4.6 Clocking and deserializer
 -----------------------------
@@ -257,7 +273,8 @@ Summer                 DC transfer at tap 0, AC response, tap level at
                        every code
 Error slicer           trip point at 7 THR codes (interpolated), with the
                        even data slicer firing beside it
-Slicer trim            trip shift at 6 trim codes (interpolated)
+Slicer trim            trip shift at 6 of the 128 trim codes from -64 to
+                       +63 (interpolated)
 Clock path             CKP to CK0, StrongARM aperture by a vernier of input
                        steps, decision delay to the SR latch output
 Slicer kickback        summer outputs over one clock period with a constant
@@ -312,8 +329,9 @@ The figures of the trade are below.
 
 The lane and the model were run on the same bits at tt with the model's
 boost (5), threshold (32) and phase, and the tap held at 0 and at 24
-(``make tap_trade``, schematic and model, on the design as signed off). The
-model carries the transistors' trade of height for width within 1.6 %.
+(``make tap_trade``, schematic and model, on the design with the summer's
+former complement pair, and not run since the midpoint resistors). The
+model carried the transistors' trade of height for width within 1.6 %.
 
 ======  ===========  ===========  ===========  ===========  =========
 Tap     Height (mV)  Width (UI)   Height (mV)  Width (UI)   Error (%)
@@ -333,9 +351,9 @@ linear template, with every compression curve at its slope, gives 2861 and
 
 The figures below come from the schematic and from the model, in the whole
 sign-off run (``signoff run signoff/lane.toml`` within the test command) of
-commit 2a696bb on a clean clone. Each lane run carries 207 bits of PRBS7
-through the channel and the lane in ngspice and compares 127 bits after 16
-settling bits. The logic is first brought up on the model of the same corner
+commit 0533c0d on a clean clone, unless a table names another run. Each lane
+run carries 199 bits of PRBS7 through the channel and the lane in ngspice
+and compares 127 bits after 16 settling bits. The logic is first brought up on the model of the same corner
 (section 8), and the transistor lane runs the CTLE code, tap, threshold and
 trims that it found, with the clock phase from the model. A run this short
 proves no low error rate, and ngspice's devices are silent in transient, so
@@ -353,10 +371,10 @@ distance from the eye centre to that instant.
 =======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
 Corner   Errors  Code  Tap  THR  Trims e / o / x  Eye (mV)  Eye (UI)  Sample (mV)  Centre (UI)  Energy (pJ/bit)
 =======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
-tt       0       5     2    32   0 / 0 / 0        393.7     0.816     387.8        0.017        0.335
-ss_hot   0       5     2    32   0 / 0 / 0        420.9     0.809     420.9        0.012        0.299
-ss_cold  0       5     2    36   0 / -1 / 0       367.7     0.766     358.4        0.020        0.305
-ff_cold  0       4     2    28   0 / 0 / 0        408.4     0.784     384.1        0.025        0.361
+tt       0       5     2    30   0 / 0 / -1       349.3     0.801     349.4        0.004        0.343
+ss_hot   0       5     2    30   0 / 0 / -1       368.3     0.715     368.4        0.056        0.305
+ss_cold  0       5     2    30   0 / -1 / -1      288.2     0.758     288.2        0.002        0.313
+ff_cold  0       4     2    30   0 / 0 / -1       407.7     0.779     406.7        0.012        0.371
 =======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
 
 The two variants of the sign-off are listed below. On the distorted clock
@@ -366,28 +384,31 @@ that run starts with Gear (section 7).
 ======================  ======  ========  ========  ===========  ===============  ===============  ===========
 Run                     Errors  Eye (mV)  Eye (UI)  Centre (UI)  Energy (pJ/bit)  Model error (%)  Integration
 ======================  ======  ========  ========  ===========  ===============  ===============  ===========
-ss_hot, 48 %, 1 ps      0       419.5     0.786     0.034        0.299            0.3              Gear
-ss_cold, wire loads x2  0       358.4     0.770     0.018        0.314            1.6              trapezoidal
+ss_hot, 48 %, 1 ps      0       368.4     0.682     0.060        0.305            5.6              Gear
 ======================  ======  ========  ========  ===========  ===============  ===============  ===========
 
-Doubling every wire load at ss_cold lowers the eye by 9.3 mV (2.5 %) and
-leaves its width unchanged. Section 10 gives every margin at every corner
-with doubled wire loads.
+The doubled-wire run at ss_cold stopped in this sign-off run before its
+transient, in the model stage: the characterization's swing run stopped
+9 fs into its transient at 2 ps and again at 1 ps, with a time step too
+small at the code-input supply. Its four rows are stretch rows and were
+printed as not measured. The characterization now repeats such a run with a
+10 pA absolute tolerance, as the lane bench does (design notes), and the run
+of section 10 was made with that change.
 
 The mean differential at the lane input over the compared bits is 2.5 to
 3.0 mV, under the 10 mV at which the bench stops, and the lane latency is
-42 bits at every corner. A lane run took 2.3 to 2.4 CPU seconds a simulated
-bit in this run (2.6 to 2.7 in a run on a busier machine), short of the 2.0
-target (lane-cost attempts document), about 3 CPU minutes more for the
-model stage and 15 CPU seconds for the logic's bring-up on the model.
+42 bits at every corner. A lane run took 1.8 to 2.2 CPU seconds a simulated
+bit in this run, and 124 to 177 CPU seconds more for the model stage and the
+logic's bring-up on the model.
 
 The share of error samples at 1 on data ones, at the logic's threshold code,
-is 0.14 (tt), 0.32 (ss_hot), 0.18 (ss_cold) and 0.00 (ff_cold), from about
-28 ones a run. Row ``err_ratio`` (0.2 to 0.8) is met at ss_hot only and is
-open. The limiting summer holds every one within 5 to 9 mV at the sampling
-instant, and a threshold step is 5 to 9 mV, so at a fixed code the share is
-0 or 1 unless a trip point falls inside that band (error-ratio attempts
-document).
+is 0.18 (tt), 0.00 (ss_hot), 0.71 (ss_cold) and 0.75 (ff_cold), from 28 ones
+a run, and the error slicer's trip point lies 0.9 to 5.3 mV under the one
+level. Row ``err_ratio`` (0.2 to 0.8) is met at ss_cold and ff_cold and is
+open. The limiting summer holds every one within a few millivolts at the
+sampling instant, while a threshold step is 5.6 to 8.4 mV, so at a fixed
+code the share is 0 or 1 unless a trip point falls inside that band
+(error-ratio attempts document).
 
 6.2 Blocks
 ----------
@@ -401,33 +422,42 @@ Row                    Limit           Worst              Wire loads x2
 channel_loss           14.0 - 14.5 dB  14.25 dB           (bench material)
 channel_pulse          5 %             0.19 %             (bench material)
 ctle_peaking           6 dB min        8.17 dB ss_hot     8.15 dB ss_hot
-gain_bandwidth         11.2 GHz min    15.94 GHz ss_hot   14.85 GHz ss_hot
-gain_peaking           3 dB max        2.15 dB ff_cold    1.47 dB ff_cold
-dfe_loop               71.4 ps max     25.5 ps ss_hot     31.0 ps ss_hot
+gain_bandwidth         11.2 GHz min    16.28 GHz ss_hot   15.16 GHz ss_hot
+gain_peaking           3 dB max        2.44 dB ff_cold    1.74 dB ff_cold
+dfe_loop               71.4 ps max     29.8 ps ss_hot     37.7 ps ss_hot
 =====================  ==============  =================  ==================
 
 The project's own rows are listed below, met at every corner.
 
-=====================  ==============  =================
+=====================  ==============  ==================
 Row                    Limit           Worst
-=====================  ==============  =================
-dcoc_corner_floor      0.2 MHz min     0.236 MHz ss_hot
-dcoc_cal_settle        4 us max        2.51 us ss_hot
+=====================  ==============  ==================
+dcoc_corner_floor      0.2 MHz min     0.257 MHz ss_hot
+dcoc_cal_settle        4 us max        2.46 us ss_hot
 deser_words            0               0
 clock_skew             1 ps max        0.55 ps ss_hot
-clock_duty             48 - 52 %       50.11 % ff_cold
-thr_span               1.3 min         1.60 ss_cold
-thr_zero               -5 to 5 mV      -0.38 mV
+clock_duty             48 - 52 %       50.10 % ff_cold
+thr_span               1.3 min         2.03 ss_cold
+thr_zero               -5 to 5 mV      0.0 mV
 thr_monotonic          1               1
 trim_monotonic         1               1
-trim_step              3 mV max        2.01 mV tt
-cal_leak               1.0 mVpp max    see section 9.3
-=====================  ==============  =================
+trim_step              2 mV max        1.81 mV ff_cold
+trim_range             75 mV min       82.5 mV ss_hot
+offset_tap_shift       1 mV max        0.32 mV ss_hot
+offset_cal_shift       1 mV max        0.72 mV ff_cold
+trim_limit_data        0               0
+slicer_offset_at_trim  8 mV max (tt)   2.86 mV
+eye_centre             0.1 UI max      0.060 UI ss_hot
+cal_leak               1.0 mVpp max    0.039 mVpp ff_cold
+model_eye_typical      60 mV min (tt)  343.2 mV
+=====================  ==============  ==================
 
 The replica pair that keeps data out under CAL (section 4.3) lowered the gain
 stage's bandwidth at ss_hot from 16.49 to 15.94 GHz. Removing the gain
 stage's shelf earlier raised it from 13.9 to 16.5 GHz and showed its own
-peaking, 2.2 dB at ff_cold.
+peaking, 2.2 dB at ff_cold. The summer's midpoint resistors lower its gain
+and so the Miller load of its input pair on the gain stage, which raised
+the bandwidth to 16.28 GHz at ss_hot and the peaking to 2.44 dB at ff_cold.
 
 .. image:: channel_loss.png
 
@@ -445,14 +475,14 @@ channel's pulse.
 =======  ================  ==========  =========  =================  ================  ============  ====================
 Corner   Transistors (mV)  Model (mV)  Error (%)  Linear model (mV)  Linear error (%)  PDA eye (mV)  Margin at 1e-12 (UI)
 =======  ================  ==========  =========  =================  ================  ============  ====================
-tt       393.7             406.2       3.2        2847               623               405.7         0.76
-ss_hot   420.9             417.3       0.9        1582               276               423.6         0.72
-ss_cold  367.7             363.3       1.2        2183               494               357.7         0.76
-ff_cold  408.4             406.4       0.5        9434               2210              400.2         0.76
+tt       349.3             341.0       2.4        2250               544               343.2         0.76
+ss_hot   368.3             352.9       4.2        1263               243               367.7         0.73
+ss_cold  288.2             282.2       2.1        1651               473               283.9         0.76
+ff_cold  407.7             400.2       1.8        7851               1826              397.6         0.76
 =======  ================  ==========  =========  =================  ================  ============  ====================
 
 A linear CTLE template, the same model with every compression curve at its
-slope, overstates the eye by 3 to 23 times, because the chain limits on the
+slope, overstates the eye by 3.4 to 19 times, because the chain limits on the
 700 mVppd low-frequency swing. The margin is an estimate with 300 fs rms
 random jitter and 1 mV rms input-referred noise (section 5.3).
 
@@ -463,25 +493,26 @@ delay.
 =======  ==============  ====================  ================  ============  =================  ========================  ================  =======
 Corner   CTLE (dB / ps)  Gain stage (dB / ps)  Summer (dB / ps)  Latency (ps)  Summer pole (GHz)  Kickback even / odd (mV)  Clock delay (ps)  CPU (s)
 =======  ==============  ====================  ================  ============  =================  ========================  ================  =======
-tt       0.02 / 1.4      0.03 / 6.3            0.08 / 0.2        0.3           14.8               -20 / -13                 25.4              192
-ss_hot   0.01 / 1.1      0.05 / 4.3            0.11 / 0.3        -1.3          13.1               -11 / -7                  33.5              184
-ss_cold  0.01 / 1.0      0.02 / 5.9            0.01 / 0.2        -0.2          14.8               -12 / -7                  29.4              184
-ff_cold  0.03 / 2.5      0.04 / 10.5           0.10 / 0.3        3.5           15.0               -33 / -19                 21.6              192
+tt       0.02 / 1.4      0.03 / 5.8            0.08 / 0.2        0.3           15.2               -12 / -6                  29.5              124
+ss_hot   0.01 / 1.1      0.05 / 4.3            0.08 / 0.2        -1.4          13.5               8 / 5                     41.6              154
+ss_cold  0.01 / 1.0      0.02 / 4.5            0.01 / 0.2        -0.3          15.2               -5 / -3                   33.4              173
+ff_cold  0.03 / 2.5      0.04 / 8.6            0.11 / 0.3        3.5           14.9               17 / -8                   23.6              191
 =======  ==============  ====================  ================  ============  =================  ========================  ================  =======
 
 The gain stage's group-delay error lies at the low end of the band, where
 the offset loop's corner meets the fitted form. The latency and the summer
 pole are the swing-run fit of section 5.2. The kickback is the largest
 excursion of the data slicer's table on each summer. The CPU time is that of
-the whole characterization at the corner, with the clock and kickback runs
-at ff_cold repeated at 1 ps.
+the whole characterization at the corner in the model bench, with the clock
+and kickback runs at ff_cold repeated at 1 ps. The clock delay grew by 4 to
+8 ps with the 7-bit trim's slower StrongARM (section 9.2).
 
 .. image:: model_eye_tt.png
 
 .. image:: model_margin_tt.png
 
 The circuit fault of the model (tests/faults/ctle_cap_unit.patch, the CTLE
-source capacitor entered as 1.2 fF) closes the model eye to -405 mV at tt in
+source capacitor entered as 1.2 fF) closes the model eye to -358 mV at tt in
 the same run, so the project row ``model_eye_typical`` (the model eye at tt)
 fails as it must. A fault run repeats its row's corners, and one model run
 at tt costs about 3 CPU minutes where the four corners of ``model_eye`` would
@@ -809,30 +840,27 @@ error_limit   tt        +15, -12, +150 mV   set, trim at +63
 ============  ========  ==================  ==================================
 
 The bring-up at each corner's parameters is listed below, from the logic
-bench (model), run folder build/logic_task/bench4 with the model tables of
-the schematic at commit 9b9a858, with the model's own LMS equilibrium in
-parentheses and the model's 50 % vote crossing of each trim.
+bench (model) in the sign-off run, on the logic cases that ``make
+logic_cases`` wrote from the model bench of commit b718f84, with the model's
+own LMS equilibrium in parentheses and the model's 50 % vote crossing of
+each trim.
 
 =======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
 Corner   Boost  Tap    THR      Trims e / o / x  Crossing              TRIM   EQUALIZE  Bits    Errors
 =======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
-tt       5      2 (2)  35 (34)  16 / -14 / 9     15.9 / -13.1 / 9.0    25094  9563      100144  0
-ss_hot   4      3 (2)  34 (35)  16 / -14 / 9     16.2 / -13.3 / 9.1    25094  9604      100144  0
-ss_cold  5      2 (2)  37 (37)  18 / -16 / 10    18.9 / -15.4 / 10.7   25094  9563      100144  0
-ff_cold  4      3 (2)  30 (30)  17 / -15 / 10    17.6 / -14.4 / 10.0   25094  9563      100144  0
+tt       5      1 (1)  29 (30)  10 / -9 / 6      10.3 / -8.5 / 5.8     25094  9563      100144  0
+ss_hot   5      3 (2)  31 (30)  12 / -11 / 7     12.4 / -10.1 / 7.0    25094  9563      100144  0
+ss_cold  5      2 (1)  30 (30)  11 / -10 / 6     11.5 / -8.9 / 6.5     25094  9602      100144  0
+ff_cold  4      2 (1)  30 (31)  10 / -9 / 6      10.2 / -8.4 / 5.7     25094  9602      100144  0
 =======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
 
-The error slicer at +60 mV reached CHECK with status 0 at every corner. The
-model tables of that run reach +43.4 to +53.9 mV at code -64 and -51.0 to
--60.4 mV at code +63 over the corners, short of the 75 mV that the trim must
-reach, so at tt the error trim ended at +62 (crossing 62.1) with STATUS[10]
-clear, and at ss_hot, ss_cold and ff_cold at +63 with STATUS[10] set and
-0.8 to 9.0 mV left to the threshold, which settled at 34, 39 and 30 against
-35.1, 38.6 and 30.5 expected. With +150 mV on the error slicer at tt the
-trim ended at +63, STATUS[10] was set, 89.6 mV was left, and the threshold
-settled at 46 against 46.7 expected, with no error in 100144 bits. The bench
-ran 14 cases with 0 failed checks in 97.3 CPU seconds, and the reset test
-found 0 unknown output bits.
+The error slicer at +60 mV reached CHECK with status 0 at every corner, its
+trim inside the range at 40, 48, 44 and 40 (tt, ss_hot, ss_cold, ff_cold)
+against crossings of 40.6, 48.6, 45.0 and 40.2, with STATUS[10] clear. With
++150 mV on the error slicer at tt the trim ended at +63, STATUS[10] was set,
+56.8 mV was left, and the threshold settled at 39 against 38.7 expected,
+with no error in 100144 bits. The bench ran 14 cases with 0 failed checks in
+107 CPU seconds, and the reset test found 0 unknown output bits.
 
 The other cases run at the tt parameters. With +200 mV on the odd slicer,
 well beyond the trim range of every corner, TRIM stops with status 2 and the
@@ -845,8 +873,7 @@ equilibrium runs into the EQUALIZE time-out after exactly 65536 words
 override (trims -64, +63 and -5), halt and restart. The Icarus reset test
 finds no unknown output bit after reset. The logic fault ``lms_cal_wait``,
 which starts the LMS without the wait after CAL falls, must fail the bench,
-and it failed 5980 checks in a run on a patched copy of the tree (run folder
-build/logic_task/fault2_run).
+and it failed 5849 checks in the fault run of the sign-off.
 
 9 Offset and Mismatch
 =====================
@@ -861,72 +888,137 @@ bench's own, the same for a device in every deck of a seed.
 
 The ``dcoc`` bench seeds the gain stage, the offset loop and both summers
 as load, holds the input at zero through the CTLE's output resistance, and
-takes the gain stage's output offset from the operating point and the
-loop's low-frequency corner from an AC run with the loop closed.
+takes the gain stage's output offset from the operating point with CAL
+released, the loop's low-frequency corner from an AC run with the loop
+closed, and the operating point again with CAL asserted. The CAL shift is
+the change of each summer's output between the two operating points, the
+offset that the trim sees under CAL and that operation does not.
 
-The worst of the seeds at each corner is listed below, from the schematic.
+The worst of the seeds at each corner is listed below, from the schematic,
+with the spread of the CAL shift over the seeds at the worse summer.
 
-=======  ===========  ================  ================  =====
-Corner   Offset (mV)  Corner min (MHz)  Corner max (MHz)  Seeds
-=======  ===========  ================  ================  =====
-tt       4.38         0.351             0.483             20
-ss_hot   4.91         0.204             0.251             20
-ss_cold  3.86         0.352             0.478             20
-ff_cold  3.63         0.627             0.896             20
-=======  ===========  ================  ================  =====
+=======  ===========  ================  ================  ===================  ==================  =====
+Corner   Offset (mV)  Corner min (MHz)  Corner max (MHz)  CAL shift sigma      CAL shift worst     Seeds
+                                                          (mV, summer output)  (mV, summer output)
+=======  ===========  ================  ================  ===================  ==================  =====
+tt       3.54         0.400             0.517             0.31                 0.71                20
+ss_hot   3.51         0.241             0.283             0.23                 0.56                20
+ss_cold  3.58         0.297             0.414             0.34                 0.76                20
+ff_cold  3.60         0.607             0.773             0.55                 1.33                20
+=======  ===========  ================  ================  ===================  ==================  =====
 
-9.2 Slicer Offset after Trim
+With the former single preamplifier the CAL shift was 1.4 to 2.7 mV sigma at
+the summer output and the corner spanned 0.204 to 0.896 MHz over the corners
+and seeds (design notes).
+
+9.2 Slicer Trim
+---------------
+
+The ``slicer`` bench places the data slicer and then the error slicer, each
+with its threshold DAC and input source resistance, and finds the trip point
+at each trim code by a bracketing search of single clock edges from the
+operating point, to 1/32 mV. In CI it measures 34 codes: both ends with
+their neighbours and both codes of every carry of bits 3 to 6 of the
+offset-binary code, where a binary-weighted trim has its largest weight
+errors. ``make wire2x`` sweeps all 128 codes. A post script judges the trip
+table: the range about code 0 on the shorter side, the largest and smallest
+step between adjacent codes measured, and monotonicity over the codes
+measured.
+
+The figures at each corner are listed below, the worse of the two slicers,
+from the schematic.
+
+=======  ==============  ===============  ===============  =========  ==============
+Corner   Range (mV)      Largest step     Smallest step    Monotonic  Clock to output
+                                          (mV)             (mV)                  (ps)
+=======  ==============  ===============  ===============  =========  ==============
+tt       -102.5 / +100.8  1.71            1.53             1          21.0
+ss_hot   -83.9 / +82.5    1.39            1.26             1          26.6
+ss_cold  -88.8 / +87.3    1.46            1.34             1          22.7
+ff_cold  -104.9 / +103.1  1.81            1.57             1          19.3
+=======  ==============  ===============  ===============  =========  ==============
+
+A full sweep of all 128 codes at tt and ss_hot (slicer bench runs of the
+design work, before the sign-off) gave the same range, steps of 1.52 to
+1.74 mV at tt and 1.26 to 1.40 mV at ss_hot, and no carry that stands out,
+because the steps grow smoothly by 10 to 15 % from code 0 towards both ends.
+The steps are measured without mismatch. Under the offset bench's mismatch
+the trim lands up to 4.1 mV from its slicer's own offset (ff_cold), about
+two steps, because the capacitor of the most significant bit and the sum of
+the others differ by their seeded thresholds at the carry across code 0.
+
+9.3 Slicer Offset after Trim
 ----------------------------
 
-The ``offset`` bench seeds every device of the front end and the DFE and
-runs the logic's trim search on the transistors: CAL asserted, the offset
-loop running, the tap at code 0 and THR at 0, six steps MSB first on all
-three slicers, a trial bit kept while the slicer reads a one. The
-transistors are noiseless, so one clock edge stands for the logic's vote.
-Each slicer's trip point at its final code is then found from the summer
-level at which it flips, and its residual decision offset is the trip
-point less the summer's zero-input level in operation (CAL released),
-averaged over both signs of the tap, at tap codes 0, 24, 48 and 63.
+The ``offset`` bench seeds every transistor of the front end and the DFE
+(20 fixed seeds) and runs the logic's trim search on the transistors. It
+first characterizes the blocks and fits the model as the model and lane
+benches do, and every deck then runs at the boost code that the model
+chooses for the corner. With CAL asserted, the offset loop running and the
+tap and THR at code 0, each slicer's 7-bit trim is searched in seven trials,
+MSB first on the offset-binary code from its middle, and a trial bit is
+kept while the slicer reads a one. The transistors are noiseless, so one
+clock edge stands for the logic's vote, with the other phase resting on a
+one.
 
-The worst residual over seeds and slicers at each corner is listed below, from
-the schematic, with the largest trim code and the trims at a limit.
+Each slicer's trip point at its final code is then found for both resting
+states of the other phase. A bench current from one summer output into the
+other moves the summer level either way, and probes are added until the
+line through two edges adjacent in level crosses zero between them. A trip
+point that six rounds do not bracket fails the bench. The residual is the
+trip point averaged over the two resting states, less the summer's
+zero-input level in operation (CAL released, both tap signs) at tap codes
+0, 24, 48 and 63. The tap shift is the largest spread over the seeds of the
+summer's zero-input level at tap 24, 48 or 63 against tap 0, and the CAL
+shift is the spread of that level under CAL against operation at tap 0. The
+bench stops after five seeds where the residual at tap 0 exceeds 40 mV,
+which only a broken trim gives.
 
-=======  ==========  =====  ======  ======  ======  ========  ========  ===========  =====
-Corner   Worst (mV)  Tap 0  Tap 24  Tap 48  Tap 63  Max code  At limit  Summer gain  Seeds
-=======  ==========  =====  ======  ======  ======  ========  ========  ===========  =====
-tt       10.06       7.16   7.55    8.34    10.06   27        0         2.23         20
-ss_hot   8.58        6.21   5.25    6.34    8.58    20        0         1.91         20
-ss_cold  9.78        6.68   6.89    7.38    9.78    24        0         2.08         20
-ff_cold  12.14       11.71  11.59   11.10   12.14   31        2         3.00         20
-=======  ==========  =====  ======  ======  ======  ========  ========  ===========  =====
+The figures at each corner are listed below, from the schematic. The worst
+is over 20 seeds, three slicers and the four tap codes.
+
+=======  =====  ==========  =====  ======  ======  ======  ===========  ===========  ========  ==========  ===========
+Corner   Boost  Worst (mV)  Tap 0  Tap 24  Tap 48  Tap 63  Tap shift    CAL shift    Max code  At limit    Summer gain
+                                                           sigma (mV)   sigma (mV)             data/error
+=======  =====  ==========  =====  ======  ======  ======  ===========  ===========  ========  ==========  ===========
+tt       5      2.88        2.86   2.82    2.83    2.88    0.14         0.37         24        0 / 0       1.76
+ss_hot   5      3.22        2.99   2.98    3.10    3.22    0.32         0.27         25        0 / 0       1.53
+ss_cold  5      2.13        1.96   1.99    2.05    2.13    0.20         0.39         24        0 / 0       1.57
+ff_cold  4      3.25        3.14   3.18    3.22    3.25    0.15         0.72         35        0 / 0       2.55
+=======  =====  ==========  =====  ======  ======  ======  ===========  ===========  ========  ==========  ===========
 
 The spread of each share over the seeds (sigma, mV at the slicer input) is
-listed below.
+listed below. The slicer's own offset is the largest, and the trim takes it
+out whole.
 
 =======================================  =====  ======  =======  =======
 Share                                    tt     ss_hot  ss_cold  ff_cold
 =======================================  =====  ======  =======  =======
-gain stage and loop, through the summer  4.29   3.86    3.88     5.40
-summer's own                             6.51   5.52    6.00     8.69
-slicer's own at code 0                   15.44  13.08   15.40    20.96
-CAL-to-operation shift                   2.25   1.74    2.01     3.12
-trim quantization                        0.78   0.72    0.71     2.09
-kickback across the phases               0.83   0.68    0.13     2.00
-tap shift, tap 0 to 63                   3.51   2.87    3.16     4.53
+gain stage and loop, through the summer  3.28   2.82    2.90     4.77
+summer's own                             4.35   3.78    3.89     6.30
+slicer's own at code 0                   11.66  11.74   11.62    13.71
+CAL-to-operation shift                   0.37   0.27    0.39     0.72
+trim quantization                        0.70   0.64    0.47     0.83
+kickback across the phases               0.23   0.20    0.04     0.51
+tap shift, tap 0 to 63                   0.14   0.32    0.20     0.15
 =======================================  =====  ======  =======  =======
 
-Row ``slicer_offset`` is missed at every corner and stands in the pending
-list. The trim works where it runs: at tap code 0 the residual is 6.2 to
-7.2 mV at tt, ss_hot and ss_cold, and the project row
-``slicer_offset_at_trim`` holds it at tt, where the fault that reverses the
-odd slicer's trim bits must fail it. The residual then grows with the tap
-code, because the summer's complement pair joins its outputs at high codes,
-and the offset loop settles to a different residual under CAL than in
-operation. At ff_cold the slicers' own offset reaches the end of the trim
-range. The attempts and what would meet the row are in the slicer-offset
-attempts document.
+Rows ``slicer_offset``, ``offset_tap_shift``, ``offset_cal_shift`` and
+``trim_limit_data`` are met at every corner, and 120 of 120 trip points were
+bracketed at each. The residuals of every seed, slicer and tap code are
+pictured below (``make offset_plot``).
 
-9.3 CAL Leak
+.. image:: offset_histogram.png
+
+The trip points are taken at the summer's common mode under CAL at tap 0.
+The summer's output common mode moves by 4.3 to 9.0 mV between that state
+and operation at tap 63 (``summer_cm_shift_mv``), because the tap DAC's cells
+follow their drain voltage (design notes), and the bench does not carry that
+move into the trip points. By the trim's weight against common mode of
+design review finding Q2 it is about 2 % of the trim's correction, under
+1 mV at the largest trim code of 35.
+
+9.4 CAL Leak
 ------------
 
 The ``cal_leak`` bench runs the transmitter and channel with PRBS7 at the
@@ -940,10 +1032,10 @@ The leak at each corner is listed below, from the schematic.
 =======  ===========  ===========  ======================
 Corner   Pads (mVpp)  Leak (mVpp)  Largest excursion (mV)
 =======  ===========  ===========  ======================
-tt       663          0.0197       0.0114
-ss_hot   707          0.0129       0.0067
-ss_cold  612          0.0028       0.0016
-ff_cold  707          0.0530       0.0312
+tt       663          0.0149       0.0087
+ss_hot   707          0.0100       0.0054
+ss_cold  612          0.0024       0.0014
+ff_cold  707          0.0388       0.0232
 =======  ===========  ===========  ======================
 
 

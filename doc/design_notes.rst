@@ -267,9 +267,10 @@ near triode at code 63 and the DAC gives about 12 % less current than at
 code 24. Cascoded DAC cells with a wider tap pair would hold the common mode
 within 2 mV. They were not built. A 10 mV move of the common mode changes
 the capacitive trim's weight by about 2 % (scaled from the 11 to 15 % for
-66 to 90 mV of design review finding Q2), and the offset bench's tap
-share, which includes it, is judged against 1 mV sigma (datasheet section
-9.2).
+66 to 90 mV of design review finding Q2), under 1 mV at the largest trim
+code the offset bench found. The offset bench takes its trip points at the
+common mode under CAL and does not carry this move into them (datasheet
+section 9.3).
 
 6 Slicer and SR Latch
 =====================

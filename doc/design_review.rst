@@ -395,8 +395,12 @@ changed the plan.
      - high
      - The unused current is drawn from the midpoint of two equal resistors
        between OUTP and OUTN.
-     - Row ``offset_tap_shift`` at every corner (tap 63 included). The
-       offset bench prints ``summer_cm_shift_mv``.
+     - The offset bench prints ``summer_cm_shift_mv``: 4.3 to 9.0 mV between
+       CAL at tap 0 and operation at tap 63, against 66 to 90 mV in the
+       failing case. Its trip points are taken at the common mode under
+       CAL, so the trim-weight change left (about 2 %, under 1 mV) is an
+       estimate, not a measurement (datasheet section 9.3). Row
+       ``offset_tap_shift`` holds the summer's own shift at every corner.
    * - Q3
      - A List parameter keeps its default whatever the simulator's corner
        setting, so a slow run would pair the 0.665 V analog model with the

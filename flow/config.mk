@@ -59,7 +59,8 @@ export GPL_ROUTABILITY_DRIVEN = 0
 # ---------------------------------------------------------------------------
 # The bench times the final layout in a session of its own, so the flow's
 # reports at every stage are left out. The router takes every core: its
-# wall time falls with the thread count and its CPU time does not.
+# wall time falls with the thread count and its CPU time does not. nproc
+# alone follows OMP_NUM_THREADS, which the sign-off sets to 1 for ngspice.
 
-export NUM_CORES           := $(shell nproc)
+export NUM_CORES           := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export SKIP_REPORT_METRICS = 1

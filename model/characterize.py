@@ -606,19 +606,37 @@ def run_deck(folder, name, deck):
     """Run one deck in its own folder; returns (log text, CPU seconds).
 
     A transient limited to 2 ps that stops on a collapsed time step (the
-    clock and kickback runs at ff_cold) is run again at 1 ps, and the log of
-    the stopped run is kept beside it.
+    clock and kickback runs at ff_cold) is run again at 1 ps. One that still
+    stops, or had no coarser step (the swing run at ss_cold with doubled
+    wire loads, 9 fs into its transient), is run once more with a 10 pA
+    absolute tolerance, the lane bench's last setting. The log of each
+    stopped run is kept beside the one that completed.
     """
-    try:
-        return run_once(folder, name, deck)
-    except TransientStopped as stopped:
-        slower = [line.replace(" 0 2p", " 0 1p") if line.lstrip().startswith("tran ") else line
-                  for line in deck]
-        if slower == deck:
-            raise CharacterizationError(str(stopped)) from None
-        (folder / name / f"{name}.log").rename(folder / name / f"{name}_stopped.log")
-        text, seconds = run_once(folder, name, slower)
-        return text, seconds + stopped.seconds
+    tries = [deck]
+    slower = [line.replace(" 0 2p", " 0 1p") if line.lstrip().startswith("tran ") else line
+              for line in deck]
+    if slower != deck:
+        tries.append(slower)
+    tries.append(tolerant(tries[-1]))
+    spent = 0.0
+    for attempt, lines in enumerate(tries):
+        try:
+            text, seconds = run_once(folder, name, lines)
+            return text, seconds + spent
+        except TransientStopped as stopped:
+            spent += stopped.seconds
+            log = folder / name / f"{name}.log"
+            log.rename(log.with_name(f"{name}_stopped{attempt}.log"))
+            last = stopped
+    raise CharacterizationError(f"{last} at every setting down to a 10 pA absolute tolerance")
+
+
+def tolerant(deck):
+    """The deck with a 10 pA absolute tolerance ahead of its control block."""
+    if ".control" not in deck:
+        raise CharacterizationError("deck has no control block")
+    index = deck.index(".control")
+    return deck[:index] + [".options abstol=1e-11"] + deck[index:]
 
 
 class TransientStopped(CharacterizationError):

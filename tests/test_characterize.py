@@ -69,14 +69,44 @@ def test_stopped_deck_runs_again_at_one_picosecond(tmp_path, monkeypatch):
     deck = ["* deck", ".control", "  tran 0.5p 1n 0 2p", ".endc", ".end"]
     text, _ = characterize.run_deck(tmp_path, "clock", deck)
     assert "value = 1.5" in text
-    assert " 0 1p" in (tmp_path / "clock" / "clock.sp").read_text()
-    assert "Timestep too small" in (tmp_path / "clock" / "clock_stopped.log").read_text()
+    final = (tmp_path / "clock" / "clock.sp").read_text()
+    assert " 0 1p" in final and "abstol" not in final
+    assert "Timestep too small" in (tmp_path / "clock" / "clock_stopped0.log").read_text()
 
 
-def test_stopped_deck_without_a_coarser_step_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE.replace(' 0 2p', ' 0 1p'))
+STOPS_UNLESS_TOLERANT = """#!/bin/sh
+if grep -q "abstol=1e-11" "$2"; then
+    echo "value = 2.5"
+else
+    echo "doAnalyses: TRAN:  Timestep too small; time = 9.3e-15"
+fi
+"""
+
+
+def test_stopped_deck_without_a_coarser_step_runs_with_a_looser_tolerance(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, STOPS_UNLESS_TOLERANT)
     deck = ["* deck", ".control", "tran 0.5p 1n 0 1p", ".endc", ".end"]
-    with pytest.raises(characterize.CharacterizationError, match="collapsed"):
+    text, _ = characterize.run_deck(tmp_path, "swing", deck)
+    assert "value = 2.5" in text
+    lines = (tmp_path / "swing" / "swing.sp").read_text().splitlines()
+    assert lines.index(".options abstol=1e-11") == lines.index(".control") - 1
+    assert (tmp_path / "swing" / "swing_stopped0.log").is_file()
+
+
+def test_two_picosecond_deck_tries_one_picosecond_before_the_tolerance(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, STOPS_UNLESS_TOLERANT)
+    deck = ["* deck", ".control", "tran 0.5p 1n 0 2p", ".endc", ".end"]
+    characterize.run_deck(tmp_path, "clock", deck)
+    final = (tmp_path / "clock" / "clock.sp").read_text()
+    assert " 0 1p" in final and "abstol=1e-11" in final
+    assert sorted(path.name for path in (tmp_path / "clock").glob("*_stopped*.log")) == \
+        ["clock_stopped0.log", "clock_stopped1.log"]
+
+
+def test_deck_that_stops_at_every_setting_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small'\n")
+    deck = ["* deck", ".control", "tran 0.5p 1n 0 1p", ".endc", ".end"]
+    with pytest.raises(characterize.CharacterizationError, match="every setting"):
         characterize.run_deck(tmp_path, "kick", deck)
 
 

@@ -82,7 +82,7 @@ No.    Change                                      Result
        105 mV a side
 =====  ==========================================  ===============================================
 
-The sign-off figures are in the datasheet, section 9.2.
+The sign-off figures are in the datasheet, section 9.3.
 
 5 What Was Judged Before
 ========================
