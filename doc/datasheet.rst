@@ -1046,67 +1046,63 @@ No analog block is drawn on ASAP7, so every estimated wire load is doubled
 to stand in for the layout (wire_scale 2.0: 0.3 fF on each local net, 2 fF
 between blocks and 6 fF on clocks). ``make wire2x`` runs every bench that
 carries wire loads once at each corner with a 50 % bench clock, the lane on
-the codes that the logic found on the model of the same run. The table
-below sets the worst corner of each margin at 1x, from the sign-off run of
-commit 65f83a7, beside the worst corner at 2x, from make wire2x at commit
-9117f85 (the lane at ff_cold at commit 48989f3). Every figure is from the
-schematic except the model rows. The generated document
-``doc/wire2x.rst`` lists every figure at every corner with its margin.
+the codes that the logic found on the model of the same run, and the slicer
+bench over all 128 trim codes. The table below sets the worst corner of
+each margin at 1x, from the sign-off run of commit 0533c0d, beside the worst
+corner at 2x, from the runs of make wire2x at commit bd84dcf (started six
+at a time with the target's own command lines, and tabled by the target).
+Every figure is from the schematic except the model rows. The generated
+document ``doc/wire2x.rst`` lists every figure at every corner with its
+margin.
 
 =========================  ===============  =====================  =====================  ==========
 Margin                     Limit            1x, worst corner       2x, worst corner       Change
 =========================  ===============  =====================  =====================  ==========
 PRBS7 errors (lane)        0                0 of 127, every        0 of 127, every        none
-Eye height (lane)          60 mV min        367.7 mV ss_cold       358.4 mV ss_cold       -9.3 mV
-Eye width (lane)           0.35 UI min      0.766 UI ss_cold       0.770 UI ss_cold       +0.003 UI
-Eye centre (lane)          0.1 UI max       0.026 UI ff_cold       0.024 UI ff_cold       -0.002 UI
-Energy (lane, tt)          1.5 pJ/bit max   0.335 pJ/bit           0.345 pJ/bit           +0.009
-Model agreement            20 % max         3.2 % tt               2.6 % tt               -0.5 %
-Error ratio (lane)         0.2 to 0.8       0.00 ff_cold           0.00 tt, ss_hot, ff    see 12
+Eye height (lane)          60 mV min        288.2 mV ss_cold       288.3 mV ss_cold       +0.1 mV
+Eye width (lane)           0.35 UI min      0.715 UI ss_hot        0.713 UI ss_hot        -0.001 UI
+Eye centre (lane)          0.1 UI max       0.056 UI ss_hot        0.041 UI ss_hot        -0.015 UI
+Energy (lane, tt)          1.5 pJ/bit max   0.343 pJ/bit           0.354 pJ/bit           +0.011
+Model agreement            20 % max         4.2 % ss_hot           2.6 % ss_cold          -1.6 %
+Error ratio (lane)         0.2 to 0.8       0.00 ss_hot            0.00 ss_hot, ff_cold   see 12
 CTLE peaking               6 dB min         8.17 dB ss_hot         8.15 dB ss_hot         -0.02 dB
-Gain bandwidth             11.2 GHz min     15.94 GHz ss_hot       14.85 GHz ss_hot       -1.10 GHz
-Gain peaking               3 dB max         2.15 dB ff_cold        1.47 dB ff_cold        -0.68 dB
-DFE tap loop               71.4 ps max      25.5 ps ss_hot         31.0 ps ss_hot         +5.4 ps
-Clock skew                 1 ps max         0.55 ps ss_hot         0.63 ps ss_hot         +0.08 ps
-Clock duty                 48 to 52 %       50.11 % ff_cold        50.08 % ff_cold        -0.03 %
+Gain bandwidth             11.2 GHz min     16.28 GHz ss_hot       15.16 GHz ss_hot       -1.12 GHz
+Gain peaking               3 dB max         2.44 dB ff_cold        1.74 dB ff_cold        -0.70 dB
+DFE tap loop               71.4 ps max      29.8 ps ss_hot         37.7 ps ss_hot         +7.9 ps
+Clock skew                 1 ps max         0.55 ps ss_hot         0.62 ps ss_hot         +0.08 ps
+Clock duty                 48 to 52 %       50.10 % ff_cold        50.08 % ff_cold        -0.02 %
 Deserializer words         0 errors         0                      0                      none
-Trim step                  3 mV max         2.01 mV tt             1.83 mV tt             -0.19 mV
-THR span                   1.3 min          1.60 ss_cold           1.58 ss_cold           -0.02
-THR zero                   +/-5 mV          -0.38 mV               -0.38 mV               none
-CAL settling               4 us max         2.51 us ss_hot         2.51 us ss_hot         none
-Model eye                  60 mV min        357.7 mV ss_cold       357.8 mV ss_cold       +0.1 mV
-Timing margin (model)      0.2 UI min       0.718 UI ss_hot        0.716 UI ss_hot        -0.002 UI
-Offset-loop residual       10 mV max        4.91 mV ss_hot         4.91 mV ss_hot         none
-Offset-loop corner         1.0 MHz max      0.896 MHz ff_cold      0.896 MHz ff_cold      none
-Slicer offset after trim   8 mV max         12.14 mV ff_cold       47.65 mV ff_cold       +35.5 mV
-Slicer offset at tap 0     8 mV max (tt)    7.16 mV                8.34 mV                +1.17 mV
-CAL leak                   1.0 mVpp max     0.053 mVpp ff_cold     0.053 mVpp ff_cold     none
+Trim step                  2 mV max         1.81 mV ff_cold        1.76 mV ff_cold        -0.06 mV
+Trim range                 75 mV min        82.5 mV ss_hot         79.2 mV ss_hot         -3.3 mV
+THR span                   1.3 min          2.03 ss_cold           2.04 ss_cold           none
+THR zero                   +/-5 mV          0.0 mV                 0.0 mV                 none
+CAL settling               4 us max         2.46 us ss_hot         2.46 us ss_hot         none
+Model eye                  60 mV min        283.9 mV ss_cold       282.7 mV ss_cold       -1.2 mV
+Timing margin (model)      0.2 UI min       0.726 UI ss_hot        0.725 UI ss_hot        -0.001 UI
+Offset-loop residual       10 mV max        3.60 mV ff_cold        3.60 mV ff_cold        none
+Offset-loop corner         1.0 MHz max      0.773 MHz ff_cold      0.773 MHz ff_cold      none
+Slicer offset after trim   8 mV max         3.25 mV ff_cold        3.65 mV ff_cold        +0.40 mV
+Slicer offset at tap 0     8 mV max (tt)    2.86 mV                2.50 mV                -0.36 mV
+Tap and CAL shifts         1 mV sigma max   0.32, 0.72 mV          0.32, 0.72 mV          none
+Data trims at a limit      0                0                      0                      none
+CAL leak                   1.0 mVpp max     0.039 mVpp ff_cold     0.038 mVpp ff_cold     none
 =========================  ===============  =====================  =====================  ==========
 
-The lane keeps every bit and its eye within 10 mV at every corner. The
-gain stage loses 6 to 7 % of its bandwidth and its peaking falls, the tap
-loop slows by 2.6 to 5.4 ps and the clock buffer and slicers add 1 to 3 ps,
-with every block row still met. The offset loop, CAL settling and CAL leak
-do not move.
+The lane keeps every bit and its eye within 6 mV at every corner. The gain
+stage loses 5 to 7 % of its bandwidth and its peaking falls, the tap loop
+slows by 2.6 to 7.9 ps and the slicers' clock to output by 1.2 to 2.2 ps,
+with every block row still met. The offset loop, the CAL settling, the CAL
+leak and the tap and CAL shifts do not move, because they are taken at DC
+or well below a gigahertz. The slicer offset after the trim stays under
+3.7 mV at every corner, with no trim at a limit.
 
-Three margins close or fall by more than a quarter. The slicer trim span
-narrows by about 4.5 mV at each end, and at ff_cold three error-slicer trims
-of the offset bench then end at their limit (+31, -32, +31), so the worst
-residual rises to 47.7 mV, extrapolated beyond the probe edges. At tt one
-trim search stops a code earlier and the residual at tap 0 reads 8.3 mV
-against the 8 mV of row ``slicer_offset_at_trim``. Both come from the trim
-range and the offset shifts of section 9.2, which stay open under row
-``slicer_offset``. The logic chose THR 34 in place of 32 at tt and ss_hot,
-which puts the error slicer's trip point 19 to 30 mV above the one level,
-so the error ratio falls to 0 there, while at ss_cold it rises to 0.36 (row
-``err_ratio``, open). The design notes record each of them.
-
-The first sweep's lane run at ff_cold stopped 5 fs into its transient at
-every integration setting, on a 207-bit run. The lane bench now carries
-199 bits (section 7) and a last setting with a 10 pA absolute tolerance.
-Run again at commit 48989f3 it completed at its first setting (trapezoidal,
-2 ps): no error in 127 bits, 416.5 mV, 0.784 UI and a model error of 1.5 %.
-The sweep took 113.8 CPU minutes, and the ff_cold lane rerun 13.6 more.
+Two margins fall by more than a quarter, and neither closes. The trim range
+narrows by 3.3 to 4.0 mV a side, because the added wire capacitance on the
+integrating nodes dilutes the trim capacitors, and at ss_hot it keeps
+4.2 mV of its 7.5 mV margin (design notes). The error ratio moves between 0
+and 1 at ss_cold and ff_cold and from 0.18 to 0.71 at tt, which is the
+fixed-code quantization of the open row ``err_ratio``. The sweep's 52 runs
+took 103.6 CPU minutes.
 
 11 Logic Implementation
 =======================
@@ -1125,7 +1121,9 @@ and hold, with a 10 ps margin, at the fast one. The platform's adder map is
 left out, because it leaves 32-bit ripple carries in the checker counters
 that miss the slow corner by 0.8 ns, and ABC builds the carries instead.
 The core is placed at 40 % utilisation with one site of padding either side
-of each cell, which shortens the router's pin-access analysis fourfold.
+of each cell, which shortens the router's pin-access analysis fourfold. The
+flow takes every core of the machine, because the router's wall time falls
+with its thread count while its CPU time does not.
 
 11.2 Constraints
 ----------------
@@ -1161,35 +1159,38 @@ sum of the routing-rule markers left by detailed routing, the antenna
 violations and the maximum slew, capacitance and fanout violations at either
 corner, and the worst setup and hold slack over both corners. A missing
 report, an unparsed line or a flow that stops fails the bench. The figures
-below are from the flow bench in the sign-off run of commit 179ea0c, on the
-routed layout, and two earlier runs of the same settings gave the same
-figures.
+below are from the flow bench in the sign-off run of commit 0533c0d, on the
+routed layout.
 
 =====================  ===========  ===========  ========
 Figure                 Slow corner  Fast corner  Limit
 =====================  ===========  ===========  ========
-Setup slack (ns)       0.037        0.188        0 min
-Hold slack (ns)        0.026        0.028        0 min
+Setup slack (ns)       0.032        0.194        0 min
+Hold slack (ns)        0.028        0.021        0 min
 Routing markers        0                         0
 Antenna violations     0                         0
 Slew, cap, fanout      0            0            0
 =====================  ===========  ===========  ========
 
-The routed block holds 4386 cells in 517.5 um2 of cell area at 46 %
-utilisation, among them 482 flip-flops with asynchronous set and reset, each
-with a tie cell on its unused set pin, because the library has no flop with
-a reset alone. One flow run costs 22 to 31 CPU minutes, 20 to 24 of them
-in detailed routing (passes of about 9, 9, 4 and 1 CPU minutes with two
-threads). The routed layout of the sign-off run of a045eeb is pictured
-below (``make flow_plot``, layers
-M2 to M7, the power grid on M5 and M6 included).
+The routed block holds 4278 cells in 514.7 um2 of cell area at 45 %
+utilisation. Its flip-flops with a reset have asynchronous set and reset,
+each with a tie cell on its unused set pin, because the library has no flop
+with a reset alone, so the datapath flops that are written before they are
+read carry no reset (section 8.1). The flow run of the sign-off took 14.5
+CPU minutes on one thread, because the sign-off sets OMP_NUM_THREADS to 1,
+which the flow's core count then followed. A flow bench run after the
+sign-off with the core count of commit bd84dcf took 19.1 CPU minutes in
+5.7 minutes on eight threads. The routed
+layout of the sign-off run of a045eeb, before the reset-free flops, is
+pictured below (``make flow_plot``, layers M2 to M7, the power grid on M5
+and M6 included).
 
 .. image:: flow_routed.png
 
 The layout fault ``flow_route_passes`` stops detailed routing after its
-first two passes, a slip made to shorten the flow. It leaves 91
-routing-rule markers with timing still met, and must fail row
-``flow_violations``.
+first two passes, a slip made to shorten the flow. It left 56 routing-rule
+markers in the fault run of the sign-off, with timing still met, and must
+fail row ``flow_violations``.
 
 12 Open Items
 =============
@@ -1198,29 +1199,23 @@ Every row not yet met and every part not yet built is listed in
 ``signoff/pending``, which CI prints. The open points of this datasheet are
 listed below.
 
-- Row ``slicer_offset`` is missed at every corner (section 9.2). The
-  summer's complement pair, the CAL-to-operation shift of the offset loop
-  and, at ff_cold, the trim range each need a change to a cell.
-- The slicer trim reaches +/-42 mV at ss_cold against the plan's +/-64 mV,
-  and two error-slicer trims of the offset bench end at +31 at ff_cold.
-- Row ``err_ratio`` is missed where a fixed threshold code puts every one on
-  one side (section 6.1). A finer threshold step near the one level, or a
-  dithered threshold in the lane run, would meet it.
-- A lane run costs more than the target of 2.0 CPU seconds a simulated bit.
-- The offset loop's lowest corner over 20 seeds is 0.204 MHz at ss_hot,
-  just above the 0.2 MHz floor that bounds the CAL settling.
+- Row ``err_ratio`` is missed at tt and ss_hot, where a fixed threshold code
+  puts every one on one side (section 6.1). The 8-bit threshold DAC of 2 mV
+  steps in the plan is not built yet (``thr_dac_8bit`` in the pending list).
+- The model ships as a build with no parameter file beside it, and no
+  [AMI Test Configuration] block confirms it in a board team's tool
+  (``model_package`` in the pending list).
+- The summer's output common mode moves by up to 10.6 mV over the tap codes
+  at ss_hot, and the offset bench takes its trip points at the common mode
+  under CAL (section 9.3).
+- Under mismatch the slicer trim lands up to 4.1 mV from its slicer's own
+  offset at ff_cold, about two steps, at the carry across code 0
+  (section 9.2).
 - The gain stage's mid-band gain follows res_scale and falls to 1.66 dB at
-  ss, 105 C, 0.665 V with low resistance, where the lane still gave 288 mV.
-- At that crossing the lane needed Gear to start, and the slicer bench lost
-  an operating point at the headroom-worst crossing.
+  ss, 105 C, 0.665 V with low resistance, where the lane still gave 288 mV
+  (``make crossed``, run before the summer, offset-loop and trim changes
+  and not run since).
 - With the offset loop disabled the stage loses 1.6 dB (design notes).
-- With doubled wire loads three error-slicer trims at ff_cold end at their
-  limit (worst residual 47.7 mV), and the residual at tap 0 at tt is
-  8.3 mV (section 10).
-- The whole CI run took 178.1 CPU minutes and 34.6 minutes in the sign-off
-  run of commit a045eeb (205.2 and 44.4 in the run of 179ea0c on a busier
-  machine), against 180 CPU minutes and 30 minutes, because each of the two
-  flow runs (the flow bench and the layout fault) costs 22 to 31 CPU
-  minutes, most of it in detailed routing (section 11.3). Fewer routed nets
-  in the logic, or lane runs on a deserializer of fewer devices, would give
-  back the margin.
+- The sign-off run of commit 0533c0d took 37.2 minutes and 154.3 CPU
+  minutes, over the 30-minute aim, because the flow ran on one thread
+  (section 11.3).

@@ -638,6 +638,18 @@ of the CTLE, gain-stage and summer curves at the present level, delayed
 with the data, so a limited level carries little of it and a level near
 zero carries all of it.
 
+10.14 Swing run stopped with doubled wire loads
+-----------------------------------------------
+
+In the sign-off run of commit 0533c0d the lane run at ss_cold with doubled
+wire loads stopped in its model stage: the characterization's swing run
+stopped 9 fs into its transient at 2 ps and again at 1 ps, with a time step
+too small at the code-input supply, and the lane's four doubled-wire rows
+were printed as not measured. The same deck completed with Gear and with a
+10 pA absolute tolerance. The characterization now repeats a run that still
+stops with a 10 pA absolute tolerance, the lane bench's last setting, and
+the lane run at that corner then completed with no error.
+
 11 Logic and Mismatch
 =====================
 
@@ -849,6 +861,17 @@ stopped a code earlier and the residual at tap 0 read 8.3 mV, against
 7.2 mV at 1x. A wider trim at the same step needs a seventh trim bit. The
 margin falls under row ``slicer_offset``, which stays open.
 
+12.4 Seven-bit trim range with doubled loads
+--------------------------------------------
+
+With the 7-bit trim of nmos capacitors (note 6.7) the doubled loads narrow
+the range by 3.3 to 4.0 mV a side, and at ss_hot it falls from 82.5 to
+79.2 mV against the 75 mV of row ``trim_range``, 44 % of its margin (make
+wire2x at commit bd84dcf). No trim of the offset bench reached a limit at
+2x, and the worst residual rose from 3.25 to 3.65 mV at ff_cold. The
+margin is kept as it is, because a larger capacitor unit would raise the
+ff_cold step, which keeps 0.19 mV to the 2 mV of row ``trim_step``.
+
 12.3 Error ratio with doubled loads
 -----------------------------------
 
@@ -906,3 +929,16 @@ tied pins, so it stays.
 Reading the fanout violation count before any check report stopped
 OpenROAD with a segmentation fault. The flow bench now runs the check
 report first and then reads the counts.
+
+13.6 Flow on one thread under the sign-off
+------------------------------------------
+
+The flow's core count was first taken from nproc, which follows
+OMP_NUM_THREADS, and the sign-off sets that to 1 for its ngspice runs. The
+flow bench and the layout fault of the sign-off run of commit 0533c0d
+therefore routed on one thread, and the flow bench alone set the spec
+group's 25.4 minutes, 9 minutes after every other bench had ended. The core
+count is now read with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed. On
+eight threads a flow run took 5.7 minutes and 19.1 CPU minutes, against
+14.5 CPU minutes on one.
+

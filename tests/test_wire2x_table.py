@@ -246,3 +246,41 @@ def test_main_exit_codes(tree, monkeypatch):
     shutil.copy(LOGS / "lane_garbled.log", sweep_log(results, "lane", "tt"))
     assert table.main(arguments) == 1
     assert table.main(arguments[:3] + [str(root / "nowhere")] + arguments[4:]) == 2
+
+
+# ---------------------------------------------------------------------------
+# Figures of a deck's post script
+# ---------------------------------------------------------------------------
+
+def move_to_post(log, value):
+    """Take lf7 out of a deck's log and print it from its post script."""
+    kept = [line for line in log.read_text().splitlines() if not line.startswith("lf7")]
+    log.write_text("\n".join(kept) + "\n")
+    (log.parent / "post.log").write_text(f"lf7 = {value}\n")
+
+
+def test_post_script_figures_join_the_deck(tree):
+    root, base, results = tree
+    for corner in CORNERS.split():
+        move_to_post(base / "spec" / "ctle" / corner / "run.log", 5.5)
+    move_to_post(sweep_log(results, "ctle", "tt"), 4.5)
+    move_to_post(sweep_log(results, "ctle", "ss_cold"), 6.5)
+    failures, text = build(tree)
+    assert not failures
+    assert line_of(text, "ctle.lf7", "tt")[3:5] == ["5.5", "4.5"]
+    assert line_of(text, "ctle.lf7", "ss_cold")[3:5] == ["5.5", "6.5"]
+
+
+def test_figure_printed_by_deck_and_post_script_fails(tree):
+    root, base, results = tree
+    (sweep_log(results, "ctle", "tt").parent / "post.log").write_text("peaking_db = 9.0\n")
+    failures, _ = build(tree)
+    assert any("printed by the deck and its post script" in failure for failure in failures)
+
+
+def test_garbled_post_script_log_fails(tree):
+    root, base, results = tree
+    (sweep_log(results, "ctle", "tt").parent / "post.log").write_text("lf7 = 4.x5\n")
+    failures, _ = build(tree)
+    assert any("garbled figure line" in failure for failure in failures)
+

@@ -17,6 +17,7 @@ CONFIG = Path("signoff/lane.toml")
 LEFT_OUT = {
     "channel": "its deck holds the board trace and pad models and no wire load",
     "logic":   "it simulates register-transfer code, with no wire load",
+    "flow":    "it places and routes the logic, whose wires the router draws",
 }
 
 # Figures shown beside the rows' own, in table order. Each row's figure for
@@ -286,6 +287,13 @@ def read_folder(run, kind):
             return
     try:
         run.figures = parse_log(log.read_text(errors="replace"), log)
+        post = run.folder / "post.log"
+        if kind == "deck" and post.is_file():
+            more = parse_log(post.read_text(errors="replace"), post)
+            twice = sorted(set(more) & set(run.figures))
+            if twice:
+                raise TableError(f"{post}: {twice[0]} printed by the deck and its post script")
+            run.figures.update(more)
     except TableError as error:
         run.problem = str(error)
         return

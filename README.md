@@ -25,13 +25,12 @@ rows with the worst figure over the corners. Lane and block figures come
 from the schematic, model figures from the model, logic figures from the
 logic bench on the model and flow figures from the routed layout of the
 logic, in the whole sign-off run (`signoff run signoff/lane.toml`, within
-the test command) of commit a045eeb on a clean clone, which ended SIGNOFF
-OPEN with the four planted faults caught (34.6 minutes, 178.1 CPU
-minutes). Each lane run carries 199 bits of PRBS7 through the
-channel and the lane, and compares 127 bits after 16 settling bits, with
-the CTLE code, tap, threshold and trims that the logic found when it was
-brought up on the model of the same corner, and the clock phase from the
-model.
+the test command) of commit 0533c0d on a clean clone, which ended SIGNOFF
+OPEN with the four planted faults caught (37.2 minutes, 154.3 CPU minutes).
+Each lane run carries 199 bits of PRBS7 through the channel and the lane,
+and compares 127 bits after 16 settling bits, with the CTLE code, tap,
+threshold and trims that the logic found when it was brought up on the
+model of the same corner, and the clock phase from the model.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -40,50 +39,60 @@ model.
 | prbs_typical, prbs_every_corner | 0 errors | 0 of 127 | every corner | schematic |
 | prbs_clock_error | 0 errors | 0 of 127 | ss_hot, 48 % duty, 1 ps skew | schematic |
 | prbs_bits | at least 127 | 127 | every corner | schematic |
-| eye_height | at least 60 mV | 367.8 mV | ss_cold | schematic |
-| eye_width | at least 0.35 UI | 0.766 UI | ss_cold | schematic |
-| energy | at most 1.5 pJ/bit | 0.335 pJ/bit | tt | schematic |
+| eye_height | at least 60 mV | 288.2 mV | ss_cold | schematic |
+| eye_width | at least 0.35 UI | 0.715 UI | ss_hot | schematic |
+| energy | at most 1.5 pJ/bit | 0.343 pJ/bit | tt | schematic |
 | ctle_peaking | at least 6 dB | 8.17 dB | ss_hot | schematic |
-| gain_bandwidth | at least 11.2 GHz | 15.94 GHz | ss_hot | schematic |
-| gain_peaking | at most 3 dB | 2.15 dB | ff_cold | schematic |
-| dfe_loop | at most 71.4 ps | 25.5 ps | ss_hot | schematic |
-| dcoc_residual | at most 10 mV | 4.91 mV | ss_hot, worst of 20 seeds | schematic |
-| dcoc_corner | at most 1.0 MHz | 0.896 MHz | ff_cold, worst of 20 seeds | schematic |
+| gain_bandwidth | at least 11.2 GHz | 16.28 GHz | ss_hot | schematic |
+| gain_peaking | at most 3 dB | 2.44 dB | ff_cold | schematic |
+| dfe_loop | at most 71.4 ps | 29.8 ps | ss_hot | schematic |
+| dcoc_residual | at most 10 mV | 3.60 mV | ff_cold, worst of 20 seeds | schematic |
+| dcoc_corner | at most 1.0 MHz | 0.773 MHz | ff_cold, worst of 20 seeds | schematic |
 | dcoc_seeds, slicer_seeds | at least 20 | 20 | every corner | schematic |
-| slicer_offset | at most 8 mV | 12.14 mV | ff_cold (8.58 to 12.14 over the corners) | schematic, open |
-| model_eye | at least 60 mV | 357.3 mV | ss_cold | model |
-| model_agreement | at most 20 % | 3.2 % | tt | model and schematic |
-| timing_margin (stretch) | at least 0.2 UI | 0.72 UI | ss_hot | model estimate |
-| logic_bench, logic_cases | 0 failures, at least 3 cases | 0 of 9 cases | tt, on four corners' models | logic bench, model |
+| slicer_offset | at most 8 mV | 3.25 mV | ff_cold, 20 seeds, three slicers, tap codes 0 to 63 | schematic |
+| model_eye | at least 60 mV | 283.9 mV | ss_cold | model |
+| model_agreement | at most 20 % | 4.2 % | ss_hot | model and schematic |
+| timing_margin (stretch) | at least 0.2 UI | 0.73 UI | ss_hot | model estimate |
+| logic_bench, logic_cases | 0 failures, at least 3 cases | 0 of 14 cases | tt, on four corners' models | logic bench, model |
 | logic_reset | 0 unknown outputs | 0 | after reset | Icarus |
 | flow_violations | 0 | 0 | routed layout, slow and fast | flow |
-| flow_setup, flow_hold | at least 0 ns | 0.037 ns, 0.026 ns | slow corner, 5 % derate | flow |
-| doubled-wire rows (stretch) | as above | 0 errors, 358.4 mV, 0.770 UI, model 1.6 % | ss_cold (every corner in doc/wire2x.rst) | schematic |
-| err_ratio (project) | 0.2 to 0.8 | 0.00 | ff_cold (met at ss_hot only) | schematic, open |
-| eye_centre (project) | at most 0.1 UI | 0.025 UI | ff_cold | schematic |
-| slicer_offset_at_trim (project) | at most 8 mV | 7.16 mV | tt, at tap 0 | schematic |
-| cal_leak (project) | at most 1.0 mVpp | 0.053 mVpp | ff_cold | schematic |
-| model_eye_typical (project) | at least 60 mV | 405.7 mV | tt | model |
-| thr_span, thr_zero, thr_monotonic (project) | 1.3, +/-5 mV, 1 | 1.60, -0.38 mV, 1 | ss_cold | schematic |
-| trim_monotonic, trim_step (project) | 1, at most 3 mV | 1, 2.01 mV | tt | schematic |
+| flow_setup, flow_hold | at least 0 ns | 0.032 ns, 0.021 ns | slow and fast corner, 5 % derate | flow |
+| doubled-wire lane rows (stretch) | as above | 0 errors, 288.3 mV, 0.765 UI, model 2.6 % | ss_cold (every corner in doc/wire2x.rst) | schematic, make wire2x |
+| doubled-wire block rows (stretch) | as above | 8.15 dB, 15.16 GHz, 1.74 dB, 37.7 ps | ss_hot, ff_cold | schematic |
+| err_ratio (project) | 0.2 to 0.8 | 0.00 | ss_hot (met at ss_cold and ff_cold only) | schematic, open |
+| eye_centre (project) | at most 0.1 UI | 0.060 UI | ss_hot | schematic |
+| slicer_offset_at_trim (project) | at most 8 mV | 2.86 mV | tt, at tap 0 | schematic |
+| offset_tap_shift, offset_cal_shift (project) | at most 1 mV sigma | 0.32 mV, 0.72 mV | ss_hot, ff_cold | schematic |
+| trim_limit_data (project) | 0 | 0 | every corner | schematic |
+| trim_range, trim_step, trim_monotonic (project) | at least 75 mV, at most 2 mV, 1 | 82.5 mV, 1.81 mV, 1 | ss_hot, ff_cold | schematic |
+| cal_leak (project) | at most 1.0 mVpp | 0.039 mVpp | ff_cold | schematic |
+| model_eye_typical (project) | at least 60 mV | 343.2 mV | tt | model |
+| thr_span, thr_zero, thr_monotonic (project) | 1.3, +/-5 mV, 1 | 2.03, 0.0 mV, 1 | ss_cold | schematic |
+| dcoc_corner_floor, dcoc_cal_settle (project) | at least 0.2 MHz, at most 4 us | 0.257 MHz, 2.46 us | ss_hot | schematic |
 
-The model's eye on the lane's own pad waveform lies within 0.5 to 3.2 % of
-the transistor eye at the four corners. With its compression removed, which
-is what a linear CTLE template predicts, it overstates the eye by 3 to 23
-times. The logic brought itself up on the model at every corner, trimmed
-the slicers to within one code of the model's 50 % vote, settled the tap and
-threshold within two codes of the model's own LMS equilibrium and counted no
-error in 100144 bits. The slicer offset after trim is open: the summer's
-complement pair moves the offset with the tap code, the offset loop settles
-differently under CAL, and at ff_cold the trim runs out of range (attempts in
-`doc/attempts/`). The other project rows (offset-loop corner floor, CAL
-settling, deserializer words, clock skew and duty) are met at every corner.
-The logic routes with no violation and meets setup and hold at the slow and
-fast corners with a 5 % derate, and every margin at every corner with
-doubled wire loads is in `doc/wire2x.rst`.
-The datasheet gives every figure by corner, the block benches at the crossed
-corners and the cost of a run.
-
+The slicers are trimmed under CAL at tap 0 and hold the trim in operation at
+every tap code: the summer draws its unused tap current from the midpoint of
+two resistors, so its offset moves by 0.14 to 0.32 mV sigma between tap 0
+and tap 63, and the offset loop's second preamplifier stage holds the shift
+between CAL and operation to 0.27 to 0.72 mV sigma. The 7-bit trim reaches
+82.5 to 104.9 mV a side in steps of 1.26 to 1.81 mV, and no data trim ends
+at a limit. The model's eye on the lane's own pad waveform lies within 1.8
+to 4.2 % of the transistor eye at the four corners (5.6 % on the distorted
+clock). With its compression removed, which is what a linear CTLE template
+predicts, it overstates the eye by 3.4 to 19 times. The logic brought itself
+up on the model at every corner, trimmed the slicers to within one code of
+the model's 50 % vote, settled the tap and threshold within two codes of the
+model's own LMS equilibrium and counted no error in 100144 bits; with
++60 mV on the error slicer it still reached CHECK. Row err_ratio is open at
+tt and ss_hot, where the 5.6 to 8.4 mV threshold step puts every one on one
+side; the 8-bit threshold DAC that closes it and the model package for a
+board team's IBIS-AMI tool are not built yet (signoff/pending). The
+doubled-wire lane run at ss_cold stopped in the characterization in that
+sign-off run and printed its stretch rows as not measured; the
+characterization now repeats such a run with a looser absolute tolerance,
+and the figure above is from `make wire2x` at commit bd84dcf. Every margin
+at every corner with doubled wire loads is in `doc/wire2x.rst`, and the
+datasheet gives every figure by corner.
 
 ## Tools
 
@@ -122,13 +131,15 @@ make test
 
 `.ci/run` installs what the run needs, calls `make test` and prints its own
 wall and CPU time. Longer sweeps stay out of CI: `make wire2x` runs every
-bench at every corner with doubled wire loads and writes doc/wire2x.rst,
+bench at every corner with doubled wire loads, the slicer bench over all 128
+trim codes, and writes doc/wire2x.rst,
 `make crossed` runs each block bench at the crossings of process, supply,
 temperature and passives (doc/crossed_corners.rst), and `make tap_trade`
 runs the lane and the model at tap codes 0 and 24 at tt. `make flow` takes
 the logic through the OpenROAD flow into build/flow, and `make flow_plot`
 and `make schematic_plots` draw the datasheet's layout and schematic
-pictures. `make model-bench CORNER=tt` runs the model
+pictures, and `make offset_plot` the histogram of residual offsets from the
+offset bench of a sign-off run. `make model-bench CORNER=tt` runs the model
 alone, `make logic` builds the logic bench, and `make logic_cases` writes the
 logic bench's model parameters for the four corners from the model bench.
 The receiver model is described in `model/README.rst`, and the logic is in
