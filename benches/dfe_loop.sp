@@ -90,6 +90,13 @@ Cc4    CKN    0  {3f*wire_scale}
 * res_scale 1.15 the operating point fails with the three latches held
 * between their states while CK0 is low.
 .nodeset v(DE)=0 v(xdfe.DEB)={vdd} v(DO)=0 v(xdfe.DOB)={vdd} v(ER)=0 v(xdfe.ERB)={vdd}
+
+* The slicers' 128 trim fins a node stall the operating point at that same
+* crossing, so their regenerating nodes start from precharge.
+.nodeset v(xdfe.xslie.xp)={vdd} v(xdfe.xslie.xn)={vdd} v(xdfe.xslie.lp)={vdd} v(xdfe.xslie.ln)={vdd}
+.nodeset v(xdfe.xslix.xp)={vdd} v(xdfe.xslix.xn)={vdd} v(xdfe.xslix.lp)={vdd} v(xdfe.xslix.ln)={vdd}
+.nodeset v(xdfe.xslio.xp)={vdd} v(xdfe.xslio.xn)={vdd} v(xdfe.xslio.lp)={vdd} v(xdfe.xslio.ln)={vdd}
+.nodeset v(xdfe.xslid.xp)={vdd} v(xdfe.xslid.xn)={vdd} v(xdfe.xslid.lp)={vdd} v(xdfe.xslid.ln)={vdd}
 .tran 0.5p {te2+150p} 0 1p
 
 .control

@@ -210,3 +210,30 @@ def test_missing_rows_file_is_an_error(tree):
     (root / "signoff" / "limits.toml").unlink()
     with pytest.raises(table.TableError):
         build(tree)
+
+
+# ---------------------------------------------------------------------------
+# Figures of a deck's post script
+# ---------------------------------------------------------------------------
+
+def post_log(results, crossing, text):
+    folder, = (results / "ctle" / crossing / "spec" / "ctle").glob(f"{crossing}*")
+    (folder / "post.log").write_text(text)
+
+
+def test_post_script_figures_are_read(tree):
+    root, results = tree
+    post_log(results, "x1", "post_only = 4.25\n")
+    post_log(results, "x2", "post_only = 7.5\n")
+    failures, text = build(tree)
+    assert not failures
+    assert "4.25" in verdicts(text, "ctle", "x1", "post_only")[0]
+    assert "7.5" in verdicts(text, "ctle", "x2", "post_only")[0]
+
+
+def test_post_script_abort_fails(tree):
+    root, results = tree
+    post_log(results, "x2", "Error: slicer post aborted\n")
+    failures, _ = build(tree)
+    assert any("ctle" in failure and "x2" in failure for failure in failures)
+

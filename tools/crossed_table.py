@@ -242,6 +242,14 @@ def load_run(results, label, bench, crossing, at):
         return run
     text = log.read_text(errors="replace")
     run.figures = parse_log(text)
+
+    # A deck's post script prints the figures it judges into post.log
+    post = run.folder / "post.log"
+    if post.is_file():
+        more = post.read_text(errors="replace")
+        for name, values in parse_log(more).items():
+            run.figures.setdefault(name, []).extend(values)
+        text += "\n" + more
     if deck.is_file():
         run.params, run.heading = parse_deck_header(deck.read_text(errors="replace"))
     reported = log_problem(text)

@@ -29,7 +29,7 @@ T {P6..P0 is a two's complement trim. A positive code raises the threshold by ab
 T {The trim devices can stall the DC operating point, so decks set a .nodeset of XP, XN, LN and LP to VDD.} -1300 -1200 0 0 0.25 0.25 {}
 T {CK drives 5 gates (56 fins).} -1300 -1176 0 0 0.25 0.25 {}
 T {The trim works in offset binary (P6 inverted). Each bit moves its nmos capacitors from XN to XP, so both} -1300 -1152 0 0 0.25 0.25 {}
-T {integrating nodes carry 128 switched and 40 fixed fins of capacitance at every code.} -1300 -1128 0 0 0.25 0.25 {}
+T {integrating nodes carry 128 switched and 38 fixed fins of capacitance at every code.} -1300 -1128 0 0 0.25 0.25 {}
 T {An nmos capacitor with its drive low stays inverted through the whole integration, where a pmos one turns} -1300 -1104 0 0 0.25 0.25 {}
 T {on only near its end, so one fin moves the threshold twice as far. The fixed fins set the step.} -1300 -1080 0 0 0.25 0.25 {}
 
@@ -231,12 +231,12 @@ C {lab_pin.sym} -780 -950 0 0 {name=l56 lab=VDD}
 C {lab_pin.sym} -780 -890 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} -780 -920 0 0 {name=l58 lab=VSS}
 T {always off, pairs with the next} -840 -928 0 1 0.2 0.2 {}
-C {nfet.sym} -760 -1020 2 0 {name=N62 l=20n nfin=40}
+C {nfet.sym} -760 -1020 2 0 {name=N62 l=20n nfin=38}
 C {lab_pin.sym} -780 -1050 0 0 {name=l200 lab=VSS}
 C {lab_pin.sym} -780 -990 0 0 {name=l201 lab=VSS}
 C {lab_pin.sym} -780 -1020 0 0 {name=l202 lab=VSS}
-T {always on, dilutes the switched fins to
-about 1.6 mV a step at tt} -840 -1035 0 1 0.2 0.2 {}
+T {always on, dilutes the switched fins: 75 mV of reach
+at ss -40 C 0.665 V, under 2 mV a step at ff 105 C} -840 -1035 0 1 0.2 0.2 {}
 
 T {trim capacitors on XN} 880 -120 0 0 0.3 0.3 {}
 N 720 -150 720 -40 {lab=XN}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 780 630 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 780 690 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 780 660 0 1 {name=l79 lab=VSS}
 T {always on, centres code 0} 840 652 0 0 0.2 0.2 {}
-C {nfet.sym} 760 760 0 0 {name=N63 l=20n nfin=40}
+C {nfet.sym} 760 760 0 0 {name=N63 l=20n nfin=38}
 C {lab_pin.sym} 780 730 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 780 790 0 1 {name=l204 lab=VSS}
 C {lab_pin.sym} 780 760 0 1 {name=l205 lab=VSS}
