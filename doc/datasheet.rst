@@ -161,7 +161,7 @@ their drain voltage (design notes).
 
 The StrongARM slicers have 20-fin input and threshold pairs and a 7-bit
 offset-binary capacitive trim. Each bit moves its nmos capacitors (1-fin
-units up to 64 fins) from XN to XP, and a fixed 40-fin nmos capacitor sits
+units up to 64 fins) from XN to XP, and a fixed 38-fin nmos capacitor sits
 on each node, so both integrating nodes carry the same capacitance at every
 code. An nmos capacitor stays inverted through the whole integration, where
 a pmos one turns on only near its end, and the fixed capacitor sets the

@@ -369,6 +369,19 @@ table, and a post script with its own tests judges it, refusing a table that
 is garbled, repeats a code or holds neither the reduced nor the full code
 set.
 
+6.10 Trim reach at the headroom-worst crossing
+----------------------------------------------
+
+With 40 fixed fins a node the trim met its range and step at the four
+corners, but make crossed gave 74.1 mV of reach at x1 (ss, -40 C, 0.665 V,
+passives 1.15) against the 75 mV of row ``trim_range``, with the largest
+step 1.92 mV at x3 (ff, 105 C, 0.665 V, passives 0.85). The weight of a
+step spreads 1.64 times between those two crossings, against the 1.68 that
+75 mV over 63 steps and a 2 mV step allow. With 38 fixed fins the reach at
+x1 is 75.1 mV and the largest step at x3 1.98 mV, and both rows are met at
+every corner and crossing, with little margin at the two crossings. A trim
+whose weight followed the slicer's operating point less would give more.
+
 7 Lane
 ======
 
