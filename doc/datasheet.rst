@@ -195,10 +195,10 @@ over the one level rose from 1.60 to 2.03 at ss_cold.
 Corner   One level     Trip at 63   Trip / one  Trip at 0   Largest step
          (mV)          (mV)         level       (mV)        (mV)
 =======  ============  ===========  ==========  ==========  ============
-tt       185.9         383.8        2.07        0.0         6.63
-ss_hot   194.7         408.0        2.10        0.0         7.00
-ss_cold  155.3         315.6        2.03        0.0         5.63
-ff_cold  217.3         453.0        2.08        0.0         8.37
+tt       185.9         384.1        2.07        0.0         6.62
+ss_hot   194.7         408.3        2.10        0.0         7.00
+ss_cold  155.3         315.8        2.03        0.0         5.69
+ff_cold  217.3         453.4        2.09        0.0         8.44
 =======  ============  ===========  ==========  ==========  ============
 
 The trip point is monotonic over all 64 codes at every corner. The slicer
@@ -351,7 +351,7 @@ linear template, with every compression curve at its slope, gives 2861 and
 
 The figures below come from the schematic and from the model, in the whole
 sign-off run (``signoff run signoff/lane.toml`` within the test command) of
-commit 0533c0d on a clean clone, unless a table names another run. Each lane
+commit f483e20 on a clean clone, unless a table names another run. Each lane
 run carries 199 bits of PRBS7 through the channel and the lane in ngspice
 and compares 127 bits after 16 settling bits. The logic is first brought up on the model of the same corner
 (section 8), and the transistor lane runs the CTLE code, tap, threshold and
@@ -372,9 +372,9 @@ distance from the eye centre to that instant.
 Corner   Errors  Code  Tap  THR  Trims e / o / x  Eye (mV)  Eye (UI)  Sample (mV)  Centre (UI)  Energy (pJ/bit)
 =======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
 tt       0       5     2    30   0 / 0 / -1       349.3     0.801     349.4        0.004        0.343
-ss_hot   0       5     2    30   0 / 0 / -1       368.3     0.715     368.4        0.056        0.305
-ss_cold  0       5     2    30   0 / -1 / -1      288.2     0.758     288.2        0.002        0.313
-ff_cold  0       4     2    30   0 / 0 / -1       407.7     0.779     406.7        0.012        0.371
+ss_hot   0       4     3    30   0 / 0 / -1       363.9     0.726     364.0        0.032        0.305
+ss_cold  0       5     2    30   0 / -1 / -1      288.1     0.758     288.1        0.002        0.312
+ff_cold  0       4     1    31   0 / 0 / -1       411.7     0.777     410.7        0.012        0.369
 =======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
 
 The two variants of the sign-off are listed below. On the distorted clock
@@ -384,28 +384,28 @@ that run starts with Gear (section 7).
 ======================  ======  ========  ========  ===========  ===============  ===============  ===========
 Run                     Errors  Eye (mV)  Eye (UI)  Centre (UI)  Energy (pJ/bit)  Model error (%)  Integration
 ======================  ======  ========  ========  ===========  ===============  ===============  ===========
-ss_hot, 48 %, 1 ps      0       368.4     0.682     0.060        0.305            5.6              Gear
+ss_hot, 48 %, 1 ps      0       364.0     0.693     0.036        0.306            1.9              Gear
+ss_cold, wire loads x2  0       288.2     0.765     0.003        0.322            2.6              trapezoidal
 ======================  ======  ========  ========  ===========  ===============  ===============  ===========
 
-The doubled-wire run at ss_cold stopped in this sign-off run before its
-transient, in the model stage: the characterization's swing run stopped
-9 fs into its transient at 2 ps and again at 1 ps, with a time step too
-small at the code-input supply. Its four rows are stretch rows and were
-printed as not measured. The characterization now repeats such a run with a
-10 pA absolute tolerance, as the lane bench does (design notes), and the run
-of section 10 was made with that change.
+In the sign-off run of commit 0533c0d the doubled-wire run at ss_cold had
+stopped in its model stage: the characterization's swing run stopped 9 fs
+into its transient at 2 ps and again at 1 ps, with a time step too small at
+the code-input supply, and its four stretch rows were printed as not
+measured. The characterization now repeats such a run with a 10 pA absolute
+tolerance, as the lane bench does (design notes). In this run the swing run
+completed at its first setting.
 
 The mean differential at the lane input over the compared bits is 2.5 to
 3.0 mV, under the 10 mV at which the bench stops, and the lane latency is
-42 bits at every corner. A lane run took 1.8 to 2.2 CPU seconds a simulated
-bit in this run, and 124 to 177 CPU seconds more for the model stage and the
+42 bits at every corner. A lane run took 1.7 to 2.1 CPU seconds a simulated
+bit in this run, and 119 to 161 CPU seconds more for the model stage and the
 logic's bring-up on the model.
 
 The share of error samples at 1 on data ones, at the logic's threshold code,
-is 0.18 (tt), 0.00 (ss_hot), 0.71 (ss_cold) and 0.75 (ff_cold), from 28 ones
-a run, and the error slicer's trip point lies 0.9 to 5.3 mV under the one
-level. Row ``err_ratio`` (0.2 to 0.8) is met at ss_cold and ff_cold and is
-open. The limiting summer holds every one within a few millivolts at the
+is 0.14 (tt), 0.11 (ss_hot), 0.71 (ss_cold) and 0.00 (ff_cold), from 28 ones
+a run, and the error slicer's trip point lies 3.7 to 6.4 mV under the one
+level. Row ``err_ratio`` (0.2 to 0.8) is met at ss_cold only and is open. The limiting summer holds every one within a few millivolts at the
 sampling instant, while a threshold step is 5.6 to 8.4 mV, so at a fixed
 code the share is 0 or 1 unless a trip point falls inside that band
 (error-ratio attempts document).
@@ -424,7 +424,7 @@ channel_pulse          5 %             0.19 %             (bench material)
 ctle_peaking           6 dB min        8.17 dB ss_hot     8.15 dB ss_hot
 gain_bandwidth         11.2 GHz min    16.28 GHz ss_hot   15.16 GHz ss_hot
 gain_peaking           3 dB max        2.44 dB ff_cold    1.74 dB ff_cold
-dfe_loop               71.4 ps max     29.8 ps ss_hot     37.7 ps ss_hot
+dfe_loop               71.4 ps max     29.8 ps ss_hot     37.6 ps ss_hot
 =====================  ==============  =================  ==================
 
 The project's own rows are listed below, met at every corner.
@@ -441,14 +441,14 @@ thr_span               1.3 min         2.03 ss_cold
 thr_zero               -5 to 5 mV      0.0 mV
 thr_monotonic          1               1
 trim_monotonic         1               1
-trim_step              2 mV max        1.81 mV ff_cold
-trim_range             75 mV min       82.5 mV ss_hot
+trim_step              2 mV max        1.83 mV ff_cold
+trim_range             75 mV min       83.6 mV ss_hot
 offset_tap_shift       1 mV max        0.32 mV ss_hot
 offset_cal_shift       1 mV max        0.72 mV ff_cold
 trim_limit_data        0               0
-slicer_offset_at_trim  8 mV max (tt)   2.86 mV
-eye_centre             0.1 UI max      0.060 UI ss_hot
-cal_leak               1.0 mVpp max    0.039 mVpp ff_cold
+slicer_offset_at_trim  8 mV max (tt)   2.89 mV
+eye_centre             0.1 UI max      0.036 UI ss_hot
+cal_leak               1.0 mVpp max    0.038 mVpp ff_cold
 model_eye_typical      60 mV min (tt)  343.2 mV
 =====================  ==============  ==================
 
@@ -476,13 +476,13 @@ channel's pulse.
 Corner   Transistors (mV)  Model (mV)  Error (%)  Linear model (mV)  Linear error (%)  PDA eye (mV)  Margin at 1e-12 (UI)
 =======  ================  ==========  =========  =================  ================  ============  ====================
 tt       349.3             341.0       2.4        2250               544               343.2         0.76
-ss_hot   368.3             352.9       4.2        1263               243               367.7         0.73
-ss_cold  288.2             282.2       2.1        1651               473               283.9         0.76
-ff_cold  407.7             400.2       1.8        7851               1826              397.6         0.76
+ss_hot   363.9             361.6       0.6        1337               267               376.9         0.73
+ss_cold  288.1             282.1       2.1        1651               473               283.8         0.76
+ff_cold  411.7             399.2       3.0        7849               1807              397.9         0.76
 =======  ================  ==========  =========  =================  ================  ============  ====================
 
 A linear CTLE template, the same model with every compression curve at its
-slope, overstates the eye by 3.4 to 19 times, because the chain limits on the
+slope, overstates the eye by 3.7 to 19 times, because the chain limits on the
 700 mVppd low-frequency swing. The margin is an estimate with 300 fs rms
 random jitter and 1 mV rms input-referred noise (section 5.3).
 
@@ -493,10 +493,10 @@ delay.
 =======  ==============  ====================  ================  ============  =================  ========================  ================  =======
 Corner   CTLE (dB / ps)  Gain stage (dB / ps)  Summer (dB / ps)  Latency (ps)  Summer pole (GHz)  Kickback even / odd (mV)  Clock delay (ps)  CPU (s)
 =======  ==============  ====================  ================  ============  =================  ========================  ================  =======
-tt       0.02 / 1.4      0.03 / 5.8            0.08 / 0.2        0.3           15.2               -12 / -6                  29.5              124
-ss_hot   0.01 / 1.1      0.05 / 4.3            0.08 / 0.2        -1.4          13.5               8 / 5                     41.6              154
-ss_cold  0.01 / 1.0      0.02 / 4.5            0.01 / 0.2        -0.3          15.2               -5 / -3                   33.4              173
-ff_cold  0.03 / 2.5      0.04 / 8.6            0.11 / 0.3        3.5           14.9               17 / -8                   23.6              191
+tt       0.02 / 1.4      0.03 / 5.8            0.08 / 0.2        0.3           15.2               -12 / -6                  29.5              115
+ss_hot   0.01 / 1.1      0.05 / 4.3            0.08 / 0.2        -1.4          13.5               10 / 5                    39.6              138
+ss_cold  0.01 / 1.0      0.02 / 4.5            0.01 / 0.2        -0.3          15.2               -5 / -3                   33.4              144
+ff_cold  0.03 / 2.5      0.04 / 8.6            0.11 / 0.3        3.5           15.0               17 / -8                   23.6              187
 =======  ==============  ====================  ================  ============  =================  ========================  ================  =======
 
 The gain stage's group-delay error lies at the low end of the band, where
@@ -513,7 +513,7 @@ and kickback runs at ff_cold repeated at 1 ps. The clock delay grew by 4 to
 
 The circuit fault of the model (tests/faults/ctle_cap_unit.patch, the CTLE
 source capacitor entered as 1.2 fF) closes the model eye to -358 mV at tt in
-the same run, so the project row ``model_eye_typical`` (the model eye at tt)
+the fault run of the same sign-off, so the project row ``model_eye_typical`` (the model eye at tt)
 fails as it must. A fault run repeats its row's corners, and one model run
 at tt costs about 3 CPU minutes where the four corners of ``model_eye`` would
 cost 13.
@@ -535,37 +535,38 @@ x3        ff       0.665    105    0.85
 x4        ff       0.665    105    1.15
 ========  =======  =======  =====  ===============
 
-The block figures at the crossings are listed below. No figure misses its
+The block figures at the crossings are listed below, from ``make crossed``
+at commit 804b1a8 (the runs started seven at a time with the target's own
+command lines, and tabled by the target's script). No figure misses its
 row.
 
 =====================  =======  =======  =======  =======
 Figure (row)           x1       x2       x3       x4
 =====================  =======  =======  =======  =======
-CTLE peaking (dB)      9.81     6.84     7.33     8.78
-Gain bandwidth (GHz)   19.4     18.6     17.7     15.6
-Gain peaking (dB)      1.95     0.13     0.27     0.94
-Loop corner (MHz)      0.471    0.268    0.313    0.273
-CAL settling (us)      1.39     1.72     1.64     2.58
-Clock skew (ps)        0.488    0.539    0.433    0.433
-Tap loop, tap 40 (ps)  22.79    24.75    18.72    19.20
-Tap loop, tap 63 (ps)  23.32    25.33    18.92    19.46
-Trim step (mV)         failed   2.08     2.39     not run
-Trip span / one level  1.78     1.61     1.77     2.07
+CTLE peaking (dB)      9.78     6.83     7.31     8.74
+Gain bandwidth (GHz)   19.3     18.3     17.5     15.3
+Gain peaking (dB)      2.14     0.11     0.25     0.91
+Loop corner (MHz)      0.339    0.292    0.308    0.301
+CAL settling (us)      1.99     1.74     1.80     2.53
+Clock skew (ps)        0.471    0.549    0.427    0.427
+Tap loop, tap 40 (ps)  27.56    28.90    22.85    23.65
+Tap loop, tap 63 (ps)  27.48    29.07    22.75    23.46
+Trim range (mV)        75.1     96.2     112.8    95.2
+Trim step (mV)         1.27     1.62     1.98     1.64
+Trip span / one level  2.09     2.06     2.07     2.07
 Deserializer errors    0        0        0        0
 =====================  =======  =======  =======  =======
 
-Three runs did not complete. The tap-loop bench found no operating point at
-x1 until its decision latches were given a starting state, which the bench
-now has, and the row was met with it. The slicer bench lost an operating
-point in one trip probe at x1 and was not run at x4. At x1 the summer tail
-sits at 0.115 V and loses 6.6 % of its current, and the tap DAC keeps
-0.148 V and gives 4.1 % less than linear at code 63, so the main tail, not
-the DAC, is the first at the edge. At x2 the gain stage's mid-band gain
-falls to 1.66 dB (5.35 dB at ss_hot), because its gain follows res_scale.
-One lane run at x2 (lane bench with Gear, because the trapezoidal rule
-stopped in the first femtoseconds, and the model before its kickback was
-added) gave 0 errors in 127 bits, 288 mV and 0.82 UI, with the model 5.7 %
-off.
+With 40 fixed trim fins the reach at x1 was 74.1 mV, short of 75 mV, and
+the trim now has 38 (design notes). The tap-loop bench at x1 needed the
+slicers' regenerating nodes started from precharge to find its operating
+point. At x1 the summer tail sits at 0.115 V, and the tap DAC keeps 0.151 V
+on its largest cell at code 63, whose weight is 115.1 mV against 76.8 mV at
+code 40. At x2 the gain stage's mid-band gain falls to 1.65 dB, because its
+gain follows res_scale. One lane run at x2 (lane bench with Gear, because
+the trapezoidal rule stops there in the first femtoseconds, at commit
+804b1a8) gave 0 errors in 127 bits, 232.4 mV and 0.746 UI at boost 6, with
+the model 3.2 % off.
 
 7 Bench Settings
 ================
@@ -841,26 +842,26 @@ error_limit   tt        +15, -12, +150 mV   set, trim at +63
 
 The bring-up at each corner's parameters is listed below, from the logic
 bench (model) in the sign-off run, on the logic cases that ``make
-logic_cases`` wrote from the model bench of commit b718f84, with the model's
+logic_cases`` wrote from the model bench of commit 804b1a8, with the model's
 own LMS equilibrium in parentheses and the model's 50 % vote crossing of
 each trim.
 
 =======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
 Corner   Boost  Tap    THR      Trims e / o / x  Crossing              TRIM   EQUALIZE  Bits    Errors
 =======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
-tt       5      1 (1)  29 (30)  10 / -9 / 6      10.3 / -8.5 / 5.8     25094  9563      100144  0
-ss_hot   5      3 (2)  31 (30)  12 / -11 / 7     12.4 / -10.1 / 7.0    25094  9563      100144  0
-ss_cold  5      2 (1)  30 (30)  11 / -10 / 6     11.5 / -8.9 / 6.5     25094  9602      100144  0
-ff_cold  4      2 (1)  30 (31)  10 / -9 / 6      10.2 / -8.4 / 5.7     25094  9602      100144  0
+tt       5      2 (1)  29 (30)  10 / -9 / 6      10.2 / -8.4 / 5.7     25094  9563      100144  0
+ss_hot   4      2 (3)  30 (29)  12 / -11 / 6     12.2 / -10.0 / 6.9    25094  9580      100144  0
+ss_cold  5      2 (1)  30 (30)  11 / -9 / 6      11.3 / -8.7 / 6.4     25094  9602      100144  0
+ff_cold  4      1 (2)  30 (31)  10 / -9 / 6      10.0 / -8.3 / 5.7     25094  9563      100144  0
 =======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
 
 The error slicer at +60 mV reached CHECK with status 0 at every corner, its
-trim inside the range at 40, 48, 44 and 40 (tt, ss_hot, ss_cold, ff_cold)
-against crossings of 40.6, 48.6, 45.0 and 40.2, with STATUS[10] clear. With
+trim inside the range at 40, 48, 44 and 39 (tt, ss_hot, ss_cold, ff_cold)
+against crossings of 40.1, 48.2, 44.4 and 39.6, with STATUS[10] clear. With
 +150 mV on the error slicer at tt the trim ended at +63, STATUS[10] was set,
-56.8 mV was left, and the threshold settled at 39 against 38.7 expected,
+55.7 mV was left, and the threshold settled at 39 against 38.5 expected,
 with no error in 100144 bits. The bench ran 14 cases with 0 failed checks in
-107 CPU seconds, and the reset test found 0 unknown output bits.
+103 CPU seconds, and the reset test found 0 unknown output bits.
 
 The other cases run at the tt parameters. With +200 mV on the odd slicer,
 well beyond the trim range of every corner, TRIM stops with status 2 and the
@@ -873,7 +874,7 @@ equilibrium runs into the EQUALIZE time-out after exactly 65536 words
 override (trims -64, +63 and -5), halt and restart. The Icarus reset test
 finds no unknown output bit after reset. The logic fault ``lms_cal_wait``,
 which starts the LMS without the wait after CAL falls, must fail the bench,
-and it failed 5849 checks in the fault run of the sign-off.
+and it failed 5783 checks in the fault run of the sign-off.
 
 9 Offset and Mismatch
 =====================
@@ -897,15 +898,15 @@ offset that the trim sees under CAL and that operation does not.
 The worst of the seeds at each corner is listed below, from the schematic,
 with the spread of the CAL shift over the seeds at the worse summer.
 
-=======  ===========  ================  ================  ===================  ==================  =====
-Corner   Offset (mV)  Corner min (MHz)  Corner max (MHz)  CAL shift sigma      CAL shift worst     Seeds
-                                                          (mV, summer output)  (mV, summer output)
-=======  ===========  ================  ================  ===================  ==================  =====
-tt       3.54         0.400             0.517             0.31                 0.71                20
-ss_hot   3.51         0.241             0.283             0.23                 0.56                20
-ss_cold  3.58         0.297             0.414             0.34                 0.76                20
-ff_cold  3.60         0.607             0.773             0.55                 1.33                20
-=======  ===========  ================  ================  ===================  ==================  =====
+=======  ===========  ================  ================  ===============  ===============  =====
+Corner   Offset (mV)  Corner min (MHz)  Corner max (MHz)  CAL shift sigma  CAL shift worst  Seeds
+                                                          (mV)             (mV)
+=======  ===========  ================  ================  ===============  ===============  =====
+tt       3.54         0.400             0.517             0.31             0.71             20
+ss_hot   3.51         0.241             0.283             0.23             0.56             20
+ss_cold  3.58         0.297             0.414             0.34             0.76             20
+ff_cold  3.60         0.607             0.773             0.55             1.33             20
+=======  ===========  ================  ================  ===============  ===============  =====
 
 With the former single preamplifier the CAL shift was 1.4 to 2.7 mV sigma at
 the summer output and the corner spanned 0.204 to 0.896 MHz over the corners
@@ -928,22 +929,23 @@ measured.
 The figures at each corner are listed below, the worse of the two slicers,
 from the schematic.
 
-=======  ==============  ===============  ===============  =========  ==============
-Corner   Range (mV)      Largest step     Smallest step    Monotonic  Clock to output
-                                          (mV)             (mV)                  (ps)
-=======  ==============  ===============  ===============  =========  ==============
-tt       -102.5 / +100.8  1.71            1.53             1          21.0
-ss_hot   -83.9 / +82.5    1.39            1.26             1          26.6
-ss_cold  -88.8 / +87.3    1.46            1.34             1          22.7
-ff_cold  -104.9 / +103.1  1.81            1.57             1          19.3
-=======  ==============  ===============  ===============  =========  ==============
+=======  ================  ============  =============  =========  ===============
+Corner   Range (mV)        Largest step  Smallest step  Monotonic  Clock to output
+                           (mV)          (mV)                      (ps)
+=======  ================  ============  =============  =========  ===============
+tt       -103.9 / +102.2   1.74          1.55           1          20.9
+ss_hot   -85.0 / +83.6     1.42          1.27           1          26.5
+ss_cold  -89.9 / +88.4     1.48          1.36           1          22.6
+ff_cold  -106.5 / +104.6   1.83          1.57           1          19.2
+=======  ================  ============  =============  =========  ===============
 
-A full sweep of all 128 codes at tt and ss_hot (slicer bench runs of the
-design work, before the sign-off) gave the same range, steps of 1.52 to
+A full sweep of all 128 codes at tt and ss_hot, on the design work's trim
+with 40 fixed fins, gave the same range as the reduced set, steps of 1.52 to
 1.74 mV at tt and 1.26 to 1.40 mV at ss_hot, and no carry that stands out,
 because the steps grow smoothly by 10 to 15 % from code 0 towards both ends.
+``make wire2x`` sweeps all 128 codes of the trim as built (section 10).
 The steps are measured without mismatch. Under the offset bench's mismatch
-the trim lands up to 4.1 mV from its slicer's own offset (ff_cold), about
+the trim lands up to 4.2 mV from its slicer's own offset (ff_cold), about
 two steps, because the capacitor of the most significant bit and the sum of
 the others differ by their seeded thresholds at the carry across code 0.
 
@@ -981,10 +983,10 @@ is over 20 seeds, three slicers and the four tap codes.
 Corner   Boost  Worst (mV)  Tap 0  Tap 24  Tap 48  Tap 63  Tap shift    CAL shift    Max code  At limit    Summer gain
                                                            sigma (mV)   sigma (mV)             data/error
 =======  =====  ==========  =====  ======  ======  ======  ===========  ===========  ========  ==========  ===========
-tt       5      2.88        2.86   2.82    2.83    2.88    0.14         0.37         24        0 / 0       1.76
-ss_hot   5      3.22        2.99   2.98    3.10    3.22    0.32         0.27         25        0 / 0       1.53
-ss_cold  5      2.13        1.96   1.99    2.05    2.13    0.20         0.39         24        0 / 0       1.57
-ff_cold  4      3.25        3.14   3.18    3.22    3.25    0.15         0.72         35        0 / 0       2.55
+tt       5      2.93        2.89   2.85    2.88    2.93    0.14         0.37         24        0 / 0       1.76
+ss_hot   4      3.28        3.00   3.04    3.16    3.28    0.32         0.26         24        0 / 0       1.53
+ss_cold  5      2.24        2.02   2.05    2.10    2.24    0.20         0.39         23        0 / 0       1.57
+ff_cold  4      3.33        3.22   3.26    3.30    3.33    0.15         0.72         35        0 / 0       2.55
 =======  =====  ==========  =====  ======  ======  ======  ===========  ===========  ========  ==========  ===========
 
 The spread of each share over the seeds (sigma, mV at the slicer input) is
@@ -994,12 +996,12 @@ out whole.
 =======================================  =====  ======  =======  =======
 Share                                    tt     ss_hot  ss_cold  ff_cold
 =======================================  =====  ======  =======  =======
-gain stage and loop, through the summer  3.28   2.82    2.90     4.77
+gain stage and loop, through the summer  3.28   2.81    2.90     4.77
 summer's own                             4.35   3.78    3.89     6.30
-slicer's own at code 0                   11.66  11.74   11.62    13.71
-CAL-to-operation shift                   0.37   0.27    0.39     0.72
-trim quantization                        0.70   0.64    0.47     0.83
-kickback across the phases               0.23   0.20    0.04     0.51
+slicer's own at code 0                   11.73  11.73   11.64    13.71
+CAL-to-operation shift                   0.37   0.26    0.39     0.72
+trim quantization                        0.69   0.56    0.49     0.86
+kickback across the phases               0.24   0.20    0.04     0.52
 tap shift, tap 0 to 63                   0.14   0.32    0.20     0.15
 =======================================  =====  ======  =======  =======
 
@@ -1035,7 +1037,7 @@ Corner   Pads (mVpp)  Leak (mVpp)  Largest excursion (mV)
 tt       663          0.0149       0.0087
 ss_hot   707          0.0100       0.0054
 ss_cold  612          0.0024       0.0014
-ff_cold  707          0.0388       0.0232
+ff_cold  707          0.0381       0.0226
 =======  ===========  ===========  ======================
 
 
@@ -1048,8 +1050,8 @@ between blocks and 6 fF on clocks). ``make wire2x`` runs every bench that
 carries wire loads once at each corner with a 50 % bench clock, the lane on
 the codes that the logic found on the model of the same run, and the slicer
 bench over all 128 trim codes. The table below sets the worst corner of
-each margin at 1x, from the sign-off run of commit 0533c0d, beside the worst
-corner at 2x, from the runs of make wire2x at commit bd84dcf (started six
+each margin at 1x, from the sign-off run of commit f483e20, beside the worst
+corner at 2x, from the runs of make wire2x at the same commit (started six
 at a time with the target's own command lines, and tabled by the target).
 Every figure is from the schematic except the model rows. The generated
 document ``doc/wire2x.rst`` lists every figure at every corner with its
@@ -1059,50 +1061,52 @@ margin.
 Margin                     Limit            1x, worst corner       2x, worst corner       Change
 =========================  ===============  =====================  =====================  ==========
 PRBS7 errors (lane)        0                0 of 127, every        0 of 127, every        none
-Eye height (lane)          60 mV min        288.2 mV ss_cold       288.3 mV ss_cold       +0.1 mV
-Eye width (lane)           0.35 UI min      0.715 UI ss_hot        0.713 UI ss_hot        -0.001 UI
-Eye centre (lane)          0.1 UI max       0.056 UI ss_hot        0.041 UI ss_hot        -0.015 UI
+Eye height (lane)          60 mV min        288.1 mV ss_cold       288.2 mV ss_cold       +0.1 mV
+Eye width (lane)           0.35 UI min      0.726 UI ss_hot        0.712 UI ss_hot        -0.014 UI
+Eye centre (lane)          0.1 UI max       0.032 UI ss_hot        0.041 UI ss_hot        +0.008 UI
 Energy (lane, tt)          1.5 pJ/bit max   0.343 pJ/bit           0.354 pJ/bit           +0.011
-Model agreement            20 % max         4.2 % ss_hot           2.6 % ss_cold          -1.6 %
-Error ratio (lane)         0.2 to 0.8       0.00 ss_hot            0.00 ss_hot, ff_cold   see 12
+Model agreement            20 % max         3.0 % ff_cold          4.3 % ss_hot           +1.3 %
+Error ratio (lane)         0.2 to 0.8       0.00 ff_cold           0.00 ss_hot, ff_cold   see 12
 CTLE peaking               6 dB min         8.17 dB ss_hot         8.15 dB ss_hot         -0.02 dB
 Gain bandwidth             11.2 GHz min     16.28 GHz ss_hot       15.16 GHz ss_hot       -1.12 GHz
 Gain peaking               3 dB max         2.44 dB ff_cold        1.74 dB ff_cold        -0.70 dB
-DFE tap loop               71.4 ps max      29.8 ps ss_hot         37.7 ps ss_hot         +7.9 ps
+DFE tap loop               71.4 ps max      29.8 ps ss_hot         37.6 ps ss_hot         +7.9 ps
 Clock skew                 1 ps max         0.55 ps ss_hot         0.62 ps ss_hot         +0.08 ps
 Clock duty                 48 to 52 %       50.10 % ff_cold        50.08 % ff_cold        -0.02 %
 Deserializer words         0 errors         0                      0                      none
-Trim step                  2 mV max         1.81 mV ff_cold        1.76 mV ff_cold        -0.06 mV
-Trim range                 75 mV min        82.5 mV ss_hot         79.2 mV ss_hot         -3.3 mV
+Trim step                  2 mV max         1.83 mV ff_cold        1.80 mV ff_cold        -0.03 mV
+Trim range                 75 mV min        83.6 mV ss_hot         80.2 mV ss_hot         -3.4 mV
+Trim monotonic             1                1                      1 (all 128 codes)      none
 THR span                   1.3 min          2.03 ss_cold           2.04 ss_cold           none
 THR zero                   +/-5 mV          0.0 mV                 0.0 mV                 none
 CAL settling               4 us max         2.46 us ss_hot         2.46 us ss_hot         none
-Model eye                  60 mV min        283.9 mV ss_cold       282.7 mV ss_cold       -1.2 mV
+Model eye                  60 mV min        283.8 mV ss_cold       282.5 mV ss_cold       -1.3 mV
 Timing margin (model)      0.2 UI min       0.726 UI ss_hot        0.725 UI ss_hot        -0.001 UI
 Offset-loop residual       10 mV max        3.60 mV ff_cold        3.60 mV ff_cold        none
 Offset-loop corner         1.0 MHz max      0.773 MHz ff_cold      0.773 MHz ff_cold      none
-Slicer offset after trim   8 mV max         3.25 mV ff_cold        3.65 mV ff_cold        +0.40 mV
-Slicer offset at tap 0     8 mV max (tt)    2.86 mV                2.50 mV                -0.36 mV
+Slicer offset after trim   8 mV max         3.33 mV ff_cold        3.72 mV ff_cold        +0.38 mV
+Slicer offset at tap 0     8 mV max (tt)    2.89 mV                2.50 mV                -0.40 mV
 Tap and CAL shifts         1 mV sigma max   0.32, 0.72 mV          0.32, 0.72 mV          none
 Data trims at a limit      0                0                      0                      none
-CAL leak                   1.0 mVpp max     0.039 mVpp ff_cold     0.038 mVpp ff_cold     none
+CAL leak                   1.0 mVpp max     0.038 mVpp ff_cold     0.038 mVpp ff_cold     none
 =========================  ===============  =====================  =====================  ==========
 
-The lane keeps every bit and its eye within 6 mV at every corner. The gain
+The lane keeps every bit and its eye within 10 mV at every corner. The gain
 stage loses 5 to 7 % of its bandwidth and its peaking falls, the tap loop
-slows by 2.6 to 7.9 ps and the slicers' clock to output by 1.2 to 2.2 ps,
+slows by 2.6 to 7.9 ps and the slicers' clock to output by 1.2 to 2.3 ps,
 with every block row still met. The offset loop, the CAL settling, the CAL
 leak and the tap and CAL shifts do not move, because they are taken at DC
 or well below a gigahertz. The slicer offset after the trim stays under
-3.7 mV at every corner, with no trim at a limit.
+3.8 mV at every corner, with no trim at a limit, and the trim is monotonic
+over all 128 codes at every corner.
 
 Two margins fall by more than a quarter, and neither closes. The trim range
-narrows by 3.3 to 4.0 mV a side, because the added wire capacitance on the
+narrows by 3.4 to 4.1 mV a side, because the added wire capacitance on the
 integrating nodes dilutes the trim capacitors, and at ss_hot it keeps
-4.2 mV of its 7.5 mV margin (design notes). The error ratio moves between 0
-and 1 at ss_cold and ff_cold and from 0.18 to 0.71 at tt, which is the
-fixed-code quantization of the open row ``err_ratio``. The sweep's 52 runs
-took 103.6 CPU minutes.
+5.2 mV of its 8.6 mV margin (design notes). The error ratio moves between 0
+and 1 at ss_hot and ss_cold, stays at 0 at ff_cold and rises from 0.14 to
+0.71 at tt, which is the fixed-code quantization of the open row
+``err_ratio``. The sweep's 52 runs took 137.6 CPU minutes.
 
 11 Logic Implementation
 =======================
@@ -1159,7 +1163,7 @@ sum of the routing-rule markers left by detailed routing, the antenna
 violations and the maximum slew, capacitance and fanout violations at either
 corner, and the worst setup and hold slack over both corners. A missing
 report, an unparsed line or a flow that stops fails the bench. The figures
-below are from the flow bench in the sign-off run of commit 0533c0d, on the
+below are from the flow bench in the sign-off run of commit f483e20, on the
 routed layout.
 
 =====================  ===========  ===========  ========
@@ -1176,21 +1180,21 @@ The routed block holds 4278 cells in 514.7 um2 of cell area at 45 %
 utilisation. Its flip-flops with a reset have asynchronous set and reset,
 each with a tie cell on its unused set pin, because the library has no flop
 with a reset alone, so the datapath flops that are written before they are
-read carry no reset (section 8.1). The flow run of the sign-off took 14.5
-CPU minutes on one thread, because the sign-off sets OMP_NUM_THREADS to 1,
-which the flow's core count then followed. A flow bench run after the
-sign-off with the core count of commit bd84dcf took 19.1 CPU minutes in
-5.7 minutes on eight threads. The routed
-layout of the sign-off run of a045eeb, before the reset-free flops, is
-pictured below (``make flow_plot``, layers M2 to M7, the power grid on M5
-and M6 included).
+read carry no reset (section 8.1). The flow run of the sign-off took 20.6
+CPU minutes on eight threads. In the sign-off run of commit 0533c0d it had
+run on one thread in 14.5 CPU minutes, because the sign-off sets
+OMP_NUM_THREADS to 1, which the flow's core count then followed, and it
+alone set that run's 25.4 minutes of spec checks (design notes). The routed
+layout of the sign-off run of f483e20 is pictured below (tools/plot_layout.py,
+as ``make flow_plot`` runs it, on that run's flow folder, layers M2 to M7,
+the power grid on M5 and M6 included).
 
 .. image:: flow_routed.png
 
 The layout fault ``flow_route_passes`` stops detailed routing after its
 first two passes, a slip made to shorten the flow. It left 56 routing-rule
 markers in the fault run of the sign-off, with timing still met, and must
-fail row ``flow_violations``.
+fail row ``flow_violations``. The four faults took 5.5 minutes in that run.
 
 12 Open Items
 =============
@@ -1211,11 +1215,14 @@ listed below.
 - Under mismatch the slicer trim lands up to 4.1 mV from its slicer's own
   offset at ff_cold, about two steps, at the carry across code 0
   (section 9.2).
-- The gain stage's mid-band gain follows res_scale and falls to 1.66 dB at
-  ss, 105 C, 0.665 V with low resistance, where the lane still gave 288 mV
-  (``make crossed``, run before the summer, offset-loop and trim changes
-  and not run since).
+- The gain stage's mid-band gain follows res_scale and falls to 1.65 dB at
+  ss, 105 C, 0.665 V with low resistance, where the lane still gave
+  232 mV (section 6.4).
+- The trim's reach at ss, -40 C, 0.665 V with high resistance and its
+  largest step at ff, 105 C, 0.665 V with low resistance each keep under
+  1 % to their rows (section 6.4).
 - With the offset loop disabled the stage loses 1.6 dB (design notes).
-- The sign-off run of commit 0533c0d took 37.2 minutes and 154.3 CPU
-  minutes, over the 30-minute aim, because the flow ran on one thread
-  (section 11.3).
+- The sign-off run of commit f483e20 in .ci/run took 25.7 minutes and
+  171.1 CPU minutes, 8.9 CPU minutes under the 180 of the budget. The two
+  flow runs on eight threads cost about 41 CPU minutes, 12 more than on one
+  thread, for 15 minutes less of wall time.

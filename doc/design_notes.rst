@@ -778,7 +778,7 @@ other slicer's sampling instant. The offset bench measures each trip point
 with the other phase resting in both states and takes the mean.
 
 11.13 Kickback deck on six trim bits
------------------------------------
+------------------------------------
 
 After the trim ports widened to 7 bits, the kickback deck of the
 characterization still wired 18 trim pins into rx_dfe, and the model bench
@@ -877,22 +877,13 @@ margin falls under row ``slicer_offset``, which stays open.
 12.4 Seven-bit trim range with doubled loads
 --------------------------------------------
 
-With the 7-bit trim of nmos capacitors (note 6.7) the doubled loads narrow
-the range by 3.3 to 4.0 mV a side, and at ss_hot it falls from 82.5 to
-79.2 mV against the 75 mV of row ``trim_range``, 44 % of its margin (make
-wire2x at commit bd84dcf). No trim of the offset bench reached a limit at
-2x, and the worst residual rose from 3.25 to 3.65 mV at ff_cold. The
-margin is kept as it is, because a larger capacitor unit would raise the
-ff_cold step, which keeps 0.19 mV to the 2 mV of row ``trim_step``.
-
-12.3 Error ratio with doubled loads
------------------------------------
-
-Trained on the 2x model, the logic settled the threshold at code 34 at tt
-and ss_hot (32 at 1x). The error slicer's trip point then sits 19 to 30 mV
-above the one level, and no data one reaches it, so the ratio is 0. At
-ss_cold the code fell by one and the ratio rose to 0.36. It is the fixed-code
-quantization of row ``err_ratio``, which stays open.
+With the 7-bit trim of nmos capacitors (notes 6.7 and 6.10) the doubled
+loads narrow the range by 3.4 to 4.1 mV a side, and at ss_hot it falls from
+83.6 to 80.2 mV against the 75 mV of row ``trim_range``, 40 % of its margin
+(make wire2x at commit f483e20). No trim of the offset bench reached a
+limit at 2x, and the worst residual rose from 3.33 to 3.72 mV at ff_cold.
+The margin is kept as it is, because a larger capacitor unit would raise
+the ff_cold step, which keeps 0.17 mV to the 2 mV of row ``trim_step``.
 
 13 Logic Flow
 =============

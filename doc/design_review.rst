@@ -210,6 +210,9 @@ seen in the waveforms, and L2 and L3 began as hand estimates.
        178.1 CPU minutes and 34.6 minutes (205.2 and 44.4 for 179ea0c on a
        busier machine): each flow run costs 22 to 31 CPU minutes, 20 to 24
        of them in detailed routing (lane-cost attempts document, section 8).
+       With the offset repairs, datapath flops without a reset and the flow
+       on every core, the run of f483e20 took 25.7 minutes and 171.1 CPU
+       minutes (lane-cost attempts document, section 9).
 
 3 Review of the Changed Plan
 ============================

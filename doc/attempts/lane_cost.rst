@@ -287,3 +287,27 @@ A perf profile of the router shows its maze search dominating, for about
 (gcd) takes 4.3 CPU
 minutes for the whole flow on this machine. The budget needs fewer routed
 nets in the logic or cheaper lane runs, and neither was changed here.
+
+9 Whole Run with the Offset Repairs
+===================================
+
+The offset repairs made the offset bench take its boost code from the
+characterization and search seven trim bits, about 6 to 9 CPU minutes a
+corner, and cut the slicer bench to the ends and carries of the trim (about
+2.5 CPU minutes a corner). The logic's datapath flops without a reset cut
+the flow from 4391 to 4278 cells. The two whole runs of .ci/run on a clean
+clone are listed below.
+
+========  ==========  =========  ==========  ============  ==========================
+Commit    Wall (min)  CPU (min)  Spec (min)  Faults (min)  Flow threads
+========  ==========  =========  ==========  ============  ==========================
+0533c0d   37.2        154.3      25.4        11.0          1 (OMP_NUM_THREADS of the
+                                                           sign-off)
+f483e20   25.7        171.1      19.5        5.5           8
+========  ==========  =========  ==========  ============  ==========================
+
+On one thread the flow bench alone set the spec group's time, ending 9
+minutes after every other bench, and the layout fault most of the faults'.
+On eight threads each flow run takes about 6 minutes instead of 15, and
+about 6 CPU minutes more. The run of f483e20 keeps 8.9 CPU minutes to the
+budget of 180, so the next addition to CI must bring its own saving.
