@@ -767,8 +767,8 @@ words after its start. The next slicer starts one word later, so TRIM lasts
 (every bring-up of the logic bench in section 8.8). The time-out is 8192
 words a slicer, which leaves the default vote 995 words of margin. A VOTE of
 up to 1165 words ends within it, and 1166 words or more runs into it with
-status 1 (directed Icarus test tests/logic/seq_smoke_tb.sv, run folder
-build/logic_task/smoke). The default averages the slicers' noise to well
+status 1 (directed Icarus test tests/logic/seq_smoke_tb.sv, which pytest
+runs in every CI run). The default averages the slicers' noise to well
 under one trim step.
 
 8.6 Tap and Threshold Adaptation

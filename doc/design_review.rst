@@ -306,7 +306,7 @@ The findings are listed below.
      - The summer draws the unused tap current from the midpoint of two
        1.1 kohm resistors between its outputs. The offset loop has a second
        preamplifier stage on a constant-gm bias, which raises its DC gain
-       five to seven times, with a 4.0 Mohm and 6 pF filter.
+       4.8 to 6.8 times, with a 4.0 Mohm and 6 pF filter.
      - ``offset`` bench over 20 seeds at every corner, tap codes 0, 24, 48
        and 63, at the model's boost: rows ``slicer_offset``,
        ``offset_tap_shift`` and ``offset_cal_shift`` (each shift under
