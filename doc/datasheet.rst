@@ -943,7 +943,8 @@ A full sweep of all 128 codes at tt and ss_hot, on the design work's trim
 with 40 fixed fins, gave the same range as the reduced set, steps of 1.52 to
 1.74 mV at tt and 1.26 to 1.40 mV at ss_hot, and no carry that stands out,
 because the steps grow smoothly by 10 to 15 % from code 0 towards both ends.
-``make wire2x`` sweeps all 128 codes of the trim as built (section 10).
+The trim as built is swept over all 128 codes with doubled wire loads in
+section 10.
 The steps are measured without mismatch. Under the offset bench's mismatch
 the trim lands up to 4.2 mV from its slicer's own offset (ff_cold), about
 two steps, because the capacitor of the most significant bit and the sum of
