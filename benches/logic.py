@@ -25,20 +25,25 @@ CORNERS    = ("tt", "ss_hot", "ss_cold", "ff_cold")
 # ---------------------------------------------------------------------------
 # Slicer offsets of the bring-up (even, odd, error slicer). The executable
 # sets the other cases' offsets and prints every offset it applies, which
-# the checks read. The bring-up and the error slicer at +60 mV run at every
-# corner's parameters, because the trim range follows the corner. The other
-# cases test the sequencer, so they run at the first corner only, as does
-# the EQUALIZE time-out with its 65536 words.
+# the checks read. The bring-up, the error slicer at +60 mV and the
+# threshold started at code 0 run at every corner's parameters, because the
+# trim range and the one level follow the corner. The threshold's reach
+# above the one level is tightest at ss_cold, the corner of the smallest
+# DAC span. The other cases test the sequencer, so they run at the first
+# corner only, as does the EQUALIZE time-out with its 65536 words.
 
 OFFSETS_MV      = (15.0, -12.0, 9.0)
-MODEL_CASES     = ("bringup", "error_offset")
+MODEL_CASES     = ("bringup", "error_offset", "threshold_far")
+CORNER_CASES    = {"ss_cold": ("threshold_reach",)}
 ONCE_CASES      = ("error_limit", "calfail", "reset_trim", "reset_equalize", "equalize_timeout",
                    "registers")
-BRINGUP_CASES   = ("bringup", "error_offset", "error_limit")
+BRINGUP_CASES   = ("bringup", "error_offset", "error_limit", "threshold_reach", "threshold_far")
 TRACE_CORNER    = "tt"
 TRIM_TOLERANCE  = 1               # codes from the model's 50 % vote crossing
 LMS_TOLERANCE   = 2               # codes from the model's LMS equilibrium
-CODES           = 64              # tap and threshold
+FAR_CODES       = 64              # threshold_far's start from the equilibrium, at least
+TAP_CODES       = 64
+THR_CODES       = 256
 TRIM_CODES      = 128
 TRIM_ZERO       = 64              # index of trim code 0
 SLICERS         = ("even", "odd", "error")
@@ -130,8 +135,8 @@ def read_codes(path):
     return codes
 
 
-def read_table(path, key, count=CODES):
-    """One table line of a model parameter file."""
+def read_table(path, key, count):
+    """One table line of a model parameter file, of count values."""
     for raw in pathlib.Path(path).read_text().splitlines():
         line = raw.split("#")[0]
         name, equal, value = line.partition("=")
@@ -178,7 +183,7 @@ def expected_trims(par_path, offsets_mv):
     point is thr_trip_v at code 0.
     """
     trim_v = read_table(par_path, "trim_v", TRIM_CODES)
-    trip_0 = read_table(par_path, "thr_trip_v")[0]
+    trip_0 = read_table(par_path, "thr_trip_v", THR_CODES)[0]
     even, odd, error = (value * 1e-3 for value in offsets_mv)
     return {"trim_even": vote_crossing(trim_v, even),
             "trim_odd": vote_crossing(trim_v, odd),
@@ -211,10 +216,10 @@ def beyond_range(trim_v, offset_v, threshold_v=0.0):
 def shifted_threshold(thr_trip_v, thr, residual_v):
     """Threshold code whose trip point lies residual_v above that of code thr.
 
-    An error slicer left with residual_v of offset after its trim fires
-    residual_v early, so the threshold LMS settles that much higher than
-    the model's own equilibrium thr. The code is fractional, and an end
-    code beyond the table.
+    An error slicer left with residual_v of offset fires residual_v early,
+    so the threshold LMS settles that much higher than the model's own
+    equilibrium thr, which has neither offset nor trim. The code is
+    fractional, and an end code beyond the table.
     """
     table = np.asarray(thr_trip_v)
     target = table[thr] + residual_v
@@ -232,22 +237,29 @@ def case_offsets(figures, case):
     return tuple(figures[name] for name in names)
 
 
+def inside_dac(code):
+    """True when a fractional threshold code rounds to a code off both ends."""
+    return 1 <= int(math.floor(code + 0.5)) <= THR_CODES - 2
+
+
 def corner_checks(corner, figures, par_path, codes, cases=MODEL_CASES + ONCE_CASES):
     """Checks against the model: trims, LMS codes, the calibration limit."""
     failures, extra = [], {}
     trim_v = read_table(par_path, "trim_v", TRIM_CODES)
-    thr_trip_v = read_table(par_path, "thr_trip_v")
+    thr_trip_v = read_table(par_path, "thr_trip_v", THR_CODES)
     lms = {"tap": codes["lms_tap"], "thr": codes["lms_thr"]}
 
     def found(case, names):
         return {name: figures[f"{case}_{name}"] for name in names if f"{case}_{name}" in figures}
 
     # Bring-ups: trims at the vote crossing, tap and threshold at the LMS
-    # equilibrium, the threshold moved by what the error trim leaves
+    # equilibrium, the threshold moved by the error slicer's offset that the
+    # trim leaves and by any offset added after the trim
     for case in (case for case in BRINGUP_CASES if case in cases):
         what = f"{corner} {case}"
         offsets = case_offsets(figures, case)
-        if offsets is None:
+        late = figures.get(f"{case}_late_error_mv")
+        if offsets is None or late is None:
             failures.append(f"{what}: no slicer offsets printed")
             continue
         # A slicer beyond the trim range must end exactly at the end code
@@ -258,28 +270,37 @@ def corner_checks(corner, figures, par_path, codes, cases=MODEL_CASES + ONCE_CAS
         for (name, target), offset, threshold in zip(trims.items(), offsets, thresholds):
             tolerance = 0 if beyond_range(trim_v, offset * 1e-3, threshold) else TRIM_TOLERANCE
             failures += code_failures(found(case, [name]), {name: target}, tolerance, what)
-        # The error slicer beyond its range sets the STATUS bit and leaves a
-        # residual that moves the threshold's equilibrium
+        # The error slicer beyond its range sets the STATUS bit
         error_beyond = beyond_range(trim_v, offsets[2] * 1e-3, thr_trip_v[0])
         extra[f"{case}_error_beyond_range"] = int(error_beyond)
         if case == "error_limit" and not error_beyond:
             failures.append(f"{what}: {offsets[2]:g} mV lies inside the error trim range")
         if case == "bringup" and error_beyond:
             failures.append(f"{what}: {offsets[2]:g} mV lies beyond the error trim range")
+        if case == "threshold_reach" and late <= 0.0:
+            failures.append(f"{what}: no offset added to the error slicer after its trim")
         bit = figures.get(f"{case}_error_limit")
         if bit != int(error_beyond):
             failures.append(f"{what}: error-trim limit bit {bit}, the trim table gives "
                             f"{int(error_beyond)}")
         target = dict(lms)
-        if error_beyond and f"{case}_trim_error" in figures:
-            trim = int(figures[f"{case}_trim_error"])
-            if -TRIM_ZERO <= trim < TRIM_CODES - TRIM_ZERO:
-                residual = offsets[2] * 1e-3 + trim_v[trim + TRIM_ZERO]
-                extra[f"{case}_residual_mv"] = round(residual * 1e3, 3)
-                target["thr"] = shifted_threshold(thr_trip_v, lms["thr"], residual)
-                extra[f"{case}_thr_expected"] = round(target["thr"], 3)
+        trim = figures.get(f"{case}_trim_error")
+        if trim is not None and -TRIM_ZERO <= trim < TRIM_CODES - TRIM_ZERO:
+            residual = (offsets[2] + late) * 1e-3 + trim_v[int(trim) + TRIM_ZERO]
+            extra[f"{case}_residual_mv"] = round(residual * 1e3, 3)
+            target["thr"] = shifted_threshold(thr_trip_v, lms["thr"], residual)
+            extra[f"{case}_thr_expected"] = round(target["thr"], 3)
+            if not inside_dac(target["thr"]):
+                failures.append(f"{what}: the threshold's equilibrium {target['thr']:.1f} "
+                                f"lies at an end of the DAC's codes")
         failures += code_failures(found(case, target), target, LMS_TOLERANCE, what)
         extra[f"{case}_lms_tap"], extra[f"{case}_lms_thr"] = lms["tap"], lms["thr"]
+
+        # The far start must leave the threshold a long way to go
+        start = figures.get(f"{case}_thr_start")
+        if case == "threshold_far" and (start is None or abs(start - target["thr"]) < FAR_CODES):
+            failures.append(f"{what}: EQUALIZE started at threshold {start}, not {FAR_CODES} "
+                            f"codes or more from {target['thr']:.1f}")
 
     # Calibration failure: the odd trim at the end that the offset asks for
     if "calfail" in cases:
@@ -314,7 +335,7 @@ def case_files(corner):
 def run_corner(executable, corner, folder, once):
     files = case_files(corner)
     codes = read_codes(files["codes"])
-    cases = MODEL_CASES + (ONCE_CASES if once else ())
+    cases = MODEL_CASES + CORNER_CASES.get(corner, ()) + (ONCE_CASES if once else ())
     command = [str(executable), "--params", str(files["params"]), "--pulse", str(files["pulse"]),
                "--boost", str(codes["boost"]), "--tap", str(codes["tap"]),
                "--thr", str(codes["thr"]), "--phase-ps", f"{codes['clock_phase_ps']:.4f}",

@@ -19,7 +19,7 @@ module rx14_ctrl #(
     output logic        pready,
     output logic [2:0]  boost,
     output logic [5:0]  tap,
-    output logic [5:0]  thr,
+    output logic [7:0]  thr,
     output logic [6:0]  trime,
     output logic [6:0]  trimo,
     output logic [6:0]  trimx,
@@ -97,10 +97,10 @@ module rx14_ctrl #(
     logic        override;
     logic [2:0]  model_boost;
     logic [5:0]  model_tap;
-    logic [5:0]  model_thr;
+    logic [7:0]  model_thr;
     logic [2:0]  ovr_boost;
     logic [5:0]  ovr_tap;
-    logic [5:0]  ovr_thr;
+    logic [7:0]  ovr_thr;
     logic        ovr_cal;
     logic        ovr_dcocen;
     logic [6:0]  ovr_trime;
@@ -179,7 +179,7 @@ module rx14_ctrl #(
     logic       lms_run;
     logic       lms_converged;
     logic [5:0] seq_tap;
-    logic [5:0] seq_thr;
+    logic [7:0] seq_thr;
     logic [2:0] seq_step;
     logic [3:0] seq_status;
     logic [2:0] seq_boost;

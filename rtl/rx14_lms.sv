@@ -8,7 +8,7 @@ module rx14_lms (
     input  logic        clear,
     input  logic        load,
     input  logic [5:0]  model_tap,
-    input  logic [5:0]  model_thr,
+    input  logic [7:0]  model_thr,
     input  logic        run,
     input  logic [3:0]  thr_shift,
     input  logic [3:0]  tap_shift,
@@ -19,7 +19,7 @@ module rx14_lms (
     input  logic        last,
     input  logic [1:0]  errors,
     output logic [5:0]  tap,
-    output logic [5:0]  thr,
+    output logic [7:0]  thr,
     output logic        converged
 );
 
@@ -80,10 +80,17 @@ module rx14_lms (
         tap_down  = tap_sum <= -tap_bound;
     end
 
-    function automatic logic [5:0] move(input logic [5:0] code, input logic up,
-                                        input logic down);
-        if (up && code != 6'd63) return code + 6'd1;
-        if (down && code != 6'd0) return code - 6'd1;
+    function automatic logic [5:0] move_tap(input logic [5:0] code, input logic up,
+                                            input logic down);
+        if (up && code != '1) return code + 6'd1;
+        if (down && code != '0) return code - 6'd1;
+        return code;
+    endfunction
+
+    function automatic logic [7:0] move_thr(input logic [7:0] code, input logic up,
+                                            input logic down);
+        if (up && code != '1) return code + 8'd1;
+        if (down && code != '0) return code - 8'd1;
         return code;
     endfunction
 
@@ -131,15 +138,15 @@ module rx14_lms (
             both_count      <= '0;
         end else if (clear || load) begin
             tap             <= load ? model_tap : 6'd0;
-            thr             <= load ? model_thr : 6'd0;
+            thr             <= load ? model_thr : 8'd0;
             phase           <= THRESHOLD;
             direction_up    <= 1'b0;
             direction_known <= 1'b0;
             reversal_count  <= '0;
             both_count      <= '0;
         end else begin
-            if (thr_adapts) thr <= move(thr, thr_up, thr_down);
-            if (tap_adapts) tap <= move(tap, tap_up, tap_down);
+            if (thr_adapts) thr <= move_thr(thr, thr_up, thr_down);
+            if (tap_adapts) tap <= move_tap(tap, tap_up, tap_down);
 
             if (run)
                 case (phase)

@@ -20,10 +20,10 @@ module rx14_regs (
     output logic        override,
     output logic [2:0]  model_boost,
     output logic [5:0]  model_tap,
-    output logic [5:0]  model_thr,
+    output logic [7:0]  model_thr,
     output logic [2:0]  ovr_boost,
     output logic [5:0]  ovr_tap,
-    output logic [5:0]  ovr_thr,
+    output logic [7:0]  ovr_thr,
     output logic        ovr_cal,
     output logic        ovr_dcocen,
     output logic [6:0]  ovr_trime,
@@ -43,7 +43,7 @@ module rx14_regs (
     input  logic        error_limit,
     input  logic [2:0]  boost,
     input  logic [5:0]  tap,
-    input  logic [5:0]  thr,
+    input  logic [7:0]  thr,
     input  logic        cal,
     input  logic        dcocen,
     input  logic [6:0]  trime,
@@ -124,12 +124,12 @@ module rx14_regs (
                     MODEL: begin
                         model_boost <= pwdata[2:0];
                         model_tap   <= pwdata[13:8];
-                        model_thr   <= pwdata[21:16];
+                        model_thr   <= pwdata[23:16];
                     end
                     OVR: begin
                         ovr_boost  <= pwdata[2:0];
                         ovr_tap    <= pwdata[13:8];
-                        ovr_thr    <= pwdata[21:16];
+                        ovr_thr    <= pwdata[23:16];
                         ovr_cal    <= pwdata[24];
                         ovr_dcocen <= pwdata[25];
                     end
@@ -163,11 +163,11 @@ module rx14_regs (
         case (index)
             CTRL:    read_data = {29'd0, override, 1'b0, halt};
             STATUS:  read_data = {21'd0, error_limit, slicer, status, 1'b0, step};
-            MODEL:   read_data = {10'd0, model_thr, 2'd0, model_tap, 5'd0, model_boost};
-            OVR:     read_data = {6'd0, ovr_dcocen, ovr_cal, 2'd0, ovr_thr, 2'd0, ovr_tap,
-                                  5'd0, ovr_boost};
+            MODEL:   read_data = {8'd0, model_thr, 2'd0, model_tap, 5'd0, model_boost};
+            OVR:     read_data = {6'd0, ovr_dcocen, ovr_cal, ovr_thr, 2'd0, ovr_tap, 5'd0,
+                                  ovr_boost};
             OVRTRIM: read_data = {9'd0, ovr_trimx, 1'd0, ovr_trimo, 1'd0, ovr_trime};
-            CODES:   read_data = {6'd0, dcocen, cal, 2'd0, thr, 2'd0, tap, 5'd0, boost};
+            CODES:   read_data = {6'd0, dcocen, cal, thr, 2'd0, tap, 5'd0, boost};
             TRIMS:   read_data = {9'd0, trimx, 1'd0, trimo, 1'd0, trime};
             LMS:     read_data = {8'd0, reversals, 4'd0, tap_shift, 4'd0, thr_shift};
             BOTH:    read_data = {16'd0, both_words};

@@ -25,7 +25,7 @@ module rx14_seq #(
     output logic       lms_run,
     input  logic       lms_converged,
     input  logic [5:0] tap,
-    input  logic [5:0] thr,
+    input  logic [7:0] thr,
 
     // state and codes
     output logic [2:0] step,
@@ -155,7 +155,7 @@ module rx14_seq #(
                 EQUALIZE:
                     if (lms_converged) begin
                         step_next = CHECK;
-                        if (thr == 6'd0 || thr == 6'd63) begin
+                        if (thr == 8'd0 || thr == 8'd255) begin
                             step_next   = STOP;
                             status_next = THR_LIMIT;
                         end else if (tap == 6'd63) begin

@@ -62,8 +62,13 @@ def test_seven_bit_trims_at_their_ends_are_read(name, value):
     assert lane.read_logic(GOOD.replace(line, f"{name} = {value}"))[name] == value
 
 
+@pytest.mark.parametrize("value", [0, 255])
+def test_eight_bit_threshold_at_its_ends_is_read(value):
+    assert lane.read_logic(GOOD.replace("thr = 33", f"thr = {value}"))["thr"] == value
+
+
 @pytest.mark.parametrize("name, value", [("trim_even", 64), ("trim_odd", -65), ("trim_error", 127),
-                                         ("tap", 64), ("thr", -1), ("boost", 8),
+                                         ("tap", 64), ("thr", -1), ("thr", 256), ("boost", 8),
                                          ("error_limit", 2)])
 def test_code_outside_its_range_fails(name, value):
     line = next(line for line in GOOD.splitlines() if line.startswith(name + " "))

@@ -40,7 +40,8 @@ def test_output_is_read_whole():
     figures, failed, notes = logic.parse_output(run_text("logic_run.txt"))
     assert figures["bringup_trim_odd"] == -8
     assert figures["error_limit_trim_error"] == 63
-    assert figures["failures"] == 0 and figures["cases"] == 5
+    assert figures["threshold_reach_late_error_mv"] == 20
+    assert figures["failures"] == 0 and figures["cases"] == 7
     assert failed == [] and len(notes) == 1
 
 
@@ -67,10 +68,10 @@ def test_empty_output_is_refused():
 
 @pytest.mark.parametrize("change, reason", [
     (("bringup_failures = 0", "bringup_failures = 1"), "add to"),
-    (("cases = 5", "cases = 4"), "cases report"),
+    (("cases = 7", "cases = 6"), "cases report"),
     (("bringup_tap = 3", "bringup_tap = 3\nbringup_tap = 4"), "twice"),
     (("bringup_tap = 3", "fail: bringup: tap 3"), "0 failures"),
-    (("bringup_thr = 31", "bringup_thr = thirty-one"), "cannot be parsed"),
+    (("bringup_thr = 126", "bringup_thr = 12six"), "cannot be parsed"),
 ])
 def test_inconsistent_output_is_refused(change, reason):
     text = run_text("logic_run.txt").replace(*change)
@@ -86,17 +87,17 @@ def test_figures_print_in_full():
 
 def test_codes_file_is_read():
     codes = logic.read_codes(CASES / "logic_codes.txt")
-    assert codes == {"boost": 5, "tap": 2, "thr": 32, "clock_phase_ps": 47.3479,
-                     "lms_tap": 3, "lms_thr": 31}
+    assert codes == {"boost": 5, "tap": 2, "thr": 128, "clock_phase_ps": 47.3479,
+                     "lms_tap": 3, "lms_thr": 124}
 
 
 def test_codes_file_faults_are_refused(tmp_path):
     good = (CASES / "logic_codes.txt").read_text()
     with pytest.raises(logic.BenchError, match="missing"):
         logic.read_codes(tmp_path / "absent.txt")
-    for broken, reason in ((good.replace("lms_thr        = 31\n", ""), "no lms_thr"),
+    for broken, reason in ((good.replace("lms_thr        = 124\n", ""), "no lms_thr"),
                            (good.replace("tap            = 2", "tap 2"), "cannot be parsed"),
-                           (good.replace("thr            = 32", "thr = 3x2"), "3x2")):
+                           (good.replace("thr            = 128", "thr = 1x28"), "1x28")):
         path = tmp_path / "codes.txt"
         path.write_text(broken)
         with pytest.raises(logic.BenchError, match=reason):
@@ -107,10 +108,14 @@ def test_table_faults_are_refused(tmp_path):
     trim_v = logic.read_table(TABLES, "trim_v", logic.TRIM_CODES)
     assert trim_v[64] == 0.0 and trim_v[0] == pytest.approx(0.096)
     assert trim_v[127] == pytest.approx(-0.0945)
-    with pytest.raises(logic.BenchError, match="128 values, not 64"):
-        logic.read_table(TABLES, "trim_v")
+    thr_trip_v = logic.read_table(TABLES, "thr_trip_v", logic.THR_CODES)
+    assert thr_trip_v[0] == pytest.approx(3e-3) and thr_trip_v[255] == pytest.approx(0.32175)
+    with pytest.raises(logic.BenchError, match="128 values, not 256"):
+        logic.read_table(TABLES, "trim_v", logic.THR_CODES)
+    with pytest.raises(logic.BenchError, match="256 values, not 64"):
+        logic.read_table(TABLES, "thr_trip_v", 64)
     with pytest.raises(logic.BenchError, match="no sum_tap_v"):
-        logic.read_table(TABLES, "sum_tap_v")
+        logic.read_table(TABLES, "sum_tap_v", logic.TAP_CODES)
     short = tmp_path / "short.par"
     short.write_text("trim_v = 0.01 0.0 -0.01\n")
     with pytest.raises(logic.BenchError, match="3 values"):
@@ -165,12 +170,18 @@ def test_beyond_range(offset_mv, beyond):
     assert logic.beyond_range(falling_table(), offset_mv * 1e-3) is beyond
 
 
-@pytest.mark.parametrize("thr, residual_mv, code", [(31, 0.0, 31.0), (31, 55.5, 42.1),
-                                                    (31, -20.0, 27.0), (10, 500.0, 63.0),
+@pytest.mark.parametrize("thr, residual_mv, code", [(124, 0.0, 124.0), (124, 55.5, 168.4),
+                                                    (124, -20.0, 108.0), (10, 500.0, 255.0),
                                                     (10, -500.0, 0.0)])
 def test_threshold_moved_by_the_residual(thr, residual_mv, code):
-    thr_trip_v = logic.read_table(TABLES, "thr_trip_v")
+    thr_trip_v = logic.read_table(TABLES, "thr_trip_v", logic.THR_CODES)
     assert logic.shifted_threshold(thr_trip_v, thr, residual_mv * 1e-3) == pytest.approx(code)
+
+
+@pytest.mark.parametrize("code, inside", [(0.4, False), (0.6, True), (128.0, True),
+                                          (254.4, True), (254.6, False), (-3.0, False)])
+def test_threshold_inside_the_dac(code, inside):
+    assert logic.inside_dac(code) is inside
 
 
 def test_threshold_table_must_rise():
@@ -205,7 +216,8 @@ def test_missing_figure_is_a_failure():
     assert "no tap" in logic.code_failures({}, {"tap": 3}, 2, "x")[0]
 
 
-CHECKED = ("bringup", "error_offset", "error_limit", "calfail")
+CHECKED = ("bringup", "error_offset", "error_limit", "threshold_reach", "threshold_far",
+           "calfail")
 
 
 def test_corner_checks_pass_on_the_expected_codes():
@@ -213,23 +225,34 @@ def test_corner_checks_pass_on_the_expected_codes():
     failures, extra = logic.corner_checks("tt", run_figures(), TABLES, codes, CHECKED)
     assert failures == []
     assert extra["bringup_trim_even_crossing"] == pytest.approx(10.0)
+    assert extra["bringup_residual_mv"] == pytest.approx(3.0)
+    assert extra["bringup_thr_expected"] == pytest.approx(126.4)
     assert extra["error_offset_trim_error_crossing"] == pytest.approx(38.0)
     assert extra["error_limit_trim_error_crossing"] == 63
     assert extra["error_limit_residual_mv"] == pytest.approx(55.5)
-    assert extra["error_limit_thr_expected"] == pytest.approx(42.1)
+    assert extra["error_limit_thr_expected"] == pytest.approx(168.4)
+    assert extra["threshold_reach_residual_mv"] == pytest.approx(23.0)
+    assert extra["threshold_reach_thr_expected"] == pytest.approx(142.4)
+    assert extra["threshold_far_thr_expected"] == pytest.approx(126.4)
     assert extra["calfail_trim_odd_limit"] == 63
 
 
 @pytest.mark.parametrize("name, value, words", [
     ("bringup_tap", 6, "tap 6"),
-    ("bringup_thr", 28, "thr 28"),
+    ("bringup_thr", 123, "thr 123"),
+    ("bringup_thr", 129, "thr 129"),
     ("bringup_trim_even", -10, "trim_even -10"),
     ("bringup_trim_error", 6, "trim_error 6"),
-    ("error_offset_trim_error", 36, "trim_error 36"),
-    ("error_offset_thr", 34, "thr 34"),
+    ("error_offset_trim_error", 40, "trim_error 40"),
+    ("error_offset_thr", 129, "thr 129"),
     ("error_limit_trim_error", 62, "trim_error 62"),
-    ("error_limit_thr", 31, "thr 31"),
-    ("error_limit_thr", 45, "thr 45"),
+    ("error_limit_thr", 124, "thr 124"),
+    ("error_limit_thr", 171, "thr 171"),
+    ("threshold_reach_thr", 126, "thr 126"),
+    ("threshold_reach_thr", 145, "thr 145"),
+    ("threshold_reach_thr", 255, "thr 255"),
+    ("threshold_far_thr", 0, "thr 0"),
+    ("threshold_far_thr_start", 100, "started at threshold 100"),
     ("calfail_trim_odd", -64, "trim_odd -64"),
     ("calfail_trim_odd", 62, "trim_odd 62"),
     ("calfail_status", 1, "status 1"),
@@ -256,6 +279,39 @@ def test_corner_checks_need_each_offset_on_its_side_of_the_range(case, offset_mv
     figures[f"{case}_offset_{slicer}_mv"] = offset_mv
     failures, _ = logic.corner_checks("tt", figures, TABLES, codes, CHECKED)
     assert any(words in failure for failure in failures)
+
+
+def test_threshold_reach_needs_its_late_offset():
+    codes = logic.read_codes(CASES / "logic_codes.txt")
+    figures = dict(run_figures(), threshold_reach_late_error_mv=0, threshold_reach_thr=126)
+    failures, _ = logic.corner_checks("tt", figures, TABLES, codes, ("threshold_reach",))
+    assert len(failures) == 1 and "no offset added" in failures[0]
+    figures = run_figures()
+    del figures["threshold_reach_late_error_mv"]
+    failures, _ = logic.corner_checks("tt", figures, TABLES, codes, ("threshold_reach",))
+    assert len(failures) == 1 and "no slicer offsets" in failures[0]
+
+
+def test_threshold_beyond_the_dac_fails():
+    # 200 mV after the trim puts the equilibrium at 124 + 162.4 codes, over
+    # the top, where the LMS pins at 255
+    codes = logic.read_codes(CASES / "logic_codes.txt")
+    figures = dict(run_figures(), threshold_reach_late_error_mv=200, threshold_reach_thr=255)
+    failures, extra = logic.corner_checks("tt", figures, TABLES, codes, ("threshold_reach",))
+    assert extra["threshold_reach_thr_expected"] == 255
+    assert len(failures) == 1 and "end of the DAC" in failures[0]
+
+
+def test_threshold_far_needs_its_start():
+    codes = logic.read_codes(CASES / "logic_codes.txt")
+    figures = run_figures()
+    del figures["threshold_far_thr_start"]
+    failures, _ = logic.corner_checks("tt", figures, TABLES, codes, ("threshold_far",))
+    assert len(failures) == 1 and "started at threshold None" in failures[0]
+    for start, count in ((255, 0), (62, 0), (63, 1), (190, 1)):
+        figures["threshold_far_thr_start"] = start
+        failures, _ = logic.corner_checks("tt", figures, TABLES, codes, ("threshold_far",))
+        assert len(failures) == count
 
 
 @pytest.mark.parametrize("case", CHECKED)
@@ -291,7 +347,21 @@ def case_dir(tmp_path, monkeypatch):
 def test_corner_run_reads_the_executable(tmp_path, case_dir):
     program = stand_in(tmp_path / "bench", f"cat {CASES / 'logic_run.txt'}")
     figures, failed, checks, _, _ = logic.run_corner(program, "tt", tmp_path, once=True)
-    assert figures["cases"] == 5 and failed == [] and checks == []
+    assert figures["cases"] == 7 and failed == [] and checks == []
+
+
+@pytest.mark.parametrize("corner, reach", [("ss_cold", True), ("tt", False)])
+def test_threshold_reach_runs_at_ss_cold_only(tmp_path, case_dir, corner, reach):
+    for suffix in (".par", "_pulse.txt", "_codes.txt"):
+        (case_dir / f"{corner}{suffix}").write_text((case_dir / f"tt{suffix}").read_text())
+    arguments = tmp_path / "arguments.txt"
+    program = stand_in(tmp_path / "bench",
+                       f'echo "$@" > {arguments}; cat {CASES / "logic_run.txt"}')
+    logic.run_corner(program, corner, tmp_path, once=False)
+    cases = arguments.read_text().split("--cases ")[1].split()[0].split(",")
+    assert ("threshold_reach" in cases) is reach
+    assert "threshold_far" in cases and "registers" not in cases
+    assert "--thr 128" in arguments.read_text()
 
 
 def test_corner_run_fails_on_a_crash(tmp_path, case_dir):
@@ -333,7 +403,7 @@ def test_missing_reset_test_fails(tmp_path, monkeypatch):
 def test_error_offset_beyond_a_narrow_range_moves_the_threshold(tmp_path):
     # The trim table scaled to 0.45 mV a code ends at -28.35 mV, so +60 mV
     # on the error slicer lies beyond it: the bit must be set, the trim at
-    # 63, and the threshold must rise by the 31.65 mV left, to code 37.33.
+    # 63, and the threshold must rise by the 31.65 mV left, to code 149.32.
     codes = logic.read_codes(CASES / "logic_codes.txt")
     text = TABLES.read_text()
     line = next(line for line in text.splitlines() if line.startswith("trim_v"))
@@ -342,14 +412,45 @@ def test_error_offset_beyond_a_narrow_range_moves_the_threshold(tmp_path):
     table.write_text(text.replace(line, "trim_v = " + " ".join(f"{v:.7g}" for v in scaled)))
     figures = run_figures()
     figures.update(error_offset_trim_even=33, error_offset_trim_odd=-27,
-                   error_offset_trim_error=63, error_offset_error_limit=1, error_offset_thr=37)
+                   error_offset_trim_error=63, error_offset_error_limit=1, error_offset_thr=149)
     failures, extra = logic.corner_checks("tt", figures, table, codes, ("error_offset",))
     assert failures == []
     assert extra["error_offset_error_beyond_range"] == 1
     assert extra["error_offset_residual_mv"] == pytest.approx(31.65)
-    assert extra["error_offset_thr_expected"] == pytest.approx(37.33)
-    for wrong in ({"error_offset_error_limit": 0}, {"error_offset_thr": 34},
+    assert extra["error_offset_thr_expected"] == pytest.approx(149.32)
+    for wrong in ({"error_offset_error_limit": 0}, {"error_offset_thr": 146},
                   {"error_offset_trim_error": 62}):
         failures, _ = logic.corner_checks("tt", dict(figures, **wrong), table, codes,
                                           ("error_offset",))
         assert len(failures) == 1
+
+
+# ---------------------------------------------------------------------------
+# Case writer
+# ---------------------------------------------------------------------------
+
+spec = importlib.util.spec_from_file_location("logic_cases", ROOT / "tools" / "logic_cases.py")
+logic_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_cases)
+
+MODEL_FIGURES = {"boost": 5.0, "tap": 1.0, "thr": 117.0, "clock_phase_ps": 42.4739}
+
+
+def test_case_writer_takes_eight_bit_thresholds():
+    for thr in (0.0, 117.0, 255.0):
+        codes = logic_cases.model_codes(dict(MODEL_FIGURES, thr=thr), "tt")
+        assert codes["thr"] == int(thr) and codes["tap"] == 1 and codes["boost"] == 5
+
+
+@pytest.mark.parametrize("name, value", [("thr", 256.0), ("thr", -1.0), ("thr", 117.5),
+                                         ("tap", 64.0), ("boost", 8.0)])
+def test_case_writer_refuses_a_code_outside_its_port(name, value):
+    with pytest.raises(logic_cases.CaseError, match=f"{name} = {value:g}, not a code"):
+        logic_cases.model_codes(dict(MODEL_FIGURES, **{name: value}), "tt")
+
+
+def test_case_writer_refuses_a_missing_code():
+    figures = dict(MODEL_FIGURES)
+    del figures["thr"]
+    with pytest.raises(logic_cases.CaseError, match="printed no thr"):
+        logic_cases.model_codes(figures, "tt")

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "model"))
 CORNERS     = ("tt", "ss_hot", "ss_cold", "ff_cold")
 OUT         = ROOT / "tests" / "cases" / "logic"
 FIGURE      = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+RANGES      = {"boost": (0, 7), "tap": (0, 63), "thr": (0, 255)}     # BOOST, TAP, THR[7:0]
 
 # LMS settings of the logic's defaults (THR_SHIFT, TAP_SHIFT, REVERSALS).
 # The joint window is 6000 words of 16 bits, 12000 model words of 8 bits.
@@ -78,8 +79,14 @@ def model_codes(figures, corner):
     missing = [name for name in ("boost", "tap", "thr", "clock_phase_ps") if name not in figures]
     if missing:
         raise CaseError(f"model bench at {corner} printed no {', '.join(missing)}")
-    return {"boost": int(figures["boost"]), "tap": int(figures["tap"]), "thr": int(figures["thr"]),
-            "clock_phase_ps": figures["clock_phase_ps"]}
+    codes = {"clock_phase_ps": figures["clock_phase_ps"]}
+    for name, (low, high) in RANGES.items():
+        value = figures[name]
+        if not float(value).is_integer() or not low <= value <= high:
+            raise CaseError(f"model bench at {corner} printed {name} = {value:g}, not a code "
+                            f"from {low} to {high}")
+        codes[name] = int(value)
+    return codes
 
 
 def sampling_phase_s(model, clock_phase_ps):
@@ -138,12 +145,12 @@ def write_case(corner, run, commit, out=OUT):
             ("lms_tap", result.tap), ("lms_thr", result.thr),
             ("lms_converged", int(result.converged))]
     text = head + [
-        "# boost, tap, thr and clock_phase_ps are the model bench's choice. lms_tap",
-        "# and lms_thr are the model's sign-sign LMS equilibrium (rx14model.lms)",
-        "# started from those codes at the same sampling phase, with threshold",
-        f"# shift {LMS_SHIFT_THR}, tap shift {LMS_SHIFT_TAP}, {LMS_REVERSALS} reversals, "
-        f"{LMS_BOTH} words of 8 bits in the",
-        f"# joint window, 1 mV rms input-referred noise and seed {LMS_SEED}.",
+        "# boost, tap, thr and clock_phase_ps are the model bench's choice, thr as an",
+        "# 8-bit THR code. lms_tap and lms_thr are the model's sign-sign LMS",
+        "# equilibrium (rx14model.lms) started from those codes at the same sampling",
+        f"# phase, with threshold shift {LMS_SHIFT_THR}, tap shift {LMS_SHIFT_TAP}, "
+        f"{LMS_REVERSALS} reversals, {LMS_BOTH} words of 8",
+        f"# bits in the joint window, 1 mV rms input-referred noise and seed {LMS_SEED}.",
     ]
     text += [f"{name:<15}= {value}" for name, value in rows]
     (out / f"{corner}_codes.txt").write_text("\n".join(text) + "\n")

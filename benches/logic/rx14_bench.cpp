@@ -47,9 +47,13 @@ enum Register : uint8_t {
     ERRCNT  = 0x28, BITCNT = 0x2C, CHKCTL = 0x30,
 };
 
-constexpr uint32_t LMS_DEFAULT  = 2 | (3 << 8) | (6 << 16);
-constexpr uint32_t VOTE_DEFAULT = 1023;
-constexpr int      ERROR_LIMIT_BIT = 10;       // STATUS
+constexpr uint32_t LMS_DEFAULT     = 2 | (3 << 8) | (6 << 16);
+constexpr uint32_t VOTE_DEFAULT    = 1023;
+constexpr uint32_t MODEL_FIELDS    = 0xFF3F07;    // boost, tap, thr
+constexpr uint32_t OVR_FIELDS      = 0x3FF3F07;   // and cal, dcocen
+constexpr int      ERROR_LIMIT_BIT = 10;          // STATUS
+constexpr int      TAP_TOP         = 63;
+constexpr int      THR_TOP         = 255;
 
 // ---------------------------------------------------------------------------
 // Model handle seen by the testbench through DPI-C
@@ -405,6 +409,12 @@ class ModelRun {
         model_phase = sampling_phase(s);
     }
 
+    void offsets(double even_mv, double odd_mv, double error_mv)
+    {
+        if (rx14_word_analog(handle_, even_mv * 1e-3, odd_mv * 1e-3, error_mv * 1e-3, NOISE_RMS))
+            refuse(std::string("model: ") + rx14_last_error());
+    }
+
     ~ModelRun()
     {
         model_handle = nullptr;
@@ -428,7 +438,7 @@ uint32_t model_register(int boost, int tap, int thr)
 Codes codes_register(uint32_t codes, uint32_t trims)
 {
     return {static_cast<int>(codes & 7), static_cast<int>(codes >> 8 & 63),
-            static_cast<int>(codes >> 16 & 63), signed7(trims & 127), signed7(trims >> 8 & 127),
+            static_cast<int>(codes >> 16 & 255), signed7(trims & 127), signed7(trims >> 8 & 127),
             signed7(trims >> 16 & 127), static_cast<int>(codes >> 24 & 1),
             static_cast<int>(codes >> 25 & 1)};
 }
@@ -448,7 +458,7 @@ bool start_up(Bench &bench, Report &report, const Settings &s, const Writes &wri
     for (const auto &w : writes)
         bench.write(w.first, w.second);
     uint32_t back = bench.read(MODEL);
-    report.check((back & 0x3F3F07) == model, text("MODEL reads %08x after %08x", back, model));
+    report.check((back & MODEL_FIELDS) == model, text("MODEL reads %08x after %08x", back, model));
     bool left = bench.run_until([&] { return bench.step() != SETTLE; }, SETTLE_WORDS + 64);
     return report.check(left && bench.step() == TRIM,
                         text("step %d after %ld words of SETTLE", bench.step(),
@@ -485,7 +495,8 @@ struct BringUp {
     int error_limit = -1;
 };
 
-BringUp bring_up(Bench &bench, Report &report, const Settings &s, bool train)
+BringUp bring_up(Bench &bench, Report &report, const Settings &s, bool train,
+                 const std::function<void()> &at_equalize = {})
 {
     BringUp result;
     Writes writes;
@@ -494,8 +505,11 @@ BringUp bring_up(Bench &bench, Report &report, const Settings &s, bool train)
     if (!start_up(bench, report, s, writes))
         return result;
 
-    bool ended = bench.run_until([&] { return bench.step() >= CHECK; },
-                                 TRIM_LIMIT + EQUALIZE_LIMIT + 64);
+    // The hook runs in the first word of EQUALIZE, inside its CAL wait
+    bench.run_until([&] { return bench.step() >= EQUALIZE; }, TRIM_LIMIT + 64);
+    if (bench.step() == EQUALIZE && at_equalize)
+        at_equalize();
+    bool ended = bench.run_until([&] { return bench.step() >= CHECK; }, EQUALIZE_LIMIT + 64);
     Codes c = bench.codes();
     long trim_words = bench.step_words(TRIM);
     long equalize_words = bench.step_words(EQUALIZE);
@@ -512,6 +526,7 @@ BringUp bring_up(Bench &bench, Report &report, const Settings &s, bool train)
         report.figure("words_settle", bench.step_words(SETTLE));
         report.figure("words_trim", trim_words);
         report.figure("words_equalize", equalize_words);
+        report.figure("thr_start", bench.equalize_start().thr);
     }
 
     if (!report.check(ended && bench.step() == CHECK,
@@ -577,9 +592,10 @@ void check_checker(Bench &bench, Report &report)
 // Bring-up with the given slicer offsets (mV). The error slicer's trim
 // reaching a limit must set its STATUS bit and nothing more. error_limit is
 // the bit expected, or -1 where the corner's trim range decides it, which
-// the script checks against the model's table.
+// the script checks against the model's table. late_error_mv is added to
+// the error slicer's offset on EQUALIZE entry, after its trim.
 void case_bringup(const Settings &s, Report &report, const double (&offsets_mv)[3],
-                  int error_limit, const std::string &trace_path = "")
+                  int error_limit, const std::string &trace_path = "", double late_error_mv = 0.0)
 {
     FILE *trace = nullptr;
     if (!trace_path.empty() && !(trace = std::fopen(trace_path.c_str(), "w")))
@@ -591,8 +607,12 @@ void case_bringup(const Settings &s, Report &report, const double (&offsets_mv)[
         report.figure("offset_even_mv", offsets_mv[0]);
         report.figure("offset_odd_mv", offsets_mv[1]);
         report.figure("offset_error_mv", offsets_mv[2]);
+        report.figure("late_error_mv", late_error_mv);
         report.figure("vote_words", s.vote ? s.vote : VOTE_DEFAULT);
-        BringUp result = bring_up(bench, report, s, false);
+        auto late = [&] {
+            model.offsets(offsets_mv[0], offsets_mv[1], offsets_mv[2] + late_error_mv);
+        };
+        BringUp result = bring_up(bench, report, s, false, late);
         if (result.reached_check) {
             report.check(error_limit < 0 || result.error_limit == error_limit,
                          text("error-trim limit bit %d, expected %d", result.error_limit,
@@ -615,6 +635,19 @@ void case_bringup(const Settings &s, Report &report, const double (&offsets_mv)[
 
 constexpr double ERROR_OFFSET_MV = 60.0;
 constexpr double ERROR_LIMIT_MV  = 150.0;
+
+// An error-slicer offset that arrives after the trim, which the threshold
+// alone must take up. At tap 0 it asks for the DAC's reach above the one
+// level (design review Q1).
+constexpr double LATE_ERROR_MV = 20.0;
+
+// ---------------------------------------------------------------------------
+// Threshold started far from its equilibrium
+// ---------------------------------------------------------------------------
+// MODEL's threshold at code 0, its reset value, so the LMS climbs the whole
+// way to the one level.
+
+constexpr int FAR_THR = 0;
 
 // ---------------------------------------------------------------------------
 // Calibration that cannot succeed
@@ -661,7 +694,7 @@ void case_calfail(const Settings &s, Report &report)
                      text("STATUS reads %08x, not the odd slicer without the error-trim limit",
                           status_reg));
         uint32_t model_reg = bench.read(MODEL);
-        report.check((model_reg & 0x3F3F07) == model_register(s.boost, s.tap, s.thr),
+        report.check((model_reg & MODEL_FIELDS) == model_register(s.boost, s.tap, s.thr),
                      text("MODEL reads %08x in STOP", model_reg));
         uint32_t lms = bench.read(LMS), both = bench.read(BOTH), vote = bench.read(VOTE);
         report.check((lms & 0xFF0F0F) == LMS_DEFAULT && (both & 0xFFFF) == BOTH_DEFAULT
@@ -802,7 +835,7 @@ void case_registers(const Settings &, Report &report)
     // Read and write, then the defaults back
     struct Field { uint8_t address; uint32_t mask; const char *name; };
     const Field fields[] = {
-        {MODEL, 0x3F3F07, "MODEL"}, {OVR, 0x33F3F07, "OVR"}, {OVRTRIM, 0x7F7F7F, "OVRTRIM"},
+        {MODEL, MODEL_FIELDS, "MODEL"}, {OVR, OVR_FIELDS, "OVR"}, {OVRTRIM, 0x7F7F7F, "OVRTRIM"},
         {LMS, 0xFF0F0F, "LMS"}, {BOTH, 0xFFFF, "BOTH"}, {VOTE, 0xFFF, "VOTE"},
     };
     Codes settle = bench.codes();
@@ -823,8 +856,8 @@ void case_registers(const Settings &, Report &report)
                  "writes to read-only registers moved the outputs: " + bench.codes().str());
 
     // Override: codes from OVR and OVRTRIM, as driven in CODES and TRIMS
-    const Codes forced{5, 17, 40, -64, 63, -5, 0, 1};
-    bench.write(OVR, model_register(5, 17, 40) | 1u << 25);
+    const Codes forced{5, 17, 200, -64, 63, -5, 0, 1};
+    bench.write(OVR, model_register(5, 17, 200) | 1u << 25);
     bench.write(OVRTRIM, 0x40u | 0x3Fu << 8 | 0x7Bu << 16);
     bench.write(CTRL, 4);
     bench.run(4);
@@ -884,11 +917,11 @@ int train(const Settings &s)
 const char *const USAGE =
     "usage: rx14_logic --params P --pulse Q --boost B --tap T --thr H --phase-ps X\n"
     "                  [--seed N] [--vote N] [--offsets-mv E,O,X] [--trace FILE]\n"
-    "                  [--cases bringup,error_offset,error_limit,calfail,reset_trim,\n"
-    "                           reset_equalize,equalize_timeout,registers]\n"
+    "                  [--cases bringup,error_offset,error_limit,threshold_reach,\n"
+    "                           threshold_far,calfail,reset_trim,reset_equalize,\n"
+    "                           equalize_timeout,registers]\n"
     "       rx14_logic --train (same model options)\n"
-    "--vote sets the VOTE register in the bring-up, error_offset, error_limit and\n"
-    "train runs only.\n"
+    "--vote sets the VOTE register in the bring-up cases and the train run only.\n"
     "X is the bench clock phase (CKP crossing after a symbol boundary, modulo 2 UI,\n"
     "as the model bench prints clock_phase_ps); the clock path delay of the\n"
     "parameter file is added to give the model's sampling instant.\n";
@@ -923,8 +956,8 @@ int integer(const std::string &option, const std::string &value, int low, int hi
 Settings parse(int argc, char **argv)
 {
     Settings s;
-    s.cases = {"bringup", "error_offset", "error_limit", "calfail", "reset_trim",
-               "reset_equalize", "equalize_timeout", "registers"};
+    s.cases = {"bringup", "error_offset", "error_limit", "threshold_reach", "threshold_far",
+               "calfail", "reset_trim", "reset_equalize", "equalize_timeout", "registers"};
     for (int i = 1; i < argc; ++i) {
         std::string option = argv[i];
         if (option == "--train") {
@@ -941,8 +974,8 @@ Settings parse(int argc, char **argv)
         if (option == "--params") s.params = value;
         else if (option == "--pulse") s.pulse = value;
         else if (option == "--boost") s.boost = integer(option, value, 0, 7);
-        else if (option == "--tap") s.tap = integer(option, value, 0, 63);
-        else if (option == "--thr") s.thr = integer(option, value, 0, 63);
+        else if (option == "--tap") s.tap = integer(option, value, 0, TAP_TOP);
+        else if (option == "--thr") s.thr = integer(option, value, 0, THR_TOP);
         else if (option == "--phase-ps") s.clock_phase_ps = number(option, value);
         else if (option == "--seed") s.seed = integer(option, value, 0, 1 << 30);
         else if (option == "--vote") s.vote = integer(option, value, 1, 4095);
@@ -979,10 +1012,15 @@ int main(int argc, char **argv)
 
     const double error_offset[3] = {s.offsets_mv[0], s.offsets_mv[1], ERROR_OFFSET_MV};
     const double error_limit[3] = {s.offsets_mv[0], s.offsets_mv[1], ERROR_LIMIT_MV};
+    Settings far = s;
+    far.thr = FAR_THR;
     const std::map<std::string, std::function<void(Report &)>> cases = {
         {"bringup", [&](Report &r) { case_bringup(s, r, s.offsets_mv, 0, s.trace); }},
         {"error_offset", [&](Report &r) { case_bringup(s, r, error_offset, -1); }},
         {"error_limit", [&](Report &r) { case_bringup(s, r, error_limit, 1); }},
+        {"threshold_reach",
+         [&](Report &r) { case_bringup(s, r, s.offsets_mv, 0, "", LATE_ERROR_MV); }},
+        {"threshold_far", [&](Report &r) { case_bringup(far, r, s.offsets_mv, 0); }},
         {"calfail", [&](Report &r) { case_calfail(s, r); }},
         {"reset_trim", [&](Report &r) { case_reset(s, r, TRIM, 1000); }},
         {"reset_equalize", [&](Report &r) { case_reset(s, r, EQUALIZE, CAL_WAIT + 1500); }},

@@ -16,7 +16,7 @@ module rx14_tb (
     output logic        pready,
     output logic [2:0]  boost,
     output logic [5:0]  tap,
-    output logic [5:0]  thr,
+    output logic [7:0]  thr,
     output logic [6:0]  trime,
     output logic [6:0]  trimo,
     output logic [6:0]  trimx,
@@ -93,7 +93,7 @@ module rx14_tb (
     // takes the logic's codes before each word in which they have changed.
 
     logic [6:0]  pattern       = 7'h7F;
-    logic [36:0] applied       = '0;
+    logic [38:0] applied       = '0;
     logic        applied_valid = 1'b0;
     logic        inject_seen   = 1'b0;
     int          word_count    = 0;
@@ -106,7 +106,7 @@ module rx14_tb (
         chandle      handle;
         int          data;
         int          sample;
-        logic [36:0] codes;
+        logic [38:0] codes;
         logic [7:0]  word;
 
         handle = bench_model();
@@ -161,7 +161,7 @@ module rx14_tb (
     int          alarm_count  = 0;
     logic        cal_before   = 1'b0;
     logic        cal_risen    = 1'b0;
-    logic [32:0] codes_before = '0;
+    logic [34:0] codes_before = '0;
     logic [6:0]  prbs_history = '0;
     logic        prbs_primed  = 1'b0;
 

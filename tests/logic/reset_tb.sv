@@ -11,7 +11,7 @@ module reset_tb;
     localparam int RESET_CYCLES = 8;
     localparam int AFTER_CYCLES = 16;
     localparam int LAST_ADDRESS = 6'h3C;
-    localparam int OUTPUT_BITS  = 94;
+    localparam int OUTPUT_BITS  = 96;
 
     logic        ck1g75 = 1'b0;
     logic        ck875  = 1'b0;
@@ -28,7 +28,7 @@ module reset_tb;
     wire         pready;
     wire  [2:0]  boost;
     wire  [5:0]  tap;
-    wire  [5:0]  thr;
+    wire  [7:0]  thr;
     wire  [6:0]  trime;
     wire  [6:0]  trimo;
     wire  [6:0]  trimx;

@@ -29,10 +29,12 @@ module seq_smoke_tb;
     localparam int FINAL_ODD    = -7;
     localparam int FINAL_ERROR  = 10;
 
-    // Error slicer level model in threshold codes: a one sits at LEVEL plus
-    // (CURSOR - tap / 2) times the previous bit.
-    localparam int LEVEL  = 30;
-    localparam int CURSOR = 10;
+    // Error slicer model in threshold codes of 0.5 mV: a one sits at LEVEL
+    // plus CURSOR - tap mV times the previous bit, with 1 mV a tap code. The
+    // error trim leaves RESIDUAL codes of OFFSET_ERROR.
+    localparam int LEVEL    = 120;
+    localparam int CURSOR   = 20;
+    localparam int RESIDUAL = 2 * (OFFSET_ERROR - TRIM_STEP * FINAL_ERROR);
 
     // -----------------------------------------------------------------------
     // Device
@@ -53,7 +55,7 @@ module seq_smoke_tb;
     wire         pready;
     wire  [2:0]  boost;
     wire  [5:0]  tap;
-    wire  [5:0]  thr;
+    wire  [7:0]  thr;
     wire  [6:0]  trime;
     wire  [6:0]  trimo;
     wire  [6:0]  trimx;
@@ -129,15 +131,15 @@ module seq_smoke_tb;
                 bits[i]   = offset_even - TRIM_STEP * signed_code(trime) > 0;
                 bits[i+1] = offset_odd - TRIM_STEP * signed_code(trimo) > 0;
             end
-            err <= offset_error - TRIM_STEP * signed_code(trimx) > 2 * int'(thr);
+            err <= 2 * (offset_error - TRIM_STEP * signed_code(trimx)) > int'(thr);
         end else begin
             for (int i = 0; i < 8; i++) begin
                 bits[i] = pattern[6];
                 pattern = {pattern[5:0], pattern[6] ^ pattern[5]};
             end
-            one = 2 * level + (2 * CURSOR - int'(tap)) * (previous ? 1 : -1)
-                + offset_error - TRIM_STEP * signed_code(trimx);
-            err <= bits[0] && one > 2 * int'(thr);
+            one = level + 2 * ((CURSOR - int'(tap)) * (previous ? 1 : -1)
+                               + offset_error - TRIM_STEP * signed_code(trimx));
+            err <= bits[0] && one > int'(thr);
             if (inject) begin
                 bits[3] = ~bits[3];
                 inject  = 1'b0;
@@ -159,7 +161,7 @@ module seq_smoke_tb;
     logic last_cal   = 1'b0;
     logic [2:0]  last_step  = '0;
     logic [20:0] last_codes = '0;
-    logic [11:0] last_lms   = '0;
+    logic [13:0] last_lms   = '0;
     int   first_trim = -1;
     int   release_cycle;
 
@@ -263,7 +265,7 @@ module seq_smoke_tb;
         expect_value("prbs first word matches", int'(prbs == first_word), 1, 1);
 
         // Normal bring-up
-        write_register(6'h08, {10'd0, 6'd26, 2'd0, 6'd16, 5'd0, 3'd5});
+        write_register(6'h08, {8'd0, 8'd104, 2'd0, 6'd16, 5'd0, 3'd5});
         wait_step(3'd2, 1000);
         // Two synchroniser flops, 16 words of RESET and the output flop
         expect_value("RESET words after release", step_words[0] - release_cycle, 19, 19);
@@ -280,8 +282,8 @@ module seq_smoke_tb;
         wait_step(3'd4, 65536);
         expect_value("EQUALIZE words", step_words[3], 3600, 65536);
         expect_value("status after EQUALIZE", int'(status), 0, 0);
-        expect_value("thr", int'(thr), LEVEL - 2, LEVEL + 2);
-        expect_value("tap", int'(tap), 2 * CURSOR - 4, 2 * CURSOR + 4);
+        expect_value("thr", int'(thr), LEVEL + RESIDUAL - 2, LEVEL + RESIDUAL + 2);
+        expect_value("tap", int'(tap), CURSOR - 4, CURSOR + 4);
         read_register(6'h04, value);
         expect_value("STATUS error-trim limit clear", int'(value[10]), 0, 0);
 
@@ -299,16 +301,16 @@ module seq_smoke_tb;
         expect_value("ERRCNT one flipped bit", int'(value), 3, 3);
 
         // Override and halt
-        write_register(6'h0C, {6'd0, 1'b1, 1'b0, 2'd0, 6'd40, 2'd0, 6'd12, 5'd0, 3'd3});
+        write_register(6'h0C, {6'd0, 1'b1, 1'b0, 8'd200, 2'd0, 6'd12, 5'd0, 3'd3});
         write_register(6'h10, {9'd0, 7'h40, 1'd0, 7'd63, 1'd0, 7'h7F});
         write_register(6'h00, 32'h4);
         repeat (2) @(posedge ck875);
         #1;
         expect_value("override codes", int'({boost, tap, thr, trime, trimo, trimx, cal, dcocen}
-                                          == {3'd3, 6'd12, 6'd40, 7'h7F, 7'd63, 7'h40, 1'b0, 1'b1}),
+                                          == {3'd3, 6'd12, 8'd200, 7'h7F, 7'd63, 7'h40, 1'b0, 1'b1}),
                      1, 1);
         read_register(6'h14, value);
-        expect_value("CODES as driven", int'(value == 32'h0228_0C03), 1, 1);
+        expect_value("CODES as driven", int'(value == 32'h02C8_0C03), 1, 1);
         read_register(6'h18, value);
         expect_value("TRIMS as driven", int'(value == 32'h0040_3F7F), 1, 1);
         write_register(6'h00, 32'h1);
@@ -338,7 +340,8 @@ module seq_smoke_tb;
         expect_value("STATUS error-trim limit in EQUALIZE", int'(value[10]), 1, 1);
         wait_step(3'd4, 65536);
         expect_value("error limit status", int'(status), 0, 0);
-        expect_value("error limit thr", int'(thr), LEVEL - 11 - 2, LEVEL - 11 + 2);
+        // -150 mV against the trim's +128 mV leaves -22 mV, 44 codes
+        expect_value("error limit thr", int'(thr), LEVEL - 44 - 2, LEVEL - 44 + 2);
         read_register(6'h04, value);
         expect_value("STATUS error-trim limit in CHECK", int'(value[10]), 1, 1);
         write_register(6'h00, 32'h2);
@@ -363,14 +366,14 @@ module seq_smoke_tb;
         write_register(6'h24, 1023);
 
         // Threshold pinned high, EQUALIZE runs out of time
-        level = 90;
+        level = 360;
         write_register(6'h00, 32'h2);
         wait_step(3'd0, 10);
         wait_step(3'd3, 2 * SETTLE_WORDS + CAL_WAIT + 3 * TRIM_TIMEOUT);
         wait_step(3'd5, 65536 + 10);
         expect_value("time-out status", int'(status), 3, 3);
         expect_value("time-out EQUALIZE words", step_words[3], 65536, 65536);
-        expect_value("pinned thr", int'(thr), 63, 63);
+        expect_value("pinned thr", int'(thr), 255, 255);
 
         $display("smoke_failures = %0d", failures);
         $finish;
