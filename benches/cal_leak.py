@@ -86,7 +86,7 @@ def write_deck(folder, boost, bits, env, method="trap", step_ps=2):
              "RCK180 ck180_src ck180 50"]
     deck += ["", "* codes"] + lane.code_sources(settings_for(boost))
 
-    ports = ["ck0", "ck180"] + [f"tap{i}" for i in range(6)] + [f"thr{i}" for i in range(6)]
+    ports = ["ck0", "ck180"] + [f"tap{i}" for i in range(6)] + [f"thr{i}" for i in range(8)]
     for group in ("trime", "trimo", "trimx"):
         ports += [f"{group}{i}" for i in range(7)]
     deck += ["", "* front end and DFE",

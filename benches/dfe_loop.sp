@@ -59,7 +59,7 @@ Vlo    LO  0  0
 * Device under test and its loads
 * ---------------------------------------------------------------------------
 
-Xdfe   INP INN CK0 CK180  LO LO LO HI LO HI  LO LO HI LO HI LO
+Xdfe   INP INN CK0 CK180  LO LO LO HI LO HI  LO LO HI LO HI LO LO LO
 +      LO LO LO LO LO LO LO  LO LO LO LO LO LO LO  LO LO LO LO LO LO LO
 +      DE DO ER VBN VDFE 0  rx_dfe
 

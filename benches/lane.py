@@ -48,7 +48,7 @@ TAIL_BITS    = 20             # deserializer latency and the word with the last 
 SETTINGS = {
     "boost":   5,      # CTLE code
     "tap":     24,     # DFE tap, TAP[5:0]
-    "thr":     32,     # error slicer threshold, THR[5:0]
+    "thr":     128,    # error slicer threshold, THR[7:0]
     "trime":   0,      # slicer trims, two's complement
     "trimo":   0,
     "trimx":   0,
@@ -70,7 +70,7 @@ def bits_of(value, width):
 def code_sources(settings):
     lines = []
     groups = [("BOOST", settings["boost"], 3), ("TAP", settings["tap"], 6),
-              ("THR", settings["thr"], 6), ("TRIME", settings["trime"], 7),
+              ("THR", settings["thr"], 8), ("TRIME", settings["trime"], 7),
               ("TRIMO", settings["trimo"], 7), ("TRIMX", settings["trimx"], 7)]
     for name, value, width in groups:
         for index, bit in enumerate(bits_of(value, width)):
@@ -138,7 +138,7 @@ def write_deck(folder, settings, bits, env, behavioural=False, method="trap", st
     deck += ["", "* codes"] + code_sources(settings)
 
     ports = ["rxp", "rxn", "ckp", "ckn", "iref", "boost0", "boost1", "boost2"]
-    ports += [f"tap{i}" for i in range(6)] + [f"thr{i}" for i in range(6)]
+    ports += [f"tap{i}" for i in range(6)] + [f"thr{i}" for i in range(8)]
     for group in ("trime", "trimo", "trimx"):
         ports += [f"{group}{i}" for i in range(7)]
     ports += ["cal", "dcocen", "rst"] + [f"d{i}" for i in range(8)]
@@ -379,7 +379,7 @@ LOGIC_CODES = ("boost", "tap", "thr", "trim_even", "trim_odd", "trim_error", "er
                "status", "step", "check_bits", "check_errors", "words")
 
 # Code ranges as the lane's ports take them; the trims are 7-bit two's complement
-LOGIC_RANGES = {"boost": (0, 7), "tap": (0, 63), "thr": (0, 63), "trim_even": (-64, 63),
+LOGIC_RANGES = {"boost": (0, 7), "tap": (0, 63), "thr": (0, 255), "trim_even": (-64, 63),
                 "trim_odd": (-64, 63), "trim_error": (-64, 63), "error_limit": (0, 1)}
 
 
@@ -444,6 +444,100 @@ def model_eyes(model, codes, time, data, slices, aperture_s, compression):
     for (summer, edges, slice_bits, _), output in zip(slices, (run.sum_even, run.sum_odd)):
         results.append(eye.eye(run.time, output, edges, slice_bits, UI))
     return eye.worst_eye(results), run
+
+
+# ---------------------------------------------------------------------------
+# Error slicer trip point in the lane's DFE
+# ---------------------------------------------------------------------------
+# The even summer is driven at DC through the gain stage's output resistance,
+# with the lane's threshold and trim codes and both slicers on CK0 deciding
+# together, so the data slicer's kickback and the summer's own output
+# impedance are those of the lane. A bisection on the summer input finds the
+# level at which the error slicer turns from 0 to 1 on the first CK0 edge,
+# and the summer output before that edge is the trip point. The tap code is
+# 0, so the odd decision moves no current and the trip point is the slicer's
+# alone.
+
+TRIP_STEPS    = 11
+TRIP_INPUT    = (0.0, 0.4)       # V at the summer input, bisection bounds
+TRIP_START    = 40e-12
+
+
+def trip_deck(env, settings):
+    from model import characterize
+
+    deck = characterize.deck_head("rx14 lane threshold slicer trip point", env)
+    deck.insert(3, f".include {ROOT / 'spice' / 'rx_dfe.sp'}")
+    deck += characterize.REFERENCE.strip().splitlines()
+    deck += ["Xref   gcm scm vbn vdd 0  cmref", "Vd     din  0  dc 0"]
+    deck += characterize.drive("k", "inp", "inn", "gcm", "din", "{200*res_scale}")
+    deck += ["Cinp   inp 0 {1f*wire_scale}", "Cinn   inn 0 {1f*wire_scale}"]
+    deck += characterize.clock_lines(TRIP_START)
+    deck += ["Rckp   ckp_src ckp 50", "Rckn   ckn_src ckn 50",
+             "Cckp   ckp 0 {3f*wire_scale}", "Cckn   ckn 0 {3f*wire_scale}",
+             "Xclk   ckp ckn ck0 ck180 vdd 0  clk_buf"]
+
+    def code(value, width):
+        return " ".join("hi" if bit else "lo" for bit in bits_of(value, width))
+
+    deck += [f"Xd inp inn ck0 ck180 {code(0, 6)} {code(settings['thr'], 8)} {code(settings['trime'], 7)} "
+             f"{code(settings['trimo'], 7)} {code(settings['trimx'], 7)} de do er vbn vdd 0  rx_dfe"]
+    vdd = float(env.get("SIGNOFF_VDD", "0.7"))
+    deck += [" ".join([".ic"] + [f"v({net})=0 v(xd.{net}b)={vdd}" for net in ("de", "do", "er")])]
+
+    # the first CK0 edge, decision read 70 ps after the CKP crossing
+    edge = TRIP_START + characterize.CLOCK_EDGE / 2
+    evaluate = edge + 70e-12
+    low, high = TRIP_INPUT
+    probe = [f"tran 0.5p {evaluate + 3e-12:.4e} 0 2p",
+             "let dq = v(xd.xqp)-v(xd.xqn)",
+             "let sum = v(xd.sep)-v(xd.sen)",
+             f"meas tran q find dq at={evaluate:.4e}",
+             f"meas tran s find sum at={TRIP_START:.4e}"]
+    # Values live in shell variables, because every transient opens a new
+    # plot in which the vectors of the one before are out of reach.
+    lines = [f"alter vd dc = {high}"] + probe + [
+        "set top_q = \"$&q\"", "let top_mv = 1000*s", "set top_mv = \"$&top_mv\"",
+        f"set lower = {low}", f"set upper = {high}", "set lo_sum = 0", "set hi_sum = \"$&s\"",
+        f"repeat {TRIP_STEPS}",
+        "  let middle = ($lower + $upper)/2",
+        "  set middle = \"$&middle\"",
+        "  alter vd dc = $middle"] + ["  " + line for line in probe] + [
+        "  if q > 0",
+        "    set upper = \"$middle\"",
+        "    set hi_sum = \"$&s\"",
+        "  else",
+        "    set lower = \"$middle\"",
+        "    set lo_sum = \"$&s\"",
+        "  end",
+        "end",
+        "let trip_mv = 1000*($lo_sum + $hi_sum)/2",
+        "let width_mv = 1000*($hi_sum - $lo_sum)",
+        "echo lane_trip_top_q = $top_q",
+        "echo lane_trip_top_mv = $top_mv",
+        "echo lane_trip_mv = $&trip_mv",
+        "echo lane_trip_width_mv = $&width_mv"]
+    deck += ["", ".options klu rshunt=1e10 trtol=1"] + characterize.control(lines)
+    return deck
+
+
+def lane_trip(folder, env, settings):
+    """Trip point in mV of the error slicer at the summer output, and the CPU seconds."""
+    from model import characterize
+
+    try:
+        text, seconds = characterize.run_deck(folder, "trip", trip_deck(env, settings))
+        values = characterize.echoed(text, ["lane_trip_top_q", "lane_trip_top_mv", "lane_trip_mv",
+                                            "lane_trip_width_mv"])
+    except characterize.CharacterizationError as error:
+        raise SystemExit(f"error slicer trip probe: {error}")
+    if values["lane_trip_top_q"] <= 0:
+        raise SystemExit(f"error slicer trip probe: no trip up to {TRIP_INPUT[1]} V at the summer input, "
+                         f"{values['lane_trip_top_mv']:.1f} mV at its output")
+    if not 0 < values["lane_trip_width_mv"] < 1.0:
+        raise SystemExit(f"error slicer trip probe: bracket of {values['lane_trip_width_mv']:.3f} mV "
+                         "did not close below 1 mV")
+    return values["lane_trip_mv"], seconds
 
 
 def print_figures(figures):
@@ -529,8 +623,11 @@ def main():
     cpu_seconds, method, step_ps, names = run_tries(folder, tries, write)
 
     aperture_s = model.aperture if model else 0.0
-    trip_mv = model.thr_trip_v[settings["thr"]] * 1e3 if model else float("nan")
+    trip_mv, trip_seconds = lane_trip(folder, env, settings) if model else (float("nan"), 0.0)
     figures, time, data, slices = measure(folder, bits, names, vdd, aperture_s, trip_mv)
+    if model:
+        figures.update({"trip_mv": trip_mv, "model_trip_mv": model.thr_trip_v[settings["thr"]] * 1e3,
+                        "trip_cpu_s": trip_seconds})
     figures.update({"boost": settings["boost"], "tap": settings["tap"], "thr": settings["thr"],
                     "clock_phase_ps": settings["clock_phase_ps"],
                     "integration_gear": int(method == "gear"),

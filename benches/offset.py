@@ -160,7 +160,7 @@ def lane_part(vdd, phase, codes, tap, boost):
               "* lane",
               "Xafe   rxp rxn iref boost0 boost1 boost2 cal dcocen afp afn vbn vdd 0  rx_afe",
               "Xclk   ckp ckn ck0 ck180 vdd 0  clk_buf",
-              f"Xdfe   afp afn ck0 ck180 {taps} lo lo lo lo lo lo {trims} de do er vbn vdd 0  rx_dfe",
+              f"Xdfe   afp afn ck0 ck180 {taps} lo lo lo lo lo lo lo lo {trims} de do er vbn vdd 0  rx_dfe",
               "Cw1    afp  0  {1f*wire_scale}",
               "Cw2    afn  0  {1f*wire_scale}",
               "Cw3    er   0  {1f*wire_scale}",
@@ -210,8 +210,8 @@ HELD = """
 .subckt dfe_held INP INN DEP DEN DOP DON TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 VBN VDD VSS
 Xsume  INP INN DOP DON SEP SEN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 VBN VDD VSS  dfe_sum
 Xsumo  INP INN DEP DEN SOP SON TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 VBN VDD VSS  dfe_sum
-Xthr   VSS VSS VSS VSS VSS VSS THP THN VBN VDD VSS  thr_dac
-Xthz   VSS VSS VSS VSS VSS VSS THZ THZ VBN VDD VSS  thr_dac
+Xthr   VSS VSS VSS VSS VSS VSS VSS VSS THP THN VBN VDD VSS  thr_dac
+Xthz   VSS VSS VSS VSS VSS VSS VSS VSS THZ THZ VBN VDD VSS  thr_dac
 Xslie  SEP SEN THZ THZ VSS EQP EQN VSS VSS VSS VSS VSS VSS VSS VDD VSS  sa_slicer
 Xslix  SEP SEN THP THN VSS XQP XQN VSS VSS VSS VSS VSS VSS VSS VDD VSS  sa_slicer
 Xslio  SOP SON THZ THZ VSS OQP OQN VSS VSS VSS VSS VSS VSS VSS VDD VSS  sa_slicer

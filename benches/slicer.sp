@@ -64,10 +64,10 @@ CINN   INN  0    {1f*wire_scale}
 * for the error slicer. Only the DAC of the placed slicer is built.
 
 .if (sel == 0)
-Xthz   0 0 0 0 0 0 THZ THZ VBN VDD 0  thr_dac
+Xthz   0 0 0 0 0 0 0 0 THZ THZ VBN VDD 0  thr_dac
 CTHZ   THZ  0    {1f*wire_scale}
 .else
-Xthr   0 0 0 0 0 0 THP THN VBN VDD 0  thr_dac
+Xthr   0 0 0 0 0 0 0 0 THP THN VBN VDD 0  thr_dac
 CTHP   THP  0    {1f*wire_scale}
 CTHN   THN  0    {1f*wire_scale}
 .endif

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt rx_dfe INP INN CK0 CK180 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5
-+ THR0 THR1 THR2 THR3 THR4 THR5
++ THR0 THR1 THR2 THR3 THR4 THR5 THR6 THR7
 + TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5 TRIME6
 + TRIMO0 TRIMO1 TRIMO2 TRIMO3 TRIMO4 TRIMO5 TRIMO6
 + TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMX5 TRIMX6
@@ -19,8 +19,8 @@ Xsumo  INP INN DE DEB SOP SON TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 VBN VDD VSS  dfe_sum
 * the summer output. Xthz has its outputs joined, which holds THZ at that
 * common mode with every unit flowing, so the data slicers' threshold pairs
 * work at the error slicer's level and the tied pair adds no offset.
-Xthr   THR0 THR1 THR2 THR3 THR4 THR5 THP THN VBN VDD VSS                thr_dac
-Xthz   VSS VSS VSS VSS VSS VSS THZ THZ VBN VDD VSS                      thr_dac
+Xthr   THR0 THR1 THR2 THR3 THR4 THR5 THR6 THR7 THP THN VBN VDD VSS      thr_dac
+Xthz   VSS VSS VSS VSS VSS VSS VSS VSS THZ THZ VBN VDD VSS              thr_dac
 
 * slicers
 Xslie  SEP SEN THZ THZ CK0   EQP EQN TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5 TRIME6 VDD VSS  sa_slicer

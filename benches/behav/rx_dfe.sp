@@ -6,7 +6,7 @@
 * decision.
 
 .subckt rx_dfe INP INN CK0 CK180 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5
-+ THR0 THR1 THR2 THR3 THR4 THR5
++ THR0 THR1 THR2 THR3 THR4 THR5 THR6 THR7
 + TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5 TRIME6
 + TRIMO0 TRIMO1 TRIMO2 TRIMO3 TRIMO4 TRIMO5 TRIMO6
 + TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMX5 TRIMX6
