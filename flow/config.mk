@@ -58,10 +58,9 @@ export GPL_ROUTABILITY_DRIVEN = 0
 # Run
 # ---------------------------------------------------------------------------
 # The bench times the final layout in a session of its own, so the flow's
-# reports at every stage are left out. The router and global placement run
-# on up to four threads: beyond four their wall time hardly falls on a
-# loaded machine while their CPU time grows. nproc alone follows
-# OMP_NUM_THREADS, which the sign-off sets to 1 for ngspice.
+# reports at every stage are left out. The router takes every core: its
+# wall time falls with the thread count and its CPU time does not. nproc
+# alone follows OMP_NUM_THREADS, which the sign-off sets to 1 for ngspice.
 
-export NUM_CORES           := $(shell n=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); echo $$(( n < 4 ? n : 4 )))
+export NUM_CORES           := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export SKIP_REPORT_METRICS = 1
