@@ -25,7 +25,8 @@ module rx14_lms (
 
     typedef enum logic [1:0] {THRESHOLD, BOTH, DONE} phase_t;
 
-    localparam int ACC_BITS = 18;
+    localparam int ACC_BITS  = 18;
+    localparam int MEAN_LOG  = 10;
 
     // -----------------------------------------------------------------------
     // Signs
@@ -113,6 +114,27 @@ module rx14_lms (
     assign tap_adapts = run && phase == BOTH && both_count < both_words;
     assign thr_adapts = tap_adapts || (run && phase == THRESHOLD && reversal_count < reversals);
 
+    // -----------------------------------------------------------------------
+    // Threshold mean
+    // -----------------------------------------------------------------------
+
+    // The sign-sign loop dithers the threshold over a few codes about its
+    // equilibrium, and the code it holds when adaptation stops is any one of
+    // them. EQUALIZE therefore ends with the threshold at the rounded mean of
+    // its codes over the last 2^MEAN_LOG words of the joint phase, which
+    // needs a joint phase at least that long; a shorter one keeps the last
+    // code.
+    localparam logic [15:0] MEAN_WORDS = 16'd1 << MEAN_LOG;
+
+    logic [7+MEAN_LOG:0] thr_total;
+    logic                averaging;
+    logic                mean_ready;
+    logic [7:0]          thr_mean;
+
+    assign mean_ready = both_words >= MEAN_WORDS;
+    assign averaging  = tap_adapts && mean_ready && both_words - both_count <= MEAN_WORDS;
+    assign thr_mean   = 8'((thr_total + (MEAN_LOG + 8)'(1 << (MEAN_LOG - 1))) >> MEAN_LOG);
+
     // The previous bit and the accumulators have no reset: EQUALIZE loads
     // the codes and clears the accumulators before its first step.
     always_ff @(posedge clk)
@@ -120,11 +142,13 @@ module rx14_lms (
 
     always_ff @(posedge clk)
         if (load) begin
-            thr_acc <= '0;
-            tap_acc <= '0;
+            thr_acc   <= '0;
+            tap_acc   <= '0;
+            thr_total <= '0;
         end else begin
             if (thr_adapts) thr_acc <= thr_up || thr_down ? '0 : thr_sum;
             if (tap_adapts) tap_acc <= tap_up || tap_down ? '0 : tap_sum;
+            if (averaging)  thr_total <= thr_total + (MEAN_LOG + 8)'(thr);
         end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -162,9 +186,10 @@ module rx14_lms (
                         end
 
                     BOTH:
-                        if (both_count >= both_words)
+                        if (both_count >= both_words) begin
                             phase <= DONE;
-                        else
+                            if (mean_ready) thr <= thr_mean;
+                        end else
                             both_count <= both_count + 16'd1;
 
                     default: ;
