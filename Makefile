@@ -31,19 +31,41 @@ build/xschem/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/symbo
 # Receiver model library
 # ---------------------------------------------------------------------------
 # The .ibs and .ami files are copied beside the library, because an IBIS
-# file may name its executable only in its own folder or below.
+# file may name its executable only in its own folder or below. The folder
+# handed to a board team is model_package, which adds the corner parameter
+# files that the library reads from its own folder and the check-ami
+# vectors under check/. model_params writes the parameter files from the
+# model bench of a sign-off run, and model_golden the vectors from them.
 
-MODEL_LIB := build/model/librx14_ami.so
+MODEL_LIB     := build/model/librx14_ami.so
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_IBIS    := rx14.ibs rx14.ami rx14_hot.ami
+MODEL_FILES   := $(MODEL_IBIS) $(MODEL_CORNERS:%=rx14_%.par)
+MODEL_PACKAGE := build/model_package/rx14
 
-model: $(MODEL_LIB) build/model/rx14.ibs build/model/rx14.ami
+.PHONY: model_params model_golden model_package
+
+model: $(MODEL_LIB) $(MODEL_IBIS:%=build/model/%)
 
 $(MODEL_LIB): model/rx14_ami.cpp model/rx14_ami.h
 	@mkdir -p build/model
 	g++ -O2 -fPIC -shared -std=c++17 -Wall -Wextra -o $@ model/rx14_ami.cpp
 
-build/model/rx14.%: model/rx14.%
+$(MODEL_IBIS:%=build/model/%): build/model/%: model/%
 	@mkdir -p build/model
 	cp $< $@
+
+model_params:
+	$(PYTHON) tools/model_params.py $(SIGNOFF_RUN)
+
+model_golden: $(MODEL_LIB)
+	$(PYTHON) tools/model_golden.py --library $(MODEL_LIB)
+
+model_package: $(MODEL_LIB)
+	rm -rf $(MODEL_PACKAGE)
+	mkdir -p $(MODEL_PACKAGE)/check
+	cp $(MODEL_LIB) $(MODEL_FILES:%=model/%) $(MODEL_PACKAGE)/
+	cp model/check/*.txt $(MODEL_PACKAGE)/check/
 
 # ---------------------------------------------------------------------------
 # Benches while designing

@@ -38,11 +38,13 @@ KICKS_TABLE   = 32            # kickback samples, UI/16 apart
 KICK_LEAD     = 0.125         # the table starts UI/8 before the sampling instant
 SOURCE_SWEEP  = 1.4           # floating source, so the pads see half
 GAIN_SWEEP    = 0.4           # gain-stage input, V differential
-THR_CODES     = (0, 12, 24, 32, 40, 52, 63)
+THR_CODES     = (0, 48, 96, 128, 160, 208, 255)
+THR_COUNT     = 256           # codes 0 to 255
+THR_BITS      = 8
 TRIM_CODES    = (-64, -32, -1, 0, 31, 63)
 TRIM_COUNT    = 128           # codes -64 to +63
-SEARCH_STEPS  = 9
-THR_RANGE     = (-0.05, 0.70)
+SEARCH_STEPS  = 10
+THR_RANGE     = (-0.03, 0.54)
 TRIM_RANGE    = (-0.15, 0.15)
 VERNIER_STEP  = 2.0e-12       # aperture offset added every clock period
 VERNIER_COUNT = 10            # clock periods a vernier run
@@ -101,7 +103,7 @@ def instance(env, name, cell, connections):
 
 
 def dac_line(env, name, code, thp, thn, vbn="vbn", vdd="vdd", vss="0", low="lo", high="hi"):
-    connections = {f"T{bit}": (high if value else low) for bit, value in enumerate(bits_of(code, 6))}
+    connections = {f"T{bit}": (high if value else low) for bit, value in enumerate(bits_of(code, 8))}
     connections.update(THP=thp, THN=thn, VBN=vbn, VDD=vdd, VSS=vss)
     return instance(env, name, "thr_dac", connections)
 
@@ -276,33 +278,79 @@ def large_deck(env):
 
 
 # ---------------------------------------------------------------------------
-# Levels: tap at every code, threshold DAC at every code, common modes
+# Common modes at zero input
 # ---------------------------------------------------------------------------
 
-def levels_deck(env):
-    deck = deck_head("rx14 model tap and threshold DAC levels", env)
+def modes_deck(env):
+    deck = deck_head("rx14 model common modes at zero input", env)
     deck += REFERENCE.strip().splitlines() + [""]
-    deck += ["Xref   gcm scm vbn vdd 0  cmref", "", "* tap levels at zero input and a +1 decision"]
-    for code in range(64):
-        taps = code_nets(code, 6)
-        deck.append(f"Xtp{code}  gcm gcm hi lo tp{code}p tp{code}n {taps} vbn vdd 0  dfe_sum")
-    deck += ["", "* threshold DAC at every code"]
-    for code in range(64):
-        deck.append(dac_line(env, f"Xdac{code}", code, f"th{code}p", f"th{code}n"))
-
-    op_names = []
-    op_lets = []
-    for code in range(64):
-        op_lets.append(f"let tap{code} = v(tp{code}n)-v(tp{code}p)")
-        op_lets.append(f"let dac{code} = v(th{code}p)-v(th{code}n)")
-        op_names += [f"tap{code}", f"dac{code}"]
-    op_lets += ["let scm_v = v(scm)", "let gcm_v = v(gcm)"]
-    op_names += ["scm_v", "gcm_v"]
-    prints = [f"echo {name} = $&{name}" for name in op_names]
-
-    deck += ["", ".options klu rshunt=1e10"]
-    deck += control(["op"] + op_lets + prints)
+    deck += ["Xref   gcm scm vbn vdd 0  cmref", "", ".options klu rshunt=1e10 noopiter"]
+    deck += control(["op", "let scm_v = v(scm)", "let gcm_v = v(gcm)",
+                     "echo scm_v = $&scm_v", "echo gcm_v = $&gcm_v"])
     return deck
+
+
+# ---------------------------------------------------------------------------
+# Tap and threshold DAC at every code
+# ---------------------------------------------------------------------------
+# One cell, its bits set by alter and an operating point taken at each code.
+# A DC sweep of a code source decoded by B-sources costs four times as much,
+# because a bit that flips by the whole supply in one step fails Newton at
+# every point before gmin stepping converges it, so noopiter goes straight
+# to gmin stepping. One cell stepped through its codes also converges in a
+# third of the work of 64 cells solved at once. The values are echoed at the
+# end, because ngspice's notes on stderr would otherwise land inside them.
+
+def bit_sources(bits):
+    lines = []
+    for bit in range(bits):
+        lines += [f"Vb{bit}    b{bit}  0  dc 0", f"Bt{bit}    t{bit}  0  V = v(hi)*v(b{bit})"]
+    return lines
+
+
+def code_steps(bits, level, name):
+    """Control lines that step the bit sources through every code, an operating point at each."""
+    lines = []
+    for code in range(1 << bits):
+        for bit in range(bits):
+            value = (code >> bit) & 1
+            if code == 0 or ((code - 1) >> bit) & 1 != value:
+                lines.append(f"alter vb{bit} dc = {value}")
+        lines += ["op", f"let level = {level}", f"set {name}{code} = \"$&level\"", "destroy"]
+    lines += [f"echo {name}{code} = ${name}{code}" for code in range(1 << bits)]
+    return lines
+
+
+def taps_deck(env, gain_cm):
+    """Tap level at zero input and a +1 decision, around the gain stage's common mode."""
+    deck = deck_head("rx14 model tap level at every code", env)
+    deck += [f"Vgcm   gcm  0  dc {gain_cm:.6f}"] + bit_sources(6)
+    deck += ["Xtap   gcm gcm hi lo tpp tpn t0 t1 t2 t3 t4 t5 vbn vdd 0  dfe_sum"]
+    deck += ["", ".options klu rshunt=1e10 noopiter"]
+    deck += control(code_steps(6, "v(tpn)-v(tpp)", "tap"))
+    return deck
+
+
+def dac_deck(env):
+    deck = deck_head("rx14 model threshold DAC output at every code", env)
+    deck += bit_sources(THR_BITS)
+    connections = {f"T{bit}": f"t{bit}" for bit in range(THR_BITS)}
+    connections.update(THP="thp", THN="thn", VBN="vbn", VDD="vdd", VSS="0")
+    deck += [instance(env, "Xdac", "thr_dac", connections),
+             "Cwthp  thp  0  {1f*wire_scale}",
+             "Cwthn  thn  0  {1f*wire_scale}"]
+    deck += ["", ".options klu rshunt=1e10 noopiter"]
+    deck += control(code_steps(THR_BITS, "v(thp)-v(thn)", "dac"))
+    return deck
+
+
+def code_levels(text, name, count):
+    """The level at codes 0 to count - 1, as echoed by a tap or DAC run."""
+    values = echoed(text, [f"{name}{code}" for code in range(count)])
+    levels = np.array([values[f"{name}{code}"] for code in range(count)])
+    if not np.all(np.isfinite(levels)):
+        raise CharacterizationError(f"{name} run gave a NaN or infinite value")
+    return levels
 
 
 # ---------------------------------------------------------------------------
@@ -504,7 +552,7 @@ def pulse_deck(env):
 # Slicer kickback
 # ---------------------------------------------------------------------------
 # Two copies of the DFE level with a constant large input, one with the
-# threshold at code 0 and one at code 63, so the error slicer decides with
+# threshold at code 0 and one at code 255, so the error slicer decides with
 # and against the data slicer on the even summer. The odd summer carries the
 # odd data slicer and the unclocked dummy, as in the lane.
 
@@ -519,9 +567,8 @@ def kick_deck(env, gain_cm):
     deck += drive("k", "inp", "inn", "gcm", "din", "{200*res_scale}")
     deck += ["Cinp   inp 0 {1f*wire_scale}", "Cinn   inn 0 {1f*wire_scale}"]
     deck += clock_lines(start)
-    low, high = " ".join(["lo"] * 6), " ".join(["hi"] * 6)
-    trims = " ".join(["lo"] * 7)
-    for copy, thr in (("a", low), ("b", high)):
+    low, trims = " ".join(["lo"] * 6), " ".join(["lo"] * 7)
+    for copy, thr in (("a", " ".join(["lo"] * 8)), ("b", " ".join(["hi"] * 8))):
         deck += [f"Rckp{copy} ckp_src ckp{copy} 50",
                  f"Rckn{copy} ckn_src ckn{copy} 50",
                  f"Cckp{copy} ckp{copy} 0 {{3f*wire_scale}}",
@@ -554,7 +601,7 @@ def kick_tables(data, vdd, aperture):
         return np.interp(instant + steps, time, data[summer]) - base
 
     even_with = shape("sea", "ck0a")       # error slicer at code 0 decides 1, with the data slicer
-    even_against = shape("seb", "ck0b")    # at code 63 it decides 0, against it
+    even_against = shape("seb", "ck0b")    # at code 255 it decides 0, against it
     odd = (shape("soa", "ck180a") + shape("sob", "ck180b")) / 2
     return (even_with + even_against) / 2, (even_with - even_against) / 2, odd
 
@@ -914,6 +961,30 @@ def interpolate_codes(codes, values, count, first=0):
     return np.interp(np.arange(first, first + count), codes[order], values[order])
 
 
+def thr_table(dac, thr):
+    """Trip point at every threshold code from the DAC output at every code.
+
+    thr holds (code, trip point) pairs at a few codes. The trip point is
+    interpolated over the DAC output, so the DAC's own steps carry into the
+    table, and over the code where an output lies outside the probed ones.
+    """
+    dac = np.asarray(dac, dtype=float)
+    if dac.size != THR_COUNT:
+        raise CharacterizationError(f"threshold DAC table holds {dac.size} codes, not {THR_COUNT}")
+    codes = np.array([code for code, _ in thr], dtype=int)
+    trips = np.array([value for _, value in thr], dtype=float)
+    if codes.size < 2 or np.any((codes < 0) | (codes >= THR_COUNT)) or np.unique(codes).size != codes.size:
+        raise CharacterizationError(f"threshold probes {sorted(codes.tolist())} are not distinct codes 0 to {THR_COUNT - 1}")
+    order = np.argsort(dac[codes])
+    if np.any(np.diff(dac[codes][order]) <= 0):
+        raise CharacterizationError("threshold DAC output repeats across the measured codes")
+    table = np.interp(dac, dac[codes][order], trips[order])
+    outside = (dac < dac[codes].min()) | (dac > dac[codes].max())
+    if np.any(outside):
+        table[outside] = interpolate_codes(codes, trips, THR_COUNT)[outside]
+    return table
+
+
 def trim_table(trim):
     """Trim shift at every code from -64 to +63, and the trip point at code 0.
 
@@ -1016,13 +1087,15 @@ def characterize(folder, env=None):
     corner = env.get("SIGNOFF_CORNER", "unknown").split()[0] if env.get("SIGNOFF_CORNER") else "unknown"
     wall = time.time()
 
-    # the levels run gives the common modes that the slicer benches drive around
-    logs, cpu = run_all(folder, [("levels", levels_deck(env)), ("front", front_deck(env))])
-    modes = echoed(logs["levels"], ["scm_v", "gcm_v"])
+    # the common modes set the levels that the slicer and tap benches drive around
+    logs, cpu = run_all(folder, [("modes", modes_deck(env))])
+    modes = echoed(logs["modes"], ["scm_v", "gcm_v"])
     trip, items = trip_deck(env, modes["scm_v"])
     decks = [("trip", trip), ("clock", clock_deck(env, modes["scm_v"], modes["gcm_v"])),
-             ("kick", kick_deck(env, modes["gcm_v"])),
-             ("large", large_deck(env)), ("pulse", pulse_deck(env)), ("swing", swing_deck(env))]
+             ("kick", kick_deck(env, modes["gcm_v"])), ("swing", swing_deck(env)),
+             ("front", front_deck(env)), ("dac", dac_deck(env)),
+             ("large", large_deck(env)), ("pulse", pulse_deck(env)),
+             ("taps", taps_deck(env, modes["gcm_v"]))]
     more, seconds = run_all(folder, decks)
     logs.update(more)
     cpu.update(seconds)
@@ -1083,25 +1156,17 @@ def characterize(folder, env=None):
     figures["sum_fit_gd_ps"] = summer["error_gd_ps"]
 
     # taps and threshold DAC
-    op_names = [f"tap{code}" for code in range(64)] + [f"dac{code}" for code in range(64)]
-    levels = echoed(logs["levels"], op_names)
-    taps = np.array([levels[f"tap{code}"] for code in range(64)])
-    dac = np.array([levels[f"dac{code}"] for code in range(64)])
+    taps = code_levels(logs["taps"], "tap", 64)
+    dac = code_levels(logs["dac"], "dac", THR_COUNT)
     params["sum_tap_v"] = " ".join(f"{value:.6e}" for value in taps)
     figures["tap_step_mv"] = 1e3 * (taps[1] - taps[0])
 
     # trip points: the slicer's trip against the DAC output, read at every code
     thr, trim = measure_trip(logs["trip"], items)
-    thr_codes = np.array([code for code, _ in thr])
-    thr_trip = np.array([value for _, value in thr])
-    order = np.argsort(dac[thr_codes])
-    if np.any(np.diff(dac[thr_codes][order]) <= 0):
-        raise CharacterizationError("threshold DAC output repeats across the measured codes")
-    trip_all = np.interp(dac, dac[thr_codes][order], thr_trip[order])
-    outside = (dac < dac[thr_codes].min()) | (dac > dac[thr_codes].max())
-    if np.any(outside):
-        trip_all[outside] = interpolate_codes(thr_codes, thr_trip, 64)[outside]
+    trip_all = thr_table(dac, thr)
     params["thr_trip_v"] = " ".join(f"{value:.6e}" for value in trip_all)
+    figures["thr_dac_step_min_mv"] = 1e3 * float(np.diff(dac).min())
+    figures["thr_dac_step_max_mv"] = 1e3 * float(np.diff(dac).max())
     figures["thr_trip_min_mv"] = 1e3 * float(trip_all.min())
     figures["thr_trip_max_mv"] = 1e3 * float(trip_all.max())
     figures["thr_monotonic"] = int(np.all(np.diff(trip_all) > 0))

@@ -1,5 +1,5 @@
 | ---------------------------------------------------------------------------
-| rx14.ami  AMI parameters of the RX14 receiver model
+| rx14.ami  AMI parameters of the RX14 receiver, cold slow corner
 | ---------------------------------------------------------------------------
 
 (rx14
@@ -17,13 +17,14 @@
     )
 
     (Model_Specific
-        (param_file  (Usage In) (Type String)  (Value "rx14_tt.par")
-            (Description "Parameter file of one corner, rx14-model-1 format"))
+        (param_file  (Usage In) (Type String)
+            (Corner "rx14_tt.par" "rx14_ss_cold.par" "rx14_ff_cold.par")
+            (Description "Parameter file of the corner setting, beside the library"))
         (boost       (Usage In) (Type Integer) (Range 4 0 7)
             (Description "CTLE boost code"))
         (tap         (Usage In) (Type Integer) (Range 0 0 63)
             (Description "DFE tap code"))
-        (thr         (Usage In) (Type Integer) (Range 32 0 63)
+        (thr         (Usage In) (Type Integer) (Range 128 0 255)
             (Description "Error slicer threshold code"))
         (trim_even   (Usage In) (Type Integer) (Range 0 -64 63)
             (Description "Even slicer trim, two's complement"))
@@ -35,5 +36,11 @@
             (Description "Even sampling instant after time zero of the waveform, ps"))
         (compression (Usage In) (Type Boolean) (List True False)
             (Description "False replaces every static curve by its slope at zero"))
+        (loaded_file     (Usage Out) (Type String) (Value "")
+            (Description "Parameter file read, as named in param_file"))
+        (loaded_corner   (Usage Out) (Type String) (Value "")
+            (Description "Corner named inside the parameter file read"))
+        (loaded_checksum (Usage Out) (Type String) (Value "")
+            (Description "FNV-1a checksum of the parameter file read, 8 hex digits"))
     )
 )

@@ -11,6 +11,7 @@
 #include <cmath>
 #include <complex>
 #include <cstdint>
+#include <cstdio>
 #include <cstdlib>
 #include <cstring>
 #include <deque>
@@ -22,9 +23,13 @@
 #include <string>
 #include <vector>
 
+#include <dlfcn.h>
+#include <sys/stat.h>
+
 namespace {
 
-constexpr int    CODES       = 64;       // tap and threshold
+constexpr int    TAP_CODES   = 64;
+constexpr int    THR_CODES   = 256;
 constexpr int    BOOSTS      = 8;
 constexpr int    TRIM_CODES  = 128;
 constexpr int    TRIM_ZERO   = 64;
@@ -126,16 +131,17 @@ struct GainStage {
 struct Summer {
     double w_sum, tau_s;
     Curve compression;
-    std::array<double, CODES> tap_v;
+    std::array<double, TAP_CODES> tap_v;
 };
 
 struct Params {
     std::string corner;
+    uint32_t checksum = 0;                // FNV-1a of the file's bytes
     double ui;
     std::array<Ctle, BOOSTS> ctle;
     GainStage gain;
     Summer sum;
-    std::array<double, CODES> thr_trip_v;
+    std::array<double, THR_CODES> thr_trip_v;
     std::array<double, TRIM_CODES> trim_v;    // index = trim code + 64
     double clock_delay, aperture, decision_delay;
 
@@ -154,12 +160,27 @@ class ParamReader {
   public:
     explicit ParamReader(const std::string &path) : path_(path)
     {
-        std::ifstream file(path);
+        struct stat status;
+        if (stat(path.c_str(), &status) != 0)
+            throw ModelError(path + ": cannot open the parameter file (" + std::strerror(errno) + ")");
+        if (!S_ISREG(status.st_mode))
+            throw ModelError(path + ": cannot read the parameter file (not a regular file)");
+        std::ifstream file(path, std::ios::binary);
         if (!file)
-            throw ModelError(path + ": cannot open the parameter file");
+            throw ModelError(path + ": cannot open the parameter file (" + std::strerror(errno) + ")");
+        std::ostringstream whole;
+        whole << file.rdbuf();
+        if (file.bad())
+            throw ModelError(path + ": cannot read the parameter file");
+        const std::string content = whole.str();
+        checksum_ = 2166136261u;
+        for (unsigned char c : content)
+            checksum_ = (checksum_ ^ c) * 16777619u;
+
+        std::istringstream lines(content);
         std::string text;
         int line = 0;
-        while (std::getline(file, text)) {
+        while (std::getline(lines, text)) {
             ++line;
             text = text.substr(0, text.find('#'));
             if (text.find_first_not_of(" \t\r") == std::string::npos)
@@ -250,6 +271,8 @@ class ParamReader {
         return out;
     }
 
+    uint32_t checksum() const { return checksum_; }
+
     void check_unknown()
     {
         for (const auto &kv : entries_)
@@ -268,6 +291,7 @@ class ParamReader {
     std::string where(int line) const { return path_ + " line " + std::to_string(line); }
 
     std::string path_;
+    uint32_t checksum_ = 0;
     std::map<std::string, Entry> entries_;
     std::vector<std::string> used_;
 };
@@ -279,6 +303,7 @@ Params read_params(const std::string &path)
 
     r.require(r.word("format") == "rx14-model-1", "format", "expected rx14-model-1");
     p.corner = r.word("corner");
+    p.checksum = r.checksum();
     p.ui = r.number("ui_s");
     r.require(p.ui > 0, "ui_s", "must be positive");
 
@@ -306,8 +331,8 @@ Params read_params(const std::string &path)
     p.sum.w_sum = s[0], p.sum.tau_s = s[1];
     r.require(p.sum.w_sum > 0, "sum", "w_sum must be positive");
     p.sum.compression = r.curve("sum_comp_in", "sum_comp_out");
-    p.sum.tap_v = r.table<CODES>("sum_tap_v");
-    p.thr_trip_v = r.table<CODES>("thr_trip_v");
+    p.sum.tap_v = r.table<TAP_CODES>("sum_tap_v");
+    p.thr_trip_v = r.table<THR_CODES>("thr_trip_v");
     p.trim_v = r.table<TRIM_CODES>("trim_v");
     p.kick_even = r.table<KICKS>("kick_even_v");
     p.kick_error = r.table<KICKS>("kick_error_v");
@@ -524,7 +549,7 @@ double tap_delay(const Params &p)
 // ---------------------------------------------------------------------------
 
 struct Codes {
-    int boost = 4, tap = 0, thr = 32;
+    int boost = 4, tap = 0, thr = 128;
     int trim_even = 0, trim_odd = 0, trim_error = 0;
     bool cal = false;
     double phase = 0.0;
@@ -539,8 +564,8 @@ void check_codes(const Codes &c)
                              + std::to_string(lo) + " to " + std::to_string(hi));
     };
     in(c.boost, 0, BOOSTS - 1, "boost");
-    in(c.tap, 0, CODES - 1, "tap");
-    in(c.thr, 0, CODES - 1, "thr");
+    in(c.tap, 0, TAP_CODES - 1, "tap");
+    in(c.thr, 0, THR_CODES - 1, "thr");
     in(c.trim_even, -TRIM_ZERO, TRIM_ZERO - 1, "trim_even");
     in(c.trim_odd, -TRIM_ZERO, TRIM_ZERO - 1, "trim_odd");
     in(c.trim_error, -TRIM_ZERO, TRIM_ZERO - 1, "trim_error");
@@ -970,6 +995,45 @@ bool ami_boolean(const std::map<std::string, std::string> &leaves, const char *k
     throw ModelError(std::string("AMI parameter ") + key + ": '" + v + "' is not a Boolean");
 }
 
+// ---------------------------------------------------------------------------
+// Parameter file beside the library
+// ---------------------------------------------------------------------------
+// A simulator loads the library from the model's folder but runs in a folder
+// of its own, so a relative param_file is looked up beside the library. The
+// folder is taken when the library is loaded, before a tool can change its
+// working folder under a library opened by a relative path.
+
+std::string folder_of_library()
+{
+    Dl_info info;
+    if (dladdr(reinterpret_cast<void *>(&folder_of_library), &info) == 0 || !info.dli_fname)
+        return "";
+    char *full = realpath(info.dli_fname, nullptr);
+    if (!full)
+        return "";
+    std::string path = full;
+    std::free(full);
+    return path.substr(0, path.find_last_of('/'));
+}
+
+const std::string LIBRARY_FOLDER = folder_of_library();
+
+std::string beside_library(const std::string &name)
+{
+    if (!name.empty() && name.front() == '/')
+        return name;
+    if (LIBRARY_FOLDER.empty())
+        throw ModelError("the folder of the model library is unknown, so " + name + " cannot be found");
+    return LIBRARY_FOLDER + "/" + name;
+}
+
+std::string hex32(uint32_t value)
+{
+    char text[9];
+    std::snprintf(text, sizeof text, "%08x", static_cast<unsigned>(value));
+    return text;
+}
+
 struct AmiModel {
     Params params;
     Codes codes;
@@ -1075,10 +1139,11 @@ extern "C" long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
     *AMI_parameters_out = &model->params_out[0];
     try {
         auto leaves = ami_leaves(AMI_parameters_in ? AMI_parameters_in : "");
-        auto path = leaves.find("param_file");
-        if (path == leaves.end())
+        auto name = leaves.find("param_file");
+        if (name == leaves.end())
             throw ModelError("AMI parameters: param_file is missing");
-        model->params = read_params(path->second);
+        const std::string path = beside_library(name->second);
+        model->params = read_params(path);
         Codes &c = model->codes;
         c.boost = ami_integer(leaves, "boost", c.boost);
         c.tap = ami_integer(leaves, "tap", c.tap);
@@ -1104,9 +1169,18 @@ extern "C" long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
         model->receiver.reset(new Receiver(model->params, sample_interval, bit_time, c));
         model->ready = true;
         std::ostringstream text;
-        text << "rx14: corner " << model->params.corner << ", boost " << c.boost << ", tap " << c.tap
-             << ", thr " << c.thr << ", compression " << (c.linear ? "removed" : "kept");
+        text << "rx14: corner " << model->params.corner << " from " << path << ", boost " << c.boost
+             << ", tap " << c.tap << ", thr " << c.thr << ", compression "
+             << (c.linear ? "removed" : "kept");
         model->message = text.str();
+
+        // The name goes out as given, not as the full path, so that a golden
+        // file holds wherever the model folder is copied. The checksum tells
+        // two files of one name apart.
+        model->params_out = "(rx14 (loaded_file \"" + name->second + "\") (loaded_corner \""
+                            + model->params.corner + "\") (loaded_checksum \""
+                            + hex32(model->params.checksum) + "\"))";
+        *AMI_parameters_out = &model->params_out[0];
     } catch (const std::exception &error) {
         model->message = std::string("rx14: error: ") + error.what();
     }

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import ctypes
+import os
 import pathlib
 import sys
 from dataclasses import dataclass, field, replace
@@ -22,7 +23,8 @@ from rx14.prbs import PERIOD, prbs7  # noqa: E402
 
 LIBRARY     = ROOT / "build" / "model" / "librx14_ami.so"
 BOOSTS      = 8
-CODES       = 64          # tap and threshold
+TAP_CODES   = 64
+THR_CODES   = 256
 TRIM_CODES  = 128
 TRIM_ZERO   = 64          # index of trim code 0
 UI_SAMPLES  = 64
@@ -41,7 +43,7 @@ class ModelError(RuntimeError):
 class Codes:
     boost: int = 4
     tap: int = 0
-    thr: int = 32
+    thr: int = 128
     trim_even: int = 0
     trim_odd: int = 0
     trim_error: int = 0
@@ -190,8 +192,8 @@ class Model:
         self.clock_delay = self.value("clock_delay_s")
         self.aperture = self.value("aperture_s")
         self.decision_delay = self.value("decision_delay_s")
-        self.tap_v = np.array([self.value("sum_tap_v", code) for code in range(CODES)])
-        self.thr_trip_v = np.array([self.value("thr_trip_v", code) for code in range(CODES)])
+        self.tap_v = np.array([self.value("sum_tap_v", code) for code in range(TAP_CODES)])
+        self.thr_trip_v = np.array([self.value("thr_trip_v", code) for code in range(THR_CODES)])
         self.trim_v = np.array([self.value("trim_v", index) for index in range(TRIM_CODES)])
 
     def value(self, key, index=0):
@@ -571,7 +573,7 @@ def lms(model, pulse, pulse_path, codes, phase_s, shift_thr=2, shift_tap=3, thr_
 
         thr_acc, tap_acc = _Accumulator(shift_thr), _Accumulator(shift_tap)
         last_step, turns, both, both_count, count, stuck = 0, 0, False, 0, 0, 0
-        limit_words = settle_words + 40 * CODES * (1 << shift_thr) + both_words
+        limit_words = settle_words + 40 * THR_CODES * (1 << shift_thr) + both_words
         while count < limit_words and (not both or both_count < both_words) and stuck < stuck_steps:
             bits, err = word.next()
             count += 1
@@ -586,11 +588,11 @@ def lms(model, pulse, pulse_path, codes, phase_s, shift_thr=2, shift_tap=3, thr_
                         turns += 1
                     last_step = thr_step
                     both = both or turns >= reversals
-                    stuck = stuck + 1 if current.thr + thr_step in (-1, CODES) else 0
+                    stuck = stuck + 1 if current.thr + thr_step in (-1, THR_CODES) else 0
                 if thr_step or tap_step:
                     current = replace(current,
-                                      thr=int(np.clip(current.thr + thr_step, 0, CODES - 1)),
-                                      tap=int(np.clip(current.tap + tap_step, 0, CODES - 1)))
+                                      thr=int(np.clip(current.thr + thr_step, 0, THR_CODES - 1)),
+                                      tap=int(np.clip(current.tap + tap_step, 0, TAP_CODES - 1)))
                     word.codes(current, phase_s)
             trace.append((count, current.tap, current.thr, int(both)))
             previous = bits
@@ -601,9 +603,9 @@ def lms(model, pulse, pulse_path, codes, phase_s, shift_thr=2, shift_tap=3, thr_
     tap = int(np.round(np.median(tail[:, 1])))
     thr = int(np.round(np.median(tail[:, 2])))
     pinned = []
-    if stuck >= stuck_steps or np.all(tail[:, 2] == 0) or np.all(tail[:, 2] == CODES - 1):
+    if stuck >= stuck_steps or np.all(tail[:, 2] == 0) or np.all(tail[:, 2] == THR_CODES - 1):
         pinned.append("thr")
-    if np.all(tail[:, 1] == CODES - 1):
+    if np.all(tail[:, 1] == TAP_CODES - 1):
         pinned.append("tap")
     if stuck >= stuck_steps:
         thr = current.thr
@@ -658,8 +660,8 @@ def clock_phase_ps(model, centre_s):
 # ---------------------------------------------------------------------------
 
 def ami_params(param_path, codes, phase_s=0.0, compression=True):
-    """Model_Specific values of the AMI parameter string."""
-    return {"root_name": "rx14", "param_file": str(param_path), "boost": codes.boost,
+    """Model_Specific values of the AMI parameter string, with the file as an absolute path."""
+    return {"root_name": "rx14", "param_file": os.path.abspath(param_path), "boost": codes.boost,
             "tap": codes.tap, "thr": codes.thr, "trim_even": codes.trim_even,
             "trim_odd": codes.trim_odd, "trim_error": codes.trim_error,
             "phase_ps": phase_s * 1e12, "compression": bool(compression)}

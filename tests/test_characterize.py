@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_characterize.py  Latency crossing search and trim table
+# test_characterize.py  Latency search, trim, DAC and trip tables
 # ---------------------------------------------------------------------------
 
 import os
@@ -154,3 +154,138 @@ def test_trim_table_keeps_unequal_halves_in_both_orders():
 def test_trim_table_refuses_probes_missing_an_end_or_zero(codes):
     with pytest.raises(characterize.CharacterizationError, match="miss code 0 or an end"):
         characterize.trim_table([(code, 1e-3 * code) for code in codes])
+
+
+# ---------------------------------------------------------------------------
+# Threshold DAC and trip table
+# ---------------------------------------------------------------------------
+
+NETLIST = """* two cells, ports in netlist order
+.subckt thr_dac T0 T1 T2 T3 T4 T5 T6 T7 THP THN VBN VDD VSS
+.ends thr_dac
+.subckt bias_gen IREF VBN VDD VSS
+.ends bias_gen
+"""
+
+
+def dac_env(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist)}
+
+
+def replayed_codes(deck, bits):
+    """The code that the bit sources spell, LSB first, at each operating point of a deck."""
+    state, codes = [0] * bits, []
+    for line in deck[deck.index(".control"):]:
+        if line.startswith("alter vb"):
+            state[int(line.split()[1][2:])] = int(line.split()[-1])
+        elif line == "op":
+            codes.append(sum(value << bit for bit, value in enumerate(state)))
+    return codes
+
+
+def test_dac_deck_steps_the_bits_through_every_code(tmp_path):
+    deck = characterize.dac_deck(dac_env(tmp_path))
+    instance = next(line for line in deck if line.startswith("Xdac "))
+    assert instance.split()[1:14] == [f"t{bit}" for bit in range(8)] + ["thp", "thn", "vbn", "vdd", "0"]
+    assert "Bt7    t7  0  V = v(hi)*v(b7)" in deck
+    assert replayed_codes(deck, 8) == list(range(256))
+    assert deck.count("let level = v(thp)-v(thn)") == 256
+    assert [line for line in deck if line.startswith("echo dac")][-1] == "echo dac255 = $dac255"
+
+
+def test_taps_deck_steps_six_bits_around_the_common_mode(tmp_path):
+    deck = characterize.taps_deck(dac_env(tmp_path), 0.5007)
+    assert "Vgcm   gcm  0  dc 0.500700" in deck
+    assert "Xtap   gcm gcm hi lo tpp tpn t0 t1 t2 t3 t4 t5 vbn vdd 0  dfe_sum" in deck
+    assert replayed_codes(deck, 6) == list(range(64))
+    assert deck.count("let level = v(tpn)-v(tpp)") == 64
+
+
+def echoed_levels(values):
+    return "\n".join(f"dac{code} = {value:.6g}" for code, value in enumerate(values)) + "\n"
+
+
+def test_code_levels_read_in_code_order():
+    values = 1.3e-3 * np.arange(256) - 2e-3
+    text = echoed_levels(values)
+    shuffled = "\n".join(reversed(text.splitlines()))
+    for log in (text, shuffled):
+        levels = characterize.code_levels("Note: gmin stepping\n" + log, "dac", 256)
+        assert levels.size == 256
+        assert levels[0] == pytest.approx(-2e-3)
+        assert levels[255] == pytest.approx(0.3295)
+
+
+def replace_line(text, code, value):
+    return "\n".join(f"dac{code} = {value}" if line.startswith(f"dac{code} =") else line
+                     for line in text.splitlines()) + "\n"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("dac200 = ", "dac2000 = "), "no value for"),
+    (lambda text: replace_line(text, 17, "0.01xx"), "garbled value for dac17"),
+    (lambda text: replace_line(text, 17, "nan"), "NaN or infinite"),
+    (lambda text: "", "no value for"),
+])
+def test_code_levels_refuse_a_missing_or_garbled_code(edit, message):
+    text = edit(echoed_levels(1.3e-3 * np.arange(256) - 2.9e-3))
+    with pytest.raises(characterize.CharacterizationError, match=message):
+        characterize.code_levels(text, "dac", 256)
+
+
+def thr_probes(trip_of_code, codes=characterize.THR_CODES):
+    return [(code, trip_of_code(code)) for code in codes]
+
+
+def test_thr_probes_cover_both_ends():
+    codes = characterize.THR_CODES
+    assert min(codes) == 0 and max(codes) == 255 and len(codes) <= 7
+
+
+def test_thr_table_follows_the_dac_between_probes():
+    # 1.3 mV a code with a 5 mV jump at the MSB carry; the slicer trips at
+    # 1.2 times the DAC output plus 3 mV, so the jump lands between the probes
+    dac = 1.3e-3 * np.arange(256) + np.where(np.arange(256) >= 128, 5e-3, 0.0)
+    trips = {code: 1.2 * dac[code] + 3e-3 for code in range(256)}
+    for pairs in (thr_probes(trips.get), thr_probes(trips.get)[::-1]):
+        table = characterize.thr_table(dac, pairs)
+        assert table.size == 256
+        assert table[0] == pytest.approx(3e-3)
+        assert table[127] == pytest.approx(1.2 * 127 * 1.3e-3 + 3e-3)
+        assert table[128] - table[127] == pytest.approx(1.2 * 6.3e-3)
+        assert np.allclose(table, 1.2 * dac + 3e-3)
+
+
+def test_thr_table_of_unequal_halves_in_both_orders():
+    # The slicer's gain on the threshold is 1.0 under code 128 and 1.5 above
+    dac = 1.25e-3 * np.arange(256)
+    def trip(code):
+        return dac[code] if code <= 128 else dac[128] + 1.5 * (dac[code] - dac[128])
+    for pairs in (thr_probes(trip), thr_probes(trip)[::-1]):
+        table = characterize.thr_table(dac, pairs)
+        assert table[96] == pytest.approx(0.120)
+        assert table[208] == pytest.approx(0.160 + 1.5 * 0.100)
+        assert table[255] == pytest.approx(0.160 + 1.5 * 0.15875)
+
+
+def test_thr_table_outside_the_probes_follows_the_code():
+    # Code 254 lies above code 255 at the top end, outside the probed
+    # outputs, so its trip point comes from the probes by code
+    dac = 1.25e-3 * np.arange(256)
+    dac[254] = dac[255] + 1e-3
+    table = characterize.thr_table(dac, thr_probes(lambda code: 2 * dac[code]))
+    assert table[200] == pytest.approx(2 * dac[200])
+    assert table[254] == pytest.approx(2 * dac[208] + (2 * dac[255] - 2 * dac[208]) * 46 / 47)
+
+
+@pytest.mark.parametrize("dac, probes, message", [
+    (np.zeros(64), [(0, 0.0), (63, 0.1)], "holds 64 codes"),
+    (1e-3 * np.arange(256), [(0, 0.0), (0, 0.1)], "not distinct"),
+    (1e-3 * np.arange(256), [(0, 0.0), (256, 0.1)], "not distinct"),
+    (np.r_[1e-3 * np.arange(128), 1e-3 * np.arange(128)], [(0, 0.0), (128, 0.1)], "repeats"),
+])
+def test_thr_table_refuses_bad_inputs(dac, probes, message):
+    with pytest.raises(characterize.CharacterizationError, match=message):
+        characterize.thr_table(dac, probes)

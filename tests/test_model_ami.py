@@ -2,6 +2,7 @@
 # test_model_ami.py  IBIS and AMI files, library through pyibis-ami
 # ---------------------------------------------------------------------------
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -40,7 +41,10 @@ def test_ami_file_parses():
     assert reserved["Init_Returns_Impulse"].pvalue is True
     assert reserved["GetWave_Exists"].pvalue is True
     assert reserved["Max_Init_Aggressors"].pvalue == 0
-    assert set(rm.ami_params(UNITY, rm.Codes())) - {"root_name"} == set(specific)
+    inputs = {name for name, parameter in specific.items() if parameter.pusage == "In"}
+    outputs = {name for name, parameter in specific.items() if parameter.pusage == "Out"}
+    assert set(rm.ami_params(UNITY, rm.Codes())) - {"root_name"} == inputs
+    assert outputs == {"loaded_file", "loaded_corner", "loaded_checksum"}
     for name in ("trim_even", "trim_odd", "trim_error"):
         assert (specific[name].pmin, specific[name].pmax, specific[name].pvalue) == (-64, 63, 0)
 
@@ -85,6 +89,15 @@ def test_getwave_without_compression():
     time = np.arange(64 * 64) * DT
     out, _, _ = model.getWave(np.where(time >= 10e-12, 0.5, 0.0), bits_per_call=64)
     assert out[-1] == pytest.approx(1.0, rel=0.01)
+
+
+def test_front_passes_a_relative_parameter_file_from_the_working_folder(tmp_path, monkeypatch):
+    # the library reads a relative name beside itself, so the front makes it absolute
+    shutil.copy(UNITY, tmp_path / "here.par")
+    monkeypatch.chdir(tmp_path)
+    assert rm.ami_params(Path("here.par"), rm.Codes())["param_file"] == str(tmp_path / "here.par")
+    model = rm.ami_model(Path("here.par"), rm.Codes(), ideal_channel(), DT, UI)
+    assert model.msg.decode().startswith(f"rx14: corner unity from {tmp_path / 'here.par'},")
 
 
 def test_init_refuses_missing_parameter_file(tmp_path):

@@ -116,17 +116,17 @@ def test_margin_jitter_and_noise(unity, capsys):
 # Sign-sign LMS
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("thr_start", [None, 8])
+@pytest.mark.parametrize("thr_start", [None, 32])
 def test_lms_reaches_known_equilibrium(unity, thr_start):
-    # One level 200 mV is threshold code 40, the 50 mV post-cursor is tap code 25
+    # One level 200 mV is threshold code 160, the 50 mV post-cursor is tap code 25
     result = rm.lms(unity, rm.read_pulse(POST), POST, rm.Codes(boost=7),
                     CENTRE % (2 * unity.ui), thr_start=thr_start, both_words=3000)
     assert result.converged and not result.pinned
     assert abs(result.tap - 25) <= 1
-    assert abs(result.thr - 40) <= 1
+    assert abs(result.thr - 160) <= 2
 
     # Unset, the start is the median one level: 150, 200 or 250 mV
-    assert result.trace[0, 2] in ((30, 40, 50) if thr_start is None else (thr_start,))
+    assert result.trace[0, 2] in ((120, 160, 200) if thr_start is None else (thr_start,))
 
 
 def test_lms_settles_tap_at_zero_without_post_cursor(unity, tmp_path):
@@ -140,7 +140,7 @@ def test_lms_settles_tap_at_zero_without_post_cursor(unity, tmp_path):
     result = rm.lms(unity, rm.read_pulse(flat), flat, rm.Codes(boost=7),
                     CENTRE % (2 * ui), both_words=2000)
     assert result.tap <= 1
-    assert abs(result.thr - 40) <= 1
+    assert abs(result.thr - 160) <= 2
 
 
 # ---------------------------------------------------------------------------
@@ -160,7 +160,7 @@ def test_eye_area_weighs_height_and_width():
 
 def test_code_choice_takes_the_largest_eye():
     model = rm.Model(GAINS)
-    choice = rm.choose_boost(model, rm.read_pulse(POST), POST, steps=17, both_words=800)
+    choice = rm.choose_boost(model, rm.read_pulse(POST), POST, steps=17, both_words=1600)
     assert choice.boost == 5
     heights = [row[3] for row in choice.rows]
     assert heights[5] == pytest.approx(2 * 1.4 * 200, abs=8)
@@ -191,10 +191,10 @@ def test_lms_reports_threshold_out_of_reach(unity, tmp_path):
     # Trip points end at 100 mV, under the 150 and 250 mV one levels
     text = UNITY.read_text()
     old = next(line for line in text.splitlines() if line.startswith("thr_trip_v"))
-    new = "thr_trip_v        = " + " ".join(f"{0.1 * code / 63:.6g}" for code in range(64))
+    new = "thr_trip_v        = " + " ".join(f"{0.1 * code / 255:.6g}" for code in range(256))
     path = tmp_path / "short_dac.par"
     path.write_text(text.replace(old, new))
     model = rm.Model(path)
     result = rm.lms(model, rm.read_pulse(POST), POST, rm.Codes(boost=7), CENTRE % (2 * model.ui))
     assert result.pinned == ["thr"] and not result.converged
-    assert result.thr == 63
+    assert result.thr == 255

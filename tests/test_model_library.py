@@ -119,7 +119,7 @@ def aligned_errors(bits):
 def test_word_entry_returns_prbs7(unity):
     phase = CENTRE % (2 * unity.ui)
     with rm.WordModel(UNITY, PULSE, seed=5) as word:
-        word.codes(rm.Codes(boost=7, tap=25, thr=20), phase)
+        word.codes(rm.Codes(boost=7, tap=25, thr=80), phase)
         words = [word.next() for _ in range(80)]
     bits = np.concatenate([np.array(d) for d, _ in words[16:]])
     assert aligned_errors(bits) == 0
@@ -132,7 +132,7 @@ def test_word_entry_returns_prbs7(unity):
 def test_word_entry_error_slicer_above_the_ones(unity):
     phase = CENTRE % (2 * unity.ui)
     with rm.WordModel(UNITY, PULSE, seed=5) as word:
-        word.codes(rm.Codes(boost=7, tap=25, thr=63), phase)
+        word.codes(rm.Codes(boost=7, tap=25, thr=252), phase)
         errors = [word.next()[1] for _ in range(60)]
     assert errors[16:] == [0] * 44
 
@@ -165,7 +165,7 @@ def test_word_noise_compressed_at_limited_levels(unity):
     limit = CASES / "model_limit.par"
     phase = CENTRE % (2 * unity.ui)
     with rm.WordModel(limit, PULSE, seed=3) as word:
-        word.codes(rm.Codes(boost=7, tap=0, thr=20), phase)
+        word.codes(rm.Codes(boost=7, tap=0, thr=80), phase)
         word.analog(noise_rms=50e-3)
         words = [word.next() for _ in range(80)]
         bits = np.concatenate([np.array(d) for d, _ in words[16:]])
@@ -278,8 +278,48 @@ def test_trim_table_runs_from_code_minus_64_to_63(unity):
     assert unity.trim_v[-1] == pytest.approx(0.126)
     with pytest.raises(rm.ModelError, match="index 128 is outside 0 to 127"):
         unity.value("trim_v", 128)
-    with pytest.raises(rm.ModelError, match="index 64 is outside 0 to 63"):
-        unity.value("thr_trip_v", 64)
+
+
+# ---------------------------------------------------------------------------
+# Threshold table of 256 codes
+# ---------------------------------------------------------------------------
+
+def test_threshold_table_runs_from_code_0_to_255(unity):
+    assert unity.thr_trip_v.size == rm.THR_CODES == 256
+    assert unity.thr_trip_v[0] == 0.0
+    assert unity.thr_trip_v[128] == pytest.approx(0.160)
+    assert unity.thr_trip_v[255] == pytest.approx(0.31875)
+    with pytest.raises(rm.ModelError, match="index 256 is outside 0 to 255"):
+        unity.value("thr_trip_v", 256)
+
+
+@pytest.mark.parametrize("thr, accepted", [(0, True), (255, True), (256, False), (-1, False)])
+def test_threshold_codes_0_to_255(unity, thr, accepted):
+    if accepted:
+        unity.run(np.zeros(100), rm.Codes(thr=thr), 0.0)
+    else:
+        with pytest.raises(rm.ModelError, match=f"thr code {thr} is outside 0 to 255"):
+            unity.run(np.zeros(100), rm.Codes(thr=thr), 0.0)
+
+
+def test_threshold_table_of_64_codes_fails(tmp_path):
+    text = UNITY.read_text()
+    old = next(line for line in text.splitlines() if line.startswith("thr_trip_v"))
+    path = tmp_path / "thr64.par"
+    path.write_text(text.replace(old, "thr_trip_v = " + " ".join(f"{0.005 * code:g}" for code in range(64))))
+    assert "thr_trip_v takes 256 values, got 64" in refusal(path)
+
+
+@pytest.mark.parametrize("thr, ones", [(159, 1.0), (161, 0.0)])
+def test_error_slicer_resolves_one_threshold_code(unity, thr, ones):
+    # Tap 25 cancels the 50 mV post-cursor, so every one is 200 mV, which
+    # lies between codes 159 (198.75 mV) and 161 (201.25 mV)
+    post = CASES / "model_pulse_post.txt"
+    with rm.WordModel(UNITY, post, seed=5) as word:
+        word.codes(rm.Codes(boost=7, tap=25, thr=thr), CENTRE % (2 * unity.ui))
+        words = [word.next() for _ in range(60)]
+    errors = [err for d, err in words[16:] if d[0] == 1]
+    assert len(errors) > 15 and np.mean(errors) == ones
 
 
 @pytest.mark.parametrize("offset, zeros, ones", [(0.125, -63, -62), (-0.123, 61, 62)])
@@ -400,7 +440,7 @@ def test_kickback_follows_the_decision(unity, tmp_path, volts):
     d = 1 if volts > 0 else -1
 
     # the error slicer decides 1 on the ones and 0 on the zeros at threshold
-    # code 32, so its kick adds to the data slicer's either way
+    # code 128, so its kick adds to the data slicer's either way
     late = time > 2e-9
     odd = (kicked.sum_odd - plain.sum_odd)[late]
     even = (kicked.sum_even - plain.sum_even)[late]
