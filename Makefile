@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLIST := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER  ?= tt
 
-.PHONY: all netlists model lane model-bench tap_trade behav channel plots offset_plot schematic_plots crossed logic logic_cases test pytest signoff clean
+.PHONY: all netlists model lane model-bench tap_trade behav channel plots offset_plot threshold_plot schematic_plots crossed logic logic_cases test pytest signoff clean
 
 all: netlists
 
@@ -107,6 +107,11 @@ SIGNOFF_RUN ?= build/signoff/lane
 offset_plot:
 	$(PYTHON) tools/plot_offset.py $(SIGNOFF_RUN)/spec/offset doc/offset_histogram.png \
 	    "offset bench, schematic, 20 seeds, three slicers, tap codes 0, 24, 48 and 63"
+
+# Trip point against threshold code from the model's corner parameter files
+threshold_plot:
+	$(PYTHON) tools/plot_threshold.py model doc/threshold_trip.png \
+	    "error slicer trip point against THR, schematic, from the parameter files in model/"
 
 # Schematic pictures of the CTLE and the gain stage
 schematic_plots:

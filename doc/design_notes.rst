@@ -845,6 +845,32 @@ clock deck places the dividers and the reset synchronizer. With the bench's
 cell list of the former bench the run stopped on an unknown subcircuit
 rst_sync. The list now holds div2 and rst_sync.
 
+11.19 Threshold held at one edge of its dither
+----------------------------------------------
+
+The sign-sign threshold loop dithers over two or three codes about its
+equilibrium, and EQUALIZE ended with whichever code the last step left. In
+the lane runs of the sign-off run of commit f483e20 the ones at the even
+sampling instant fell in two clusters, those after a one and those after a
+zero, 7 to 14 mV apart, and the median one sat at the top of the lower
+cluster. A threshold one code below that cluster gives a share of 1 and one
+code above it a share near 0.36, so the lane's fixed code decided the error
+ratio by the phase of the dither. EQUALIZE now ends with the threshold at the
+rounded mean of its codes over the last 1024 words of the joint phase, a
+18-bit sum. A joint phase shorter than 1024 words keeps the last code. The
+logic bench at every corner gave the same codes within one (build/lead
+logic bench run of commit cc583f1).
+
+11.20 Threshold step about four times finer
+-------------------------------------------
+
+With the 8-bit threshold THR_SHIFT stays 2. At 3 the threshold at tt stopped
+stepping near the one level, where the error signs on PRBS7 nearly cancel
+over a period, so it never counted its reversals and EQUALIZE timed out
+(status 3) in three logic-bench cases. A threshold started at code 0 reached
+its equilibrium at every corner within 10100 to 10215 words of EQUALIZE,
+against the 65536-word time-out.
+
 12 Doubled Wire Loads
 =====================
 
@@ -945,4 +971,15 @@ group's 25.4 minutes, 9 minutes after every other bench had ended. The core
 count is now read with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed. On
 eight threads a flow run took 5.7 minutes and 19.1 CPU minutes, against
 14.5 CPU minutes on one.
+
+13.7 Four router threads
+------------------------
+
+With the CPU budget of CI nearly spent, the flow was run on four threads
+instead of eight, on the RTL with the 8-bit threshold (4565 cells), while
+other simulations used the remaining cores. It took 8.5 minutes and 22.1 CPU
+minutes, against 20.6 CPU minutes on eight threads for 4278 cells in the
+sign-off run of commit f483e20: no saving that one pair of runs can show, and
+a longer wall time. The flow stays on every core. Timing was met with no
+violation (setup 0.037 ns, hold 0.020 ns).
 

@@ -141,6 +141,37 @@ logic bench's model parameters for the four corners from the model bench.
 The receiver model is described in `model/README.rst`, and the logic is in
 `rtl/`.
 
+## Model for a board team
+
+The receiver model goes to a board team as one folder, which `make
+model_package` assembles in `build/model_package/rx14`: rx14.ibs, rx14.ami,
+rx14_hot.ami, the library librx14_ami.so (Linux x86-64), one parameter file
+for each corner and the check-ami vectors under `check/`. The files must stay
+together, because the library reads its parameter file from its own folder,
+not from the simulator's working folder.
+
+In the board team's IBIS-AMI tool the pins of component RX14 name the model
+selector `rx14_sel`, which offers two models. Both are tt at the typical
+setting and ff_cold at the fast one. At the slow setting `rx14_rx` is ss_cold
+and `rx14_rx_hot` is ss_hot. The simulator's corner setting reaches the
+library through the Format Corner parameter `param_file`, so nothing else has
+to be set for the corner. The user parameters are boost, tap, thr, the three
+slicer trims, phase_ps and compression (model/README.rst). AMI_Init names the
+corner and the parameter file it read in its message, and fails with that
+file's path when it is missing or unreadable.
+
+Before use the folder can be checked in place, from any working folder:
+
+```
+check-ami build/model_package/rx14/rx14.ibs -m rx14_rx
+check-ami build/model_package/rx14/rx14.ibs -m rx14_rx_hot
+```
+
+Each must report PASS for its three configurations (typical, slow, fast).
+The parameter files are written from the model bench of a sign-off run by
+`make model_params SIGNOFF_RUN=build/signoff/lane`, and the check vectors
+after them by `make model_golden`.
+
 The datasheet is in `doc/datasheet.rst`, the design-review table in
 `doc/design_review.rst`, the design failures met so far in
 `doc/design_notes.rst` and the attempts on unmet targets in `doc/attempts/`.
