@@ -293,54 +293,40 @@ def modes_deck(env):
 # ---------------------------------------------------------------------------
 # Tap and threshold DAC at every code
 # ---------------------------------------------------------------------------
-# One cell, its bits set by alter and an operating point taken at each code.
-# A DC sweep of a code source decoded by B-sources costs four times as much,
-# because a bit that flips by the whole supply in one step fails Newton at
-# every point before gmin stepping converges it, so noopiter goes straight
-# to gmin stepping. One cell stepped through its codes also converges in a
-# third of the work of 64 cells solved at once. The values are echoed at the
-# end, because ngspice's notes on stderr would otherwise land inside them.
+# One cell for each code, its bits tied high or low, solved in one operating
+# point. One cell stepped through its codes by alter, an operating point at
+# each, took a third of the time at tt but failed to converge at one code or
+# another at ss_cold and ff_cold, where -40 C leaves the gmin and source
+# stepping no room. The values are echoed at the end, because ngspice's
+# notes on stderr would otherwise land inside them.
 
-def bit_sources(bits):
-    lines = []
-    for bit in range(bits):
-        lines += [f"Vb{bit}    b{bit}  0  dc 0", f"Bt{bit}    t{bit}  0  V = v(hi)*v(b{bit})"]
-    return lines
-
-
-def code_steps(bits, level, name):
-    """Control lines that step the bit sources through every code, an operating point at each."""
-    lines = []
-    for code in range(1 << bits):
-        for bit in range(bits):
-            value = (code >> bit) & 1
-            if code == 0 or ((code - 1) >> bit) & 1 != value:
-                lines.append(f"alter vb{bit} dc = {value}")
-        lines += ["op", f"let level = {level}", f"set {name}{code} = \"$&level\"", "destroy"]
-    lines += [f"echo {name}{code} = ${name}{code}" for code in range(1 << bits)]
-    return lines
+def code_echoes(count, level, name):
+    """Control lines that read every code's level after one operating point."""
+    lines = ["op"]
+    for code in range(count):
+        lines += [f"let level = {level.format(code=code)}", f"set {name}{code} = \"$&level\""]
+    return lines + [f"echo {name}{code} = ${name}{code}" for code in range(count)]
 
 
 def taps_deck(env, gain_cm):
     """Tap level at zero input and a +1 decision, around the gain stage's common mode."""
     deck = deck_head("rx14 model tap level at every code", env)
-    deck += [f"Vgcm   gcm  0  dc {gain_cm:.6f}"] + bit_sources(6)
-    deck += ["Xtap   gcm gcm hi lo tpp tpn t0 t1 t2 t3 t4 t5 vbn vdd 0  dfe_sum"]
-    deck += ["", ".options klu rshunt=1e10 noopiter"]
-    deck += control(code_steps(6, "v(tpn)-v(tpp)", "tap"))
+    deck += [f"Vgcm   gcm  0  dc {gain_cm:.6f}"]
+    for code in range(64):
+        deck.append(f"Xtap{code} gcm gcm hi lo tp{code}p tp{code}n {code_nets(code, 6)} vbn vdd 0  dfe_sum")
+    deck += ["", ".options klu rshunt=1e10"]
+    deck += control(code_echoes(64, "v(tp{code}n)-v(tp{code}p)", "tap"))
     return deck
 
 
 def dac_deck(env):
     deck = deck_head("rx14 model threshold DAC output at every code", env)
-    deck += bit_sources(THR_BITS)
-    connections = {f"T{bit}": f"t{bit}" for bit in range(THR_BITS)}
-    connections.update(THP="thp", THN="thn", VBN="vbn", VDD="vdd", VSS="0")
-    deck += [instance(env, "Xdac", "thr_dac", connections),
-             "Cwthp  thp  0  {1f*wire_scale}",
-             "Cwthn  thn  0  {1f*wire_scale}"]
-    deck += ["", ".options klu rshunt=1e10 noopiter"]
-    deck += control(code_steps(THR_BITS, "v(thp)-v(thn)", "dac"))
+    for code in range(THR_COUNT):
+        deck += [dac_line(env, f"Xdac{code}", code, f"th{code}p", f"th{code}n"),
+                 f"Cwp{code} th{code}p 0 {{1f*wire_scale}}",
+                 f"Cwn{code} th{code}n 0 {{1f*wire_scale}}"]
+    deck += ["", ".options klu rshunt=1e10"]
+    deck += control(code_echoes(THR_COUNT, "v(th{code}p)-v(th{code}n)", "dac"))
     return deck
 
 

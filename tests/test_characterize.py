@@ -174,33 +174,35 @@ def dac_env(tmp_path):
     return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist)}
 
 
-def replayed_codes(deck, bits):
-    """The code that the bit sources spell, LSB first, at each operating point of a deck."""
-    state, codes = [0] * bits, []
-    for line in deck[deck.index(".control"):]:
-        if line.startswith("alter vb"):
-            state[int(line.split()[1][2:])] = int(line.split()[-1])
-        elif line == "op":
-            codes.append(sum(value << bit for bit, value in enumerate(state)))
+def instance_codes(deck, prefix, first, bits):
+    """Code that each instance's bit nets spell, LSB first, by instance number."""
+    codes = {}
+    for line in deck:
+        if line.startswith(prefix):
+            nets = line.split()[1 + first:1 + first + bits]
+            codes[int(line.split()[0][len(prefix):])] = sum(
+                (net == "hi") << bit for bit, net in enumerate(nets))
     return codes
 
 
-def test_dac_deck_steps_the_bits_through_every_code(tmp_path):
+def test_dac_deck_places_one_cell_a_code(tmp_path):
     deck = characterize.dac_deck(dac_env(tmp_path))
-    instance = next(line for line in deck if line.startswith("Xdac "))
-    assert instance.split()[1:14] == [f"t{bit}" for bit in range(8)] + ["thp", "thn", "vbn", "vdd", "0"]
-    assert "Bt7    t7  0  V = v(hi)*v(b7)" in deck
-    assert replayed_codes(deck, 8) == list(range(256))
-    assert deck.count("let level = v(thp)-v(thn)") == 256
+    first = next(line for line in deck if line.startswith("Xdac0 "))
+    assert first.split()[9:14] == ["th0p", "th0n", "vbn", "vdd", "0"]
+    assert instance_codes(deck, "Xdac", 0, 8) == {code: code for code in range(256)}
+    control = deck[deck.index(".control"):]
+    assert control.count("op") == 1
+    assert "let level = v(th255p)-v(th255n)" in control
     assert [line for line in deck if line.startswith("echo dac")][-1] == "echo dac255 = $dac255"
 
 
-def test_taps_deck_steps_six_bits_around_the_common_mode(tmp_path):
+def test_taps_deck_places_one_summer_a_code_around_the_common_mode(tmp_path):
     deck = characterize.taps_deck(dac_env(tmp_path), 0.5007)
     assert "Vgcm   gcm  0  dc 0.500700" in deck
-    assert "Xtap   gcm gcm hi lo tpp tpn t0 t1 t2 t3 t4 t5 vbn vdd 0  dfe_sum" in deck
-    assert replayed_codes(deck, 6) == list(range(64))
-    assert deck.count("let level = v(tpn)-v(tpp)") == 64
+    assert "Xtap5 gcm gcm hi lo tp5p tp5n hi lo hi lo lo lo vbn vdd 0  dfe_sum" in deck
+    assert instance_codes(deck, "Xtap", 6, 6) == {code: code for code in range(64)}
+    assert deck.count("op") == 1
+    assert "let level = v(tp63n)-v(tp63p)" in deck
 
 
 def echoed_levels(values):
