@@ -39,6 +39,8 @@ KICK_LEAD     = 0.125         # the table starts UI/8 before the sampling instan
 SOURCE_SWEEP  = 1.4           # floating source, so the pads see half
 GAIN_SWEEP    = 0.4           # gain-stage input, V differential
 THR_CODES     = (0, 48, 96, 128, 160, 208, 255)
+SUM_CODES     = (96, 128, 160, 192)  # threshold codes also probed through a summer
+SUM_RANGE     = (0.0, 0.4)    # V at that summer's input
 THR_COUNT     = 256           # codes 0 to 255
 THR_BITS      = 8
 TRIM_CODES    = (-64, -32, -1, 0, 31, 63)
@@ -348,7 +350,8 @@ def code_levels(text, name, count):
 # so each step costs one operating point and about 90 ps of transient.
 
 def trip_instances():
-    return [("thr", code) for code in THR_CODES] + [("trim", code) for code in TRIM_CODES]
+    return ([("thr", code) for code in THR_CODES] + [("sum", code) for code in SUM_CODES]
+            + [("trim", code) for code in TRIM_CODES])
 
 
 def clock_lines(first):
@@ -357,10 +360,10 @@ def clock_lines(first):
             f"Vckn   ckn_src 0 PULSE({{vdd}} 0 {first:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.4e} {PERIOD:.6e})"]
 
 
-def trip_deck(env, summer_cm):
+def trip_deck(env, summer_cm, gain_cm):
     deck = deck_head("rx14 model slicer trip points against THR and trim", env)
     start = 5e-12
-    deck += [f"Vscm   scm  0  dc {summer_cm:.6f}"] + clock_lines(start)
+    deck += [f"Vscm   scm  0  dc {summer_cm:.6f}", f"Vgcm   gcm  0  dc {gain_cm:.6f}"] + clock_lines(start)
     items = trip_instances()
     group = 8
     for buffer in range((len(items) + group - 1) // group):
@@ -372,7 +375,7 @@ def trip_deck(env, summer_cm):
     deck.append(dac_line(env, "Xthz", 0, "thz", "thz"))
     for index, (kind, code) in enumerate(items):
         buffer = index // group
-        if kind == "thr":
+        if kind in ("thr", "sum"):
             deck.append(dac_line(env, f"Xdac{index}", code, f"thp{index}", f"thn{index}"))
             thresholds = (f"thp{index}", f"thn{index}")
             trim = 0
@@ -380,14 +383,24 @@ def trip_deck(env, summer_cm):
             thresholds = ("thz", "thz")
             trim = code
         deck.append(f"Vd{index} d{index} 0 dc 0")
-        deck += drive(f"i{index}", f"inp{index}", f"inn{index}", "scm", f"d{index}", "{414*res_scale}")
+        if kind == "sum":
+            # The summer at tap 0 drives both slicers from the gain stage's
+            # output resistance, so their inputs see its own output
+            # impedance and limiting, and the search runs on its input.
+            deck += drive(f"i{index}", f"gip{index}", f"gin{index}", "gcm", f"d{index}", "{200*res_scale}")
+            deck += [f"Cgip{index} gip{index} 0 {{1f*wire_scale}}",
+                     f"Cgin{index} gin{index} 0 {{1f*wire_scale}}",
+                     f"Xsum{index} gip{index} gin{index} hi lo inp{index} inn{index} "
+                     f"{code_nets(0, 6)} vbn vdd 0  dfe_sum"]
+        else:
+            deck += drive(f"i{index}", f"inp{index}", f"inn{index}", "scm", f"d{index}", "{414*res_scale}")
         deck += [f"Cinp{index} inp{index} 0 {{1f*wire_scale}}",
                  f"Cinn{index} inn{index} 0 {{1f*wire_scale}}",
                  slicer_line(env, f"Xsa{index}", f"inp{index}", f"inn{index}", *thresholds, f"ck{buffer}",
                              f"qp{index}", f"qn{index}", trim),
                  f"Cqp{index} qp{index} 0 {{2f*wire_scale}}",
                  f"Cqn{index} qn{index} 0 {{2f*wire_scale}}"]
-        if kind == "thr":
+        if kind in ("thr", "sum"):
             # The even data slicer shares the summer output with the error
             # slicer and fires on the same edge, so its kickback is part of
             # the error slicer's trip point in the lane.
@@ -404,18 +417,33 @@ def trip_deck(env, summer_cm):
                  f"set mid{index} = \"$&m{index}\"",
                  f"alter vd{index} dc = $&m{index}"]
     body.append(f"tran 0.5p {evaluate + 3e-12:.4e} 0 2p")
-    for index in range(len(items)):
+    for index, (kind, _) in enumerate(items):
         body += [f"let dq{index} = v(qp{index})-v(qn{index})",
-                 f"meas tran q{index} find dq{index} at={evaluate:.4e}",
-                 f"if q{index} > 0", f"  set hi{index} = \"$mid{index}\"",
-                 "else", f"  set lo{index} = \"$mid{index}\"", "end"]
+                 f"meas tran q{index} find dq{index} at={evaluate:.4e}"]
+        if kind == "sum":
+            body += [f"let so{index} = v(inp{index})-v(inn{index})",
+                     f"meas tran s{index} find so{index} at={start:.4e}",
+                     f"if q{index} > 0", f"  set hi{index} = \"$mid{index}\"",
+                     f"  set hs{index} = \"$&s{index}\"", f"  set hit{index} = 1",
+                     "else", f"  set lo{index} = \"$mid{index}\"", f"  set ls{index} = \"$&s{index}\"", "end"]
+        else:
+            body += [f"if q{index} > 0", f"  set hi{index} = \"$mid{index}\"",
+                     "else", f"  set lo{index} = \"$mid{index}\"", "end"]
     lines = []
     for index, (kind, _) in enumerate(items):
-        low, high = THR_RANGE if kind == "thr" else TRIM_RANGE
+        low, high = {"thr": THR_RANGE, "sum": SUM_RANGE, "trim": TRIM_RANGE}[kind]
         lines += [f"set lo{index} = {low}", f"set hi{index} = {high}"]
+        if kind == "sum":
+            lines += [f"set ls{index} = 0", f"set hs{index} = 0", f"set hit{index} = 0"]
     lines += [f"repeat {SEARCH_STEPS}"] + ["  " + line for line in body] + ["end"]
-    for index in range(len(items)):
-        lines += [f"let trip{index} = ($lo{index} + $hi{index})/2", f"echo trip{index} = $&trip{index}"]
+    for index, (kind, _) in enumerate(items):
+        if kind == "sum":
+            # the summer output midway between the last two probes, and
+            # whether any probe within reach tripped the error slicer
+            lines += [f"let trip{index} = ($ls{index} + $hs{index})/2", f"echo trip{index} = $&trip{index}",
+                      f"echo hit{index} = $hit{index}"]
+        else:
+            lines += [f"let trip{index} = ($lo{index} + $hi{index})/2", f"echo trip{index} = $&trip{index}"]
     deck += ["", ".options klu rshunt=1e10 trtol=1"]
     deck += control(lines)
     return deck, items
@@ -971,6 +999,27 @@ def thr_table(dac, thr):
     return table
 
 
+def summer_correction(table, dac, summed):
+    """The trip table moved onto the trip points probed through a summer.
+
+    summed holds (code, trip point) pairs taken with a summer driving both
+    slicers. Their differences from the table are interpolated over the DAC
+    output and held beyond the outermost pair, and added to the table.
+    Returns the corrected table and the differences in the order given.
+    """
+    if not summed:
+        raise CharacterizationError("no threshold code probed through a summer tripped within its reach")
+    dac = np.asarray(dac, dtype=float)
+    codes = np.array([code for code, _ in summed], dtype=int)
+    trips = np.array([value for _, value in summed], dtype=float)
+    if np.any((codes < 0) | (codes >= THR_COUNT)) or np.unique(codes).size != codes.size:
+        raise CharacterizationError(f"summer probes {sorted(codes.tolist())} are not distinct codes")
+    differences = trips - table[codes]
+    order = np.argsort(dac[codes])
+    correction = np.interp(dac, dac[codes][order], differences[order])
+    return table + correction, differences
+
+
 def trim_table(trim):
     """Trim shift at every code from -64 to +63, and the trip point at code 0.
 
@@ -998,16 +1047,26 @@ def measure_front(folder):
 
 
 def measure_trip(text, items):
-    values = echoed(text, [f"trip{index}" for index in range(len(items))])
-    trip = np.array([values[f"trip{index}"] for index in range(len(items))])
-    ranges = [THR_RANGE if kind == "thr" else TRIM_RANGE for kind, _ in items]
-    for (kind, code), value, (low, high) in zip(items, trip, ranges):
+    """Trip points of the threshold codes, of the trim codes, and of the
+    threshold codes probed through a summer that its input reached."""
+    names = [f"trip{index}" for index in range(len(items))]
+    names += [f"hit{index}" for index, (kind, _) in enumerate(items) if kind == "sum"]
+    values = echoed(text, names)
+    thr, trim, summed = [], [], []
+    for index, (kind, code) in enumerate(items):
+        value = values[f"trip{index}"]
+        if kind == "sum":
+            if values[f"hit{index}"] not in (0, 1):
+                raise CharacterizationError(f"sum code {code}: hit flag {values[f'hit{index}']} is not 0 or 1")
+            if values[f"hit{index}"] == 1:
+                summed.append((code, value))
+            continue
+        low, high = THR_RANGE if kind == "thr" else TRIM_RANGE
         margin = (high - low) / 2**SEARCH_STEPS * 2
         if value < low + margin or value > high - margin:
             raise CharacterizationError(f"{kind} code {code}: trip point {value:.4f} V at the search limit")
-    thr = [(code, value) for (kind, code), value in zip(items, trip) if kind == "thr"]
-    trim = [(code, value) for (kind, code), value in zip(items, trip) if kind == "trim"]
-    return thr, trim
+        (thr if kind == "thr" else trim).append((code, value))
+    return thr, trim, summed
 
 
 def measure_clock(folder, vdd):
@@ -1076,7 +1135,7 @@ def characterize(folder, env=None):
     # the common modes set the levels that the slicer and tap benches drive around
     logs, cpu = run_all(folder, [("modes", modes_deck(env))])
     modes = echoed(logs["modes"], ["scm_v", "gcm_v"])
-    trip, items = trip_deck(env, modes["scm_v"])
+    trip, items = trip_deck(env, modes["scm_v"], modes["gcm_v"])
     decks = [("trip", trip), ("clock", clock_deck(env, modes["scm_v"], modes["gcm_v"])),
              ("kick", kick_deck(env, modes["gcm_v"])), ("swing", swing_deck(env)),
              ("front", front_deck(env)), ("dac", dac_deck(env)),
@@ -1148,8 +1207,14 @@ def characterize(folder, env=None):
     figures["tap_step_mv"] = 1e3 * (taps[1] - taps[0])
 
     # trip points: the slicer's trip against the DAC output, read at every code
-    thr, trim = measure_trip(logs["trip"], items)
-    trip_all = thr_table(dac, thr)
+    # The slicers' inputs driven through 414 ohm miss the summer's own output
+    # impedance and limiting, which moved the trip point near the one level
+    # by up to 8 mV against a probe through the lane's DFE, so the table is
+    # moved onto the codes probed through a summer.
+    thr, trim, summed = measure_trip(logs["trip"], items)
+    trip_all, differences = summer_correction(thr_table(dac, thr), dac, summed)
+    for (code, _), difference in zip(summed, differences):
+        figures[f"thr_summer_shift_{code}_mv"] = 1e3 * float(difference)
     params["thr_trip_v"] = " ".join(f"{value:.6e}" for value in trip_all)
     figures["thr_dac_step_min_mv"] = 1e3 * float(np.diff(dac).min())
     figures["thr_dac_step_max_mv"] = 1e3 * float(np.diff(dac).max())

@@ -291,3 +291,62 @@ def test_thr_table_outside_the_probes_follows_the_code():
 def test_thr_table_refuses_bad_inputs(dac, probes, message):
     with pytest.raises(characterize.CharacterizationError, match=message):
         characterize.thr_table(dac, probes)
+
+
+# ---------------------------------------------------------------------------
+# Threshold table moved onto the probes through a summer
+# ---------------------------------------------------------------------------
+
+def test_summer_correction_interpolates_over_the_dac_and_holds_the_ends():
+    dac = 1.2e-3 * np.arange(256)
+    table = 1.05 * dac
+    moved, differences = characterize.summer_correction(
+        table, dac, [(96, table[96] + 0.004), (160, table[160] - 0.002)])
+    assert differences == pytest.approx([0.004, -0.002])
+    assert moved[96] - table[96] == pytest.approx(0.004)
+    assert moved[128] - table[128] == pytest.approx(0.001)
+    assert moved[0] - table[0] == pytest.approx(0.004)
+    assert moved[255] - table[255] == pytest.approx(-0.002)
+
+
+def test_summer_correction_in_both_orders():
+    dac = 1.2e-3 * np.arange(256)
+    table = dac.copy()
+    pairs = [(128, table[128] + 0.006), (96, table[96] - 0.003)]
+    forward, _ = characterize.summer_correction(table, dac, pairs)
+    backward, _ = characterize.summer_correction(table, dac, pairs[::-1])
+    assert forward == pytest.approx(backward)
+    assert forward[112] - table[112] == pytest.approx(0.0015)
+
+
+def test_summer_correction_refuses_no_probe_or_repeated_codes():
+    dac = 1.2e-3 * np.arange(256)
+    with pytest.raises(characterize.CharacterizationError, match="within its reach"):
+        characterize.summer_correction(dac, dac, [])
+    with pytest.raises(characterize.CharacterizationError, match="distinct"):
+        characterize.summer_correction(dac, dac, [(96, 0.1), (96, 0.11)])
+
+
+TRIP_ITEMS = [("thr", 0), ("thr", 255), ("sum", 96), ("sum", 192), ("trim", -64), ("trim", 63)]
+
+
+def trip_log(hit192="0", trip0="0.0001"):
+    return (f"trip0 = {trip0}\ntrip1 = 0.3\ntrip2 = 0.118\ntrip3 = 0.1911\n"
+            f"trip4 = 0.09\ntrip5 = -0.09\nhit2 = 1\nhit3 = {hit192}\n")
+
+
+def test_measure_trip_keeps_only_summer_probes_within_reach():
+    thr, trim, summed = characterize.measure_trip(trip_log(), TRIP_ITEMS)
+    assert thr == [(0, 0.0001), (255, 0.3)]
+    assert trim == [(-64, 0.09), (63, -0.09)]
+    assert summed == [(96, 0.118)]
+    _, _, summed = characterize.measure_trip(trip_log(hit192="1"), TRIP_ITEMS)
+    assert summed == [(96, 0.118), (192, 0.1911)]
+
+
+@pytest.mark.parametrize("log, message", [(trip_log(hit192="2"), "not 0 or 1"),
+                                          (trip_log(trip0="-0.0299"), "search limit"),
+                                          (trip_log().replace("hit2 = 1\n", ""), "hit2")])
+def test_measure_trip_refuses_bad_flags_limits_and_missing_lines(log, message):
+    with pytest.raises(characterize.CharacterizationError, match=message):
+        characterize.measure_trip(log, TRIP_ITEMS)
