@@ -38,8 +38,8 @@ KICKS_TABLE   = 32            # kickback samples, UI/16 apart
 KICK_LEAD     = 0.125         # the table starts UI/8 before the sampling instant
 SOURCE_SWEEP  = 1.4           # floating source, so the pads see half
 GAIN_SWEEP    = 0.4           # gain-stage input, V differential
-THR_CODES     = (0, 48, 96, 128, 160, 208, 255)
-SUM_CODES     = (96, 128, 160, 192)  # threshold codes also probed through a summer
+THR_CODES     = (0, 48, 208, 255)
+SUM_CODES     = (96, 128, 152)  # threshold codes probed through a summer, below the one level
 SUM_RANGE     = (0.0, 0.4)    # V at that summer's input
 THR_COUNT     = 256           # codes 0 to 255
 THR_BITS      = 8
@@ -999,13 +999,14 @@ def thr_table(dac, thr):
     return table
 
 
-def summer_correction(table, dac, summed):
+def summer_correction(table, dac, summed, anchors=()):
     """The trip table moved onto the trip points probed through a summer.
 
     summed holds (code, trip point) pairs taken with a summer driving both
-    slicers. Their differences from the table are interpolated over the DAC
-    output and held beyond the outermost pair, and added to the table.
-    Returns the corrected table and the differences in the order given.
+    slicers. Their differences from the table, and no difference at the
+    anchor codes, are interpolated over the DAC output and held beyond the
+    outermost code, and added to the table. Returns the corrected table and
+    the differences in the order of summed.
     """
     if not summed:
         raise CharacterizationError("no threshold code probed through a summer tripped within its reach")
@@ -1015,8 +1016,11 @@ def summer_correction(table, dac, summed):
     if np.any((codes < 0) | (codes >= THR_COUNT)) or np.unique(codes).size != codes.size:
         raise CharacterizationError(f"summer probes {sorted(codes.tolist())} are not distinct codes")
     differences = trips - table[codes]
-    order = np.argsort(dac[codes])
-    correction = np.interp(dac, dac[codes][order], differences[order])
+    anchors = np.array([code for code in anchors if code not in codes], dtype=int)
+    points = np.concatenate([codes, anchors])
+    shifts = np.concatenate([differences, np.zeros(anchors.size)])
+    order = np.argsort(dac[points])
+    correction = np.interp(dac, dac[points][order], shifts[order])
     return table + correction, differences
 
 
@@ -1210,9 +1214,11 @@ def characterize(folder, env=None):
     # The slicers' inputs driven through 414 ohm miss the summer's own output
     # impedance and limiting, which moved the trip point near the one level
     # by up to 8 mV against a probe through the lane's DFE, so the table is
-    # moved onto the codes probed through a summer.
+    # moved onto the codes probed through a summer, with no move at the
+    # 414 ohm codes below them, where the summer is linear.
     thr, trim, summed = measure_trip(logs["trip"], items)
-    trip_all, differences = summer_correction(thr_table(dac, thr), dac, summed)
+    below = [code for code in THR_CODES if code < min(SUM_CODES)]
+    trip_all, differences = summer_correction(thr_table(dac, thr), dac, summed, below)
     for (code, _), difference in zip(summed, differences):
         figures[f"thr_summer_shift_{code}_mv"] = 1e3 * float(difference)
     params["thr_trip_v"] = " ".join(f"{value:.6e}" for value in trip_all)

@@ -265,7 +265,8 @@ def test_thr_table_of_unequal_halves_in_both_orders():
     dac = 1.25e-3 * np.arange(256)
     def trip(code):
         return dac[code] if code <= 128 else dac[128] + 1.5 * (dac[code] - dac[128])
-    for pairs in (thr_probes(trip), thr_probes(trip)[::-1]):
+    codes = (0, 48, 96, 128, 160, 208, 255)
+    for pairs in (thr_probes(trip, codes), thr_probes(trip, codes)[::-1]):
         table = characterize.thr_table(dac, pairs)
         assert table[96] == pytest.approx(0.120)
         assert table[208] == pytest.approx(0.160 + 1.5 * 0.100)
@@ -307,6 +308,12 @@ def test_summer_correction_interpolates_over_the_dac_and_holds_the_ends():
     assert moved[128] - table[128] == pytest.approx(0.001)
     assert moved[0] - table[0] == pytest.approx(0.004)
     assert moved[255] - table[255] == pytest.approx(-0.002)
+    anchored, _ = characterize.summer_correction(
+        table, dac, [(96, table[96] + 0.004), (160, table[160] - 0.002)], anchors=(0, 48))
+    assert anchored[0] == pytest.approx(table[0])
+    assert anchored[48] == pytest.approx(table[48])
+    assert anchored[72] - table[72] == pytest.approx(0.002)
+    assert anchored[96] - table[96] == pytest.approx(0.004)
 
 
 def test_summer_correction_in_both_orders():
