@@ -46,7 +46,7 @@ CKP, CKN                            in     7 GHz clock, 0 and 180 degrees
 IREF                                in     50 uA reference current
 BOOST[2:0]                          in     CTLE boost code, 7 is the most boost
 TAP[5:0]                            in     DFE tap weight
-THR[5:0]                            in     error slicer threshold
+THR[7:0]                            in     error slicer threshold
 TRIME[6:0], TRIMO[6:0], TRIMX[6:0]  in     slicer offset trims, two's complement
 CAL                                 in     shorts the gain-stage input for the trim
 DCOCEN                              in     offset loop enable
@@ -649,7 +649,7 @@ prdata     out  32     bus read data
 pready     out  1      tied high
 boost      out  3      BOOST[2:0]
 tap        out  6      TAP[5:0]
-thr        out  6      THR[5:0]
+thr        out  8      THR[7:0]
 trime      out  7      TRIME[6:0], two's complement
 trimo      out  7      TRIMO[6:0], two's complement
 trimx      out  7      TRIMX[6:0], two's complement
@@ -676,11 +676,11 @@ Address  Name     Access  Fields (reset value)
                           [2] override (0)
 0x04     STATUS   RO      [2:0] step, [7:4] status, [9:8] slicer of the trim,
                           [10] error-trim limit
-0x08     MODEL    RW      [2:0] boost, [13:8] tap, [21:16] thr (all 0)
-0x0C     OVR      RW      [2:0] boost, [13:8] tap, [21:16] thr, [24] cal,
+0x08     MODEL    RW      [2:0] boost, [13:8] tap, [23:16] thr (all 0)
+0x0C     OVR      RW      [2:0] boost, [13:8] tap, [23:16] thr, [24] cal,
                           [25] dcocen (all 0)
 0x10     OVRTRIM  RW      [6:0] trime, [14:8] trimo, [22:16] trimx (all 0)
-0x14     CODES    RO      [2:0] boost, [13:8] tap, [21:16] thr, [24] cal,
+0x14     CODES    RO      [2:0] boost, [13:8] tap, [23:16] thr, [24] cal,
                           [25] dcocen, as driven
 0x18     TRIMS    RO      [6:0] trime, [14:8] trimo, [22:16] trimx, as driven
 0x1C     LMS      RW      [3:0] THR_SHIFT (2), [11:8] TAP_SHIFT (3),
@@ -730,7 +730,7 @@ Code  Meaning
 1     TRIM time-out, 8192 words for one slicer
 2     TRIM code limit, a data slicer's final trim at -64 or +63
 3     EQUALIZE time-out, 65536 words from EQUALIZE entry
-4     threshold at 0 or 63 after convergence
+4     threshold at 0 or 255 after convergence
 5     tap at 63 after convergence
 6     stopped by CTRL.halt
 ====  ======================================================================
@@ -789,10 +789,14 @@ tap         += e x d(n-1)   w[15] of the previous word for w[0], w[7] for w[8]
 
 A code moves by one once its accumulator reaches +2^shift or -2^shift
 (THR_SHIFT and TAP_SHIFT), and the accumulator is then cleared. Codes
-saturate at 0 and 63. The threshold adapts alone until the direction of its
-steps has reversed REVERSALS times, and then tap and threshold adapt together
-for BOTH words, at the end of which the loop has converged. The codes are then
-judged: a threshold at 0 or 63 gives status 4 and a tap at 63 status 5, in
+saturate at 0 and 63 for the tap and at 0 and 255 for the threshold. The
+threshold adapts alone until the direction of its steps has reversed
+REVERSALS times, and then tap and threshold adapt together for BOTH words,
+at the end of which the loop has converged. Because the sign-sign loop
+dithers the threshold over a few codes, the threshold is then set to the
+rounded mean of its codes over the last 1024 words of that joint phase (a
+BOTH of fewer than 1024 words keeps the last code). The codes are then
+judged: a threshold at 0 or 255 gives status 4 and a tap at 63 status 5, in
 that order. A tap at 0 is a legitimate result and the sequence goes on to
 CHECK. A threshold that never reverses (for instance one pinned at a limit)
 runs into the EQUALIZE time-out.

@@ -52,4 +52,49 @@ on the shared summer output into the trip points. It moved the threshold
 code by four and five codes, from a share of 0 to 1 at ss_cold and to 0.43
 at ff_cold. The margin in the table is read from the undisturbed summer
 waveform, so it does not show the kickback that attempt 3 takes into the
-trip points. The model kept is that of attempt 3, and the row stays open.
+trip points.
+
+4 Attempts with the 8-Bit Threshold DAC
+=======================================
+
+Attempts 4 and 5 ran the same lane bench at all four corners with the 8-bit
+threshold DAC of 1.0 to 1.6 mV steps and the logic that ends EQUALIZE on
+the rounded mean of its threshold codes. The lane bench now also measures
+the error slicer's trip point at the lane's threshold and trim codes, with
+the even summer of the lane's DFE driven at DC and the data slicer firing
+on the same edge (``trip_mv``), and the margin is the median one level at
+the sampling instant less that trip point. ``model_trip_mv`` is the model's
+table at the same code. Attempt 4 took the model's trip points through
+414 ohm from an ideal source (runs build/lead/l8_CORNER of commit a78b323's
+design), attempt 5 moved the table onto trip points probed through a summer
+at codes 96, 128 and 152 (runs build/lead/l10_CORNER, commit 23ac066 with
+the DAC of a78b323).
+
+====  =======  ====  =========  =============  ============  ===========
+No.   Corner   THR   err_ratio  trip_mv (mV)   model (mV)    Margin (mV)
+====  =======  ====  =========  =============  ============  ===========
+4     tt       157   0          181.5          181.6         -2.4
+      ss_hot   161   0          193.5          188.0         -7.4
+      ss_cold  154   0          154.6          148.0         -8.5
+      ff_cold  154   0.29       207.9          215.7         -0.5
+5     tt       151   0          180.4          182.2         -1.2
+      ss_hot   149   0.61       185.7          187.1         +0.3
+      ss_cold  146   0          151.7          147.9         -4.2
+      ff_cold  151   0          214.2          215.1         -6.7
+====  =======  ====  =========  =============  ============  ===========
+
+Each attempt met the row at one corner. The ones at the sampling instant
+fall in two clusters, those after a one within 1 mV of each other and those
+after a zero 3 to 10 mV higher, and the median sits at the top of the lower
+cluster. A share between 0.2 and 0.8 therefore needs the trip point inside
+the gap above the lower cluster. Attempt 5 brought the model's table to
+within 0.9 to 3.8 mV of the lane's trip point, but the threshold that the
+logic's LMS settles on the model still lands 1 to 7 mV from the transistors'
+lower cluster, because the model's ones do not show the clusters: its ones
+after a zero lie within 2 mV of the others. At tt the trip point of attempt
+5 sits 1.8 mV under the upper cluster and still no one fired the error
+slicer, so the lane's effective trip point is also some 2 mV above the DC
+probe's there, which neither the probe nor the model's first-edge trip
+points show. Closing the row needs the summer's tap response in limiting in
+the model and a trip point taken in steady clocking, neither of which is
+built. The model kept is that of attempt 5, and the row stays open.
