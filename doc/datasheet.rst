@@ -171,38 +171,57 @@ drive the other slice's tap pair.
 4.5 Threshold path
 ------------------
 
-The error slicer's threshold comes from thr_dac, a copy of the summer's
-output stage at small current: two 7.46 kohm loads from VDD and binary unit
-sinks of about 0.4 uA mirrored from VBN, with 71 fixed units on THN, 8 on
-THP and 63 switched units that move from THP to THN as the code rises. Its
-common mode follows the summer output common mode, and its span tracks the
-summer's bias current, so the trip point keeps its place against the one
-level over the corners. A second DAC at code 0 with its outputs joined
-holds THZ for the data slicers' threshold pairs at the same level, so the
-tied pair adds no offset. The cell has the ports T0..T5 THP THN VBN VDD VSS,
-one more than the plan's list. Each DAC draws 63 uA at tt.
+The error slicer's threshold comes from thr_dac, two 9-bit R-2R ladders of
+40 and 80 kohm driven rail to rail by 64-fin inverters. The P ladder takes
+the bits with its top leg at VDD and the N ladder the inverted bits with its
+top leg at VSS, so the two ladder outputs are VDD (256 + code)/512 and
+VDD (256 - code)/512. THP - THN is then 0.41 VDD code/256, zero at code 0,
+and rises by the same step at every code. The weights are set by resistor
+ratios alone, and the transistors only switch the legs: the inverters' on
+resistance, about 0.1 kohm, is taken out of each 80 kohm leg, so a
+threshold mismatch of the inverters moves a weight by under 10^-5 of its
+value and cannot reverse a step. The common mode is set by 27.8 kohm from
+each output to a node held near VDD by 0.95 kohm and a 16-fin sink on VBN,
+whose mismatch moves the common mode and never THP - THN. The cell has the
+ports T0..T7 THP THN VBN VDD VSS, holds 33 transistors and draws 141 uA at
+tt. A second DAC at code 0 with its outputs joined holds THZ for the data
+slicers' threshold pairs.
 
-The trip point is measured by the thr bench with the slicer, the DAC and
-the summer common mode together, over all 64 codes. The one level is that
-of the summer at tap 0 driven by the gain stage's largest output, which is
+Because the ladders swing between the rails, only about 60 mV of the common
+mode follows the summer's IR drop, and the rest follows VDD. The nominal
+common mode is 492, 458, 475 and 510 mV at tt, ss_hot, ss_cold and ff_cold,
+against the summer's 493, 441, 491 and 496 mV. The trim's weight follows
+the slicers' common mode (section 9.2).
+
+The thr bench measures 20 mismatch seeds at every corner, with mismatch on
+the DAC's transistors only, because the error slicer's own offset is trimmed
+by TRIMX and judged by the offset bench. For each seed the DAC is solved at
+all 256 codes in one operating point, and the error slicer's trip point is
+probed at codes 0 and 255 to 0.25 mV. The step at the trip point is the
+largest DAC step times the seed's trip span over its DAC span. The one level
+is that of the summer at tap 0 driven by the gain stage's largest output,
 the highest one level any tap code gives. The figures below come from the
-schematic, in the whole sign-off run named in section 6. The trip point at
-code 0 reads 0.0 mV to the bench's 0.25 mV resolution. The midpoint
-resistors of the summer lowered the one level by 10 to 25 %, and the span
-over the one level rose from 1.60 to 2.03 at ss_cold.
+schematic, worst seed at each corner, in the whole sign-off run named in
+section 6.
 
 =======  ============  ===========  ==========  ==========  ============
-Corner   One level     Trip at 63   Trip / one  Trip at 0   Largest step
+Corner   One level     Trip at 255  Trip / one  Trip at 0   Largest step
          (mV)          (mV)         level       (mV)        (mV)
 =======  ============  ===========  ==========  ==========  ============
-tt       185.9         384.1        2.07        0.0         6.62
-ss_hot   194.7         408.3        2.10        0.0         7.00
-ss_cold  155.3         315.8        2.03        0.0         5.69
-ff_cold  217.3         453.4        2.09        0.0         8.44
+tt       185.9         286.8        1.54        -0.13       1.26
+ss_hot   194.7         298.0        1.53        -0.11       1.28
+ss_cold  155.3         240.2        1.55        +0.14       1.04
+ff_cold  217.3         332.4        1.53        -0.15       1.58
 =======  ============  ===========  ==========  ==========  ============
 
-The trip point is monotonic over all 64 codes at every corner. The slicer
-trim is given in section 9.2.
+The DAC output rises at every one of the 255 steps in every seed at every
+corner, and its step over the seeds stays between 1.04 and 1.23 mV. The
+trip point against the code at each corner is plotted below from the
+parameter files of the model package (``make threshold_plot``), which the
+characterization takes from the DAC output at every code and trip points at
+seven codes, three of them probed through a summer (section 5.2).
+
+.. image:: threshold_trip.png
 
 4.6 Clocking and deserializer
 -----------------------------
@@ -271,8 +290,12 @@ Gain stage             AC response with the offset loop closed and both
                        with the loop opened at its sense pins
 Summer                 DC transfer at tap 0, AC response, tap level at
                        every code
-Error slicer           trip point at 7 THR codes (interpolated), with the
-                       even data slicer firing beside it
+Threshold DAC          THP - THN at all 256 THR codes, one cell a code in
+                       one operating point
+Error slicer           trip point at THR codes 0, 48, 208 and 255 driven
+                       through 414 ohm and at 96, 128 and 152 through a
+                       summer at tap 0, with the even data slicer firing
+                       beside it, interpolated over the DAC output
 Slicer trim            trip shift at 6 of the 128 trim codes from -64 to
                        +63 (interpolated)
 Clock path             CKP to CK0, StrongARM aperture by a vernier of input
@@ -283,6 +306,13 @@ Channel                pulse at the pads into the real termination and CTLE
 Whole chain            swing between the limits: 8 bits at -1 and 40 bits
                        of PRBS7 through the channel to both summers
 =====================  ====================================================
+
+The error slicer's trip points driven through 414 ohm from an ideal source
+missed the summer's output impedance and limiting, by up to 8 mV near the
+one level against a probe through the lane's DFE. The table is therefore
+moved onto the three codes probed through a summer, with no move at codes 0
+and 48, where the summer is linear, and the move at 152 held above it. The
+move at each of those codes is printed as ``thr_summer_shift_CODE_mv``.
 
 The small-signal fits follow the circuit within 0.05 dB and a few ps of
 group delay, but a limiting stage must slew out of its limit, later after a
@@ -314,7 +344,62 @@ chain, so the noise is compressed with the signal where the chain limits.
 The margin is the width of the phase span where the eye stays open, less
 2 x 7.03 x 300 fs of random jitter.
 
-5.4 Gain Plan
+5.4 Model Package
+-----------------
+
+The model goes to a board team as the folder that ``make model_package``
+assembles in build/model_package/rx14. Its files are listed below, and the
+README says how it is loaded.
+
+==========================================  =================================
+File                                        Content
+==========================================  =================================
+rx14.ibs                                    component RX14, model selector
+                                            rx14_sel, models rx14_rx and
+                                            rx14_rx_hot, IBIS 8.0
+rx14.ami, rx14_hot.ami                      AMI parameters of each model
+librx14_ami.so                              model library, Linux x86-64
+rx14_tt.par, rx14_ss_hot.par,               parameter file of each corner
+rx14_ss_cold.par, rx14_ff_cold.par
+check/                                      check-ami inputs and golden
+                                            outputs
+==========================================  =================================
+
+The parameter files are written by ``make model_params`` from the model
+bench at each corner of one run and say so in their first lines, and the
+check vectors by ``make model_golden`` from the library and those files.
+The files in model/ come from ``signoff sim signoff/lane.toml model`` runs
+at the four corners of the design of commit a78b323, the same design the
+sign-off run of section 6 characterizes. The library reads its parameter
+file from its own folder, found from the loaded library, not from the
+simulator's working folder. The simulator's corner setting selects the file
+through ``param_file``, of Format Corner, as given below.
+
+===========  ====================  =======================  =======================
+[Model]      Typical               Slow                     Fast
+===========  ====================  =======================  =======================
+rx14_rx      tt, 0.700 V, 25 C     ss_cold, 0.665 V, -40 C  ff_cold, 0.735 V, -40 C
+rx14_rx_hot  tt, 0.700 V, 25 C     ss_hot, 0.665 V, 105 C   ff_cold, 0.735 V, -40 C
+===========  ====================  =======================  =======================
+
+The user sets boost (0 to 7, default 4), tap (0 to 63, default 0), thr (0
+to 255, default 128), the three trims (-64 to 63), phase_ps and compression.
+AMI_Init names the corner and the full path of the file it read in its
+message, and returns 0 with that path when the file is missing or
+unreadable. AMI_parameters_out returns loaded_file, loaded_corner and
+loaded_checksum, a hash of the file. ``check-ami rx14.ibs -m MODEL`` runs
+each model's three [AMI Test Configuration] blocks (Time_domain, a 16 UI
+channel impulse at UI/32 and 48 bits of PRBS7) and compares the impulse, the
+GetWave output and the output parameters with the golden files, and every
+block must report PASS. The test ``tests/test_model_package.py`` copies the
+package to a scratch folder and runs check-ami on both models from another
+working folder, with a decoy parameter file in that folder, and fails on a
+failed or missing configuration, on "No [AMI Test Configuration] blocks
+found", and on a message or output naming the wrong file. It also checks
+that a missing, unreadable or garbled parameter file fails AMI_Init with its
+path.
+
+5.5 Gain Plan
 -------------
 
 The limiting stays. Through a limiting summer the tap only moves the levels

@@ -382,6 +382,56 @@ x1 is 75.1 mV and the largest step at x3 1.98 mV, and both rows are met at
 every corner and crossing, with little margin at the two crossings. A trim
 whose weight followed the slicer's operating point less would give more.
 
+6.11 Threshold DAC in weak inversion
+------------------------------------
+
+The first threshold DAC ran 1-fin unit sinks at about 0.4 uA, in weak
+inversion, where one fin's 20 mV threshold sigma is about a 60 % current
+sigma, so its full scale and its major carry followed each mismatch seed,
+and its 5.7 to 8.4 mV steps were coarser than the band of ones. The 8-bit
+thr_dac is a pair of 9-bit R-2R ladders driven rail to rail by 64-fin
+inverters, so only the kit's resistors set the weights. The inverters add
+about 0.1 kohm to each 80 kohm leg, which the leg resistors of 79.9 kohm
+take out. Over 20 seeds the DAC steps stay between 1.04 and 1.23 mV at every
+corner, and code 0 stays within 0.15 mV of zero.
+
+6.12 Current-steering prototype
+-------------------------------
+
+A current-steering DAC with thermometer MSBs and source-degenerated unit
+sinks was tried first. Its 64-unit sources needed about 0.27 % matching to
+keep the carries under 2 mV, 1700 to 7000 fins a source at 0.14 V of
+degeneration, and the operating point with those sinks did not converge at
+ss_cold and ff_cold. It was dropped for the resistor ladders.
+
+6.13 Common mode of a rail-to-rail ladder
+-----------------------------------------
+
+Because the ladders swing between the rails, their outputs average VDD/2,
+and only the network from VBN, a 16-fin sink and 0.95 kohm to VDD through
+27.8 kohm to each output, carries the summer's IR drop, about 60 mV of it.
+The DAC's common mode therefore matches the summer output at tt, lies 16 mV
+above it at ss_hot, 17 mV below at ss_cold and 14 mV above at ff_cold. With
+1.07 kohm the trim's reach at ss_cold fell to 74.5 mV, so 0.95 kohm
+centres tt. The sink's 6 % current sigma spreads the common mode by about
+10 mV over the seeds, and the trip gain with it by 0.6 % a mV.
+
+6.14 Trim step followed the old DAC's common mode
+-------------------------------------------------
+
+The slicer bench sets the slicer's input common mode to THZ, which the old
+DAC held 25 mV under the summer output at ff_cold and 28 mV over it at
+ss_cold, and the trim's weight rises with the common mode. The trim's
+margins at those corners (1.83 mV step at ff_cold, 88.4 mV reach at
+ss_cold) were therefore read at common modes the lane does not have. With
+the new DAC, 14 mV over the summer at ff_cold, the largest step reads
+2.08 mV at ff_cold against the 2.0 mV of row ``trim_step``, and with THZ
+held at the summer's common mode by an ideal source 2.05 mV (slicer bench
+runs at the design of commit a78b323). The reach at ss_cold is 76.3 mV
+against 75. The trim's weight moves by more than the step row and the reach
+row together allow between the slicers' common modes at ff_cold and
+ss_cold, so a trim less tied to the common mode is needed.
+
 7 Lane
 ======
 
@@ -662,6 +712,44 @@ were printed as not measured. The same deck completed with Gear and with a
 10 pA absolute tolerance. The characterization now repeats a run that still
 stops with a 10 pA absolute tolerance, the lane bench's last setting, and
 the lane run at that corner then completed with no error.
+
+10.15 Operating points stepped through the codes
+------------------------------------------------
+
+The characterization first measured the tap levels and the DAC outputs with
+one cell stepped through its codes by alter, an operating point at each,
+which took a third of the time at tt. At ss_cold and ff_cold one code or
+another failed to converge (gmin and source stepping both failed at -40 C),
+and the model bench stopped. One cell a code solved in one operating point,
+as before, converges at every corner, at 17 s for the 256 DAC copies.
+
+10.16 Trip points through 414 ohm
+---------------------------------
+
+The error slicer's trip points were taken with both slicers driven through
+414 ohm from an ideal source. Probed in the lane's DFE at the lane's codes,
+the trip point at tt agreed within 0.1 mV, but it lay 5.5 and 6.6 mV above
+the model's table at ss_hot and ss_cold and 7.8 mV below it at ff_cold
+(lane runs of the design of commit a78b323). Near the one level the summer
+limits, and its output impedance and capacitance, not 414 ohm, carry the
+slicers' kickback. Codes 96, 128 and 152 are now probed through a summer at
+tap 0, and the table is moved onto them, which left the model within 0.9 to
+3.8 mV of the lane's probe.
+
+10.17 Threshold DAC sweep in the thr bench
+------------------------------------------
+
+A DC sweep of a code source through B-source bit drivers stopped at the cold
+corners with KLU and returned wrong levels at some codes without it, because
+the bit buffers switch inside the continuation. A transient staircase
+stopped on a collapsed time step at the buffer outputs, and one operating
+point a code costs about 35 ms, 9 s a seed. The bench solves all 256 codes as
+256 copies of the cell in one operating point a seed, with the seed's
+threshold offsets as parameters changed by one alterparam pass. That costs
+150 to 460 CPU seconds a corner, most of it in gmin stepping, which needs
+about 39 iterations at tt and 250 at ff_cold. A deck title holding the word
+"error" was refused by the characterization's log check, as the lane's trip
+probe deck was.
 
 11 Logic and Mismatch
 =====================

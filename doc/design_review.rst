@@ -334,18 +334,32 @@ The findings are listed below.
        mismatch its full scale spreads by more than 2 to 1 and its major
        carry is non-monotonic, while the thr bench runs without mismatch.
      - high
-     - An 8-bit DAC, monotonic by construction, with its bias devices in
-       strong inversion (plan sections 3 and 6).
-     - Not built yet: pending key ``thr_dac_8bit``.
+     - An 8-bit DAC of two mirrored R-2R ladders of the kit's resistors,
+       driven rail to rail by inverters, so resistor ratios alone set the
+       weights and the transistors only switch the legs. Its one bias
+       device, a 16-fin sink on VBN in strong inversion, sets the common
+       mode and never THP - THN. This replaces the plan's thermometer MSBs:
+       a current-steering prototype needed 1700 to 7000-fin sources for the
+       matching and did not converge at the cold corners (design notes).
+     - ``thr`` bench over 20 seeds at every corner, mismatch on every DAC
+       transistor, a DC solve of all 256 codes and trip points at codes 0
+       and 255: rows ``thr_span`` (trip at 255 over the one level, at least
+       1.3), ``thr_zero``, ``thr_monotonic`` and ``thr_step`` (at most
+       2 mV), and ``seeds`` printed.
    * - M4
      - The one-level margin was read from the summer waveform with no
        slicer firing, and at 6 to 9 mV a threshold step the error ratio is
        0 or 1 by construction.
      - medium
-     - Trip points measured with the data slicer firing, and 2 mV threshold
-       steps.
-     - Not built yet: pending key ``thr_dac_8bit``; row ``err_ratio`` is
-       pending.
+     - Trip points measured with the data slicer firing, 1.0 to 1.6 mV
+       threshold steps, the threshold set to the mean of its dither at the
+       end of EQUALIZE, and the model's trip table moved onto trip points
+       probed through a summer.
+     - The lane bench prints ``trip_mv``, the error slicer's trip point at
+       the lane's codes probed in the lane's DFE with the data slicer firing,
+       and ``one_level_margin_mv`` against it. Row ``err_ratio`` at every
+       corner stays pending, met at one corner in each of attempts 4 and 5
+       (doc/attempts/err_ratio.rst).
    * - M5
      - The offset bench tied BOOST to 0 while the lane runs at boost 4 or 5,
        and trip points up to 4 mV outside their probes were accepted.
@@ -360,10 +374,13 @@ The findings are listed below.
        in AMI_Init on a parameter file looked up in its own working folder,
        and ran on showing the channel's eye.
      - high
-     - One parameter file a corner ships beside the library, selected by a
-       Format Corner parameter, with [AMI Test Configuration] blocks (plan
-       section 8).
-     - Not built yet: pending key ``model_package``.
+     - One parameter file a corner ships beside the library, which finds it
+       in its own folder, selected by a Format Corner parameter, with
+       [AMI Test Configuration] blocks (plan section 8).
+     - ``tests/test_model_package.py`` in CI: check-ami on a copy of the
+       package from another working folder, both models, three corner
+       settings each, failing on a failed or missing configuration, on no
+       configuration, and on a message or output naming the wrong file.
 
 5 Review of the Changed Plan for Offset, Threshold and Model Package
 ====================================================================
@@ -389,8 +406,12 @@ changed the plan.
      - The summer's common mode stays fixed (Q2), and the DAC is redesigned
        with the threshold path.
      - Midpoint resistors built; the summer's common mode moves 4 to 11 mV
-       over the tap codes (design notes). The threshold redesign is not
-       built yet: pending key ``thr_dac_8bit``.
+       over the tap codes (design notes). Row ``thr_span`` at every corner
+       over 20 seeds (trip at code 255 1.53 to 1.55 times the one level at
+       tap 0), and the logic-bench case ``threshold_reach`` at ss_cold
+       parameters with 20 mV added to the error slicer after its trim,
+       which ends EQUALIZE on its own condition with the threshold inside
+       its range.
    * - Q2
      - A capacitive trim's weight follows the slicers' common mode, which
        falls 66 to 90 mV from tap 0 to tap 63 with the unused current off
@@ -409,16 +430,19 @@ changed the plan.
        setting, so a slow run would pair the 0.665 V analog model with the
        tt parameter file.
      - medium
-     - The corner parameter goes in Format Corner and AMI_Init names the
-       file it loaded.
-     - Not built yet: pending key ``model_package``.
+     - The corner parameter goes in Format Corner, a second [Model] has
+       ss_hot as its slow corner, and AMI_Init names the file it loaded.
+     - check-ami at the typical, slow and fast settings of both models in
+       ``tests/test_model_package.py``, whose output parameters name the
+       file read, and a test that each setting's value reaches that file.
    * - Q4
      - 20 seeds of a 256-code threshold sweep and a 128-code trim sweep
        would add about 90 CPU minutes to CI.
      - medium
      - The slicer bench measures the ends and every carry of bits 3 to 6 in
-       CI, 34 codes, and ``make wire2x`` sweeps all 128. No code sweep is
-       multiplied by seeds.
+       CI, 34 codes, and ``make wire2x`` sweeps all 128. The thr bench
+       solves each seed's 256 codes in one operating point and probes trip
+       points at codes 0 and 255 only.
      - ``slicer`` bench (``trim_codes``), ``make wire2x``, and the CPU time
        that .ci/run prints.
    * - Q5

@@ -83,12 +83,19 @@ predicts, it overstates the eye by 3.7 to 19 times. The logic brought itself
 up on the model at every corner, trimmed the slicers to within one code of
 the model's 50 % vote, settled the tap and threshold within two codes of the
 model's own LMS equilibrium and counted no error in 100144 bits; with
-+60 mV on the error slicer it still reached CHECK. Row err_ratio is open at
-tt, ss_hot and ff_cold, where the 5.7 to 8.4 mV threshold step puts every
-one on one side; the 8-bit threshold DAC that closes it and the model package for a
-board team's IBIS-AMI tool are not built yet (signoff/pending). Every
-margin at every corner with doubled wire loads is in `doc/wire2x.rst`, and
-the datasheet gives every figure by corner.
++60 mV on the error slicer it still reached CHECK, and with 20 mV added to
+it after the trim at ss_cold the threshold took up the offset inside its
+range. The 8-bit threshold DAC, two R-2R ladders of the kit's resistors,
+steps by 1.0 to 1.6 mV at the trip point over 20 mismatch seeds and reaches
+1.53 to 1.55 times the largest one level. Row err_ratio stays open: the
+ones at the sampling instant sit in two clusters, and the threshold that
+the logic finds on the model lands 1 to 7 mV from the transistors' lower
+cluster (doc/attempts/err_ratio.rst). The model package loads in
+pyibis-ami's checker from any folder at every corner setting (section
+"Model for a board team"). Every margin at every corner with doubled wire
+loads is in `doc/wire2x.rst`, from commit f483e20, before the 8-bit
+threshold DAC (`make wire2x` and `make crossed` were not run again on it),
+and the datasheet gives every figure by corner.
 
 ## Tools
 
