@@ -436,7 +436,9 @@ linear template, with every compression curve at its slope, gives 2861 and
 
 The figures below come from the schematic and from the model, in the whole
 sign-off run (``signoff run signoff/lane.toml`` within the test command) of
-commit f483e20 on a clean clone, unless a table names another run. Each lane
+commit d2fa2bb on a clean clone, unless a table names another run (tables
+in sections 6.2 to 6.4 not yet written again keep the run of f483e20 they
+name, on the design before the 8-bit threshold DAC). Each lane
 run carries 199 bits of PRBS7 through the channel and the lane in ngspice
 and compares 127 bits after 16 settling bits. The logic is first brought up on the model of the same corner
 (section 8), and the transistor lane runs the CTLE code, tap, threshold and
@@ -456,10 +458,10 @@ distance from the eye centre to that instant.
 =======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
 Corner   Errors  Code  Tap  THR  Trims e / o / x  Eye (mV)  Eye (UI)  Sample (mV)  Centre (UI)  Energy (pJ/bit)
 =======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
-tt       0       5     2    30   0 / 0 / -1       349.3     0.801     349.4        0.004        0.343
-ss_hot   0       4     3    30   0 / 0 / -1       363.9     0.726     364.0        0.032        0.305
-ss_cold  0       5     2    30   0 / -1 / -1      288.1     0.758     288.1        0.002        0.312
-ff_cold  0       4     1    31   0 / 0 / -1       411.7     0.777     410.7        0.012        0.369
+tt       0       5     1    151  0 / 0 / -1       352.7     0.800     352.8        0.004        0.350
+ss_hot   0       4     2    149  0 / 0 / 0        368.1     0.725     368.1        0.032        0.313
+ss_cold  0       5     1    146  0 / -1 / 0       291.0     0.757     291.0        0.002        0.319
+ff_cold  0       4     2    151  0 / 0 / -1       408.1     0.779     407.1        0.011        0.376
 =======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
 
 The two variants of the sign-off are listed below. On the distorted clock
@@ -488,12 +490,17 @@ bit in this run, and 119 to 161 CPU seconds more for the model stage and the
 logic's bring-up on the model.
 
 The share of error samples at 1 on data ones, at the logic's threshold code,
-is 0.14 (tt), 0.11 (ss_hot), 0.71 (ss_cold) and 0.00 (ff_cold), from 28 ones
-a run, and the error slicer's trip point lies 3.7 to 6.4 mV under the one
-level. Row ``err_ratio`` (0.2 to 0.8) is met at ss_cold only and is open. The limiting summer holds every one within a few millivolts at the
-sampling instant, while a threshold step is 5.6 to 8.4 mV, so at a fixed
-code the share is 0 or 1 unless a trip point falls inside that band
-(error-ratio attempts document).
+is 0.00 (tt), 0.61 (ss_hot), 0.00 (ss_cold) and 0.00 (ff_cold), from 28 ones
+a run, and 0.68 on the distorted clock at ss_hot. The error slicer's trip
+point at the lane's codes, probed in the lane's DFE at DC with the data
+slicer firing on the same edge (``trip_mv``), is 180.4, 185.7, 151.7 and
+214.2 mV, and the median one at the sampling instant lies 1.2 mV under it,
+0.3 mV over it, 4.2 mV under it and 6.7 mV under it. Row ``err_ratio``
+(0.2 to 0.8) is met at ss_hot only and is open. The ones fall in two
+clusters, those after a one within 1 mV of each other and those after a
+zero 3 to 10 mV higher, so the share is 0.2 to 0.8 only for a trip point in
+the gap above the lower cluster, and the model's threshold lands 1 to 7 mV
+from it (error-ratio attempts document).
 
 6.2 Blocks
 ----------
@@ -921,36 +928,49 @@ slicer's offset beyond its range, and the threshold's equilibrium is then
 moved by the offset that the trim leaves. The bring-up cases are listed
 below.
 
-============  ========  ==================  ==================================
-Case          Corners   Offsets e / o / x   STATUS[10] and error trim
-============  ========  ==================  ==================================
-bringup       all four  +15, -12, +9 mV     clear, at the vote crossing
-error_offset  all four  +15, -12, +60 mV    as the model's trim table gives
-error_limit   tt        +15, -12, +150 mV   set, trim at +63
-============  ========  ==================  ==================================
+===============  ========  ====================  ===========================
+Case             Corners   Offsets e / o / x     STATUS[10] and error trim
+===============  ========  ====================  ===========================
+bringup          all four  +15, -12, +9 mV       clear, at the vote crossing
+error_offset     all four  +15, -12, +60 mV      as the model's trim table
+                                                 gives
+error_limit      tt        +15, -12, +150 mV     set, trim at +63
+threshold_reach  ss_cold   +15, -12, +9 mV, and  clear, at the vote crossing
+                           +20 mV on the error
+                           slicer at EQUALIZE
+                           entry
+threshold_far    all four  +15, -12, +9 mV,      clear, at the vote crossing
+                           threshold from 0
+===============  ========  ====================  ===========================
 
 The bring-up at each corner's parameters is listed below, from the logic
-bench (model) in the sign-off run, on the logic cases that ``make
-logic_cases`` wrote from the model bench of commit 804b1a8, with the model's
-own LMS equilibrium in parentheses and the model's 50 % vote crossing of
-each trim.
+bench (model, ``signoff sim signoff/lane.toml logic`` on the design of
+commit d2fa2bb) on the logic cases that tools/logic_cases.py wrote from the
+model bench of the sign-off run of d2fa2bb, with the model's own LMS
+equilibrium in parentheses and the model's 50 % vote crossing of each trim.
 
-=======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
-Corner   Boost  Tap    THR      Trims e / o / x  Crossing              TRIM   EQUALIZE  Bits    Errors
-=======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
-tt       5      2 (1)  29 (30)  10 / -9 / 6      10.2 / -8.4 / 5.7     25094  9563      100144  0
-ss_hot   4      2 (3)  30 (29)  12 / -11 / 6     12.2 / -10.0 / 6.9    25094  9580      100144  0
-ss_cold  5      2 (1)  30 (30)  11 / -9 / 6      11.3 / -8.7 / 6.4     25094  9602      100144  0
-ff_cold  4      1 (2)  30 (31)  10 / -9 / 6      10.0 / -8.3 / 5.7     25094  9563      100144  0
-=======  =====  =====  =======  ===============  ====================  =====  ========  ======  ======
+=======  =====  =====  =========  ===============  ====================  =====  ========  ======  ======
+Corner   Boost  Tap    THR        Trims e / o / x  Crossing              TRIM   EQUALIZE  Bits    Errors
+=======  =====  =====  =========  ===============  ====================  =====  ========  ======  ======
+tt       5      2 (2)  150 (150)  10 / -9 / 6      10.2 / -8.2 / 6.3     25094  9593      100144  0
+ss_hot   4      2 (2)  149 (149)  11 / -10 / 7     11.6 / -9.4 / 7.1     25094  9574      100144  0
+ss_cold  5      2 (2)  146 (146)  13 / -11 / 8     13.2 / -10.5 / 8.1    25094  9593      100144  0
+ff_cold  4      2 (2)  150 (150)  9 / -8 / 6       9.1 / -7.4 / 5.6      25094  9579      100144  0
+=======  =====  =====  =========  ===============  ====================  =====  ========  ======  ======
 
 The error slicer at +60 mV reached CHECK with status 0 at every corner, its
-trim inside the range at 40, 48, 44 and 39 (tt, ss_hot, ss_cold, ff_cold)
-against crossings of 40.1, 48.2, 44.4 and 39.6, with STATUS[10] clear. With
+trim inside the range at 40, 46, 52 and 36 (tt, ss_hot, ss_cold, ff_cold)
+against crossings of 40.7, 46.0, 52.4 and 36.2, with STATUS[10] clear. With
 +150 mV on the error slicer at tt the trim ended at +63, STATUS[10] was set,
-55.7 mV was left, and the threshold settled at 39 against 38.5 expected,
-with no error in 100144 bits. The bench ran 14 cases with 0 failed checks in
-103 CPU seconds, and the reset test found 0 unknown output bits.
+56.0 mV was left, and the threshold settled at 195 against 195.5 expected,
+with no error in 100144 bits. With 20 mV added to the error slicer after
+its trim at the ss_cold parameters (threshold_reach), EQUALIZE ended on its
+own condition after 9659 words with status 0, and the threshold settled at
+166 against 165.7 expected, 20 codes above the bring-up and far inside its
+range. A threshold started at code 0 (threshold_far) reached its
+equilibrium at every corner within 10216 to 10237 words of EQUALIZE. The
+bench ran 19 cases with 0 failed checks in 164 CPU seconds, and the reset
+test found 0 unknown output bits.
 
 The other cases run at the tt parameters. With +200 mV on the odd slicer,
 well beyond the trim range of every corner, TRIM stops with status 2 and the
@@ -1293,12 +1313,18 @@ Every row not yet met and every part not yet built is listed in
 ``signoff/pending``, which CI prints. The open points of this datasheet are
 listed below.
 
-- Row ``err_ratio`` is missed at tt and ss_hot, where a fixed threshold code
-  puts every one on one side (section 6.1). The 8-bit threshold DAC of 2 mV
-  steps in the plan is not built yet (``thr_dac_8bit`` in the pending list).
-- The model ships as a build with no parameter file beside it, and no
-  [AMI Test Configuration] block confirms it in a board team's tool
-  (``model_package`` in the pending list).
+- Row ``err_ratio`` is missed at tt, ss_cold and ff_cold (section 6.1).
+  The ones at the sampling instant sit in two clusters, and the threshold
+  that the logic finds on the model lands 1 to 7 mV from the transistors'
+  lower cluster, against the gap above it that the row needs. Five attempts
+  are recorded in the error-ratio attempts document.
+- Row ``trim_step`` is missed at ff_cold, 2.078 mV against 2.0 (section
+  9.2). The trim's weight follows the slicers' common mode, and the 8-bit
+  DAC holds THZ 14 mV over the summer output at ff_cold, where the former
+  DAC held it 25 mV under; at the summer's own common mode the step reads
+  2.05 mV (design notes). No attempt on the trim is recorded yet.
+- The thr bench solves each seed's 256 codes with gmin stepping, 118 to 493
+  CPU seconds a corner.
 - The summer's output common mode moves by up to 10.6 mV over the tap codes
   at ss_hot, and the offset bench takes its trip points at the common mode
   under CAL (section 9.3).
@@ -1312,7 +1338,7 @@ listed below.
   largest step at ff, 105 C, 0.665 V with low resistance each keep under
   1 % to their rows (section 6.4).
 - With the offset loop disabled the stage loses 1.6 dB (design notes).
-- The sign-off run of commit f483e20 in .ci/run took 25.7 minutes and
-  171.1 CPU minutes, 8.9 CPU minutes under the 180 of the budget. The two
-  flow runs on eight threads cost about 41 CPU minutes, 12 more than on one
-  thread, for 15 minutes less of wall time.
+- The sign-off run of commit d2fa2bb in .ci/run took 29.5 minutes and
+  196.0 CPU minutes, 16 CPU minutes over the 180 of the budget (lane-cost
+  attempts document, section 10). ``make wire2x`` and ``make crossed`` were
+  not run on the 8-bit threshold DAC.

@@ -751,6 +751,15 @@ about 39 iterations at tt and 250 at ff_cold. A deck title holding the word
 "error" was refused by the characterization's log check, as the lane's trip
 probe deck was.
 
+10.18 Node sets for the threshold sweep
+---------------------------------------
+
+To cut the thr bench's gmin stepping, the bit buffers' outputs of the 256
+copies were given as node sets from the code, and the direct iteration was
+allowed again. The first seed at tt was still in dynamic gmin stepping
+after four minutes, against about 8 s a seed without the node sets, and the
+change was taken out.
+
 11 Logic and Mismatch
 =====================
 

@@ -311,3 +311,32 @@ minutes after every other bench, and the layout fault most of the faults'.
 On eight threads each flow run takes about 6 minutes instead of 15, and
 about 6 CPU minutes more. The run of f483e20 keeps 8.9 CPU minutes to the
 budget of 180, so the next addition to CI must bring its own saving.
+
+10 Whole Run with the Threshold Path
+====================================
+
+The 8-bit threshold DAC brought the thr bench over 20 seeds with a solve of
+all 256 codes a seed (118 to 493 CPU seconds a corner in the run of d2fa2bb,
+against 37 to 60 for the former 64-code trip search), the lane bench a trip
+probe in the lane's DFE (21 to 65 CPU seconds a run), the logic bench five
+more bring-ups (164 CPU seconds in all), and the characterization three
+trip points probed through a summer and a 256-copy DAC solve (100 to 207
+CPU seconds a characterization). The flow grew from 4278 to 4585 cells with
+the 8-bit threshold and its mean. The two whole runs of .ci/run on a clean
+clone are listed below.
+
+========  ==========  =========  ==========  ============
+Commit    Wall (min)  CPU (min)  Spec (min)  Faults (min)
+========  ==========  =========  ==========  ============
+4f8d78d   30.0        206.3      23.7        5.4
+d2fa2bb   29.5        196.0      22.1        6.3
+========  ==========  =========  ==========  ============
+
+Both runs exceed the budget of 180 CPU minutes, by 26 and 16. Other
+simulations ran on the machine during the faults of the first run, so the
+second is the better figure. In the run of d2fa2bb the thr bench took 16.4
+CPU minutes, the flow 23.2, the offset bench 25 and the lane runs about 9 to
+12 each. A cut of the thr bench's gmin stepping by node sets on the bit
+buffers made it slower (design notes), and no other saving was made. The
+budget stays unmet.
+

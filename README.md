@@ -25,8 +25,9 @@ rows with the worst figure over the corners. Lane and block figures come
 from the schematic, model figures from the model, logic figures from the
 logic bench on the model and flow figures from the routed layout of the
 logic, in the whole sign-off run (`signoff run signoff/lane.toml`, within
-the test command) of commit f483e20 on a clean clone, which ended SIGNOFF
-OPEN with the four planted faults caught (25.7 minutes, 171.1 CPU minutes).
+the test command) of commit d2fa2bb on a clean clone, which ended SIGNOFF
+OPEN with the four planted faults caught (CI time in the closing section of
+`doc/attempts/lane_cost.rst`).
 Each lane run carries 199 bits of PRBS7 through the channel and the lane,
 and compares 127 bits after 16 settling bits, with the CTLE code, tap,
 threshold and trims that the logic found when it was brought up on the
@@ -39,35 +40,36 @@ model of the same corner, and the clock phase from the model.
 | prbs_typical, prbs_every_corner | 0 errors | 0 of 127 | every corner | schematic |
 | prbs_clock_error | 0 errors | 0 of 127 | ss_hot, 48 % duty, 1 ps skew | schematic |
 | prbs_bits | at least 127 | 127 | every corner | schematic |
-| eye_height | at least 60 mV | 288.1 mV | ss_cold | schematic |
-| eye_width | at least 0.35 UI | 0.726 UI | ss_hot | schematic |
-| energy | at most 1.5 pJ/bit | 0.343 pJ/bit | tt | schematic |
+| eye_height | at least 60 mV | 291.0 mV | ss_cold | schematic |
+| eye_width | at least 0.35 UI | 0.725 UI | ss_hot | schematic |
+| energy | at most 1.5 pJ/bit | 0.350 pJ/bit | tt | schematic |
 | ctle_peaking | at least 6 dB | 8.17 dB | ss_hot | schematic |
 | gain_bandwidth | at least 11.2 GHz | 16.28 GHz | ss_hot | schematic |
 | gain_peaking | at most 3 dB | 2.44 dB | ff_cold | schematic |
-| dfe_loop | at most 71.4 ps | 29.8 ps | ss_hot | schematic |
+| dfe_loop | at most 71.4 ps | 29.6 ps | ss_hot | schematic |
 | dcoc_residual | at most 10 mV | 3.60 mV | ff_cold, worst of 20 seeds | schematic |
 | dcoc_corner | at most 1.0 MHz | 0.773 MHz | ff_cold, worst of 20 seeds | schematic |
 | dcoc_seeds, slicer_seeds | at least 20 | 20 | every corner | schematic |
-| slicer_offset | at most 8 mV | 3.33 mV | ff_cold, 20 seeds, three slicers, tap codes 0 to 63 | schematic |
-| model_eye | at least 60 mV | 283.8 mV | ss_cold | model |
-| model_agreement | at most 20 % | 3.0 % | ff_cold | model and schematic |
+| slicer_offset | at most 8 mV | 2.54 mV | ff_cold, 20 seeds, three slicers, tap codes 0 to 63 | schematic |
+| model_eye | at least 60 mV | 286.5 mV | ss_cold | model |
+| model_agreement | at most 20 % | 4.4 % | tt | model and schematic |
 | timing_margin (stretch) | at least 0.2 UI | 0.73 UI | ss_hot | model estimate |
-| logic_bench, logic_cases | 0 failures, at least 3 cases | 0 of 14 cases | tt, on four corners' models | logic bench, model |
+| logic_bench, logic_cases | 0 failures, at least 3 cases | 0 of 19 cases | tt, on four corners' models | logic bench, model |
 | logic_reset | 0 unknown outputs | 0 | after reset | Icarus |
 | flow_violations | 0 | 0 | routed layout, slow and fast | flow |
-| flow_setup, flow_hold | at least 0 ns | 0.032 ns, 0.021 ns | slow and fast corner, 5 % derate | flow |
-| doubled-wire lane rows (stretch) | as above | 0 errors, 288.2 mV, 0.765 UI, model 2.6 % | ss_cold (every corner in doc/wire2x.rst) | schematic |
-| doubled-wire block rows (stretch) | as above | 8.15 dB, 15.16 GHz, 1.74 dB, 37.6 ps | ss_hot, ff_cold | schematic |
-| err_ratio (project) | 0.2 to 0.8 | 0.00 | ff_cold (met at ss_cold only) | schematic, open |
+| flow_setup, flow_hold | at least 0 ns | 0.039 ns, 0.020 ns | slow and fast corner, 5 % derate | flow |
+| doubled-wire lane rows (stretch) | as above | 0 errors, 291.0 mV, 0.763 UI, model 4.7 % | ss_cold (every corner in doc/wire2x.rst, of f483e20) | schematic |
+| doubled-wire block rows (stretch) | as above | 8.15 dB, 15.16 GHz, 1.74 dB, 37.3 ps | ss_hot, ff_cold | schematic |
+| err_ratio (project) | 0.2 to 0.8 | 0.00 | tt, ss_cold, ff_cold (met at ss_hot only) | schematic, open |
 | eye_centre (project) | at most 0.1 UI | 0.036 UI | ss_hot, 48 % duty | schematic |
-| slicer_offset_at_trim (project) | at most 8 mV | 2.89 mV | tt, at tap 0 | schematic |
+| slicer_offset_at_trim (project) | at most 8 mV | 1.84 mV | tt, at tap 0 | schematic |
 | offset_tap_shift, offset_cal_shift (project) | at most 1 mV sigma | 0.32 mV, 0.72 mV | ss_hot, ff_cold | schematic |
 | trim_limit_data (project) | 0 | 0 | every corner | schematic |
-| trim_range, trim_step, trim_monotonic (project) | at least 75 mV, at most 2 mV, 1 | 83.6 mV, 1.83 mV, 1 | ss_hot, ff_cold | schematic |
-| cal_leak (project) | at most 1.0 mVpp | 0.038 mVpp | ff_cold | schematic |
-| model_eye_typical (project) | at least 60 mV | 343.2 mV | tt | model |
-| thr_span, thr_zero, thr_monotonic (project) | 1.3, +/-5 mV, 1 | 2.03, 0.0 mV, 1 | ss_cold | schematic |
+| trim_range, trim_monotonic (project) | at least 75 mV, 1 | 76.3 mV, 1 | ss_cold | schematic |
+| trim_step (project) | at most 2 mV | 2.078 mV | ff_cold (met at the other corners) | schematic, open |
+| cal_leak (project) | at most 1.0 mVpp | 0.039 mVpp | ff_cold | schematic |
+| model_eye_typical (project) | at least 60 mV | 346.6 mV | tt | model |
+| thr_span, thr_zero, thr_monotonic, thr_step (project) | 1.3, +/-5 mV, 1, at most 2 mV | 1.53, -0.15 mV, 1, 1.58 mV | ff_cold, worst of 20 seeds | schematic |
 | dcoc_corner_floor, dcoc_cal_settle (project) | at least 0.2 MHz, at most 4 us | 0.257 MHz, 2.46 us | ss_hot | schematic |
 
 The slicers are trimmed under CAL at tap 0 and hold the trim in operation at
@@ -75,11 +77,14 @@ every tap code: the summer draws its unused tap current from the midpoint of
 two resistors, so its offset moves by 0.14 to 0.32 mV sigma between tap 0
 and tap 63, and the offset loop's second preamplifier stage holds the shift
 between CAL and operation to 0.26 to 0.72 mV sigma. The 7-bit trim reaches
-83.6 to 106.5 mV a side in steps of 1.27 to 1.83 mV, and no data trim ends
-at a limit. The model's eye on the lane's own pad waveform lies within 0.6
-to 3.0 % of the transistor eye at the four corners (1.9 % on the distorted
-clock). With its compression removed, which is what a linear CTLE template
-predicts, it overstates the eye by 3.7 to 19 times. The logic brought itself
+76.3 to 118.8 mV a side in steps of at most 1.30 to 2.08 mV, and no data
+trim ends at a limit; the step at ff_cold misses row trim_step, because the
+trim's weight follows the slicers' common mode, which the new threshold DAC
+holds higher there than the old one did (signoff/pending). The model's eye
+on the lane's own pad waveform lies within 1.1 to 4.4 % of the transistor
+eye at the four corners (4.1 % on the distorted clock). With its
+compression removed, which is what a linear CTLE template predicts, it
+overstates the eye by 3.6 to 19 times. The logic brought itself
 up on the model at every corner, trimmed the slicers to within one code of
 the model's 50 % vote, settled the tap and threshold within two codes of the
 model's own LMS equilibrium and counted no error in 100144 bits; with
