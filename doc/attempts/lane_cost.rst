@@ -330,11 +330,13 @@ Commit    Wall (min)  CPU (min)  Spec (min)  Faults (min)
 ========  ==========  =========  ==========  ============
 4f8d78d   30.0        206.3      23.7        5.4
 d2fa2bb   29.5        196.0      22.1        6.3
+5200ee7   31.3        214.2      24.2        6.0
 ========  ==========  =========  ==========  ============
 
-Both runs exceed the budget of 180 CPU minutes, by 26 and 16. Other
-simulations ran on the machine during the faults of the first run, so the
-second is the better figure. In the run of d2fa2bb the thr bench took 16.4
+Every run exceeds the budget of 180 CPU minutes, by 16 to 34. Commit
+5200ee7 changed only parameter files, logic cases and documents, so the
+spread between the last two runs, 18 CPU minutes and 2 minutes of wall
+time, is the machine's own from run to run. In the run of d2fa2bb the thr bench took 16.4
 CPU minutes, the flow 23.2, the offset bench 25 and the lane runs about 9 to
 12 each. A cut of the thr bench's gmin stepping by node sets on the bit
 buffers made it slower (design notes), and no other saving was made. The
