@@ -300,9 +300,14 @@ def measure(folder, bits, names, vdd, aperture_s, trip_mv):
     _, even_edges, even_bits, _ = slices[0]
     errors_sampled = error_slicer.latch_samples(time, data["er"], even_edges + UI, vdd)
     err_ratio = error_slicer.ratio_on_ones(errors_sampled, even_bits)
-    one_level = error_slicer.one_level_mv(
-        eye.sample(time, data["sume"], even_edges + aperture_s), even_bits)
+    even_levels = eye.sample(time, data["sume"], even_edges + aperture_s)
+    one_level = error_slicer.one_level_mv(even_levels, even_bits)
+    _, odd_edges, odd_bits, _ = slices[1]
+    before = error_slicer.previous_bits(even_edges, odd_edges, odd_bits, UI)
+    after_one, after_zero = error_slicer.one_levels_by_previous(even_levels, even_bits, before)
 
+    split = {name: level for name, level in (("one_after_one_mv", after_one), ("one_after_zero_mv", after_zero))
+             if np.isfinite(level)}
     return {
         "errors": errors,
         "bits": compared,
@@ -319,6 +324,7 @@ def measure(folder, bits, names, vdd, aperture_s, trip_mv):
         "err_samples": int(np.count_nonzero(even_bits == 1)),
         "one_level_mv": one_level,
         "one_level_margin_mv": one_level - trip_mv,
+        **split,
         "energy_pj": energy_pj,
         "input_mean_mv": input_mean_mv,
     }, time, data, slices
@@ -456,7 +462,8 @@ def model_eyes(model, codes, time, data, slices, aperture_s, compression):
 # level at which the error slicer turns from 0 to 1 on the first CK0 edge,
 # and the summer output before that edge is the trip point. The tap code is
 # 0, so the odd decision moves no current and the trip point is the slicer's
-# alone.
+# alone. The probes start from nodesets at the first operating point, as in
+# the characterization's trip search.
 
 TRIP_STEPS    = 11
 TRIP_INPUT    = (0.0, 0.4)       # V at the summer input, bisection bounds
@@ -526,7 +533,7 @@ def lane_trip(folder, env, settings):
     from model import characterize
 
     try:
-        text, seconds = characterize.run_deck(folder, "trip", trip_deck(env, settings))
+        text, seconds = characterize.run_settled(folder, "trip", trip_deck(env, settings))
         values = characterize.echoed(text, ["lane_trip_top_q", "lane_trip_top_mv", "lane_trip_mv",
                                             "lane_trip_width_mv"])
     except characterize.CharacterizationError as error:

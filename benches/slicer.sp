@@ -9,6 +9,7 @@ StrongARM slicer and SR latch design deck
 .param amp    = {vin}
 .param vcmo   = 0.5
 .param load   = 1
+.param replica = 1
 .param sel    = 0
 .param b0 = 0  b1 = 0  b2 = 0  b3 = 0  b4 = 0  b5 = 0  b6 = 0
 
@@ -47,7 +48,8 @@ CCK    CK   0    {3f*wire_scale}
 * ---------------------------------------------------------------------------
 * INP-INN alternates sign every clock period and changes during the
 * precharge phase, 110 ps after the source clock edge. The common mode
-* vcmo is set to THZ, which follows the summer output.
+* vcmo is set to the summer's own output common mode, read from the
+* replica below at the operating point.
 
 VIP    SIP  0    PULSE({vcmo+vos/2-amp/2} {vcmo+vos/2+amp/2} 110p 5p 5p {period-5p} {2*period})
 VIN    SIN  0    PULSE({vcmo-vos/2+amp/2} {vcmo-vos/2-amp/2} 110p 5p 5p {period-5p} {2*period})
@@ -55,6 +57,24 @@ RIP    SIP  INP  {414*res_scale}
 RIN    SIN  INN  {414*res_scale}
 CINP   INP  0    {1f*wire_scale}
 CINN   INN  0    {1f*wire_scale}
+
+* ---------------------------------------------------------------------------
+* Summer common mode
+* ---------------------------------------------------------------------------
+* A summer at tap 0 under the gain stage's largest output. The DAC's common
+* mode misses the summer's by up to 17 mV at the corners, and the slicer's
+* trim weight follows both its input and its threshold common mode, so the
+* inputs take the summer's level and THZ, THP and THN keep the DAC's, as in
+* the lane. The replica is dropped (replica = 0) once its level is read.
+
+.if (replica == 1)
+VCMP   CMIP 0    {vdd-0.2*res_scale+0.1}
+VCMN   CMIN 0    {vdd-0.2*res_scale-0.1}
+VCMH   CMHI 0    {vdd}
+Xcm    CMIP CMIN CMHI 0 CMOP CMON 0 0 0 0 0 0 VBN VDD 0  dfe_sum
+CCMP   CMOP 0    {1f*wire_scale}
+CCMN   CMON 0    {1f*wire_scale}
+.endif
 
 * ---------------------------------------------------------------------------
 * Threshold levels
@@ -137,8 +157,11 @@ if full_sweep > 0.5
 end
 
 op
-let cm = v(thz)
+let cm = (v(cmop) + v(cmon))/2
+let cm_mv = 1000*cm
+echo "input_cm_mv = $&cm_mv"
 alterparam vcmo = $&cm
+alterparam replica = 0
 reset
 
 * ---------------------------------------------------------------------------

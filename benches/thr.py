@@ -19,6 +19,7 @@ from rx14 import mismatch  # noqa: E402
 SEEDS       = tuple(range(1, 21))
 WORKERS     = 2
 CODES       = 256
+GROUP       = 8               # codes a sweep deck
 TOP         = CODES - 1
 BITS        = 8
 RESOLUTION  = 0.25e-3         # trip bracket width at which a search stops
@@ -30,6 +31,8 @@ PROBE_END   = 80e-12          # decision read, about 45 ps after the clock cross
 CELL        = "thr_dac"
 SEEDED      = "thr_dac_seeded"
 PROBED      = (0, TOP)
+BIAS_NODES  = ("iref", "vbn")
+BIAS_DRIFT  = 10e-3           # V, largest VBN away from the summer deck's before a state is refused
 
 
 class BenchError(RuntimeError):
@@ -40,11 +43,11 @@ class BenchError(RuntimeError):
 # Seeded copy of the cell
 # ---------------------------------------------------------------------------
 # Every transistor of the DAC carries delvtrand as a parameter dv_<device>.
-# The sweep deck places the copy once for each code, so one alterparam pass
-# and a reset move all 256 codes to the next seed, where 256 x 33 alter
-# commands would cost several seconds a seed. Only the DAC is seeded: the
-# error slicer's own offset is trimmed by TRIMX and judged by the offset
-# bench, and the summer and bias only set the one level and common mode.
+# A sweep deck places the copy once for each code of its group, so one
+# alterparam pass and a reset move the whole group to the next seed. Only
+# the DAC is seeded: the error slicer's own offset is trimmed by TRIMX and
+# judged by the offset bench, and the summer and bias only set the one
+# level and common mode.
 
 def cell_text(netlist, name=CELL):
     """The .subckt block of one cell, continuation lines joined."""
@@ -109,6 +112,10 @@ def bias_lines():
             "Cvbn   vbn   0     {1f*wire_scale}"]
 
 
+def bias_nodesets(bias):
+    return [f"v({node})={bias[node]:.7f}" for node in BIAS_NODES]
+
+
 def dac_instance(name, code, thp, thn):
     bits = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in range(BITS))
     return f"{name} {bits} {thp} {thn} vbn vdd 0  {SEEDED}"
@@ -121,15 +128,41 @@ def head(title, env, copy, names):
              ""] + copy + ["", ".param " + " ".join(f"dv_{name}=0" for name in names), ""])
 
 
-def sweep_deck(env, copy, names, seeded):
-    """Every code as its own DAC at one operating point, once for each seed."""
-    deck = head("rx14 threshold DAC at every code, mismatch seeds", env, copy, names) + bias_lines()
-    for code in range(CODES):
+def buffer_nodesets(instance, code):
+    """Each bit buffer of one DAC copy at the logic level its code gives."""
+    items = []
+    for bit in range(BITS):
+        high = (code >> bit) & 1
+        items += [f"v({instance}.tb{bit})={'0' if high else '{vdd}'}",
+                  f"v({instance}.td{bit})={'{vdd}' if high else '0'}"]
+    return items
+
+
+def nodeset_lines(items, width=8):
+    return [(".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + width])
+            for start in range(0, len(items), width)]
+
+
+def code_groups():
+    return [range(start, min(start + GROUP, CODES)) for start in range(0, CODES, GROUP)]
+
+
+def sweep_deck(env, copy, names, codes, seeded, bias):
+    """A group of codes, each as its own DAC, at one operating point a seed."""
+    deck = head("rx14 threshold DAC at a group of codes, mismatch seeds", env, copy, names) + bias_lines()
+    items = bias_nodesets(bias)
+    for code in codes:
         deck.append(dac_instance(f"Xc{code}", code, f"p{code}", f"n{code}"))
         deck += [f"Cp{code} p{code} 0 {{1f*wire_scale}}", f"Cn{code} n{code} 0 {{1f*wire_scale}}"]
-    deck += ["", ".options klu rshunt=1e10 noopiter"]
-    # write takes the whole plot at once, where naming the 512 outputs costs
-    # longer than the operating point itself
+        items += buffer_nodesets(f"xc{code}", code)
+    # From a zero start Newton fails: Iref lifts the unbiased diode of
+    # bias_gen to absurd voltages, and the 64-fin buffers overshoot on their
+    # light loads, so gmin stepping took about 200 iterations a seed. With
+    # the buffers at their logic levels and the bias at the summer deck's
+    # solution it takes six. ngspice clears each nodeset row in a loop over
+    # every node, a cost that grows with the square of the deck, hence the
+    # groups of eight codes.
+    deck += [""] + nodeset_lines(items) + [".options klu rshunt=1e10"]
     body = ["set filetype=ascii"]
     for seed, values in seeded:
         body += [f"* seed {seed}"] + alter_params(values) + ["op", f"write sweep{seed}.raw", "destroy all"]
@@ -152,12 +185,14 @@ def summer_deck(env):
              "Csop   sop   0     {1f*wire_scale}",
              "Cson   son   0     {1f*wire_scale}",
              "", ".options klu rshunt=1e10"]
-    body = ["op", "let one = v(sop)-v(son)", "let cm = (v(sop)+v(son))/2",
-            "echo one_level = $&one", "echo summer_cm = $&cm"]
+    body = ["op", "let one = v(sop)-v(son)", "let cm = (v(sop)+v(son))/2", "let supply = v(vdd)",
+            "echo one_level = $&one", "echo summer_cm = $&cm", "echo supply = $&supply"]
+    for node in BIAS_NODES:
+        body += [f"let level = v({node})", f"echo bias_{node} = $&level"]
     return deck + characterize.control(body)
 
 
-def trip_deck(env, copy, names, seeded, summer_cm, dac_levels, dac_cm):
+def trip_deck(env, copy, names, seeded, summer_cm, dac_levels, dac_cm, bias):
     """Error slicer trip point at codes 0 and 255, one clock edge a probe.
 
     The two slicers run side by side, each with its own bracket. A probe
@@ -196,22 +231,32 @@ def trip_deck(env, copy, names, seeded, summer_cm, dac_levels, dac_cm):
         deck += [characterize.instance(env, f"Xsa{index}", "sa_slicer", connections),
                  f"Cqp{index}   qp{index}  0  {{1f*wire_scale}}",
                  f"Cqn{index}   qn{index}  0  {{1f*wire_scale}}"]
-    nodes = []
-    for index in range(len(PROBED)):
-        nodes += [f"v(xsa{index}.xp)={{vdd}}", f"v(xsa{index}.xn)={{vdd}}",
-                  f"v(xsa{index}.ln)={{vdd}}", f"v(xsa{index}.lp)={{vdd}}"]
-    deck += ["", ".nodeset " + " ".join(nodes), ".options klu rshunt=1e10 noopiter"]
+    # Every probe starts from an operating point with the clock low, so the
+    # latch, the clock buffers and the trim buffers at code 0 are nodeset to
+    # that state, and the DACs as in the sweep. Direct Newton then replaces
+    # the gmin stepping that took about 260 iterations a probe at ff_cold.
+    # The bias starts at the summer deck's solution, because from a rough
+    # start VBN settles some 0.2 mV off, enough to turn a probe's decision.
+    items = bias_nodesets(bias)
+    for index, code in enumerate(PROBED):
+        items += buffer_nodesets(f"xthr{index}", code)
+        items += [f"v(cka{index})={{vdd}}", f"v(ck{index})=0", f"v(qp{index})=0", f"v(qn{index})=0"]
+        items += [f"v(xsa{index}.{node})={{vdd}}" for node in ("xp", "xn", "ln", "lp")]
+        for bit in range(7):
+            items += [f"v(xsa{index}.p{bit}b)={{vdd}}", f"v(xsa{index}.p{bit}d)=0"]
+    deck += [""] + nodeset_lines(items) + [".options klu rshunt=1e10"]
     body = []
     for index in range(len(PROBED)):
         body += [f"set gain{index} = {FIRST_GAIN}", f"set slope{index} = 0", f"set cm{index} = 0",
                  f"set have{index} = 0"]
     for seed, values in sorted(seeded, key=lambda item: dac_cm[item[0]]):
         body += [f"* seed {seed}"] + alter_params(values)
-        body += search_lines(seed, summer_cm, [dac_levels[seed][code] for code in PROBED], dac_cm[seed])
+        body += search_lines(seed, summer_cm, [dac_levels[seed][code] for code in PROBED], dac_cm[seed],
+                             bias["vbn"])
     return deck + characterize.control(body)
 
 
-def search_lines(seed, summer_cm, levels, common):
+def search_lines(seed, summer_cm, levels, common, vbn):
     """Control lines of one seed's bracket searches, the probed codes in step."""
     count = len(levels)
     lines = [f"let cmnow = {common:.6e}"]
@@ -237,6 +282,11 @@ def search_lines(seed, summer_cm, levels, common):
               "let last = length(time) - 1",
               f"if time[last] < {0.999 * PROBE_END:.4e}",
               f"echo probe_failed_s{seed} = 1",
+              "quit 1",
+              "end",
+              f"let drift = abs(v(vbn)[0] - {vbn:.7f})",
+              f"if drift > {BIAS_DRIFT:.3e}",
+              f"echo bias_lost_s{seed} = 1",
               "quit 1",
               "end"]
     for index in range(count):
@@ -329,23 +379,54 @@ def read_raw(path):
     return dict(zip(names, values))
 
 
-def read_sweep(path, codes=CODES):
-    """THP-THN and the common mode at each code, from one seed's raw file."""
-    numbers = read_raw(path)
-    diff, common = np.empty(codes), np.empty(codes)
-    for code in range(codes):
+def sweep_levels(numbers, codes, name):
+    """THP-THN and the common mode at each code, from one operating point."""
+    diff, common = np.empty(len(codes)), np.empty(len(codes))
+    for index, code in enumerate(codes):
         try:
             thp, thn = numbers[f"v(p{code})"], numbers[f"v(n{code})"]
         except KeyError:
-            raise BenchError(f"{pathlib.Path(path).name}: code {code} is missing") from None
-        diff[code], common[code] = thp - thn, (thp + thn) / 2
+            raise BenchError(f"{name}: code {code} is missing") from None
+        diff[index], common[index] = thp - thn, (thp + thn) / 2
     if not (np.all(np.isfinite(diff)) and np.all(np.isfinite(common))):
-        raise BenchError(f"{pathlib.Path(path).name}: a level is not finite")
+        raise BenchError(f"{name}: a level is not finite")
     return diff, common
 
 
+def check_buffers(numbers, codes, name, margin=0.1):
+    """Refuse an operating point whose bit buffers sit away from their logic levels."""
+    try:
+        supply = numbers["v(vdd)"]
+    except KeyError:
+        raise BenchError(f"{name}: no supply level") from None
+    if not supply > 0:
+        raise BenchError(f"{name}: supply at {supply} V")
+    for code in codes:
+        for bit in range(BITS):
+            high = (code >> bit) & 1
+            for node, level in ((f"tb{bit}", 0.0 if high else supply), (f"td{bit}", supply if high else 0.0)):
+                value = numbers.get(f"v(xc{code}.{node})")
+                if value is None:
+                    raise BenchError(f"{name}: code {code} has no {node}")
+                if not abs(value - level) <= margin * supply:
+                    raise BenchError(f"{name}: code {code} {node} at {value:.4g} V where {level:.4g} V is due")
+        for node in (f"v(p{code})", f"v(n{code})"):
+            if not -margin * supply <= numbers.get(node, math.nan) <= (1 + margin) * supply:
+                raise BenchError(f"{name}: {node} at {numbers.get(node)} V lies outside the rails")
+
+
+def read_group(path, codes, vbn):
+    """Checked levels of one group of codes at one seed."""
+    numbers = read_raw(path)
+    name = pathlib.Path(path).name
+    if not abs(numbers.get("v(vbn)", math.nan) - vbn) <= BIAS_DRIFT:
+        raise BenchError(f"{name}: VBN at {numbers.get('v(vbn)')} V where the summer deck gave {vbn:.6f} V")
+    check_buffers(numbers, codes, name)
+    return sweep_levels(numbers, codes, name)
+
+
 def keep_sweep(path, diff, common):
-    """The seed's DAC levels as a small table; the raw file holds every node of 256 DACs."""
+    """The seed's DAC levels as a small table; the raw files hold every node of the DACs."""
     rows = ["# code  thp_thn_mv  common_mode_mv"]
     rows += [f"{code:4d}  {1e3 * level:11.5f}  {1e3 * middle:14.5f}" for code, (level, middle) in enumerate(zip(diff, common))]
     pathlib.Path(path).write_text("\n".join(rows) + "\n")
@@ -354,7 +435,7 @@ def keep_sweep(path, diff, common):
 def read_trips(text, seeds, codes=PROBED):
     """Trip points by seed and code, in volts, as echoed by the trip deck."""
     for line in text.splitlines():
-        if line.startswith(("probe_failed", "search_open")):
+        if line.startswith(("probe_failed", "search_open", "bias_lost")):
             raise BenchError(f"trip search stopped: {line.strip()}")
     names = [f"trip_s{seed}_c{code}" for seed in seeds for code in codes]
     values = characterize.echoed(text, names)
@@ -365,11 +446,26 @@ def read_trips(text, seeds, codes=PROBED):
     return trips
 
 
+def check_nodesets(text, name):
+    """A nodeset on a node the netlist lost is dropped by ngspice with a warning only."""
+    for line in text.splitlines():
+        if "nodeset on non-existent node" in line.lower():
+            raise BenchError(f"{name}: {line.strip()}")
+
+
 def read_summer(text):
-    values = characterize.echoed(text, ["one_level", "summer_cm"])
+    """One level, common mode and the bias solution of the summer deck."""
+    names = ["one_level", "summer_cm", "supply"] + [f"bias_{node}" for node in BIAS_NODES]
+    values = characterize.echoed(text, names)
     if not (values["one_level"] > 0 and math.isfinite(values["summer_cm"])):
         raise BenchError(f"summer gave one level {values['one_level']} and common mode {values['summer_cm']}")
-    return values["one_level"], values["summer_cm"]
+    bias = {node: values[f"bias_{node}"] for node in BIAS_NODES}
+    supply = values["supply"]
+    # a diode-connected device at 50 uA, and no DC path through the 10 kohm
+    if not (supply > 0 and all(0.2 * supply < level < 0.8 * supply for level in bias.values())
+            and abs(bias["iref"] - bias["vbn"]) < 0.01 * supply):
+        raise BenchError(f"summer deck bias at IREF {bias['iref']} V and VBN {bias['vbn']} V from {supply} V")
+    return values["one_level"], values["summer_cm"], bias
 
 
 # ---------------------------------------------------------------------------
@@ -459,25 +555,34 @@ def main():
             raise BenchError("the seeded copy and the cell hold different transistors")
         seeded = {seed: seed_params(found, seed) for seed in SEEDS}
 
-        runs = [("summer", summer_deck(env))]
-        for part, share in enumerate(shares(list(SEEDS), WORKERS)):
-            runs.append((f"sweep{part}", sweep_deck(env, copy, names, [(seed, seeded[seed]) for seed in share])))
-        logs, cpu = characterize.run_all(folder, runs, WORKERS)
-        one_level, summer_cm = read_summer(logs["summer"])
+        logs, cpu = characterize.run_all(folder, [("summer", summer_deck(env))], 1)
+        one_level, summer_cm, bias = read_summer(logs["summer"])
+
+        groups = code_groups()
+        runs = [(f"sweep{part}", sweep_deck(env, copy, names, codes, [(seed, seeded[seed]) for seed in SEEDS], bias))
+                for part, codes in enumerate(groups)]
+        logs, sweep_cpu = characterize.run_all(folder, runs, WORKERS)
+        cpu.update(sweep_cpu)
+        for name, log in logs.items():
+            check_nodesets(log, name)
         curves = {}
-        for part, share in enumerate(shares(list(SEEDS), WORKERS)):
-            for seed in share:
+        for seed in SEEDS:
+            diff, common = np.empty(CODES), np.empty(CODES)
+            for part, codes in enumerate(groups):
                 raw = folder / f"sweep{part}" / f"sweep{seed}.raw"
-                curves[seed] = read_sweep(raw)
-                keep_sweep(raw.with_suffix(".txt"), *curves[seed])
+                diff[codes.start:codes.stop], common[codes.start:codes.stop] = read_group(raw, codes, bias["vbn"])
                 raw.unlink()
+            curves[seed] = diff, common
+            keep_sweep(folder / f"sweep{seed}.txt", diff, common)
 
         levels = {seed: curves[seed][0] for seed in SEEDS}
         commons = {seed: float(np.mean(curves[seed][1])) for seed in SEEDS}
         runs = [(f"trip{part}", trip_deck(env, copy, names, [(seed, seeded[seed]) for seed in share],
-                                          summer_cm, levels, commons))
+                                          summer_cm, levels, commons, bias))
                 for part, share in enumerate(shares(list(SEEDS), WORKERS))]
         trip_logs, trip_cpu = characterize.run_all(folder, runs, WORKERS)
+        for name, log in trip_logs.items():
+            check_nodesets(log, name)
         cpu.update(trip_cpu)
         trips = {}
         for part, share in enumerate(shares(list(SEEDS), WORKERS)):
@@ -501,7 +606,7 @@ def main():
     print(f"note: delvtrand on the {len(found)} transistors of thr_dac only, sigma 20 mV / sqrt(nfin x nf x m), "
           f"seeds {SEEDS[0]} to {SEEDS[-1]}; the error slicer's own offset is trimmed by TRIMX and judged by "
           "the offset bench")
-    print("note: the DAC is solved at all 256 codes at one operating point a seed; trip points are probed "
+    print(f"note: the DAC is solved at all {CODES} codes, {GROUP} copies an operating point; trip points are probed "
           f"at codes 0 and {TOP} to {1e3 * RESOLUTION:g} mV, and the step at the trip point is the largest "
           "DAC step times that seed's trip span over its DAC span")
     figures.update(one_level_tap0_mv=1e3 * one_level, summer_cm_mv=1e3 * summer_cm,

@@ -432,6 +432,22 @@ against 75. The trim's weight moves by more than the step row and the reach
 row together allow between the slicers' common modes at ff_cold and
 ss_cold, so a trim less tied to the common mode is needed.
 
+6.15 Trim step read at one common mode for both pairs
+-----------------------------------------------------
+
+The slicer bench set the inputs and the threshold pair to the same level,
+THZ, while in the lane the inputs sit at the summer's output common mode
+and the threshold pair at the DAC's. The trim's weight follows both, so the
+bench read 2.078 mV as the largest step at ff_cold, where the DAC lies 14 mV
+above the summer. The bench now reads the summer's common mode from a
+summer at tap 0 and drives the inputs there, with THZ, THP and THN on the
+DAC, and gives 2.171 mV at ff_cold and a reach of 75.9 mV at ss_cold (runs
+build/lead/v_slicer_CORNER). Four attempts on the trim are recorded in the
+trim-step attempts document. The two that put a resistor under the tail
+switch narrowed the spread of the trim's weight between the corners, and
+the one that met both rows starved the latch at ss_hot, where a reversal of
+the input 37.7 ps after the CK0 crossing still turned the decision.
+
 7 Lane
 ======
 
@@ -759,6 +775,38 @@ copies were given as node sets from the code, and the direct iteration was
 allowed again. The first seed at tt was still in dynamic gmin stepping
 after four minutes, against about 8 s a seed without the node sets, and the
 change was taken out.
+
+10.19 Threshold sweep without gmin stepping
+-------------------------------------------
+
+The thr bench's operating points fell into gmin stepping for two reasons.
+From a zero start the reference current lifts bias_gen's unbiased diode to
+absurd voltages, and the 64-fin bit buffers overshoot on their light loads.
+A small deck can also converge with the reference at 0 V. The node sets of
+note 10.18 failed because ngspice clears each node-set row in a loop over
+every node, a cost that grows with the square of a 256-copy deck. The sweep
+now solves the codes in 32 decks of eight, with every buffer output set to
+its logic level and IREF and VBN to the summer deck's solution, which takes
+six iterations a seed, and the trip probes start from the clock-low state.
+The bench refuses a sweep or a probe whose VBN lies more than 10 mV from the
+summer deck's, a buffer away from its level, or a node set on a node that is
+missing. At ff_cold the bench went from 715 to 128 CPU seconds on a loaded
+machine, with every figure within 0.02 mV (runs build/thrcpu/base_CORNER and
+final_CORNER).
+
+10.20 Repeated operating points of the trip searches
+----------------------------------------------------
+
+Each step of the characterization's trip search and of the lane's trip
+probe solved its operating point from zero, with about 130 iterations of
+gmin stepping, 40 % of a step at tt. The operating point is now solved once
+in a deck of its own, and every circuit node of the search deck is set to
+it, so each step converges in about twelve iterations. The trip points came
+out identical at tt, ss_cold and ff_cold. The tap and DAC decks named each
+code's output in a let, which ngspice looks up over the whole plot, three
+times the cost of the operating point itself, so they now print every node
+once. The swing fit built a new model for each of its 43 trials, 0.9 s each,
+and now reuses one.
 
 11 Logic and Mismatch
 =====================

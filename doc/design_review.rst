@@ -358,8 +358,9 @@ The findings are listed below.
      - The lane bench prints ``trip_mv``, the error slicer's trip point at
        the lane's codes probed in the lane's DFE with the data slicer firing,
        and ``one_level_margin_mv`` against it. Row ``err_ratio`` at every
-       corner stays pending, met at one corner in each of attempts 4 and 5
-       (doc/attempts/err_ratio.rst).
+       corner stays pending, met at one corner in each of attempts 4 and 5.
+       The bench also prints the one levels after a one and after a zero,
+       which show the gap that the model lacks (doc/attempts/err_ratio.rst).
    * - M5
      - The offset bench tied BOOST to 0 while the lane runs at boost 4 or 5,
        and trip points up to 4 mV outside their probes were accepted.

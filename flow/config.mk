@@ -61,6 +61,9 @@ export GPL_ROUTABILITY_DRIVEN = 0
 # reports at every stage are left out. The router takes every core: its
 # wall time falls with the thread count and its CPU time does not. nproc
 # alone follows OMP_NUM_THREADS, which the sign-off sets to 1 for ngspice.
+# Idle threads sleep rather than spin, because spinning made global
+# placement take four times its elapsed time in CPU time.
 
+export OMP_WAIT_POLICY     = PASSIVE
 export NUM_CORES           := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export SKIP_REPORT_METRICS = 1

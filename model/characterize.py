@@ -299,15 +299,10 @@ def modes_deck(env):
 # point. One cell stepped through its codes by alter, an operating point at
 # each, took a third of the time at tt but failed to converge at one code or
 # another at ss_cold and ff_cold, where -40 C leaves the gmin and source
-# stepping no room. The values are echoed at the end, because ngspice's
-# notes on stderr would otherwise land inside them.
-
-def code_echoes(count, level, name):
-    """Control lines that read every code's level after one operating point."""
-    lines = ["op"]
-    for code in range(count):
-        lines += [f"let level = {level.format(code=code)}", f"set {name}{code} = \"$&level\""]
-    return lines + [f"echo {name}{code} = ${name}{code}" for code in range(count)]
+# stepping no room. Every node is printed once after the operating point and
+# the levels are taken from the output pairs in Python, because ngspice looks
+# up each vector named in a let or wrdata across the whole plot, which took
+# three times as long as the operating point itself for the 256 DAC codes.
 
 
 def taps_deck(env, gain_cm):
@@ -317,7 +312,7 @@ def taps_deck(env, gain_cm):
     for code in range(64):
         deck.append(f"Xtap{code} gcm gcm hi lo tp{code}p tp{code}n {code_nets(code, 6)} vbn vdd 0  dfe_sum")
     deck += ["", ".options klu rshunt=1e10"]
-    deck += control(code_echoes(64, "v(tp{code}n)-v(tp{code}p)", "tap"))
+    deck += control(["op", "print all"])
     return deck
 
 
@@ -328,16 +323,18 @@ def dac_deck(env):
                  f"Cwp{code} th{code}p 0 {{1f*wire_scale}}",
                  f"Cwn{code} th{code}n 0 {{1f*wire_scale}}"]
     deck += ["", ".options klu rshunt=1e10"]
-    deck += control(code_echoes(THR_COUNT, "v(th{code}p)-v(th{code}n)", "dac"))
+    deck += control(["op", "print all"])
     return deck
 
 
-def code_levels(text, name, count):
-    """The level at codes 0 to count - 1, as echoed by a tap or DAC run."""
-    values = echoed(text, [f"{name}{code}" for code in range(count)])
-    levels = np.array([values[f"{name}{code}"] for code in range(count)])
+def code_levels(text, positive, negative, count):
+    """The level at codes 0 to count - 1, from the node pairs printed by a tap or DAC run."""
+    names = [pattern.format(code=code) for code in range(count) for pattern in (positive, negative)]
+    values = echoed(text, names)
+    levels = np.array([values[positive.format(code=code)] - values[negative.format(code=code)]
+                       for code in range(count)])
     if not np.all(np.isfinite(levels)):
-        raise CharacterizationError(f"{name} run gave a NaN or infinite value")
+        raise CharacterizationError(f"{positive} - {negative} holds a NaN or infinite value")
     return levels
 
 
@@ -653,6 +650,70 @@ def swing_deck(env):
 
 
 # ---------------------------------------------------------------------------
+# Repeated operating points
+# ---------------------------------------------------------------------------
+# Each step of the trip search starts its transient from an operating point
+# that differs from the last only at the altered inputs. From a zero start
+# Newton fails and gmin stepping took about 130 iterations, 40 % of a step at
+# tt. The operating point is therefore solved once in a deck of its own, and
+# every circuit node of the search deck is nodeset to it, so that each step
+# converges in about five iterations. Device-internal nodes take no nodeset.
+
+NODES_BEGIN = "operating point nodes begin"
+NODES_END   = "operating point nodes end"
+
+
+def operating_deck(deck):
+    """The deck with its control block replaced by one operating point that prints every node."""
+    if ".control" not in deck:
+        raise CharacterizationError("deck has no control block")
+    return deck[:deck.index(".control")] + control(["op", f"echo {NODES_BEGIN}", "print all",
+                                                    f"echo {NODES_END}"])
+
+
+def node_voltages(text):
+    """Circuit node voltages printed by an operating deck, branch currents and internal nodes left out."""
+    lines = [line.strip() for line in text.splitlines()]
+    if NODES_BEGIN not in lines or NODES_END not in lines:
+        raise CharacterizationError("operating point run printed no complete node list")
+    voltages = {}
+    for line in lines[lines.index(NODES_BEGIN) + 1:lines.index(NODES_END)]:
+        name, sign, value = line.partition(" = ")
+        try:
+            number = float(value)
+        except ValueError:
+            number = float("nan")
+        if not sign or not name or " " in name or not np.isfinite(number):
+            raise CharacterizationError(f"garbled node voltage: {line!r}")
+        if "#" not in name:
+            voltages[name] = number
+    if "vdd" not in voltages:
+        raise CharacterizationError("operating point run printed no supply node")
+    return voltages
+
+
+def with_nodesets(deck, voltages, width=8):
+    """The deck with every node given nodeset ahead of its control block."""
+    if ".control" not in deck:
+        raise CharacterizationError("deck has no control block")
+    items = [f"v({name})={value:.9e}" for name, value in voltages.items()]
+    lines = [(".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + width])
+             for start in range(0, len(items), width)]
+    index = deck.index(".control")
+    return deck[:index] + lines + deck[index:]
+
+
+def run_settled(folder, name, deck):
+    """Run a deck of repeated analyses with its nodes nodeset to a first operating point.
+
+    Returns the search deck's log and the CPU seconds of both runs.
+    """
+    text, first = run_deck(folder, f"{name}_op", operating_deck(deck))
+    text, seconds = run_deck(folder, name, with_nodesets(deck, node_voltages(text)))
+    return text, first + seconds
+
+
+# ---------------------------------------------------------------------------
 # Running ngspice
 # ---------------------------------------------------------------------------
 
@@ -733,10 +794,15 @@ def run_once(folder, name, deck):
 
 
 def run_all(folder, decks, workers=2):
-    """Run decks two at a time; returns the logs and the CPU seconds of each."""
+    """Run decks two at a time; returns the logs and the CPU seconds of each.
+
+    A deck given as a function is called with the folder and returns its
+    log and CPU seconds itself.
+    """
     logs, cpu = {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {pool.submit(run_deck, folder, name, deck): name for name, deck in decks}
+        jobs = {(pool.submit(deck, folder) if callable(deck) else pool.submit(run_deck, folder, name, deck)): name
+                for name, deck in decks}
         for job in concurrent.futures.as_completed(jobs):
             text, seconds = job.result()
             logs[jobs[job]] = text
@@ -933,17 +999,23 @@ def swing_fit(params, params_path, swing, boost):
     for key in ("kick_even_v", "kick_error_v", "kick_odd_v"):
         fixed[key] = " ".join(["0"] * KICKS_TABLE)
 
+    # The library reads the parameter file at every run, so one Model serves
+    # every trial. A new Model took 0.9 s to read its tables one value at a
+    # time, which made up 40 s of the characterization at tt.
+    model = None
+
     def run(latency, pole):
+        nonlocal model
         values = list(gain)
         values[6] = f"{float(gain[6]) + latency:.6e}"
         fixed["gain"] = " ".join(values)
         fixed["sum"] = f"{pole:.6e} {tau_s:.6e}"
         trial.write_text("".join(f"{key} = {value}\n" for key, value in fixed.items()))
-        model = rx14model.Model(trial)
+        if model is None:
+            model = rx14model.Model(trial)
         grid = np.arange(0.0, swing["time"][-1], model.dt)
         pads = np.interp(grid, swing["time"], swing["pads"])
-        result = model.run(pads, rx14model.Codes(boost=boost), 0.0)
-        return result
+        return model.run(pads, rx14model.Codes(boost=boost), 0.0)
 
     def residual(x):
         result = run(x[0] * 1e-12, np.exp(x[1]))
@@ -1140,7 +1212,8 @@ def characterize(folder, env=None):
     logs, cpu = run_all(folder, [("modes", modes_deck(env))])
     modes = echoed(logs["modes"], ["scm_v", "gcm_v"])
     trip, items = trip_deck(env, modes["scm_v"], modes["gcm_v"])
-    decks = [("trip", trip), ("clock", clock_deck(env, modes["scm_v"], modes["gcm_v"])),
+    decks = [("trip", lambda where: run_settled(where, "trip", trip)),
+             ("clock", clock_deck(env, modes["scm_v"], modes["gcm_v"])),
              ("kick", kick_deck(env, modes["gcm_v"])), ("swing", swing_deck(env)),
              ("front", front_deck(env)), ("dac", dac_deck(env)),
              ("large", large_deck(env)), ("pulse", pulse_deck(env)),
@@ -1205,8 +1278,8 @@ def characterize(folder, env=None):
     figures["sum_fit_gd_ps"] = summer["error_gd_ps"]
 
     # taps and threshold DAC
-    taps = code_levels(logs["taps"], "tap", 64)
-    dac = code_levels(logs["dac"], "dac", THR_COUNT)
+    taps = code_levels(logs["taps"], "tp{code}n", "tp{code}p", 64)
+    dac = code_levels(logs["dac"], "th{code}p", "th{code}n", THR_COUNT)
     params["sum_tap_v"] = " ".join(f"{value:.6e}" for value in taps)
     figures["tap_step_mv"] = 1e3 * (taps[1] - taps[0])
 

@@ -192,8 +192,8 @@ def test_dac_deck_places_one_cell_a_code(tmp_path):
     assert instance_codes(deck, "Xdac", 0, 8) == {code: code for code in range(256)}
     control = deck[deck.index(".control"):]
     assert control.count("op") == 1
-    assert "let level = v(th255p)-v(th255n)" in control
-    assert [line for line in deck if line.startswith("echo dac")][-1] == "echo dac255 = $dac255"
+    assert control.index("print all") > control.index("op")
+    assert not any(line.startswith("let ") for line in control)
 
 
 def test_taps_deck_places_one_summer_a_code_around_the_common_mode(tmp_path):
@@ -202,39 +202,128 @@ def test_taps_deck_places_one_summer_a_code_around_the_common_mode(tmp_path):
     assert "Xtap5 gcm gcm hi lo tp5p tp5n hi lo hi lo lo lo vbn vdd 0  dfe_sum" in deck
     assert instance_codes(deck, "Xtap", 6, 6) == {code: code for code in range(64)}
     assert deck.count("op") == 1
-    assert "let level = v(tp63n)-v(tp63p)" in deck
+    assert deck.index("print all") > deck.index("op")
 
 
-def echoed_levels(values):
-    return "\n".join(f"dac{code} = {value:.6g}" for code, value in enumerate(values)) + "\n"
+def printed_nodes(values, common=0.45):
+    """Output pairs about a common mode as print all lists them, with a branch current and an internal node."""
+    lines = ["vdd#branch = -1.234000000000e-04", "n.xdac0.n5#di = 3.000000000000e-01"]
+    for code, value in enumerate(values):
+        lines += [f"th{code}n = {common - value / 2:.12e}", f"th{code}p = {common + value / 2:.12e}"]
+    return "\n".join(sorted(lines)) + "\n"
 
 
 def test_code_levels_read_in_code_order():
     values = 1.3e-3 * np.arange(256) - 2e-3
-    text = echoed_levels(values)
+    text = printed_nodes(values)
     shuffled = "\n".join(reversed(text.splitlines()))
     for log in (text, shuffled):
-        levels = characterize.code_levels("Note: gmin stepping\n" + log, "dac", 256)
+        levels = characterize.code_levels("Note: gmin stepping\n" + log, "th{code}p", "th{code}n", 256)
         assert levels.size == 256
-        assert levels[0] == pytest.approx(-2e-3)
-        assert levels[255] == pytest.approx(0.3295)
+        assert levels[0] == pytest.approx(-2e-3, abs=1e-12)
+        assert levels[255] == pytest.approx(0.3295, abs=1e-12)
+    swapped = characterize.code_levels(text, "th{code}n", "th{code}p", 256)
+    assert swapped[255] == pytest.approx(-0.3295, abs=1e-12)
 
 
-def replace_line(text, code, value):
-    return "\n".join(f"dac{code} = {value}" if line.startswith(f"dac{code} =") else line
+def replace_line(text, name, value):
+    return "\n".join(f"{name} = {value}" if line.startswith(f"{name} =") else line
                      for line in text.splitlines()) + "\n"
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("dac200 = ", "dac2000 = "), "no value for"),
-    (lambda text: replace_line(text, 17, "0.01xx"), "garbled value for dac17"),
-    (lambda text: replace_line(text, 17, "nan"), "NaN or infinite"),
+    (lambda text: text.replace("th200p = ", "th2000p = "), "no value for"),
+    (lambda text: text.replace("th17n = ", "th17 = "), "no value for"),
+    (lambda text: replace_line(text, "th17p", "0.01xx"), "garbled value for th17p"),
+    (lambda text: replace_line(text, "th17n", "nan"), "NaN or infinite"),
     (lambda text: "", "no value for"),
 ])
 def test_code_levels_refuse_a_missing_or_garbled_code(edit, message):
-    text = edit(echoed_levels(1.3e-3 * np.arange(256) - 2.9e-3))
+    text = edit(printed_nodes(1.3e-3 * np.arange(256) - 2.9e-3))
     with pytest.raises(characterize.CharacterizationError, match=message):
-        characterize.code_levels(text, "dac", 256)
+        characterize.code_levels(text, "th{code}p", "th{code}n", 256)
+
+
+# ---------------------------------------------------------------------------
+# Operating point shared by the trip search steps
+# ---------------------------------------------------------------------------
+
+SEARCH_DECK = ["* search", "Vdd vdd 0 0.7", "R1 vdd mid 1k", "R2 mid 0 1k", "", ".options klu",
+               ".control", "repeat 10", "tran 0.5p 85p 0 2p", "end", ".endc", ".end"]
+
+
+def node_list(*lines):
+    return "\n".join(["Note: Starting dynamic gmin stepping", characterize.NODES_BEGIN, *lines,
+                      characterize.NODES_END, "Note: Simulation executed from .control section"]) + "\n"
+
+
+def test_operating_deck_keeps_the_circuit_and_prints_every_node():
+    deck = characterize.operating_deck(SEARCH_DECK)
+    assert deck[:6] == SEARCH_DECK[:6]
+    control = deck[deck.index(".control"):]
+    assert control.index("op") < control.index("print all")
+    assert not any(line.startswith(("tran", "repeat")) for line in control)
+
+
+def test_node_voltages_leave_out_branches_and_internal_nodes():
+    text = node_list("mid = 3.500000000000e-01", "vdd = 7.000000000000e-01",
+                     "vdd#branch = -3.500000000000e-04", "n.xsa0.n5#di = 4.100000000000e-01",
+                     "xsa0.tail = -2.000000000000e-03")
+    assert characterize.node_voltages("mid = 9.9\n" + text) == {
+        "mid": pytest.approx(0.35), "vdd": pytest.approx(0.7), "xsa0.tail": pytest.approx(-2e-3)}
+
+
+@pytest.mark.parametrize("text, message", [
+    (node_list("vdd = 7.000000000000e-01", "mid = 0.35xx"), "garbled node voltage"),
+    (node_list("vdd = 7.000000000000e-01", "mid = nan"), "garbled node voltage"),
+    (node_list("vdd = 7.000000000000e-01", "mid 0.35"), "garbled node voltage"),
+    (node_list("mid = 3.500000000000e-01"), "no supply node"),
+    (node_list("vdd = 7.000000000000e-01").replace(characterize.NODES_END, ""), "no complete node list"),
+    ("", "no complete node list"),
+])
+def test_node_voltages_refuse_a_garbled_or_cut_list(text, message):
+    with pytest.raises(characterize.CharacterizationError, match=message):
+        characterize.node_voltages(text)
+
+
+def test_nodesets_go_ahead_of_the_control_block_with_every_node():
+    voltages = {f"n{index}": 0.01 * index for index in range(1, 20)}
+    deck = characterize.with_nodesets(SEARCH_DECK, voltages)
+    control = deck.index(".control")
+    assert deck[control:] == SEARCH_DECK[SEARCH_DECK.index(".control"):]
+    lines = [line for line in deck[:control] if line.startswith((".nodeset", "+ "))]
+    assert lines[0].startswith(".nodeset v(n1)=1.000000000e-02 ")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    items = " ".join(line.split(None, 1)[1] for line in lines).split()
+    assert len(items) == 19 and "v(n19)=1.900000000e-01" in items
+    with pytest.raises(characterize.CharacterizationError, match="control block"):
+        characterize.with_nodesets(SEARCH_DECK[:6], voltages)
+
+
+NODESET_NGSPICE = """#!/bin/sh
+if grep -q "^\\.nodeset" "$2"; then
+    grep -q "v(mid)=3.5" "$2" && echo "trip0 = 0.25"
+else
+    echo "%s"
+    echo "mid = 3.500000000000e-01"
+    echo "vdd = 7.000000000000e-01"
+    echo "%s"
+fi
+"""
+
+
+def test_settled_run_nodesets_the_search_to_its_first_operating_point(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, NODESET_NGSPICE % (characterize.NODES_BEGIN, characterize.NODES_END))
+    text, _ = characterize.run_settled(tmp_path, "trip", SEARCH_DECK)
+    assert "trip0 = 0.25" in text
+    assert "print all" in (tmp_path / "trip_op" / "trip_op.sp").read_text()
+    assert "repeat 10" in (tmp_path / "trip" / "trip.sp").read_text()
+
+
+def test_settled_run_fails_when_the_operating_point_prints_no_nodes(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "#!/bin/sh\necho 'trip0 = 0.25'\n")
+    with pytest.raises(characterize.CharacterizationError, match="no complete node list"):
+        characterize.run_settled(tmp_path, "trip", SEARCH_DECK)
 
 
 def thr_probes(trip_of_code, codes=characterize.THR_CODES):

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from rx14.error_slicer import latch_samples, one_level_mv, ratio_on_ones
+from rx14.error_slicer import (latch_samples, one_level_mv, one_levels_by_previous, previous_bits,
+                               ratio_on_ones)
 from rx14.eye import height_at
 
 UI = 1 / 14e9
@@ -68,3 +69,42 @@ def test_height_at_follows_the_offset():
         height_at(time, v, instants, bits, np.nan)
     with pytest.raises(ValueError):
         height_at(time, v, instants, np.ones(bits.size), 0.0)
+
+
+def test_ones_split_by_previous_bit():
+    values = np.array([0.180, 0.181, 0.190, -0.2, 0.192, 0.179])
+    bits = np.array([1, 1, 1, 0, 1, 1])
+    previous = np.array([1, 1, 0, 1, 0, -1])
+    after_one, after_zero = one_levels_by_previous(values, bits, previous)
+    assert after_one == pytest.approx(180.5)
+    assert after_zero == pytest.approx(191.0)
+
+
+def test_ones_split_gives_nan_for_an_empty_side():
+    after_one, after_zero = one_levels_by_previous([0.18, 0.19], [1, 1], [1, 1])
+    assert after_one == pytest.approx(185.0)
+    assert np.isnan(after_zero)
+
+
+def test_ones_split_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        one_levels_by_previous([0.18, 0.19], [1, 1], [1])
+    with pytest.raises(ValueError):
+        one_levels_by_previous([0.18, 0.19], [1, 1], [1, 2])
+    with pytest.raises(ValueError):
+        one_levels_by_previous([0.18, float("nan")], [1, 1], [1, 0])
+    with pytest.raises(ValueError):
+        one_levels_by_previous([0.18, 0.19], [0, 0], [1, 0])
+
+
+def test_previous_bit_is_the_other_slice_one_ui_earlier():
+    even = np.array([2, 4, 6]) * UI
+    odd = np.array([1, 3, 5, 7]) * UI
+    odd_bits = np.array([0, 1, 1, 0], dtype=np.uint8)
+    assert list(previous_bits(even, odd, odd_bits, UI)) == [0, 1, 1]
+    # an edge with no odd edge before it, and the later odd edge never taken
+    assert list(previous_bits(np.array([0, 2]) * UI, odd, odd_bits, UI)) == [-1, 0]
+    with pytest.raises(ValueError):
+        previous_bits(even, odd, odd_bits[:2], UI)
+    with pytest.raises(ValueError):
+        previous_bits(even, odd, odd_bits, 0.0)

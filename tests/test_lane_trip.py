@@ -24,7 +24,7 @@ def log(top_q="0.69", top_mv="191.7", trip_mv="182.221", width_mv="0.014"):
 
 
 def probe(monkeypatch, tmp_path, text):
-    monkeypatch.setattr(characterize, "run_deck", lambda folder, name, deck: (text, 12.5))
+    monkeypatch.setattr(characterize, "run_settled", lambda folder, name, deck: (text, 12.5))
     return lane.lane_trip(tmp_path, ENV, SETTINGS)
 
 

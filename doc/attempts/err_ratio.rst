@@ -98,3 +98,51 @@ probe's there, which neither the probe nor the model's first-edge trip
 points show. Closing the row needs the summer's tap response in limiting in
 the model and a trip point taken in steady clocking, neither of which is
 built. The model kept is that of attempt 5, and the row stays open.
+
+5 Ones Split by the Bit Before
+==============================
+
+The lane bench now prints the median summer level at the sampling instant of
+the ones after a one and of the ones after a zero (``one_after_one_mv`` and
+``one_after_zero_mv``). The table below holds them for the design of attempt
+5 (runs build/lead/base_CORNER of commit 374959e, schematic, one lane run a
+corner; the tt and ss_cold figures were read from the runs' own waveforms by
+the bench's measurement after the runs). The model's figures come from a
+PRBS7 run of the model library on the same run's parameter file, at the
+logic's codes and the model's sampling instant, read from the summer
+waveform as the lane's are.
+
+=======  ====  ===  =================  =================  ============  ============  =========
+Corner   THR   Tap  Lane after one     Lane after zero    Lane trip     Model after   err_ratio
+                    (mV)               (mV)               (mV)          one / zero
+                                                                        (mV)
+=======  ====  ===  =================  =================  ============  ============  =========
+tt       151   1    178.8              182.9              180.4         179.5 / 176.7  0
+ss_hot   149   2    185.9              195.4              185.7         192.5 / 191.4  0.61
+ss_cold  146   1    147.4              150.9              151.7         145.7 / 145.4  0
+ff_cold  151   2    207.1              215.4              214.2         207.6 / 208.1  0
+=======  ====  ===  =================  =================  ============  ============  =========
+
+The ones after a one lie within 1 mV of each other at every corner. On the
+transistors the ones after a zero sit 4.1, 9.5, 3.5 and 8.3 mV above them,
+while the model puts them 2.8 mV below to 0.5 mV above. Twice the tap level
+at the lane's tap code (1.8 mV a code) accounts for all but -0.1 to 2.3 mV
+of the transistors' gap, so the transistors' limiting summer removes the
+post-cursor at the one level and the gap is the tap's own, while the model
+still shows a post-cursor there and its tap LMS settles on it. At tt and
+ff_cold the DC trip point lies 2.5 and 1.2 mV under the ones after a zero
+and none of them fired the error slicer, so the trip point in steady
+clocking lies higher than the DC probe by at least that much. At ss_hot,
+where the DC trip point lies 0.2 mV under the ones after a one, the share is
+0.61.
+
+For the row to be met at a fixed code, the model must place the trip point
+inside that gap, whose lower edge it matches to within 0.5 to 6.6 mV and
+whose upper edge it does not show. Had the model the transistors' limiting,
+its tap LMS would settle near tap 0, the clusters would merge within about
+1 mV, and the trip point would have to fall inside that band, about 0.5 %
+of the one level, against the model's eye error of 1.1 to 4.4 %. The row
+stays open. Closing it would need the error slicer's trip point measured in
+steady clocking on a toggling summer and the summer's compression of the
+post-cursor at the one level in the model. Neither was built, and this
+analysis is not counted as an attempt.
