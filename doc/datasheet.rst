@@ -436,9 +436,9 @@ linear template, with every compression curve at its slope, gives 2861 and
 
 The figures below come from the schematic and from the model, in the whole
 sign-off run (``signoff run signoff/lane.toml`` within the test command) of
-commit d2fa2bb on a clean clone, unless a table names another run (tables
-in sections 6.2 to 6.4 not yet written again keep the run of f483e20 they
-name, on the design before the 8-bit threshold DAC). Each lane
+commit 9ef6292 on a clean clone, unless a table names another run (the
+tables of sections 6.3 and 6.4 keep the run of f483e20 they name, on the
+design before the 8-bit threshold DAC). Each lane
 run carries 199 bits of PRBS7 through the channel and the lane in ngspice
 and compares 127 bits after 16 settling bits. The logic is first brought up on the model of the same corner
 (section 8), and the transistor lane runs the CTLE code, tap, threshold and
@@ -460,7 +460,7 @@ Corner   Errors  Code  Tap  THR  Trims e / o / x  Eye (mV)  Eye (UI)  Sample (mV
 =======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
 tt       0       5     1    151  0 / 0 / -1       352.7     0.800     352.8        0.004        0.350
 ss_hot   0       4     2    149  0 / 0 / 0        368.1     0.725     368.1        0.032        0.313
-ss_cold  0       5     1    146  0 / -1 / 0       291.0     0.757     291.0        0.002        0.319
+ss_cold  0       5     2    146  0 / -1 / 0       288.0     0.758     288.0        0.002        0.319
 ff_cold  0       4     2    151  0 / 0 / -1       408.1     0.779     407.1        0.011        0.376
 =======  ======  ====  ===  ===  ===============  ========  ========  ===========  ===========  ===============
 
@@ -471,8 +471,8 @@ that run starts with Gear (section 7).
 ======================  ======  ========  ========  ===========  ===============  ===============  ===========
 Run                     Errors  Eye (mV)  Eye (UI)  Centre (UI)  Energy (pJ/bit)  Model error (%)  Integration
 ======================  ======  ========  ========  ===========  ===============  ===============  ===========
-ss_hot, 48 %, 1 ps      0       364.0     0.693     0.036        0.306            1.9              Gear
-ss_cold, wire loads x2  0       288.2     0.765     0.003        0.322            2.6              trapezoidal
+ss_hot, 48 %, 1 ps      0       368.2     0.692     0.035        0.313            4.1              Gear
+ss_cold, wire loads x2  0       291.0     0.763     0.003        0.328            4.7              trapezoidal
 ======================  ======  ========  ========  ===========  ===============  ===============  ===========
 
 In the sign-off run of commit 0533c0d the doubled-wire run at ss_cold had
@@ -485,28 +485,40 @@ completed at its first setting.
 
 The mean differential at the lane input over the compared bits is 2.5 to
 3.0 mV, under the 10 mV at which the bench stops, and the lane latency is
-42 bits at every corner. A lane run took 1.7 to 2.1 CPU seconds a simulated
-bit in this run, and 119 to 161 CPU seconds more for the model stage and the
-logic's bring-up on the model.
+42 bits at every corner. A lane run took 2.5 to 3.2 CPU seconds a simulated
+bit in this run, 184 to 273 CPU seconds for the characterization, and 18 to
+58 for the error slicer's trip probe.
 
 The share of error samples at 1 on data ones, at the logic's threshold code,
-is 0.00 (tt), 0.61 (ss_hot), 0.00 (ss_cold) and 0.00 (ff_cold), from 28 ones
+is 0.00 (tt), 0.61 (ss_hot), 0.07 (ss_cold) and 0.00 (ff_cold), from 28 ones
 a run, and 0.68 on the distorted clock at ss_hot. The error slicer's trip
 point at the lane's codes, probed in the lane's DFE at DC with the data
 slicer firing on the same edge (``trip_mv``), is 180.4, 185.7, 151.7 and
-214.2 mV, and the median one at the sampling instant lies 1.2 mV under it,
-0.3 mV over it, 4.2 mV under it and 6.7 mV under it. Row ``err_ratio``
-(0.2 to 0.8) is met at ss_hot only and is open. The ones fall in two
-clusters, those after a one within 1 mV of each other and those after a
-zero 3 to 10 mV higher, so the share is 0.2 to 0.8 only for a trip point in
-the gap above the lower cluster, and the model's threshold lands 1 to 7 mV
-from it (error-ratio attempts document).
+214.2 mV. The ones at the sampling instant fall in two clusters, listed
+below, and row ``err_ratio`` (0.2 to 0.8) is met at ss_hot only and is open.
+
+=======  ===============  ================  =============  ==============
+Corner   After a one      After a zero      Trip (mV)      Model's table
+         (mV)             (mV)                             (mV)
+=======  ===============  ================  =============  ==============
+tt       178.8            182.9             180.4          182.2
+ss_hot   185.9            195.4             185.7          187.1
+ss_cold  145.9            152.4             151.7          147.9
+ff_cold  207.1            215.4             214.2          215.1
+=======  ===============  ================  =============  ==============
+
+The ones after a one lie within 1 mV of each other, and those after a zero
+sit 4 to 10 mV above them, about twice the tap level of the lane's tap
+code, so the share lies between 0.2 and 0.8 only for a trip point in that
+gap. The model keeps a post-cursor at the one level that the transistors'
+limiting summer removes, shows no such gap, and places the threshold up to
+7 mV from it (error-ratio attempts document).
 
 6.2 Blocks
 ----------
 
 The block rows are listed below with the worst corner, and with every wire
-load doubled.
+load doubled (sign-off run of 9ef6292).
 
 =====================  ==============  =================  ==================
 Row                    Limit           Worst              Wire loads x2
@@ -516,10 +528,11 @@ channel_pulse          5 %             0.19 %             (bench material)
 ctle_peaking           6 dB min        8.17 dB ss_hot     8.15 dB ss_hot
 gain_bandwidth         11.2 GHz min    16.28 GHz ss_hot   15.16 GHz ss_hot
 gain_peaking           3 dB max        2.44 dB ff_cold    1.74 dB ff_cold
-dfe_loop               71.4 ps max     29.8 ps ss_hot     37.6 ps ss_hot
+dfe_loop               71.4 ps max     29.6 ps ss_hot     37.3 ps ss_hot
 =====================  ==============  =================  ==================
 
-The project's own rows are listed below, met at every corner.
+The project's own rows are listed below, met at every corner except
+``trim_step`` and ``err_ratio`` (section 6.1).
 
 =====================  ==============  ==================
 Row                    Limit           Worst
@@ -529,19 +542,20 @@ dcoc_cal_settle        4 us max        2.46 us ss_hot
 deser_words            0               0
 clock_skew             1 ps max        0.55 ps ss_hot
 clock_duty             48 - 52 %       50.10 % ff_cold
-thr_span               1.3 min         2.03 ss_cold
-thr_zero               -5 to 5 mV      0.0 mV
+thr_span               1.3 min         1.53 ff_cold
+thr_zero               -5 to 5 mV      -0.15 mV ff_cold
 thr_monotonic          1               1
+thr_step               2 mV max        1.58 mV ff_cold
 trim_monotonic         1               1
-trim_step              2 mV max        1.83 mV ff_cold
-trim_range             75 mV min       83.6 mV ss_hot
+trim_step              2 mV max        2.171 mV ff_cold (open)
+trim_range             75 mV min       75.9 mV ss_cold
 offset_tap_shift       1 mV max        0.32 mV ss_hot
 offset_cal_shift       1 mV max        0.72 mV ff_cold
 trim_limit_data        0               0
-slicer_offset_at_trim  8 mV max (tt)   2.89 mV
-eye_centre             0.1 UI max      0.036 UI ss_hot
-cal_leak               1.0 mVpp max    0.038 mVpp ff_cold
-model_eye_typical      60 mV min (tt)  343.2 mV
+slicer_offset_at_trim  8 mV max (tt)   1.84 mV
+eye_centre             0.1 UI max      0.032 UI ss_hot
+cal_leak               1.0 mVpp max    0.039 mVpp ff_cold
+model_eye_typical      60 mV min (tt)  346.6 mV
 =====================  ==============  ==================
 
 The replica pair that keeps data out under CAL (section 4.3) lowered the gain
@@ -1027,7 +1041,10 @@ and seeds (design notes).
 The ``slicer`` bench places the data slicer and then the error slicer, each
 with its threshold DAC and input source resistance, and finds the trip point
 at each trim code by a bracketing search of single clock edges from the
-operating point, to 1/32 mV. In CI it measures 34 codes: both ends with
+operating point, to 1/32 mV. The inputs sit at the summer's own output
+common mode, read from a summer at tap 0 under the gain stage's largest
+output, and THZ, THP and THN come from the DAC, as in the lane, because the
+trim's weight follows the common mode of both pairs. In CI it measures 34 codes: both ends with
 their neighbours and both codes of every carry of bits 3 to 6 of the
 offset-binary code, where a binary-weighted trim has its largest weight
 errors. ``make wire2x`` sweeps all 128 codes. A post script judges the trip
@@ -1036,24 +1053,34 @@ step between adjacent codes measured, and monotonicity over the codes
 measured.
 
 The figures at each corner are listed below, the worse of the two slicers,
-from the schematic.
+from the schematic, with the input common mode that the bench read from its
+summer.
 
-=======  ================  ============  =============  =========  ===============
-Corner   Range (mV)        Largest step  Smallest step  Monotonic  Clock to output
-                           (mV)          (mV)                      (ps)
-=======  ================  ============  =============  =========  ===============
-tt       -103.9 / +102.2   1.74          1.55           1          20.9
-ss_hot   -85.0 / +83.6     1.42          1.27           1          26.5
-ss_cold  -89.9 / +88.4     1.48          1.36           1          22.6
-ff_cold  -106.5 / +104.6   1.83          1.57           1          19.2
-=======  ================  ============  =============  =========  ===============
+=======  ================  ============  =============  =========  ===============  ==========
+Corner   Range (mV)        Largest step  Smallest step  Monotonic  Clock to output  Input CM
+                           (mV)          (mV)                      (ps)             (mV)
+=======  ================  ============  =============  =========  ===============  ==========
+tt       -104.0 / +102.2   1.77          1.58           1          20.9             492.6
+ss_hot   -91.3 / +89.8     1.53          1.36           1          26.1             441.2
+ss_cold  -77.2 / +75.9     1.28          1.17           1          23.9             491.4
+ff_cold  -122.3 / +120.1   2.171         1.83           1          17.7             495.8
+=======  ================  ============  =============  =========  ===============  ==========
+
+Row ``trim_step`` is missed at ff_cold and the reach at ss_cold keeps 0.9
+mV to row ``trim_range``. The trim's weight follows the overdrive of both
+pairs, so it is largest at ff_cold and smallest at ss_cold, and its steps
+grow by about 18 % from code 0 to the ends. Four attempts on the trim are
+recorded in the trim-step attempts document. The one that met both rows
+put a 60 ohm resistor under the tail switch, and at ss_hot its decision
+still followed a reversal of the input 37.7 ps after the CK0 crossing, so
+it was not kept.
 
 A full sweep of all 128 codes at tt and ss_hot, on the design work's trim
 with 40 fixed fins, gave the same range as the reduced set, steps of 1.52 to
 1.74 mV at tt and 1.26 to 1.40 mV at ss_hot, and no carry that stands out,
 because the steps grow smoothly by 10 to 15 % from code 0 towards both ends.
 The trim as built is swept over all 128 codes with doubled wire loads in
-section 10.
+section 10, in the run of f483e20 with the former bench.
 The steps are measured without mismatch. Under the offset bench's mismatch
 the trim lands up to 4.2 mV from its slicer's own offset (ff_cold), about
 two steps, because the capacitor of the most significant bit and the sum of
@@ -1301,10 +1328,18 @@ the power grid on M5 and M6 included).
 
 .. image:: flow_routed.png
 
+The flow sets OMP_WAIT_POLICY to PASSIVE, so idle threads sleep, because
+spinning threads made global placement take four times its elapsed time in
+CPU time. In the sign-off run of 9ef6292 the routed block held 4585 cells
+in 552.6 um2 at 45 % utilisation, with 0.039 ns of setup and 0.020 ns of
+hold slack, and the flow bench took 32.3 CPU minutes, 25.9 of them in
+detailed routing.
+
 The layout fault ``flow_route_passes`` stops detailed routing after its
-first two passes, a slip made to shorten the flow. It left 56 routing-rule
-markers in the fault run of the sign-off, with timing still met, and must
-fail row ``flow_violations``. The four faults took 5.5 minutes in that run.
+first pass, a slip made to shorten the flow. It left 1029 routing-rule
+markers in the fault run of the sign-off of 9ef6292, with timing still met,
+and must fail row ``flow_violations``. It took 17.1 CPU minutes, and the
+four faults 7.3 minutes.
 
 12 Open Items
 =============
@@ -1314,17 +1349,13 @@ Every row not yet met and every part not yet built is listed in
 listed below.
 
 - Row ``err_ratio`` is missed at tt, ss_cold and ff_cold (section 6.1).
-  The ones at the sampling instant sit in two clusters, and the threshold
-  that the logic finds on the model lands 1 to 7 mV from the transistors'
-  lower cluster, against the gap above it that the row needs. Five attempts
+  The ones after a zero sit 4 to 10 mV above those after a one, a gap that
+  the model does not show, and the threshold that the logic finds on the
+  model lands up to 7 mV from it. Five attempts and the cluster analysis
   are recorded in the error-ratio attempts document.
-- Row ``trim_step`` is missed at ff_cold, 2.078 mV against 2.0 (section
-  9.2). The trim's weight follows the slicers' common mode, and the 8-bit
-  DAC holds THZ 14 mV over the summer output at ff_cold, where the former
-  DAC held it 25 mV under; at the summer's own common mode the step reads
-  2.05 mV (design notes). No attempt on the trim is recorded yet.
-- The thr bench solves each seed's 256 codes with gmin stepping, 118 to 493
-  CPU seconds a corner.
+- Row ``trim_step`` is missed at ff_cold, 2.171 mV against 2.0, with the
+  slicer inputs at the summer's common mode (section 9.2). Four attempts
+  are recorded in the trim-step attempts document.
 - The summer's output common mode moves by up to 10.6 mV over the tap codes
   at ss_hot, and the offset bench takes its trip points at the common mode
   under CAL (section 9.3).
@@ -1338,7 +1369,7 @@ listed below.
   largest step at ff, 105 C, 0.665 V with low resistance each keep under
   1 % to their rows (section 6.4).
 - With the offset loop disabled the stage loses 1.6 dB (design notes).
-- The sign-off run of commit d2fa2bb in .ci/run took 29.5 minutes and
-  196.0 CPU minutes, 16 CPU minutes over the 180 of the budget (lane-cost
-  attempts document, section 10). ``make wire2x`` and ``make crossed`` were
+- The whole .ci/run of commit 9ef6292 took 39.3 minutes and 262.1 CPU
+  minutes, against about 30 minutes and 180 CPU minutes (lane-cost
+  attempts document, section 11). ``make wire2x`` and ``make crossed`` were
   not run on the 8-bit threshold DAC.

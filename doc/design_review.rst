@@ -445,7 +445,12 @@ changed the plan.
        solves each seed's 256 codes in one operating point and probes trip
        points at codes 0 and 255 only.
      - ``slicer`` bench (``trim_codes``), ``make wire2x``, and the CPU time
-       that .ci/run prints.
+       that .ci/run prints. The thr bench solves the codes in groups of eight
+       from its buffer and bias levels (115 to 121 CPU seconds a corner in
+       the sign-off run of 9ef6292). That run took 262.1 CPU minutes and 39.3
+       minutes on a machine that ran the same decks about 1.2 to 1.8 times
+       slower than for the run of d2fa2bb (196.0), so the budget is still
+       missed (lane-cost attempts document, section 11).
    * - Q5
      - Keeping the input pair biased under CAL would need an input short
        under 0.5 ohm to hold the leak below a trim step.

@@ -112,16 +112,15 @@ PRBS7 run of the model library on the same run's parameter file, at the
 logic's codes and the model's sampling instant, read from the summer
 waveform as the lane's are.
 
-=======  ====  ===  =================  =================  ============  ============  =========
-Corner   THR   Tap  Lane after one     Lane after zero    Lane trip     Model after   err_ratio
-                    (mV)               (mV)               (mV)          one / zero
-                                                                        (mV)
-=======  ====  ===  =================  =================  ============  ============  =========
-tt       151   1    178.8              182.9              180.4         179.5 / 176.7  0
-ss_hot   149   2    185.9              195.4              185.7         192.5 / 191.4  0.61
-ss_cold  146   1    147.4              150.9              151.7         145.7 / 145.4  0
-ff_cold  151   2    207.1              215.4              214.2         207.6 / 208.1  0
-=======  ====  ===  =================  =================  ============  ============  =========
+=======  ====  ===  =================  =================  ============  ===============  =========
+Corner   THR   Tap  Lane after one     Lane after zero    Lane trip     Model after one  err_ratio
+                    (mV)               (mV)               (mV)          / zero (mV)
+=======  ====  ===  =================  =================  ============  ===============  =========
+tt       151   1    178.8              182.9              180.4         179.5 / 176.7    0
+ss_hot   149   2    185.9              195.4              185.7         192.5 / 191.4    0.61
+ss_cold  146   1    147.4              150.9              151.7         145.7 / 145.4    0
+ff_cold  151   2    207.1              215.4              214.2         207.6 / 208.1    0
+=======  ====  ===  =================  =================  ============  ===============  =========
 
 The ones after a one lie within 1 mV of each other at every corner. On the
 transistors the ones after a zero sit 4.1, 9.5, 3.5 and 8.3 mV above them,
@@ -135,6 +134,12 @@ and none of them fired the error slicer, so the trip point in steady
 clocking lies higher than the DC probe by at least that much. At ss_hot,
 where the DC trip point lies 0.2 mV under the ones after a one, the share is
 0.61.
+
+In the sign-off run of commit 9ef6292, whose characterization prints the
+DAC levels to more digits, the logic settled at tap 2 at ss_cold, where the
+ones after a one sat at 145.9 mV and those after a zero at 152.4 mV, and
+the share was 0.07 with the trip point at 151.7 mV. The other corners gave
+the figures of the table.
 
 For the row to be met at a fixed code, the model must place the trip point
 inside that gap, whose lower edge it matches to within 0.5 to 6.6 mV and

@@ -342,3 +342,54 @@ CPU minutes, the flow 23.2, the offset bench 25 and the lane runs about 9 to
 buffers made it slower (design notes), and no other saving was made. The
 budget stays unmet.
 
+
+11 Cuts of the Threshold, Characterization and Flow Costs
+=========================================================
+
+The changes below cut work from the benches without moving a figure
+(design notes 10.19 and 10.20). Each CPU figure before and after was taken
+on this machine on the same day, at a load of 3 to 10 simulations.
+
+=============================  ===================================  ==============================
+Change                         Bench and corner                     CPU before and after
+=============================  ===================================  ==============================
+thr sweep in decks of eight    thr, tt / ss_hot / ss_cold /         198-216 / 205 / 385 / 715 s
+codes from the buffer and      ff_cold                              to 110-133 / 122 / 130 / 128 s
+bias levels, probes from the
+clock-low state
+trip search from nodesets,     characterization, tt / ss_cold /     260 / 304 / 348 s to 174 /
+tap and DAC levels printed     ff_cold                              213 / 270 s
+once, one model in the swing
+fit
+lane trip probe from nodesets  lane trip probe, tt / ff_cold        32.7 / 89.1 s to 20.7 / 55.4 s
+idle flow threads sleep        flow, global placement               414 s to 50 s, detailed
+                                                                    routing unchanged
+layout fault stops routing     flow_route_passes                    two passes of 9.5 and 10.0
+after one pass                                                      CPU minutes to one
+=============================  ===================================  ==============================
+
+The thr figures come from runs build/thrcpu/base_CORNER and final_CORNER,
+the characterization from build/charcpu/before_CORNER and after1_CORNER
+(ss_cold against the lane run build/lead/base_ss_cold), the trip probe from
+build/lead/tripset, and the flow from two runs of the flow bench in copies
+of the project with and without the setting. The whole .ci/run of commit
+9ef6292 on a clean clone is listed below beside that of d2fa2bb.
+
+========  ==========  =========  ==========  ============  =========================
+Commit    Wall (min)  CPU (min)  Spec (min)  Faults (min)  thr bench, CPU s a corner
+========  ==========  =========  ==========  ============  =========================
+d2fa2bb   29.5        196.0      22.1        6.3           118 / 118 / 255 / 493
+9ef6292   39.3        262.1      30.7        7.3           121 / 117 / 115 / 116
+========  ==========  =========  ==========  ============  =========================
+
+The run of 9ef6292 took more CPU time and wall time than that of d2fa2bb,
+although every bench did less work, because this machine ran the same
+decks about 1.2 to 1.8 times slower that day: the former thr bench took 198 to
+216 CPU seconds at tt against 118 in the run of d2fa2bb, and a lane run
+2.5 to 3.2 CPU seconds a bit against 1.7 to 2.1. In the run of 9ef6292 the
+six lane runs took 2.5 to 3.2 CPU seconds a bit and 184 to 273 CPU seconds
+of characterization each, the four offset runs 536 to 878 CPU seconds, the
+flow 32.3 CPU minutes and its layout fault 17.1, and the spec group ended
+on the flow, which started 15 minutes in, and the lane run with doubled
+wire loads. The budget stays missed on this machine. Neither a cheaper lane
+transient nor an earlier start of the flow was built.

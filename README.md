@@ -25,7 +25,7 @@ rows with the worst figure over the corners. Lane and block figures come
 from the schematic, model figures from the model, logic figures from the
 logic bench on the model and flow figures from the routed layout of the
 logic, in the whole sign-off run (`signoff run signoff/lane.toml`, within
-the test command) of commit d2fa2bb on a clean clone, which ended SIGNOFF
+the test command) of commit 9ef6292 on a clean clone, which ended SIGNOFF
 OPEN with the four planted faults caught (CI time in the closing section of
 `doc/attempts/lane_cost.rst`).
 Each lane run carries 199 bits of PRBS7 through the channel and the lane,
@@ -40,7 +40,7 @@ model of the same corner, and the clock phase from the model.
 | prbs_typical, prbs_every_corner | 0 errors | 0 of 127 | every corner | schematic |
 | prbs_clock_error | 0 errors | 0 of 127 | ss_hot, 48 % duty, 1 ps skew | schematic |
 | prbs_bits | at least 127 | 127 | every corner | schematic |
-| eye_height | at least 60 mV | 291.0 mV | ss_cold | schematic |
+| eye_height | at least 60 mV | 288.0 mV | ss_cold | schematic |
 | eye_width | at least 0.35 UI | 0.725 UI | ss_hot | schematic |
 | energy | at most 1.5 pJ/bit | 0.350 pJ/bit | tt | schematic |
 | ctle_peaking | at least 6 dB | 8.17 dB | ss_hot | schematic |
@@ -53,7 +53,7 @@ model of the same corner, and the clock phase from the model.
 | slicer_offset | at most 8 mV | 2.54 mV | ff_cold, 20 seeds, three slicers, tap codes 0 to 63 | schematic |
 | model_eye | at least 60 mV | 286.5 mV | ss_cold | model |
 | model_agreement | at most 20 % | 4.4 % | tt | model and schematic |
-| timing_margin (stretch) | at least 0.2 UI | 0.73 UI | ss_hot | model estimate |
+| timing_margin (stretch) | at least 0.2 UI | 0.72 UI | ss_hot | model estimate |
 | logic_bench, logic_cases | 0 failures, at least 3 cases | 0 of 19 cases | tt, on four corners' models | logic bench, model |
 | logic_reset | 0 unknown outputs | 0 | after reset | Icarus |
 | flow_violations | 0 | 0 | routed layout, slow and fast | flow |
@@ -61,12 +61,12 @@ model of the same corner, and the clock phase from the model.
 | doubled-wire lane rows (stretch) | as above | 0 errors, 291.0 mV, 0.763 UI, model 4.7 % | ss_cold (every corner in doc/wire2x.rst, of f483e20) | schematic |
 | doubled-wire block rows (stretch) | as above | 8.15 dB, 15.16 GHz, 1.74 dB, 37.3 ps | ss_hot, ff_cold | schematic |
 | err_ratio (project) | 0.2 to 0.8 | 0.00 | tt, ss_cold, ff_cold (met at ss_hot only) | schematic, open |
-| eye_centre (project) | at most 0.1 UI | 0.036 UI | ss_hot, 48 % duty | schematic |
+| eye_centre (project) | at most 0.1 UI | 0.032 UI | ss_hot | schematic |
 | slicer_offset_at_trim (project) | at most 8 mV | 1.84 mV | tt, at tap 0 | schematic |
 | offset_tap_shift, offset_cal_shift (project) | at most 1 mV sigma | 0.32 mV, 0.72 mV | ss_hot, ff_cold | schematic |
 | trim_limit_data (project) | 0 | 0 | every corner | schematic |
-| trim_range, trim_monotonic (project) | at least 75 mV, 1 | 76.3 mV, 1 | ss_cold | schematic |
-| trim_step (project) | at most 2 mV | 2.078 mV | ff_cold (met at the other corners) | schematic, open |
+| trim_range, trim_monotonic (project) | at least 75 mV, 1 | 75.9 mV, 1 | ss_cold | schematic |
+| trim_step (project) | at most 2 mV | 2.171 mV | ff_cold (met at the other corners) | schematic, open |
 | cal_leak (project) | at most 1.0 mVpp | 0.039 mVpp | ff_cold | schematic |
 | model_eye_typical (project) | at least 60 mV | 346.6 mV | tt | model |
 | thr_span, thr_zero, thr_monotonic, thr_step (project) | 1.3, +/-5 mV, 1, at most 2 mV | 1.53, -0.15 mV, 1, 1.58 mV | ff_cold, worst of 20 seeds | schematic |
@@ -77,10 +77,11 @@ every tap code: the summer draws its unused tap current from the midpoint of
 two resistors, so its offset moves by 0.14 to 0.32 mV sigma between tap 0
 and tap 63, and the offset loop's second preamplifier stage holds the shift
 between CAL and operation to 0.26 to 0.72 mV sigma. The 7-bit trim reaches
-76.3 to 118.8 mV a side in steps of at most 1.30 to 2.08 mV, and no data
-trim ends at a limit; the step at ff_cold misses row trim_step, because the
-trim's weight follows the slicers' common mode, which the new threshold DAC
-holds higher there than the old one did (signoff/pending). The model's eye
+75.9 to 120.1 mV a side in steps of at most 1.28 to 2.17 mV, read with the
+slicer inputs at the summer's own common mode, and no data trim ends at a
+limit. The step at ff_cold misses row trim_step, because the trim's weight
+follows the slicers' overdrive, and the one attempt of four that met both
+trim rows starved the latch at ss_hot (doc/attempts/trim_step.rst). The model's eye
 on the lane's own pad waveform lies within 1.1 to 4.4 % of the transistor
 eye at the four corners (4.1 % on the distorted clock). With its
 compression removed, which is what a linear CTLE template predicts, it
@@ -92,10 +93,10 @@ model's own LMS equilibrium and counted no error in 100144 bits; with
 it after the trim at ss_cold the threshold took up the offset inside its
 range. The 8-bit threshold DAC, two R-2R ladders of the kit's resistors,
 steps by 1.0 to 1.6 mV at the trip point over 20 mismatch seeds and reaches
-1.53 to 1.55 times the largest one level. Row err_ratio stays open: the
-ones at the sampling instant sit in two clusters, and the threshold that
-the logic finds on the model lands 1 to 7 mV from the transistors' lower
-cluster (doc/attempts/err_ratio.rst). The model package loads in
+1.53 to 1.55 times the largest one level. Row err_ratio stays open: on the
+transistors the ones after a zero sit 4 to 10 mV above those after a one,
+a gap that the model does not show, and the threshold that the logic finds
+on the model lands up to 7 mV from it (doc/attempts/err_ratio.rst). The model package loads in
 pyibis-ami's checker from any folder at every corner setting (section
 "Model for a board team"). Every margin at every corner with doubled wire
 loads is in `doc/wire2x.rst`, from commit f483e20, before the 8-bit
