@@ -14,8 +14,8 @@ stage built on third-order interleaving active feedback equalize and amplify
 the signal, and an analog offset loop around the gain stage removes its DC
 offset. A half-rate one-tap DFE decides the bits: two current-mode summers
 feed StrongARM slicers on the 0 and 180 degree phases of a 7 GHz clock, and
-each summer subtracts the other slice's last decision. An error slicer with a
-6-bit threshold DAC samples the even summer. A 1:8 deserializer in
+each summer subtracts the other slice's last decision. An error slicer with an
+8-bit threshold DAC samples the even summer. A 1:8 deserializer in
 transistors delivers D[7:0] and one error sample at 1.75 GHz, with word
 clocks at 1.75 GHz and 875 MHz.
 
